@@ -1,0 +1,13 @@
+* ------------------------------------------------------------------
+* fixture.spice   supply and load shared by the benches
+* ------------------------------------------------------------------
+
+.param ramp_us = 1
+
+* supply, ramped from zero in every transient
+Vdd     VDD   0     dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
+
+* load returned to mid-supply
+Emid    MID   0     VDD 0 0.5
+Rload   OUT   MID   1k
+Cload   OUT   MID   20p

@@ -1,0 +1,499 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# measure.py   figures from the slope_buffer bench data
+# ------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# ------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------
+
+LIVE_CURRENT_MIN = 0.2e-3    # A drawn from VDD
+LIVE_INPUT_AWAY  = 0.2       # V between IN and mid-supply
+LIVE_FOLLOW_MAX  = 0.05      # V between OUT and IN
+
+SWING_FOLLOW_MAX = 0.010     # V between OUT and IN at each swing end
+
+CMRR_FLAG_DB     = 90.0
+CMRR_VCM_MIN     = 1e-3      # V
+CMRR_VDIFF_MIN   = 1e-9      # V
+CMRR_HOLD_MAX    = 1e-3      # V of OUT drift between rows
+
+LEE_LEVELS       = 501
+LEE_LOW_SHARE    = 0.02
+LEE_HIGH_SHARE   = 0.98
+
+STEP_TAIL_SHARE  = 0.10      # end of each interval that sets the final value
+STEP_LEAVE_SHARE = 0.01      # of the step height, marks where an edge begins
+
+WINDOW_SLACK     = 1e-6      # relative, for a run that ends a hair short
+
+
+class MeasureError(Exception):
+    """Data that cannot give the figure."""
+
+
+class NoFigure(Exception):
+    """Valid data that shows the amplifier failed, with no figure to print."""
+
+
+# ------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------
+
+def read_table(folder, name, columns, min_rows=2):
+    path = Path(folder) / name
+    if not path.is_file():
+        raise MeasureError(f"{name} is missing from {folder}")
+    lines = [line.split() for line in
+             path.read_text(encoding="utf-8", errors="replace").splitlines()]
+    lines = [(number, fields) for number, fields in enumerate(lines, 1) if fields]
+    if not lines:
+        raise MeasureError(f"{name} is empty")
+
+    header = [field.lower() for field in lines[0][1]]
+    if all(is_number(field) for field in header):
+        raise MeasureError(f"{name} has no line of column names")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(header):
+            raise MeasureError(f"{name} line {number} has {len(fields)} fields "
+                               f"where the header names {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{name} line {number} is not numeric: "
+                               f"{' '.join(fields)[:80]}") from None
+    if len(rows) < min_rows:
+        raise MeasureError(f"{name} has {len(rows)} data rows, "
+                           f"at least {min_rows} are needed")
+
+    data = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{name} holds NaN or infinite values")
+
+    table = {}
+    for column in columns:
+        if column.lower() not in header:
+            raise MeasureError(f"{name} has no column {column} "
+                               f"(columns: {' '.join(header)})")
+        table[column] = data[:, header.index(column.lower())]
+    return table
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def check_time(time, name):
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{name}: time runs backwards")
+    if time[-1] <= time[0]:
+        raise MeasureError(f"{name}: time does not advance")
+
+
+# ------------------------------------------------------------------
+# Waveform helpers
+# ------------------------------------------------------------------
+
+def cross_at(x0, x1, y0, y1, level):
+    if y1 == y0:
+        return x0
+    return x0 + (level - y0) / (y1 - y0) * (x1 - x0)
+
+
+def segment(time, start, stop, *signals):
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    cut = [np.concatenate(([np.interp(start, time, signal)], signal[inside],
+                           [np.interp(stop, time, signal)]))
+           for signal in signals]
+    return span, cut
+
+
+def last_window(time, window, name, *signals):
+    start = time[-1] - window
+    if start < time[0] - WINDOW_SLACK * window:
+        raise MeasureError(f"{name} spans {time[-1] - time[0]:.6g} s, "
+                           f"shorter than the {window:.6g} s window")
+    return segment(time, max(start, time[0]), time[-1], *signals)
+
+
+def time_mean(time, values):
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time))
+                 / (time[-1] - time[0]))
+
+
+def settle_exit(time, error, band):
+    """Time the error last comes back inside the band, or None if never outside."""
+    outside = np.flatnonzero(error > band)
+    if outside.size == 0:
+        return None
+    last = outside[-1]
+    if last == len(error) - 1:
+        raise MeasureError("the waveform ends outside the band")
+    return cross_at(time[last], time[last + 1],
+                    error[last], error[last + 1], band)
+
+
+# ------------------------------------------------------------------
+# Liveness
+# ------------------------------------------------------------------
+
+def check_alive(table, name):
+    vdd     = table["vdd"][-1]
+    current = table["isup"][-1]
+    vin     = table["vin"][-1]
+    vout    = table["vout"][-1]
+
+    reasons = []
+    if current < LIVE_CURRENT_MIN:
+        reasons.append(f"supply current {current * 1e3:.4g} mA is below "
+                       f"{LIVE_CURRENT_MIN * 1e3:.4g} mA")
+    if abs(vin - vdd / 2) < LIVE_INPUT_AWAY:
+        reasons.append(f"IN {vin:.4g} V is within {LIVE_INPUT_AWAY:.4g} V of "
+                       f"mid-supply {vdd / 2:.4g} V, so following cannot be shown")
+    if abs(vout - vin) > LIVE_FOLLOW_MAX:
+        reasons.append(f"OUT {vout:.4g} V is {abs(vout - vin):.4g} V from "
+                       f"IN {vin:.4g} V (limit {LIVE_FOLLOW_MAX:.4g} V)")
+    if reasons:
+        raise NoFigure(f"dead: {name} at VDD {vdd:.4g} V: " + ", and ".join(reasons))
+
+
+def require_alive(folder):
+    live = read_table(folder, "live.dat", ("time", "vdd", "isup", "vin", "vout"),
+                      min_rows=1)
+    check_alive(live, "live.dat")
+
+
+# ------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------
+
+def read_loop(folder, name):
+    table = read_table(folder, name, ("frequency", "lgmag", "lgph"))
+    order = np.argsort(table["frequency"], kind="stable")
+    frequency, magnitude, phase = (table[key][order]
+                                   for key in ("frequency", "lgmag", "lgph"))
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{name}: frequencies must be positive and distinct")
+    if np.any(magnitude <= 0):
+        raise MeasureError(f"{name}: loop-gain magnitude must be positive")
+    return frequency, magnitude, phase
+
+
+def dc_gain_db(magnitude):
+    return 20 * math.log10(magnitude[0])
+
+
+def measure_loop(args):
+    require_alive(args.dir)
+    frequency, magnitude, phase = read_loop(args.dir, "loop.dat")
+
+    falling = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if falling.size == 0:
+        raise MeasureError("loop.dat: the loop gain never falls through 1")
+    k = falling[0]
+
+    share = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
+    log_f = math.log(frequency[k]) + share * (math.log(frequency[k + 1]) - math.log(frequency[k]))
+    crossing_phase = phase[k] + share * (phase[k + 1] - phase[k])
+
+    return [("gain_db", dc_gain_db(magnitude)),
+            ("gbw_mhz", math.exp(log_f) / 1e6),
+            ("pm_deg",  180 + math.degrees(crossing_phase))]
+
+
+# ------------------------------------------------------------------
+# Swing
+# ------------------------------------------------------------------
+
+def measure_swing(args):
+    require_alive(args.dir)
+    gains = {end: dc_gain_db(read_loop(args.dir, f"swing_{end}.dat")[1])
+             for end in ("lo", "hi")}
+    point = read_table(args.dir, "swing_op.dat",
+                       ("vin_lo", "vout_lo", "vin_hi", "vout_hi"), min_rows=1)
+
+    misses = []
+    for end, label in (("lo", "low"), ("hi", "high")):
+        vin, vout = point[f"vin_{end}"][-1], point[f"vout_{end}"][-1]
+        if abs(vout - vin) > SWING_FOLLOW_MAX:
+            misses.append(f"OUT {vout:.4g} V is {abs(vout - vin) * 1e3:.4g} mV "
+                          f"from IN {vin:.4g} V at the {label} end")
+    if misses:
+        raise NoFigure("swing end not reached: " + ", and ".join(misses)
+                       + f" (limit {SWING_FOLLOW_MAX * 1e3:.4g} mV)")
+
+    return [("gain_min_db", min(gains.values()))]
+
+
+# ------------------------------------------------------------------
+# Common-mode rejection
+# ------------------------------------------------------------------
+
+def measure_cmrr(args):
+    require_alive(args.dir)
+    table = read_table(args.dir, "cmrr.dat", ("vcm", "vdiff", "vout"))
+    vcm, vdiff, vout = table["vcm"], table["vdiff"], table["vout"]
+
+    vcm_step = vcm[-1] - vcm[0]
+    vdiff_step = vdiff[-1] - vdiff[0]
+    drift = vout.max() - vout.min()
+    if abs(vcm_step) < CMRR_VCM_MIN:
+        raise MeasureError(f"cmrr.dat: common mode moves only {abs(vcm_step):.3g} V")
+    if drift > CMRR_HOLD_MAX:
+        raise MeasureError(f"cmrr.dat: OUT moves {drift * 1e3:.4g} mV between rows, "
+                           f"so the servo did not hold it")
+    if abs(vdiff_step) < CMRR_VDIFF_MIN:
+        raise NoFigure(f"cmrr: differential input moved {abs(vdiff_step):.3g} V "
+                       f"for a {abs(vcm_step):.4g} V common-mode step, "
+                       f"so the servo did not act")
+
+    cmrr_db = 20 * math.log10(abs(vcm_step) / abs(vdiff_step))
+    return [("cmrr_db", cmrr_db),
+            ("cmrr_over_90db", 1 if cmrr_db >= CMRR_FLAG_DB else 0)]
+
+
+# ------------------------------------------------------------------
+# Offset, supply current and tracking
+# ------------------------------------------------------------------
+
+def measure_offset(args):
+    require_alive(args.dir)
+    table = read_table(args.dir, "offset.dat", ("time", "vin", "vout"))
+    check_time(table["time"], "offset.dat")
+    span, (error,) = last_window(table["time"], args.window, "offset.dat",
+                                 table["vout"] - table["vin"])
+    return [("vos_mv", time_mean(span, error) * 1e3)]
+
+
+def measure_supply(args):
+    require_alive(args.dir)
+    table = read_table(args.dir, "supply.dat", ("time", "isup"))
+    check_time(table["time"], "supply.dat")
+    span, (current,) = last_window(table["time"], args.window, "supply.dat",
+                                   table["isup"])
+    return [("iq_ma", time_mean(span, current) * 1e3)]
+
+
+def measure_track(args):
+    require_alive(args.dir)
+    table = read_table(args.dir, "track.dat", ("time", "vin", "vout"))
+    check_time(table["time"], "track.dat")
+    _, (error,) = last_window(table["time"], args.window, "track.dat",
+                              table["vout"] - table["vin"])
+    return [("err_mv", float(np.max(np.abs(error))) * 1e3)]
+
+
+# ------------------------------------------------------------------
+# First-stage hysteresis
+# ------------------------------------------------------------------
+
+def first_crossings(x, y, levels, chunk=64):
+    """First x, in sweep order, where y meets each level."""
+    found = []
+    for start in range(0, len(levels), chunk):
+        part = levels[start:start + chunk]
+        offset = y[None, :] - part[:, None]
+        before, after = offset[:, :-1], offset[:, 1:]
+        meets = ((before <= 0) & (after >= 0)) | ((before >= 0) & (after <= 0))
+        if not np.all(meets.any(axis=1)):
+            raise MeasureError("a sweep does not cross every level")
+
+        index = meets.argmax(axis=1)
+        rows = np.arange(len(part))
+        low, high = offset[rows, index], offset[rows, index + 1]
+        rise = low - high
+        share = np.divide(low, rise, out=np.zeros_like(low), where=rise != 0)
+        found.append(x[index] + share * (x[index + 1] - x[index]))
+    return np.concatenate(found)
+
+
+def measure_lee(args):
+    require_alive(args.dir)
+    up = read_table(args.dir, "lee_up.dat", ("vd", "y"))
+    down = read_table(args.dir, "lee_dn.dat", ("vd", "y"))
+
+    low = max(up["y"].min(), down["y"].min())
+    high = min(up["y"].max(), down["y"].max())
+    if not high > low:
+        raise MeasureError("lee: the up and down sweeps share no output range")
+    levels = np.linspace(low + LEE_LOW_SHARE * (high - low),
+                         low + LEE_HIGH_SHARE * (high - low), LEE_LEVELS)
+
+    gap = np.abs(first_crossings(up["vd"], up["y"], levels)
+                 - first_crossings(down["vd"], down["y"], levels))
+    return [("hysteresis_uv", float(gap.max()) * 1e6)]
+
+
+# ------------------------------------------------------------------
+# Startup
+# ------------------------------------------------------------------
+
+def measure_startup(args):
+    table = read_table(args.dir, "startup.dat", ("time", "vdd", "isup", "vin", "vout"))
+    check_alive(table, "startup.dat")
+    time, vdd = table["time"], table["vdd"]
+    check_time(time, "startup.dat")
+
+    final = vdd[-1]
+    if final <= 0:
+        raise MeasureError(f"startup.dat: VDD ends at {final:.4g} V")
+    k = int(np.argmax(vdd >= 0.99 * final))
+    t99 = time[0] if k == 0 else cross_at(time[k - 1], time[k], vdd[k - 1], vdd[k],
+                                          0.99 * final)
+
+    error = np.abs(table["vout"] - table["vin"])
+    if error[-1] > args.band:
+        raise NoFigure(f"startup: OUT ends {error[-1] * 1e3:.4g} mV from IN, "
+                       f"outside the {args.band * 1e3:.4g} mV band")
+    t_exit = settle_exit(time, error, args.band)
+    if t_exit is None:
+        t_exit = 0.0
+
+    return [("t_start_us", max(t_exit - t99, 0.0) * 1e6)]
+
+
+# ------------------------------------------------------------------
+# Step settling
+# ------------------------------------------------------------------
+
+def find_edges(time, vin):
+    level = 0.5 * (vin.min() + vin.max())
+    offset = vin - level
+    rising = np.flatnonzero((offset[:-1] < 0) & (offset[1:] >= 0))
+    falling = np.flatnonzero((offset[:-1] > 0) & (offset[1:] <= 0))
+    if len(rising) != 1 or len(falling) != 1:
+        raise MeasureError(f"step.dat: vin has {len(rising)} rising and "
+                           f"{len(falling)} falling edges, one of each is expected")
+
+    edges = [(cross_at(time[k], time[k + 1], vin[k], vin[k + 1], level), direction)
+             for k, direction in ((rising[0], +1), (falling[0], -1))]
+    return sorted(edges)
+
+
+def edge_start(time, vin, after, before, plateau, tolerance):
+    """Time vin leaves its plateau ahead of the edge at `before`."""
+    distance = np.abs(vin - plateau)
+    near = np.flatnonzero((time > after) & (time < before) & (distance <= tolerance))
+    if near.size == 0:
+        raise MeasureError("step.dat: vin does not rest between the edges")
+    k = near[-1]
+    return cross_at(time[k], time[k + 1], distance[k], distance[k + 1], tolerance)
+
+
+def settle_after(time, vout, edge, stop, band, label):
+    tail_start = stop - STEP_TAIL_SHARE * (stop - edge)
+    tail_time, (tail,) = segment(time, tail_start, stop, vout)
+    final = time_mean(tail_time, tail)
+    if tail.max() - tail.min() > band:
+        raise MeasureError(f"step.dat: OUT still moves {(tail.max() - tail.min()) * 1e3:.4g} mV "
+                           f"at the end of the {label} step, so it did not settle")
+
+    span, (response,) = segment(time, edge, stop, vout)
+    t_exit = settle_exit(span, np.abs(response - final), band)
+    return 0.0 if t_exit is None else max(t_exit - edge, 0.0)
+
+
+def measure_step(args):
+    require_alive(args.dir)
+    table = read_table(args.dir, "step.dat", ("time", "vin", "vout"))
+    time, vin, vout = table["time"], table["vin"], table["vout"]
+    check_time(time, "step.dat")
+
+    edges = find_edges(time, vin)
+    height = vin.max() - vin.min()
+    settles = []
+    for (edge, direction), following in zip(edges, edges[1:] + [None]):
+        if following is None:
+            stop = time[-1]
+        else:
+            plateau = vin.max() if direction > 0 else vin.min()
+            stop = edge_start(time, vin, edge, following[0], plateau,
+                              STEP_LEAVE_SHARE * height)
+        label = "up" if direction > 0 else "down"
+        settles.append(settle_after(time, vout, edge, stop, args.band, label))
+
+    return [("settle_us", max(settles) * 1e6)]
+
+
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
+
+MEASURES = {
+    "loop":    (measure_loop,    None,   None),
+    "swing":   (measure_swing,   None,   None),
+    "cmrr":    (measure_cmrr,    None,   None),
+    "offset":  (measure_offset,  2e-6,   None),
+    "lee":     (measure_lee,     None,   None),
+    "startup": (measure_startup, None,   0.010),
+    "supply":  (measure_supply,  5e-6,   None),
+    "step":    (measure_step,    None,   0.010),
+    "track":   (measure_track,   200e-6, None),
+}
+
+
+def positive(text):
+    value = float(text)
+    if not value > 0 or not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text} is not a positive number")
+    return value
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(
+        description="Print slope_buffer figures from the data files of one bench run.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, (_, window, band) in MEASURES.items():
+        command = commands.add_parser(name)
+        command.add_argument("--dir", help="data folder (default: $SIGNOFF_DIR)")
+        if window is not None:
+            command.add_argument("--window", type=positive, default=window,
+                                 help=f"seconds at the end of the run (default {window:g})")
+        if band is not None:
+            command.add_argument("--band", type=positive, default=band,
+                                 help=f"settling band in V (default {band:g})")
+    return parser
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    args.dir = args.dir or os.environ.get("SIGNOFF_DIR")
+
+    try:
+        if not args.dir:
+            raise MeasureError("no data folder: give --dir or set SIGNOFF_DIR")
+        if not Path(args.dir).is_dir():
+            raise MeasureError(f"data folder {args.dir} does not exist")
+        figures = MEASURES[args.command][0](args)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} came out as {value}")
+    except MeasureError as error:
+        print(f"error: {args.command}: {error}", file=sys.stderr)
+        return 2
+    except NoFigure as reason:
+        print(reason, file=sys.stderr)
+        return 0
+
+    for name, value in figures:
+        print(f"{name} = {value + 0.0:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,19 @@
+* ------------------------------------------------------------------
+* slope_buffer.spice   top level of the slope-buffer amplifier
+* ------------------------------------------------------------------
+
+.subckt slope_buffer VDD VSS INP INN OUT
+
+* bias
+xbias  VDD VSS NB  PB                   sb_bias
+
+* input pair, Lee load, followers, second stage
+xcore  VDD VSS INP INN NB PB N1A X      sb_core
+
+* string and push-pull followers
+xout   VDD VSS X   OUT NB PB            sb_output
+
+* Miller capacitor from X back to the N1A Lee node
+xcomp  X   N1A                          sb_comp
+
+.ends slope_buffer

@@ -1,0 +1,425 @@
+# ------------------------------------------------------------------
+# test_measure.py   known-answer checks of benches/measure.py
+# ------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "measure.py"
+sys.path.insert(0, str(SCRIPT.parent))
+
+import measure  # noqa: E402
+
+VDD = 5.0
+MID = VDD / 2
+
+
+# ------------------------------------------------------------------
+# Data files
+# ------------------------------------------------------------------
+
+def write_table(folder, name, columns):
+    names = list(columns)
+    data = np.column_stack([np.atleast_1d(np.asarray(columns[key], dtype=float))
+                            for key in names])
+    lines = [" " + " ".join(f"{key:<15s}" for key in names)]
+    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in data]
+    (folder / name).write_text("\n".join(lines) + "\n")
+
+
+def supply_ramp(isup=0.5e-3, vin=1.5, vout=1.5, vdd=VDD):
+    share = np.linspace(0, 1, 11)
+    return {"time": share * 10e-6, "vdd": share * vdd, "isup": share * isup,
+            "vin": share * vin, "vout": share * vout}
+
+
+def write_live(folder, **last):
+    write_table(folder, "live.dat", supply_ramp(**last))
+
+
+@pytest.fixture
+def bench(tmp_path):
+    write_live(tmp_path)
+    return tmp_path
+
+
+@pytest.fixture
+def run(capsys):
+    def call(folder, *args):
+        code = measure.main([*args, "--dir", str(folder)])
+        out, err = capsys.readouterr()
+        figures = {}
+        for line in out.splitlines():
+            name, value = line.split(" = ")
+            assert value == f"{float(value):.6g}"
+            figures[name] = float(value)
+        return code, figures, err
+    return call
+
+
+# ------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------
+
+def loop_gain(frequency, dc, poles):
+    response = dc / np.prod([1 + 1j * frequency / pole for pole in poles], axis=0)
+    return {"frequency": frequency, "lgmag": np.abs(response),
+            "lgph": np.unwrap(np.angle(response))}
+
+
+def test_loop_two_pole(bench, run):
+    dc, p1, p2 = 1e4, 1e3, 10e6
+    write_table(bench, "loop.dat", loop_gain(np.logspace(0, 9, 451), dc, (p1, p2)))
+
+    # |T| = 1 solved as a quadratic in f squared
+    a, b, c = 1 / (p1 * p2) ** 2, 1 / p1 ** 2 + 1 / p2 ** 2, 1 - dc ** 2
+    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(unity / p1) + math.atan(unity / p2))
+
+    code, figures, _ = run(bench, "loop")
+    assert code == 0
+    assert figures["gain_db"] == pytest.approx(80.0, abs=1e-3)
+    assert figures["gbw_mhz"] == pytest.approx(unity / 1e6, rel=2e-3)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.2)
+    assert 45 < margin < 60
+
+
+def test_loop_without_unity_crossing(bench, run):
+    write_table(bench, "loop.dat", loop_gain(np.logspace(0, 4, 41), 1e4, (1e3,)))
+    code, figures, err = run(bench, "loop")
+    assert code == 2 and not figures and "falls through 1" in err
+
+
+# ------------------------------------------------------------------
+# Swing
+# ------------------------------------------------------------------
+
+def write_swing(folder, gain_lo_db, gain_hi_db, miss_lo=0.002, miss_hi=-0.003):
+    frequency = np.logspace(0, 8, 81)
+    for end, gain_db in (("lo", gain_lo_db), ("hi", gain_hi_db)):
+        write_table(folder, f"swing_{end}.dat",
+                    loop_gain(frequency, 10 ** (gain_db / 20), (1e3,)))
+    write_table(folder, "swing_op.dat",
+                {"index": 0, "vin_lo": MID - 0.5, "vout_lo": MID - 0.5 + miss_lo,
+                 "vin_hi": MID + 0.5, "vout_hi": MID + 0.5 + miss_hi})
+
+
+@pytest.mark.parametrize("gain_lo_db, gain_hi_db", [(55, 65), (65, 55)])
+def test_swing_reports_worse_end(bench, run, gain_lo_db, gain_hi_db):
+    write_swing(bench, gain_lo_db, gain_hi_db)
+    code, figures, _ = run(bench, "swing")
+    assert code == 0
+    assert figures["gain_min_db"] == pytest.approx(55.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("miss_lo, miss_hi", [(0.02, 0.0), (0.0, -0.015)])
+def test_swing_end_not_reached(bench, run, miss_lo, miss_hi):
+    write_swing(bench, 60, 60, miss_lo, miss_hi)
+    code, figures, err = run(bench, "swing")
+    assert code == 0 and not figures
+    assert "not reached" in err
+
+
+# ------------------------------------------------------------------
+# Common-mode rejection
+# ------------------------------------------------------------------
+
+def write_cmrr(folder, cmrr_db, vout_drift=0.2e-3, vcm_step=0.1):
+    vcm = MID + np.array([-0.5, 0.0, 0.5]) * vcm_step
+    gain = 0.0 if cmrr_db is None else 10 ** (-cmrr_db / 20)
+    write_table(folder, "cmrr.dat",
+                {"vcm": vcm, "vdiff": 1.3e-3 - gain * (vcm - MID),
+                 "vout": MID + np.array([0.0, vout_drift, 0.0])})
+
+
+@pytest.mark.parametrize("cmrr_db, flag", [(95.0, 1), (80.0, 0)])
+def test_cmrr(bench, run, cmrr_db, flag):
+    write_cmrr(bench, cmrr_db)
+    code, figures, _ = run(bench, "cmrr")
+    assert code == 0
+    assert figures["cmrr_db"] == pytest.approx(cmrr_db, abs=1e-3)
+    assert figures["cmrr_over_90db"] == flag
+
+
+def test_cmrr_without_differential_move(bench, run):
+    write_cmrr(bench, None)
+    code, figures, err = run(bench, "cmrr")
+    assert code == 0 and not figures and "differential" in err
+
+
+@pytest.mark.parametrize("drift, step", [(2e-3, 0.1), (0.0, 0.5e-3)])
+def test_cmrr_bad_bench(bench, run, drift, step):
+    write_cmrr(bench, 90.0, vout_drift=drift, vcm_step=step)
+    code, figures, _ = run(bench, "cmrr")
+    assert code == 2 and not figures
+
+
+# ------------------------------------------------------------------
+# Offset, supply current and tracking
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset_mv", [3.0, -2.5])
+def test_offset_sign(bench, run, offset_mv):
+    time = np.linspace(0, 10e-6, 1001)
+    error = np.where(time < 7.9e-6, -10e-3, offset_mv * 1e-3)
+    vin = MID - 0.7 + 0.1 * np.sin(2 * np.pi * time / 3e-6)
+    write_table(bench, "offset.dat", {"time": time, "vin": vin, "vout": vin + error})
+    code, figures, _ = run(bench, "offset")
+    assert code == 0
+    assert figures["vos_mv"] == pytest.approx(offset_mv, abs=1e-6)
+
+
+def test_offset_window_longer_than_run(bench, run):
+    time = np.linspace(0, 1e-6, 101)
+    write_table(bench, "offset.dat", {"time": time, "vin": time * 0 + 2, "vout": time * 0 + 2})
+    code, figures, err = run(bench, "offset")
+    assert code == 2 and not figures and "window" in err
+
+
+def test_supply_time_weighted_mean(bench, run):
+    # Dense samples near the end pull a plain sample mean toward 0.6 mA.
+    early = np.linspace(0, 14.9e-6, 50)
+    late = 15e-6 + 5e-6 * np.sqrt(np.linspace(0, 1, 200))
+    time = np.concatenate((early, late))
+    isup = np.concatenate((np.full(early.size, 2e-3),
+                           0.5e-3 + 0.1e-3 * (late - 15e-6) / 5e-6))
+    write_table(bench, "supply.dat", {"time": time, "isup": isup})
+    code, figures, _ = run(bench, "supply")
+    assert code == 0
+    assert figures["iq_ma"] == pytest.approx(0.55, rel=1e-5)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_track_largest_error(bench, run, sign):
+    time = np.linspace(0, 300e-6, 3001)
+    vin = MID + 0.5 * np.sin(2 * np.pi * 10e3 * time)
+    ripple = 1e-3 + 4e-3 * np.cos(2 * np.pi * 10e3 * time)
+    error = sign * (20e-3 * np.exp(-time / 10e-6) + ripple)
+    write_table(bench, "track.dat", {"time": time, "vin": vin, "vout": vin + error})
+    code, figures, _ = run(bench, "track")
+    assert code == 0
+    assert figures["err_mv"] == pytest.approx(5.0, abs=0.01)
+
+
+# ------------------------------------------------------------------
+# First-stage hysteresis
+# ------------------------------------------------------------------
+
+def write_lee(folder, up, down, sign=1):
+    vd = np.linspace(-1e-3, 1e-3, 2001)
+    write_table(folder, "lee_up.dat", {"vd": vd, "y": sign * up(vd)})
+    write_table(folder, "lee_dn.dat", {"vd": vd[::-1], "y": sign * down(vd[::-1])})
+
+
+def test_lee_identical_curves(bench, run):
+    curve = lambda vd: np.tanh(vd / 2e-4)  # noqa: E731
+    write_lee(bench, curve, curve)
+    code, figures, _ = run(bench, "lee")
+    assert code == 0
+    assert abs(figures["hysteresis_uv"]) < 1e-3
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lee_shifted_curves(bench, run, sign):
+    write_lee(bench, lambda vd: np.tanh((vd - 15e-6) / 2e-4),
+              lambda vd: np.tanh((vd + 15e-6) / 2e-4), sign)
+    code, figures, _ = run(bench, "lee")
+    assert code == 0
+    assert figures["hysteresis_uv"] == pytest.approx(30.0, abs=0.5)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lee_fold(bench, run, sign):
+    width = 200e-6
+    write_lee(bench, lambda vd: 50 * vd + np.where(vd > width / 2, 1.0, -1.0),
+              lambda vd: 50 * vd + np.where(vd < -width / 2, -1.0, 1.0), sign)
+    code, figures, _ = run(bench, "lee")
+    assert code == 0
+    assert figures["hysteresis_uv"] == pytest.approx(200.0, abs=3.0)
+
+
+# ------------------------------------------------------------------
+# Startup
+# ------------------------------------------------------------------
+
+def write_startup(folder, error_end=None, vin_share=0.3, vout=None, glitch=False):
+    time = np.linspace(0, 60e-6, 6001)
+    vdd = VDD * (1 - np.exp(-time / 1.5e-6))
+    vin = vin_share * vdd
+    error = np.where(time < 20e-6, 1.0, np.exp(-(time - 20e-6) / 2e-6))
+    if glitch:
+        error = error + 0.05 * np.exp(-(((time - 40e-6) / 1e-6) ** 2))
+    if error_end is not None:
+        error = error + error_end
+    write_table(folder, "startup.dat",
+                {"time": time, "vdd": vdd, "isup": 0.4e-3 * vdd / VDD, "vin": vin,
+                 "vout": vin - error if vout is None else vout(vdd)})
+
+
+def test_startup_time(tmp_path, run):
+    write_startup(tmp_path)
+    code, figures, _ = run(tmp_path, "startup")
+    assert code == 0
+    expected = 20 + 2 * math.log(100) - 1.5 * math.log(100)
+    assert figures["t_start_us"] == pytest.approx(expected, abs=0.01)
+
+
+def test_startup_counts_last_return_to_band(tmp_path, run):
+    write_startup(tmp_path, glitch=True)
+    code, figures, _ = run(tmp_path, "startup")
+    assert code == 0
+    expected = 40 + math.sqrt(math.log(5)) - 1.5 * math.log(100)
+    assert figures["t_start_us"] == pytest.approx(expected, abs=0.01)
+
+
+def test_startup_out_of_band_at_end(tmp_path, run):
+    write_startup(tmp_path, error_end=0.03)
+    code, figures, err = run(tmp_path, "startup")
+    assert code == 0 and not figures
+    assert "band" in err and not err.startswith("dead")
+
+
+def test_startup_dead_bias(tmp_path, run):
+    write_startup(tmp_path, vin_share=0.55, vout=lambda vdd: vdd / 2)
+    code, figures, err = run(tmp_path, "startup")
+    assert code == 0 and not figures
+    assert err.startswith("dead:")
+
+
+# ------------------------------------------------------------------
+# Step settling
+# ------------------------------------------------------------------
+
+def write_step(folder, up_first, tau_up, tau_down, low=2.0, high=3.0):
+    time = np.arange(12001) * 1e-9
+    first, second = 1e-6, 6.5e-6
+    levels = (low, high) if up_first else (high, low)
+    corners = [0, first - 5e-9, first + 5e-9, second - 5e-9, second + 5e-9, time[-1]]
+    vin = np.interp(time, corners, [levels[0]] * 2 + [levels[1]] * 2 + [levels[0]] * 2)
+
+    vout = np.full(time.size, levels[0])
+    for edge, target in ((first, levels[1]), (second, levels[0])):
+        tau = tau_up if target == high else tau_down
+        after = time >= edge
+        start = np.interp(edge, time, vout)
+        vout[after] = target + (start - target) * np.exp(-(time[after] - edge) / tau)
+    write_table(folder, "step.dat", {"time": time, "vin": vin, "vout": vout})
+
+
+@pytest.mark.parametrize("up_first", [True, False])
+@pytest.mark.parametrize("tau_up, tau_down", [(0.3e-6, 0.1e-6), (0.1e-6, 0.3e-6)])
+def test_step_slower_edge(bench, run, up_first, tau_up, tau_down):
+    write_step(bench, up_first, tau_up, tau_down)
+    code, figures, _ = run(bench, "step")
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(0.3 * math.log(100), rel=2e-3)
+
+
+def test_step_wider_band(bench, run):
+    write_step(bench, True, 0.2e-6, 0.1e-6)
+    code, figures, _ = run(bench, "step", "--band", "0.05")
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(0.2 * math.log(20), rel=2e-3)
+
+
+def test_step_not_settled(bench, run):
+    write_step(bench, True, 0.1e-6, 3e-6)
+    code, figures, err = run(bench, "step")
+    assert code == 2 and not figures and "settle" in err
+
+
+def test_step_needs_one_edge_each_way(bench, run):
+    time = np.arange(3001) * 1e-9
+    vin = 2.0 + (time > 1e-6) - (time > 2e-6) + (time > 2.5e-6)
+    write_table(bench, "step.dat", {"time": time, "vin": vin, "vout": vin})
+    code, figures, err = run(bench, "step")
+    assert code == 2 and not figures and "edges" in err
+
+
+# ------------------------------------------------------------------
+# Liveness
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("command", [name for name in measure.MEASURES if name != "startup"])
+@pytest.mark.parametrize("fault", [{"isup": 0.05e-3},
+                                   {"vin": 1.5, "vout": MID}])
+def test_dead_amplifier_prints_no_figure(tmp_path, run, command, fault):
+    write_live(tmp_path, **fault)
+    code, figures, err = run(tmp_path, command)
+    assert code == 0 and not figures
+    assert err.startswith("dead:") and len(err.strip().splitlines()) == 1
+
+
+def test_live_requires_input_away_from_mid_supply(tmp_path, run):
+    write_live(tmp_path, vin=MID + 0.1, vout=MID + 0.1)
+    code, figures, err = run(tmp_path, "offset")
+    assert code == 0 and not figures and err.startswith("dead:")
+
+
+# ------------------------------------------------------------------
+# Broken data
+# ------------------------------------------------------------------
+
+def write_offset(folder):
+    time = np.linspace(0, 4e-6, 41)
+    write_table(folder, "offset.dat", {"time": time, "vin": time * 0 + 1.5,
+                                       "vout": time * 0 + 1.501})
+
+
+@pytest.mark.parametrize("damage", ["missing file", "missing column", "garbled line",
+                                    "short line", "nan", "header only", "no live.dat"])
+def test_broken_data_fails(bench, run, damage):
+    write_offset(bench)
+    path = bench / "offset.dat"
+    lines = path.read_text().splitlines()
+    if damage == "missing file":
+        path.unlink()
+    elif damage == "missing column":
+        path.write_text("\n".join(line.rsplit(None, 1)[0] for line in lines) + "\n")
+    elif damage == "garbled line":
+        lines[7] = lines[7][:20] + "x#" + lines[7][22:]
+    elif damage == "short line":
+        lines[7] = lines[7][:30]
+    elif damage == "nan":
+        lines[7] = lines[7].rsplit(None, 1)[0] + " nan"
+    elif damage == "header only":
+        lines = lines[:1]
+    elif damage == "no live.dat":
+        (bench / "live.dat").unlink()
+    if damage not in ("missing file", "missing column", "no live.dat"):
+        path.write_text("\n".join(lines) + "\n")
+
+    code, figures, err = run(bench, "offset")
+    assert code == 2 and not figures and err.startswith("error:")
+
+
+def test_no_data_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["supply"]) == 2
+    out, err = capsys.readouterr()
+    assert not out and "SIGNOFF_DIR" in err
+
+
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
+
+def test_command_line_reads_signoff_dir(bench):
+    write_offset(bench)
+    environment = dict(os.environ, SIGNOFF_DIR=str(bench))
+    done = subprocess.run([sys.executable, str(SCRIPT), "offset"], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode == 0
+    assert done.stdout == "vos_mv = 1\n"
+
+    (bench / "offset.dat").unlink()
+    done = subprocess.run([sys.executable, str(SCRIPT), "offset"], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode == 2 and done.stdout == ""

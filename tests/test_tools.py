@@ -1,0 +1,161 @@
+# ------------------------------------------------------------------
+# test_tools.py   checks of the optable and plots report tools
+# ------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+import optable
+import plots
+
+# ------------------------------------------------------------------
+# optable
+# ------------------------------------------------------------------
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+
+CELLS = f"""\
+.subckt sb_pair VDD VSS INP INN OUT
+XM1 OUT INP VSS VSS {NFET} W=4 L=1 nf=1
+XM2 OUT INN VDD VDD {PFET}
++ W={{2*w}} L=1 nf=2
+XR1 OUT VSS VSS sky130_fd_pr__res_high_po W=1.41 L=10
+.ends
+"""
+
+TOP = """\
+.subckt slope_buffer VDD VSS INP INN OUT
+xcore VDD VSS INP INN OUT sb_pair
+.ends
+.end
+"""
+
+SAMPLE = {
+    "vgs":   ("9.180000e-01", "1.258000e+00"),
+    "vds":   ("2.160000e+00", "1.258000e+00"),
+    "vdsat": ("1.210000e-01", "2.210000e-01"),
+    "id":    ("1.027000e-05", "5.430000e-06"),
+    "gm":    ("1.234000e-04", "4.292000e-05"),
+    "gds":   ("6.170000e-08", "1.083000e-07"),
+}
+
+
+@pytest.fixture
+def devices(tmp_path):
+    cells = tmp_path / "cells.spice"
+    top = tmp_path / "top.spice"
+    cells.write_text(CELLS)
+    top.write_text(TOP)
+    found, _ = optable.read_netlists(optable.unique_paths([str(cells), str(top), str(top)]))
+    optable.check_top(found, str(top))
+    return optable.find_devices(found)
+
+
+def ngspice_output(devices, skip=None):
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+             "No. of Data Rows : 1",
+             "isup = 4.590120e-04",
+             "vout = 2.499925e+00"]
+    for index, device in enumerate(devices):
+        for quantity, numbers in SAMPLE.items():
+            vector = device.vector(quantity)
+            if vector != skip:
+                lines.append(f"{vector} = {numbers[index]}")
+    return "\n".join(lines) + "\n"
+
+
+def test_hierarchy(devices):
+    assert [(device.path, device.polarity) for device in devices] == [("xcore.xm1", "n"), ("xcore.xm2", "p")]
+    assert devices[0].vector("gm") == f"@m.xa.xcore.xm1.m{NFET}[gm]"
+
+
+def test_value_lands_in_column(devices):
+    values = optable.parse_values(ngspice_output(devices))
+    rows = optable.device_rows(devices, values)
+    titles = [title for title, _ in optable.COLUMNS]
+    first = dict(zip(titles, rows[0]))
+    assert first["Device"] == "xcore.xm1"
+    assert first["gm (uS)"] == "123.40"
+    assert first["Id/Isd (uA)"] == "10.27"
+    assert first["gm*ro"] == "2000.0"
+    assert dict(zip(titles, rows[1]))["Vgs/Vsg (V)"] == "1.258"
+
+
+def test_report_lines(devices):
+    values = optable.parse_values(ngspice_output(devices))
+    text = optable.report("ss_cold", devices, values, "python3 tools/optable.py --corner ss_cold")
+    lines = text.splitlines()
+    assert lines[0].startswith("Corner ss_cold")
+    assert "4.5 V" in lines[0] and "-40 C" in lines[0] and "0.459 mA" in lines[0] and "2.4999 V" in lines[0]
+    assert lines[-1] == "Made with `python3 tools/optable.py --corner ss_cold`."
+
+
+def test_missing_value_fails(devices):
+    output = ngspice_output(devices, skip=devices[1].vector("gds"))
+    values = optable.parse_values(output)
+    with pytest.raises(optable.OptableError, match="gds"):
+        optable.device_rows(devices, values)
+
+
+def test_unreadable_value_fails(devices):
+    output = ngspice_output(devices).replace("1.234000e-04", "nan")
+    with pytest.raises(optable.OptableError):
+        optable.device_rows(devices, optable.parse_values(output))
+
+
+def test_undefined_cell_fails(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(TOP)
+    cells, _ = optable.read_netlists([str(top)])
+    with pytest.raises(optable.OptableError, match="sb_pair"):
+        optable.find_devices(cells)
+
+
+def test_missing_netlist_exits_nonzero(tmp_path):
+    missing = str(tmp_path / "nokit.spice")
+    assert optable.main(["--corner", "tt", "--netlist", missing, "--top", missing]) != 0
+
+
+# ------------------------------------------------------------------
+# plots
+# ------------------------------------------------------------------
+
+def write_table(path, names, rows):
+    path.write_text(" " + " ".join(names) + "\n"
+                    + "".join(" " + " ".join(f"{value:.6e}" for value in row) + "\n" for row in rows))
+
+
+def test_plot_missing_column(tmp_path):
+    data = tmp_path / "step.dat"
+    write_table(data, ["time", "vin"], [[0, 2.0], [1e-6, 3.0]])
+    code = plots.main(["step", "--data", str(data), "--out", str(tmp_path / "step.png"), "--title", "step"])
+    assert code == 2
+    assert not (tmp_path / "step.png").exists()
+
+
+def test_plot_missing_file(tmp_path):
+    code = plots.main(["startup", "--data", str(tmp_path / "startup.dat"),
+                       "--out", str(tmp_path / "startup.png"), "--title", "startup"])
+    assert code == 2
+
+
+def test_bode_margin(tmp_path):
+    frequency = np.logspace(0, 9, 91)
+    s = 2j * np.pi * frequency
+    loop = 1e4 / ((1 + s / (2 * np.pi * 300)) * (1 + s / (2 * np.pi * 8e6)))
+    gain_db = 20 * np.log10(np.abs(loop))
+    unity, phase = plots.unity_crossing(frequency, gain_db, np.degrees(np.angle(loop)))
+    assert unity == pytest.approx(2.83e6, rel=0.03)
+    assert 180 + phase == pytest.approx(70.5, abs=1)
+
+    data = tmp_path / "loop.dat"
+    write_table(data, ["frequency", "lgmag", "lgph"], zip(frequency, np.abs(loop), np.angle(loop)))
+    image = tmp_path / "bode.png"
+    assert plots.main(["bode", "--data", str(data), "--out", str(image), "--title", "bode"]) == 0
+    assert 0 < image.stat().st_size < 100_000

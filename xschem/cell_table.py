@@ -1,0 +1,105 @@
+# ------------------------------------------------------------------------------
+# cell_table.py  Device sizes of the slope-buffer leaf cells
+# ------------------------------------------------------------------------------
+#
+# Sizes are in um. Pin names are those of the kit symbols (MOS D G S B,
+# res_high_po P M B, cap_mim_m3_1 c0 c1). The resistor and capacitor take no nf.
+# After an edit, run `make schematics` and commit the regenerated .sch and .sym.
+
+# ------------------------------------------------------------------------------
+# Ports, in subcircuit order
+# ------------------------------------------------------------------------------
+
+PORTS = {
+    "sb_bias":   [("VDD", "inout"), ("VSS", "inout"), ("NB", "out"), ("PB", "out")],
+    "sb_core":   [("VDD", "inout"), ("VSS", "inout"), ("INP", "in"), ("INN", "in"),
+                  ("NB", "in"), ("PB", "in"), ("N1A", "out"), ("X", "out")],
+    "sb_output": [("VDD", "inout"), ("VSS", "inout"), ("X", "in"), ("OUT", "out"),
+                  ("NB", "in"), ("PB", "in")],
+    "sb_comp":   [("X", "inout"), ("N1A", "inout")],
+}
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+DEVICES = {
+    "sb_bias": [
+        # name   kind            pins                           W     L    nf    reason
+        ("MB1",  "nfet",         "D=NB   G=NB   S=VSS  B=VSS",  5,    4,   1,    "reference diode, unit of every NB sink (10 uA)"),
+        ("MB2A", "nfet",         "D=PB   G=NB   S=RS   B=VSS",  5,    4,   1,    "one of four units, K = 4"),
+        ("MB2B", "nfet",         "D=PB   G=NB   S=RS   B=VSS",  5,    4,   1,    "one of four units, K = 4"),
+        ("MB2C", "nfet",         "D=PB   G=NB   S=RS   B=VSS",  5,    4,   1,    "one of four units, K = 4"),
+        ("MB2D", "nfet",         "D=PB   G=NB   S=RS   B=VSS",  5,    4,   1,    "one of four units, K = 4"),
+        ("RB",   "res_high_po",  "P=VSS  M=RS   B=VSS",         1.41, 68,  None, "sets 10 uA a branch"),
+        ("MB3",  "pfet",         "D=NB   G=PB   S=VDD  B=VDD",  16,   4,   1,    "mirror into the reference diode"),
+        ("MB4",  "pfet",         "D=PB   G=PB   S=VDD  B=VDD",  16,   4,   1,    "PB diode, unit of every PB source"),
+        ("MS1",  "nfet",         "D=PB   G=SU   S=VSS  B=VSS",  1,    1,   1,    "start-up device, pulls PB low while SU is high"),
+        ("MS2A", "pfet",         "D=SU   G=VSS  S=P1   B=VDD",  0.42, 20,  1,    "weak pull-up, three in series for about 1 uA"),
+        ("MS2B", "pfet",         "D=P1   G=VSS  S=P2   B=VDD",  0.42, 20,  1,    "weak pull-up"),
+        ("MS2C", "pfet",         "D=P2   G=VSS  S=VDD  B=VDD",  0.42, 20,  1,    "weak pull-up"),
+        ("MS3",  "nfet",         "D=SU   G=NB   S=VSS  B=VSS",  5,    4,   1,    "senses NB and overpowers the pull-up once biased"),
+    ],
+    "sb_core": [
+        # name   kind            pins                           W     L    nf    reason
+        ("M1",   "nfet",         "D=N1A  G=INP  S=TAIL B=TAIL", 20,   2,   4,    "input pair, 40 um2 for 1.8 mV sigma; shared p-well in deep n-well tied to TAIL"),
+        ("M2",   "nfet",         "D=N1B  G=INN  S=TAIL B=TAIL", 20,   2,   4,    "input pair, as M1"),
+        ("M16",  "nfet",         "D=TAIL G=NB   S=VSS  B=VSS",  10,   4,   2,    "tail, two units (20 uA)"),
+        ("M3",   "pfet",         "D=N1A  G=N1A  S=VDD  B=VDD",  32,   6,   4,    "Lee diode, 192 um2 for the latch margin"),
+        ("M4",   "pfet",         "D=N1B  G=N1B  S=VDD  B=VDD",  32,   6,   4,    "Lee diode, as M3"),
+        ("M5",   "pfet",         "D=N1B  G=N1A  S=VDD  B=VDD",  28.8, 6,   4,    "Lee cross device, 0.9 of the diode, 173 um2"),
+        ("M6",   "pfet",         "D=N1A  G=N1B  S=VDD  B=VDD",  28.8, 6,   4,    "Lee cross device, 0.9 of the diode, 173 um2"),
+        ("M7",   "nfet",         "D=VDD  G=N1A  S=FA   B=FA",   4,    1,   1,    "follower, own p-well in deep n-well, body to source"),
+        ("M8",   "nfet",         "D=VDD  G=N1B  S=FB   B=FB",   4,    1,   1,    "follower, as M7"),
+        ("M9",   "nfet",         "D=FA   G=NB   S=VSS  B=VSS",  5,    4,   1,    "follower sink, one unit"),
+        ("M10",  "nfet",         "D=FB   G=NB   S=VSS  B=VSS",  5,    4,   1,    "follower sink, one unit"),
+        ("M11",  "nfet",         "D=XM   G=FB   S=T2   B=VSS",  20,   2,   2,    "stage-2 pair, long L for gain"),
+        ("M12",  "nfet",         "D=X    G=FA   S=T2   B=VSS",  20,   2,   2,    "stage-2 pair; gate from the N1A follower so X inverts N1A"),
+        ("M13",  "pfet",         "D=XM   G=XM   S=VDD  B=VDD",  40,   4,   4,    "mirror diode, low overdrive for X headroom"),
+        ("M14",  "pfet",         "D=X    G=XM   S=VDD  B=VDD",  40,   4,   4,    "mirror output"),
+        ("M15",  "nfet",         "D=T2   G=NB   S=VSS  B=VSS",  20,   4,   4,    "stage-2 tail, four units (40 uA)"),
+    ],
+    "sb_output": [
+        # name   kind            pins                           W     L    nf    reason
+        ("M17",  "pfet",         "D=X    G=PB   S=VDD  B=VDD",  32,   4,   4,    "string feed, two PB units (20 uA)"),
+        ("M18",  "nfet",         "D=X    G=X    S=SM   B=SM",   10,   0.5, 1,    "string diode built like M21, own p-well in deep n-well"),
+        ("M19",  "pfet",         "D=GP   G=GP   S=SM   B=SM",   25,   0.5, 2,    "string diode built like M22, own n-well"),
+        ("M20",  "nfet",         "D=GP   G=NB   S=VSS  B=VSS",  10,   4,   2,    "string sink, two NB units (20 uA)"),
+        ("M21",  "nfet",         "D=VDD  G=X    S=OUT  B=OUT",  100,  0.5, 10,   "output NMOS follower, own p-well in deep n-well"),
+        ("M22",  "pfet",         "D=VSS  G=GP   S=OUT  B=OUT",  250,  0.5, 10,   "output PMOS follower, own n-well"),
+    ],
+    "sb_comp": [
+        # name   kind            pins                           W     L    nf    reason
+        ("CC",   "cap_mim_m3_1", "c0=X   c1=N1A",               38,   38,  None, "Miller capacitor, about 2.9 pF"),
+    ],
+}
+
+# ------------------------------------------------------------------------------
+# Wire and well loads to VSS
+# ------------------------------------------------------------------------------
+
+WIRE_LOADS = {
+    "sb_bias": [
+        # name      net     value   reason
+        ("CW_NB",   "NB",   "20f",  "estimated wire"),
+        ("CW_PB",   "PB",   "20f",  "estimated wire"),
+    ],
+    "sb_core": [
+        # name      net     value   reason
+        ("CW_N1A",  "N1A",  "30f",  "estimated wire"),
+        ("CW_N1B",  "N1B",  "30f",  "estimated wire"),
+        ("CW_FA",   "FA",   "40f",  "estimated wire plus p-well to deep n-well"),
+        ("CW_FB",   "FB",   "40f",  "estimated wire plus p-well to deep n-well"),
+        ("CW_TAIL", "TAIL", "100f", "estimated pair p-well to deep n-well"),
+        ("CW_T2",   "T2",   "20f",  "estimated wire"),
+        ("CW_XM",   "XM",   "20f",  "estimated wire"),
+        ("CW_X",    "X",    "30f",  "estimated wire"),
+    ],
+    "sb_output": [
+        # name      net     value   reason
+        ("CW_SM",   "SM",   "20f",  "estimated wire"),
+        ("CW_GP",   "GP",   "30f",  "estimated wire"),
+        ("CW_OUT",  "OUT",  "150f", "estimated wire plus the M21 p-well"),
+    ],
+    "sb_comp": [],
+}

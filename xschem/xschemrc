@@ -1,0 +1,7 @@
+# ------------------------------------------------------------------------------
+# xschemrc  Library setup for the slope-buffer schematics
+# ------------------------------------------------------------------------------
+
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
