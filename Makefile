@@ -85,6 +85,17 @@ optable: deps netlist
 	$(PYTHON) tools/optable.py --corner ss_cold --netlist $(NETLISTS) --top spice/slope_buffer.spice \
 	    --out doc/runs/optable_ss_cold.md
 
+# Plots for the README from the typical runs of make typical.
+SIMS := build/signoff
+plots: deps
+	@mkdir -p doc/img
+	$(PYTHON) tools/plots.py bode --data $(SIMS)/slope_buffer.sim.loop/spec/loop/tt/loop.dat \
+	    --out doc/img/bode_tt.png --title "Loop gain at tt, schematic (loop bench, signoff sim)"
+	$(PYTHON) tools/plots.py step --data $(SIMS)/slope_buffer.sim.step/spec/step/tt/step.dat \
+	    --out doc/img/step_tt.png --title "1 V steps at tt, schematic (step bench, signoff sim)"
+	$(PYTHON) tools/plots.py startup --data $(SIMS)/slope_buffer.sim.startup/spec/startup/tt_ramp_us_1/startup.dat \
+	    --out doc/img/startup_tt.png --title "Start-up, 1 us ramp at tt, schematic (startup bench, signoff sim)"
+
 # ------------------------------------------------------------------------------
 # Housekeeping
 # ------------------------------------------------------------------------------

@@ -6,8 +6,8 @@ slope-buffer cmrr bench
 .include ../spice/slope_buffer.spice
 .include fixture.spice
 
-* common mode; Vshift holds it 0.3 V off mid-supply for the liveness run
-Vshift  CMS   MID   dc 0.3
+* common mode; Vshift holds it 0.3 V above mid-supply for the first 20 us of a transient
+Vshift  CMS   MID   dc 0 pwl(0 0.3 20u 0.3 20.01u 0)
 Vcm     CM    CMS   dc 0
 
 * servo: the differential input is the target less OUT, so OUT follows CMS
@@ -23,13 +23,13 @@ xdut    VDD   0     INP INN OUT   slope_buffer
 set wr_singlescale
 set wr_vecnames
 
-* liveness run
-tran 20n 20u
-let isup = -i(vdd)
-let vin  = v(inp)
-let vout = v(out)
-wrdata live.dat vdd isup vin vout
-alter vshift dc=0
+* liveness run: IN away from mid-supply to 20 us, back at mid-supply to 30 us
+tran 20n 30u
+let isup  = -i(vdd)
+let iload = i(vload)
+let vin   = v(inp)
+let vout  = v(out)
+wrdata live.dat vdd isup iload vin vout
 
 * common mode stepped 100 mV about mid-supply; tight tolerances resolve microvolts
 option reltol=1e-6 vntol=1e-12

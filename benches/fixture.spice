@@ -7,7 +7,8 @@
 * supply, ramped from zero in every transient
 Vdd     VDD   0     dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
 
-* load returned to mid-supply
+* load returned to mid-supply, through a sense source
 Emid    MID   0     VDD 0 0.5
-Rload   OUT   MID   1k
-Cload   OUT   MID   20p
+Vload   OUT   LOAD  dc 0
+Rload   LOAD  MID   1k
+Cload   LOAD  MID   20p

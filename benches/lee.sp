@@ -6,8 +6,8 @@ slope-buffer lee bench
 .include ../spice/slope_buffer.spice
 .include fixture.spice
 
-* common mode; Vshift holds it 0.3 V off mid-supply for the liveness run
-Vshift  CMS   MID   dc 0.3
+* common mode; Vshift holds it 0.3 V above mid-supply for the first 20 us of a transient
+Vshift  CMS   MID   dc 0 pwl(0 0.3 20u 0.3 20.01u 0)
 
 * unity-gain servo for the liveness run, opened for the sweep
 Eservo  DS    0     CMS OUT 1
@@ -26,15 +26,15 @@ xdut    VDD   0     INP INN OUT   slope_buffer
 set wr_singlescale
 set wr_vecnames
 
-* liveness run
-tran 20n 20u
-let isup = -i(vdd)
-let vin  = v(inp)
-let vout = v(out)
-wrdata live.dat vdd isup vin vout
+* liveness run: IN away from mid-supply to 20 us, back at mid-supply to 30 us
+tran 20n 30u
+let isup  = -i(vdd)
+let iload = i(vload)
+let vin   = v(inp)
+let vout  = v(out)
+wrdata live.dat vdd isup iload vin vout
 
 * open loop at mid-supply
-alter vshift dc=0
 alter eservo gain=0
 
 * each point starts from the last, so a fold shows as two curves

@@ -15,9 +15,10 @@ import numpy as np
 # Limits
 # ------------------------------------------------------------------
 
-LIVE_CURRENT_MIN = 0.2e-3    # A drawn from VDD
+LIVE_CURRENT_MIN = 0.2e-3    # A drawn from VDD, less what OUT sources into the load
 LIVE_INPUT_AWAY  = 0.2       # V between IN and mid-supply
-LIVE_FOLLOW_MAX  = 0.05      # V between OUT and IN
+LIVE_FOLLOW_MAX  = 0.02      # V between OUT and IN
+LIVE_FOLLOW_LEAD = 1e-6      # s before IN leaves its held level
 
 SWING_FOLLOW_MAX = 0.010     # V between OUT and IN at each swing end
 
@@ -152,29 +153,57 @@ def settle_exit(time, error, band):
 # Liveness
 # ------------------------------------------------------------------
 
+LIVE_COLUMNS = ("time", "vdd", "isup", "iload", "vin", "vout")
+
+
+def follow_index(table):
+    """Last sample at which IN is held away from mid-supply, or None."""
+    away = np.flatnonzero(np.abs(table["vin"] - table["vdd"] / 2) >= LIVE_INPUT_AWAY)
+    return int(away[-1]) if away.size else None
+
+
+def follow_check_index(table, k):
+    """Sample at which following is judged: a little before IN leaves its held
+    level, because OUT lags IN on the return edge."""
+    time = table["time"]
+    j = int(np.searchsorted(time, time[k] - LIVE_FOLLOW_LEAD, side="right")) - 1
+    return j if j >= 0 and abs(table["vin"][j] - table["vdd"][j] / 2) >= LIVE_INPUT_AWAY else None
+
+
 def check_alive(table, name):
+    """OUT must follow IN while IN is held away from mid-supply, and the quiescent
+    current is judged at the last sample, after IN has come back to mid-supply.
+    The load current that OUT sources comes through VDD too, so it is taken out."""
     vdd     = table["vdd"][-1]
-    current = table["isup"][-1]
-    vin     = table["vin"][-1]
-    vout    = table["vout"][-1]
+    current = table["isup"][-1] - max(table["iload"][-1], 0.0)
+    last    = len(table["time"]) - 1
+    k       = follow_index(table)
 
     reasons = []
+    if k is None:
+        reasons.append(f"IN never differs from mid-supply by {LIVE_INPUT_AWAY:.4g} V, "
+                       f"so following cannot be shown")
+    elif follow_check_index(table, k) is None:
+        reasons.append(f"IN is held away from mid-supply for less than "
+                       f"{LIVE_FOLLOW_LEAD * 1e6:.4g} us, so following cannot be shown")
+    else:
+        j = follow_check_index(table, k)
+        vin, vout = table["vin"][j], table["vout"][j]
+        if abs(vout - vin) > LIVE_FOLLOW_MAX:
+            reasons.append(f"OUT {vout:.4g} V is {abs(vout - vin):.4g} V from "
+                           f"IN {vin:.4g} V (limit {LIVE_FOLLOW_MAX:.4g} V)")
+        if k == last:
+            reasons.append("IN does not come back to mid-supply, so the quiescent "
+                           "current cannot be judged")
     if current < LIVE_CURRENT_MIN:
-        reasons.append(f"supply current {current * 1e3:.4g} mA is below "
-                       f"{LIVE_CURRENT_MIN * 1e3:.4g} mA")
-    if abs(vin - vdd / 2) < LIVE_INPUT_AWAY:
-        reasons.append(f"IN {vin:.4g} V is within {LIVE_INPUT_AWAY:.4g} V of "
-                       f"mid-supply {vdd / 2:.4g} V, so following cannot be shown")
-    if abs(vout - vin) > LIVE_FOLLOW_MAX:
-        reasons.append(f"OUT {vout:.4g} V is {abs(vout - vin):.4g} V from "
-                       f"IN {vin:.4g} V (limit {LIVE_FOLLOW_MAX:.4g} V)")
+        reasons.append(f"supply current less load current {current * 1e3:.4g} mA "
+                       f"is below {LIVE_CURRENT_MIN * 1e3:.4g} mA")
     if reasons:
         raise NoFigure(f"dead: {name} at VDD {vdd:.4g} V: " + ", and ".join(reasons))
 
 
 def require_alive(folder):
-    live = read_table(folder, "live.dat", ("time", "vdd", "isup", "vin", "vout"),
-                      min_rows=1)
+    live = read_table(folder, "live.dat", LIVE_COLUMNS, min_rows=1)
     check_alive(live, "live.dat")
 
 
@@ -344,9 +373,12 @@ def measure_lee(args):
 # ------------------------------------------------------------------
 
 def measure_startup(args):
-    table = read_table(args.dir, "startup.dat", ("time", "vdd", "isup", "vin", "vout"))
+    """The run holds IN at 0.55 VDD, then returns it to mid-supply for the
+    current test; only the part up to that return is timed."""
+    table = read_table(args.dir, "startup.dat", LIVE_COLUMNS)
     check_alive(table, "startup.dat")
-    time, vdd = table["time"], table["vdd"]
+    end = follow_check_index(table, follow_index(table)) + 1
+    time, vdd = table["time"][:end], table["vdd"][:end]
     check_time(time, "startup.dat")
 
     final = vdd[-1]
@@ -356,7 +388,7 @@ def measure_startup(args):
     t99 = time[0] if k == 0 else cross_at(time[k - 1], time[k], vdd[k - 1], vdd[k],
                                           0.99 * final)
 
-    error = np.abs(table["vout"] - table["vin"])
+    error = np.abs(table["vout"][:end] - table["vin"][:end])
     if error[-1] > args.band:
         raise NoFigure(f"startup: OUT ends {error[-1] * 1e3:.4g} mV from IN, "
                        f"outside the {args.band * 1e3:.4g} mV band")

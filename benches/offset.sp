@@ -7,7 +7,8 @@ slope-buffer offset bench
 .include fixture.spice
 
 Vsignal SIG   0     dc {vdd/2}
-Vshift  INS   SIG   dc 0.3
+* Vshift holds IN 0.3 V above mid-supply for the first 20 us of a transient
+Vshift  INS   SIG   dc 0 pwl(0 0.3 20u 0.3 20.01u 0)
 Rsource INS   INP   50
 
 xdut    VDD   0     INP OUT OUT   slope_buffer
@@ -16,15 +17,15 @@ xdut    VDD   0     INP OUT OUT   slope_buffer
 set wr_singlescale
 set wr_vecnames
 
-* liveness run
-tran 20n 20u
-let isup = -i(vdd)
-let vin  = v(inp)
-let vout = v(out)
-wrdata live.dat vdd isup vin vout
+* liveness run: IN away from mid-supply to 20 us, back at mid-supply to 30 us
+tran 20n 30u
+let isup  = -i(vdd)
+let iload = i(vload)
+let vin   = v(inp)
+let vout  = v(out)
+wrdata live.dat vdd isup iload vin vout
 
 * offset from a supply start with IN at mid-supply
-alter vshift dc=0
 tran 20n 30u 20u
 let vin  = v(inp)
 let vout = v(out)

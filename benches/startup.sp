@@ -6,24 +6,27 @@ slope-buffer startup bench
 .include ../spice/slope_buffer.spice
 .include fixture.spice
 
-* IN tracks 0.55 of the supply, so a dead amplifier stays 5 % of VDD away
-Esignal INS   0     VDD 0 0.55
+* IN at 0.55 of the supply, so a dead amplifier stays 5 % of VDD away; after
+* the ramp plus 150 us IN returns to mid-supply for the quiescent-current test
+.param  tend = {ramp_us*1u + 150u}
+Vshare  SHARE 0     dc 0.05 pwl(0 0.05 {tend} 0.05 {tend+10n} 0)
+Bsignal INS   0     V = V(VDD)*(0.5 + V(SHARE))
 Rsource INS   INP   50
 
 xdut    VDD   0     INP OUT OUT   slope_buffer
 
-* ramp plus 150 us
-.csparam tstop = {ramp_us*1u + 150u}
+.csparam tstop = {tend + 20u}
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 tran 20n $&tstop
-let isup = -i(vdd)
-let vin  = v(inp)
-let vout = v(out)
-wrdata startup.dat vdd isup vin vout
+let isup  = -i(vdd)
+let iload = i(vload)
+let vin   = v(inp)
+let vout  = v(out)
+wrdata startup.dat vdd isup iload vin vout
 .endc
 
 .end

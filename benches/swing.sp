@@ -7,7 +7,8 @@ slope-buffer swing bench
 .include fixture.spice
 
 Vsignal SIG   0     dc {vdd/2}
-Vshift  INS   SIG   dc 0.3
+* Vshift holds IN 0.3 V above mid-supply for the first 20 us of a transient
+Vshift  INS   SIG   dc 0 pwl(0 0.3 20u 0.3 20.01u 0)
 Rsource INS   INP   50
 
 xdut    VDD   0     INP INN OUT   slope_buffer
@@ -19,12 +20,13 @@ Vinject INN   OUT   dc 0 ac 1
 set wr_singlescale
 set wr_vecnames
 
-* liveness run
-tran 20n 20u
-let isup = -i(vdd)
-let vin  = v(inp)
-let vout = v(out)
-wrdata live.dat vdd isup vin vout
+* liveness run: IN away from mid-supply to 20 us, back at mid-supply to 30 us
+tran 20n 30u
+let isup  = -i(vdd)
+let iload = i(vload)
+let vin   = v(inp)
+let vout  = v(out)
+wrdata live.dat vdd isup iload vin vout
 
 * operating points at both ends
 dc vshift -0.5 0.5 1

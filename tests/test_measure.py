@@ -34,10 +34,15 @@ def write_table(folder, name, columns):
     (folder / name).write_text("\n".join(lines) + "\n")
 
 
-def supply_ramp(isup=0.5e-3, vin=1.5, vout=1.5, vdd=VDD):
-    share = np.linspace(0, 1, 11)
-    return {"time": share * 10e-6, "vdd": share * vdd, "isup": share * isup,
-            "vin": share * vin, "vout": share * vout}
+def supply_ramp(isup=0.5e-3, iload=0.0, vin=1.5, vout=1.5, vdd=VDD, back=True):
+    """A supply start, IN held at vin until 20 us, then back at mid-supply."""
+    time = np.linspace(0, 30e-6, 31)
+    ramp = np.minimum(time / 10e-6, 1)
+    held = time <= 20e-6 if back else np.full(time.size, True)
+    return {"time": time, "vdd": ramp * vdd, "isup": ramp * isup,
+            "iload": ramp * iload,
+            "vin": np.where(held, ramp * vin, vdd / 2),
+            "vout": np.where(held, ramp * vout, vdd / 2)}
 
 
 def write_live(folder, **last):
@@ -258,9 +263,21 @@ def write_startup(folder, error_end=None, vin_share=0.3, vout=None, glitch=False
         error = error + 0.05 * np.exp(-(((time - 40e-6) / 1e-6) ** 2))
     if error_end is not None:
         error = error + error_end
+    vout = vin - error if vout is None else vout(vdd)
+
+    # IN back at mid-supply for the current test; OUT follows 1 us late, so a
+    # figure that took the tail in would read about 60 us
+    tail = np.linspace(60.01e-6, 80e-6, 200)
+    tail_out = np.where(tail < 61e-6, vout[-1], vdd[-1] / 2)
+    tail_in = np.full(tail.size, vdd[-1] / 2)
+    tail_in[0] = 0.5 * (vin[-1] + vdd[-1] / 2) if vin_share < 0.45 else vin[-1]
     write_table(folder, "startup.dat",
-                {"time": time, "vdd": vdd, "isup": 0.4e-3 * vdd / VDD, "vin": vin,
-                 "vout": vin - error if vout is None else vout(vdd)})
+                {"time": np.concatenate((time, tail)),
+                 "vdd": np.concatenate((vdd, np.full(tail.size, vdd[-1]))),
+                 "isup": np.full(time.size + tail.size, 0.4e-3),
+                 "iload": np.zeros(time.size + tail.size),
+                 "vin": np.concatenate((vin, tail_in)),
+                 "vout": np.concatenate((vout, tail_out))})
 
 
 def test_startup_time(tmp_path, run):
@@ -280,7 +297,7 @@ def test_startup_counts_last_return_to_band(tmp_path, run):
 
 
 def test_startup_out_of_band_at_end(tmp_path, run):
-    write_startup(tmp_path, error_end=0.03)
+    write_startup(tmp_path, error_end=0.015)
     code, figures, err = run(tmp_path, "startup")
     assert code == 0 and not figures
     assert "band" in err and not err.startswith("dead")
@@ -349,12 +366,20 @@ def test_step_needs_one_edge_each_way(bench, run):
 
 @pytest.mark.parametrize("command", [name for name in measure.MEASURES if name != "startup"])
 @pytest.mark.parametrize("fault", [{"isup": 0.05e-3},
+                                   {"isup": 0.35e-3, "iload": 0.3e-3},
+                                   {"vin": 1.5, "vout": 1.5 - 0.03},
                                    {"vin": 1.5, "vout": MID}])
 def test_dead_amplifier_prints_no_figure(tmp_path, run, command, fault):
     write_live(tmp_path, **fault)
     code, figures, err = run(tmp_path, command)
     assert code == 0 and not figures
     assert err.startswith("dead:") and len(err.strip().splitlines()) == 1
+
+
+def test_live_requires_input_back_at_mid_supply(tmp_path, run):
+    write_live(tmp_path, back=False)
+    code, figures, err = run(tmp_path, "offset")
+    assert code == 0 and not figures and "come back" in err
 
 
 def test_live_requires_input_away_from_mid_supply(tmp_path, run):

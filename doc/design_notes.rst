@@ -1,0 +1,81 @@
+..
+   ------------------------------------------------------------------
+   design_notes.rst   design failures met, with cause and fix
+   ------------------------------------------------------------------
+
+Design notes
+============
+
+Each note records a failure met while the amplifier was brought up at
+typical, its cause and its fix. Figures come from ngspice runs of the
+schematic (first-cut prototype netlists before the xschem cells existed).
+
+1. Bias current seven times too high
+------------------------------------
+
+The first beta multiplier ran at 73 uA a branch instead of 10 uA, and the
+output stage followed at 2.2 mA. R_B had been sized from the weak-inversion
+relation (47 mV across R_B), but the K = 4 units run in moderate inversion,
+where the current goes as 1/R_B squared. R_B was lengthened to 68 um at
+1.41 um width, which gives 10.0 uA at tt.
+
+2. Output quiescent current off its ratio
+-----------------------------------------
+
+With the string diodes at 1/12.5 of the output followers, M21 and M22 drew
+394 uA at a 20.5 uA string, a ratio of 19, and the supply current was
+0.52 mA. The string diodes sit at a Vds of one Vgs, the followers at 2.5 V,
+and at L = 0.5 um the drain-induced barrier lowering of the followers raises
+their current. The string diodes were widened to 1/10 of the followers, which
+gives 328 uA (a ratio of 16) and 0.453 mA in all at tt.
+
+3. Start-up pull-up outside the model bins
+------------------------------------------
+
+A single 0.5 um by 40 um pull-up for the start-up inverter stopped ngspice
+with "could not find a valid modelname", because the kit's
+pfet_g5v0d10v5 bins end at 20 um of length. Three 0.42 um by 20 um devices
+in series give the same weak pull-up (1.4 uA at tt).
+
+4. Second-stage mirror eating the X headroom
+--------------------------------------------
+
+M13 and M14 at 10 um by 4 um ran at 0.59 V of Vdsat, which left X too little
+room for the output-high swing at 4.5 V. They were widened to 40 um, which
+gives 0.30 V of Vdsat.
+
+5. A dead bias still draws current
+----------------------------------
+
+With the start-up device disabled, the bias settles near NB = 0.26 V, X and
+the PMOS gate float, and both output followers conduct. The supply current is
+then 0.75 mA at tt, above the 0.2 mA that the liveness test asks. The test
+therefore also requires OUT to follow an IN held 0.3 V away from mid-supply,
+which the dead amplifier cannot do (it stays 0.4 to 0.5 V away).
+
+6. Lee sweep too slow in HSPICE-compatible mode
+-----------------------------------------------
+
+The sign-off runs ngspice with the kit's ``ngbehavior=hsa``, in which each
+point of this circuit's DC sweep takes about 38 Newton iterations instead of
+2. A uniform 20 uV sweep over 0.6 V then took about 70 s a run, and the lee
+row runs 150 times. The sweep variable was made cubic (20 uV steps at
+balance, 55 uV at 5 mV, 0.3 V at the ends), 2001 points a direction, which
+takes about 10 s a run. The up and down curves still share every point, so
+a fold still shows.
+
+7. CMRR lost in printed digits
+------------------------------
+
+The differential input moves by about 80 nV for a 100 mV common-mode step,
+below the seven digits of ngspice's print. The cmrr bench writes its data
+with ten digits and runs its DC points at reltol = 1e-6, so the worst of 50
+seeds is resolved (111 dB at tt).
+
+8. Supply ramp parameter out of reach of the control script
+-----------------------------------------------------------
+
+The startup bench first computed its stop time from ``ramp_us`` inside the
+control section, where netlist parameters are not visible, and ngspice
+stopped with an invalid TSTOP. The stop time is now passed with
+``.csparam``.
