@@ -79,3 +79,24 @@ The startup bench first computed its stop time from ``ramp_us`` inside the
 control section, where netlist parameters are not visible, and ngspice
 stopped with an invalid TSTOP. The stop time is now passed with
 ``.csparam``.
+
+9. Liveness test passed by a dead amplifier
+-------------------------------------------
+
+The first dead-bias record showed the swing bench printing a figure for the
+faulted copy at -40 C and 4.5 V. There the dead bias leaks enough to hold OUT
+38 mV from an IN raised 0.3 V, inside the first 50 mV tolerance, and the
+0.26 mA of supply current was all load current. The liveness run was split
+in two. IN is raised 0.3 V for 20 us, and OUT must be within 20 mV of it 1 us
+before IN returns. IN is then back at mid-supply for 10 us, and the supply
+current less the load current must be at least 0.2 mA.
+
+10. Healthy amplifier read as dead at ss_cold
+---------------------------------------------
+
+Judging the supply current while OUT sources the load flagged the healthy
+amplifier at ss_cold as dead. With OUT sourcing 0.23 mA, the class-AB PMOS
+backs off and the amplifier's own current falls to 0.165 mA. The current is
+now judged with IN back at mid-supply, where it is 0.246 mA at ss_cold. The
+startup bench returns IN to mid-supply after its timed window for the same
+reason.

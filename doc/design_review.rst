@@ -40,11 +40,12 @@ otherwise.
        offset, supply, cmrr and lee read as perfect or as no crossing.
      - serious
      - Every bench first runs a supply start with IN 0.3 V above mid-supply
-       and prints no figure unless the supply current is at least 0.2 mA and
-       OUT is within 50 mV of IN. The cmrr bench prints nothing when the
-       differential input did not move. The dead state of this design draws
-       0.75 mA through the output stage (see the design notes), so the
-       current test alone would not catch it.
+       for 20 us and back at mid-supply for 10 us. It prints no figure unless
+       OUT is within 20 mV of the raised IN and the supply current less the
+       load current is at least 0.2 mA at the end. The cmrr bench prints
+       nothing when the differential input did not move. The dead state of
+       this design can draw 0.75 mA through the output stage (see the design
+       notes), so the current test alone would not catch it.
      - ``make dead-bias``: the start-up fault is planted in a copy and every
        bench runs at tt; the dead-bias record lists each bench with no figure.
    * - R3
