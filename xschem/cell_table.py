@@ -35,7 +35,7 @@ DEVICES = {
         ("MB3",  "pfet",         "D=NB   G=PB   S=VDD  B=VDD",  16,   4,   1,    "mirror into the reference diode"),
         ("MB4",  "pfet",         "D=PB   G=PB   S=VDD  B=VDD",  16,   4,   1,    "PB diode, unit of every PB source"),
         ("MS1",  "nfet",         "D=PB   G=SU   S=VSS  B=VSS",  1,    1,   1,    "start-up device, pulls PB low while SU is high"),
-        ("MS2A", "pfet",         "D=SU   G=VSS  S=P1   B=VDD",  0.42, 20,  1,    "weak pull-up, three in series for about 1 uA"),
+        ("MS2A", "pfet",         "D=SU   G=VSS  S=P1   B=VDD",  0.42, 20,  1,    "weak pull-up, three in series for about 1.4 uA"),
         ("MS2B", "pfet",         "D=P1   G=VSS  S=P2   B=VDD",  0.42, 20,  1,    "weak pull-up"),
         ("MS2C", "pfet",         "D=P2   G=VSS  S=VDD  B=VDD",  0.42, 20,  1,    "weak pull-up"),
         ("MS3",  "nfet",         "D=SU   G=NB   S=VSS  B=VSS",  5,    4,   1,    "senses NB and overpowers the pull-up once biased"),
