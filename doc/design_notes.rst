@@ -100,3 +100,25 @@ backs off and the amplifier's own current falls to 0.165 mA. The current is
 now judged with IN back at mid-supply, where it is 0.246 mA at ss_cold. The
 startup bench returns IN to mid-supply after its timed window for the same
 reason.
+
+11. Gain margin under 1 dB at ff_hot
+------------------------------------
+
+The first cut met the phase margin row with 73 to 93 degrees, but its loop
+gain sat near 0 dB from 10 to 30 MHz and the phase passed -180 degrees there.
+The gain margin was 1.8 dB at tt and 0.9 dB at ff_hot. The cause is the Lee
+plateau of the compensation: with gm1 = 124 uS against 2g = 168 uS, the
+plateau A_out gm1/(2g) was 0.62 at tt and about 0.9 at ff_hot, so the
+crossover rode the plateau into the Lee common-mode pole, the mirror pole of
+M13/M14 (29 MHz) and the output pole.
+
+A shunt capacitor of 2 Cc on each Lee node was tried first. The phase margin
+fell to 24 degrees, because N1B carries no Miller capacitor and its shunt
+made a pole near 120 kHz, so the shunts were removed. The fix lowers the
+plateau instead. M1 and M2 go from W/L = 10 to 2.5 at the same 40 um2
+(gm1 = 68 uS, plateau 0.34 at tt), M13 and M14 go from 40 um by 4 um to
+30 um by 3 um, and Cc from 2.9 pF to 1.8 pF to hold the crossover. Loop bench
+runs of the schematic at the three corners then gave 6.6 to 7.5 dB of gain
+margin, 81 to 88 degrees of phase margin and 65.3 to 69.9 dB of open-loop
+gain. The cost is about 6 dB of open-loop gain and an offset 3-sigma of
+6.5 mV instead of 5.4 mV (offset bench, 50 seeds at tt).

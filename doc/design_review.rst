@@ -61,9 +61,10 @@ otherwise.
      - Cc on one Lee node moves both Lee nodes in common mode, which gives a
        zero at 2g/Cc and a loop-gain plateau up to the Lee common-mode pole.
      - minor
-     - gmd is 0.36 gm1 and the plateau A_out gm1/(2g) is 0.62 at tt (limit
-       0.7, from the tt operating-point table). Rz is zero, so sb_comp holds
-       Cc alone.
+     - gmd is 0.65 gm1 and the plateau A_out gm1/(2g) is 0.34 at tt (from
+       the tt operating-point table), well under the 0.7 of the plan,
+       because the first cut at 0.62 left a gain margin under 1 dB at ff_hot
+       (design notes, section 11). Rz is zero, so sb_comp holds Cc alone.
      - loop row (pm_deg, gbw_mhz) at every corner (``signoff run``).
    * - R5
      - At a large input the off-side Lee pair runs in weak inversion, where
@@ -77,16 +78,17 @@ otherwise.
    * - R6
      - R_B and Cc corners move the crossover by -20 % and +30 %.
      - minor
-     - The typical crossover is 8.4 MHz (loop bench, tt), above the 5.5 MHz
-       aim, and the phase margin is judged at every corner.
+     - The typical crossover is 5.6 MHz (loop bench at tt, schematic), at the
+       5.5 MHz aim, and the phase margin is judged at every corner.
      - gbw stretch row and phase_margin row at every corner
        (``signoff run``).
    * - R7
      - A Lee overdrive of 0.3 to 0.4 V leaves gmd/gm1 at 0.21 to 0.28 and no
        margin on A1 at ff_hot.
      - minor
-     - The Lee devices run at about 0.21 V of Vdsat with gmd/gm1 of 0.36, and
-       the second stage carries the rest of the gain.
+     - The Lee devices run at about 0.21 V of Vdsat with gmd/gm1 of 0.65
+       (tt operating-point table), and the second stage carries the rest of
+       the gain.
      - gain_dc at every corner and offset_3sigma (``signoff run``).
    * - S1
      - M1 and M2 with bodies at VSS take body-effect mismatch into the CMRR,
@@ -96,9 +98,9 @@ otherwise.
        source-body voltage stays zero and the body factors drop out. The
        p-well capacitance is carried as a 100 fF load on TAIL. The pair's
        output-conductance mismatch is not modelled by the kit either. At the
-       tt operating point gds is 65 nS, so a 10 % gds mismatch limits the
-       CMRR to about 20 log(gm1 / 6.5 nS) = 86 dB, which is above the
-       75 dB row and is added to the budget by hand.
+       tt operating point gm1 is 68 uS and gds is 34 nS, so a 10 % gds
+       mismatch limits the CMRR to about 20 log(68 uS / 3.4 nS) = 86 dB,
+       which is above the 75 dB row and is added to the budget by hand.
      - cmrr_worst and cmrr_median rows, 50 seeds at tt (``signoff run``);
        the gds term is an estimate and is not simulated.
 

@@ -42,8 +42,8 @@ DEVICES = {
     ],
     "sb_core": [
         # name   kind            pins                           W     L    nf    reason
-        ("M1",   "nfet",         "D=N1A  G=INP  S=TAIL B=TAIL", 20,   2,   4,    "input pair, 40 um2 for 1.8 mV sigma; shared p-well in deep n-well tied to TAIL"),
-        ("M2",   "nfet",         "D=N1B  G=INN  S=TAIL B=TAIL", 20,   2,   4,    "input pair, as M1"),
+        ("M1",   "nfet",         "D=N1A  G=INP  S=TAIL B=TAIL", 10,   4,   2,    "input pair, 40 um2 for 1.8 mV sigma; W/L 2.5 keeps gm1 low against the Lee g; shared p-well in deep n-well tied to TAIL"),
+        ("M2",   "nfet",         "D=N1B  G=INN  S=TAIL B=TAIL", 10,   4,   2,    "input pair, as M1"),
         ("M16",  "nfet",         "D=TAIL G=NB   S=VSS  B=VSS",  10,   4,   2,    "tail, two units (20 uA)"),
         ("M3",   "pfet",         "D=N1A  G=N1A  S=VDD  B=VDD",  32,   6,   4,    "Lee diode, 192 um2 for the latch margin"),
         ("M4",   "pfet",         "D=N1B  G=N1B  S=VDD  B=VDD",  32,   6,   4,    "Lee diode, as M3"),
@@ -55,8 +55,8 @@ DEVICES = {
         ("M10",  "nfet",         "D=FB   G=NB   S=VSS  B=VSS",  5,    4,   1,    "follower sink, one unit"),
         ("M11",  "nfet",         "D=XM   G=FB   S=T2   B=VSS",  20,   2,   2,    "stage-2 pair, long L for gain"),
         ("M12",  "nfet",         "D=X    G=FA   S=T2   B=VSS",  20,   2,   2,    "stage-2 pair; gate from the N1A follower so X inverts N1A"),
-        ("M13",  "pfet",         "D=XM   G=XM   S=VDD  B=VDD",  40,   4,   4,    "mirror diode, low overdrive for X headroom"),
-        ("M14",  "pfet",         "D=X    G=XM   S=VDD  B=VDD",  40,   4,   4,    "mirror output"),
+        ("M13",  "pfet",         "D=XM   G=XM   S=VDD  B=VDD",  30,   3,   4,    "mirror diode, low overdrive for X headroom, short L for a mirror pole near 50 MHz"),
+        ("M14",  "pfet",         "D=X    G=XM   S=VDD  B=VDD",  30,   3,   4,    "mirror output"),
         ("M15",  "nfet",         "D=T2   G=NB   S=VSS  B=VSS",  20,   4,   4,    "stage-2 tail, four units (40 uA)"),
     ],
     "sb_output": [
@@ -70,7 +70,7 @@ DEVICES = {
     ],
     "sb_comp": [
         # name   kind            pins                           W     L    nf    reason
-        ("CC",   "cap_mim_m3_1", "c0=X   c1=N1A",               38,   38,  None, "Miller capacitor, about 2.9 pF"),
+        ("CC",   "cap_mim_m3_1", "c0=X   c1=N1A",               30,   30,  None, "Miller capacitor, about 1.8 pF, for 5.6 MHz at tt"),
     ],
 }
 
