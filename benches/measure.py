@@ -240,9 +240,19 @@ def measure_loop(args):
     log_f = math.log(frequency[k]) + share * (math.log(frequency[k + 1]) - math.log(frequency[k]))
     crossing_phase = phase[k] + share * (phase[k + 1] - phase[k])
 
+    # gain margin at the first fall of the phase through -180 degrees
+    limit = -math.pi
+    below = np.flatnonzero((phase[:-1] > limit) & (phase[1:] <= limit))
+    if below.size == 0:
+        raise MeasureError("loop.dat: the phase never falls through -180 degrees")
+    j = below[0]
+    share = (phase[j] - limit) / (phase[j] - phase[j + 1])
+    log_m = math.log(magnitude[j]) + share * (math.log(magnitude[j + 1]) - math.log(magnitude[j]))
+
     return [("gain_db", dc_gain_db(magnitude)),
             ("gbw_mhz", math.exp(log_f) / 1e6),
-            ("pm_deg",  180 + math.degrees(crossing_phase))]
+            ("pm_deg",  180 + math.degrees(crossing_phase)),
+            ("gm_db",   -20 * log_m / math.log(10))]
 
 
 # ------------------------------------------------------------------

@@ -80,8 +80,9 @@ def loop_gain(frequency, dc, poles):
 
 
 def test_loop_two_pole(bench, run):
+    # a third pole far out gives the phase its -180 degree crossing
     dc, p1, p2 = 1e4, 1e3, 10e6
-    write_table(bench, "loop.dat", loop_gain(np.logspace(0, 9, 451), dc, (p1, p2)))
+    write_table(bench, "loop.dat", loop_gain(np.logspace(0, 12, 601), dc, (p1, p2, 1e11)))
 
     # |T| = 1 solved as a quadratic in f squared
     a, b, c = 1 / (p1 * p2) ** 2, 1 / p1 ** 2 + 1 / p2 ** 2, 1 - dc ** 2
@@ -94,6 +95,21 @@ def test_loop_two_pole(bench, run):
     assert figures["gbw_mhz"] == pytest.approx(unity / 1e6, rel=2e-3)
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.2)
     assert 45 < margin < 60
+
+
+def test_loop_gain_margin_three_poles(bench, run):
+    # three equal poles: the phase is -180 degrees at sqrt(3) p, where |T| = dc / 8
+    dc, pole = 3.0, 1e6
+    write_table(bench, "loop.dat", loop_gain(np.logspace(3, 9, 601), dc, (pole,) * 3))
+    code, figures, _ = run(bench, "loop")
+    assert code == 0
+    assert figures["gm_db"] == pytest.approx(20 * math.log10(8 / dc), abs=0.02)
+
+
+def test_loop_gain_margin_needs_phase_crossing(bench, run):
+    write_table(bench, "loop.dat", loop_gain(np.logspace(0, 9, 451), 1e4, (1e3, 10e6)))
+    code, figures, err = run(bench, "loop")
+    assert code == 2 and not figures and "-180" in err
 
 
 def test_loop_without_unity_crossing(bench, run):
