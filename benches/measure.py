@@ -310,30 +310,30 @@ def measure_cmrr(args):
 # Offset, supply current and tracking
 # ------------------------------------------------------------------
 
-def measure_offset(args):
+def windowed(args, name, columns, signal):
+    """Last --window seconds of one signal of a transient table."""
     require_alive(args.dir)
-    table = read_table(args.dir, "offset.dat", ("time", "vin", "vout"))
-    check_time(table["time"], "offset.dat")
-    span, (error,) = last_window(table["time"], args.window, "offset.dat",
-                                 table["vout"] - table["vin"])
+    table = read_table(args.dir, name, ("time",) + columns)
+    check_time(table["time"], name)
+    span, (values,) = last_window(table["time"], args.window, name, signal(table))
+    return span, values
+
+
+def measure_offset(args):
+    span, error = windowed(args, "offset.dat", ("vin", "vout"),
+                           lambda table: table["vout"] - table["vin"])
     return [("vos_mv", time_mean(span, error) * 1e3)]
 
 
 def measure_supply(args):
-    require_alive(args.dir)
-    table = read_table(args.dir, "supply.dat", ("time", "isup"))
-    check_time(table["time"], "supply.dat")
-    span, (current,) = last_window(table["time"], args.window, "supply.dat",
-                                   table["isup"])
+    span, current = windowed(args, "supply.dat", ("isup",),
+                             lambda table: table["isup"])
     return [("iq_ma", time_mean(span, current) * 1e3)]
 
 
 def measure_track(args):
-    require_alive(args.dir)
-    table = read_table(args.dir, "track.dat", ("time", "vin", "vout"))
-    check_time(table["time"], "track.dat")
-    _, (error,) = last_window(table["time"], args.window, "track.dat",
-                              table["vout"] - table["vin"])
+    _, error = windowed(args, "track.dat", ("vin", "vout"),
+                        lambda table: table["vout"] - table["vin"])
     return [("err_mv", float(np.max(np.abs(error))) * 1e3)]
 
 

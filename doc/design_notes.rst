@@ -70,7 +70,7 @@ a fold still shows.
 The differential input moves by about 80 nV for a 100 mV common-mode step,
 below the seven digits of ngspice's print. The cmrr bench writes its data
 with ten digits and runs its DC points at reltol = 1e-6, so the worst of 50
-seeds is resolved (111 dB at tt).
+seeds is resolved (106.9 dB at tt in the sign-off run of CI).
 
 8. Supply ramp parameter out of reach of the control script
 -----------------------------------------------------------
