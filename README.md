@@ -93,7 +93,7 @@ Other targets are listed below.
 | Target            | What it does |
 |-------------------|--------------|
 | `make signoff`    | `signoff run` of signoff/slope_buffer.toml, every row at every corner, with the planted fault |
-| `make dead-bias`  | plants the start-up fault in a copy, runs every bench at tt and records that none printed a figure (doc/runs/dead_bias.rst) |
+| `make dead-bias`  | plants the start-up fault in a copy, runs every bench at tt and records that none printed a figure (the Dead-bias record in doc/runs) |
 | `make optable`    | operating-point tables at tt and ss_cold (doc/runs/) |
 | `make plots`      | the plots below, from the runs of `make typical` |
 | `make schematics` | types out the xschem cells from the device table |
@@ -236,4 +236,5 @@ prints. The Verilog-A model and its bench are not built, so the model_gain row h
 The core (sb_core) is not drawn yet, so every figure above comes from the schematic with
 estimated wire and well loads, and the open-loop gain is not yet shown with the extracted
 core. The datasheet, the model fault and the layout fault come with those parts. The design
-review table is doc/design_review.rst and the design notes are doc/design_notes.rst.
+review table and the design notes are kept as the documents Design review and Design
+notes in doc/.
