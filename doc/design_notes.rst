@@ -117,8 +117,8 @@ fell to 24 degrees, because N1B carries no Miller capacitor and its shunt
 made a pole near 120 kHz, so the shunts were removed. The fix lowers the
 plateau instead. M1 and M2 go from W/L = 10 to 2.5 at the same 40 um2
 (gm1 = 68 uS, plateau 0.34 at tt), M13 and M14 go from 40 um by 4 um to
-30 um by 3 um, and Cc from 2.9 pF to 1.8 pF to hold the crossover. Loop bench
-runs of the schematic at the three corners then gave 6.6 to 7.5 dB of gain
-margin, 81 to 88 degrees of phase margin and 65.3 to 69.9 dB of open-loop
-gain. The cost is about 6 dB of open-loop gain and an offset 3-sigma of
+30 um by 3 um, and Cc from 2.9 pF to 1.8 pF to hold the crossover. The
+sign-off run of CI on the schematic then gave 6.5 to 7.2 dB of gain margin,
+81 to 88 degrees of phase margin and 65.3 to 69.9 dB of open-loop gain over
+the three corners. The cost is about 6 dB of open-loop gain and an offset 3-sigma of
 6.5 mV instead of 5.4 mV (offset bench, 50 seeds at tt).
