@@ -173,21 +173,22 @@ def follow_check_index(table, k):
 def check_alive(table, name):
     """OUT must follow IN while IN is held away from mid-supply, and the quiescent
     current is judged at the last sample, after IN has come back to mid-supply.
-    The load current that OUT sources comes through VDD too, so it is taken out."""
+    The load current that OUT sources comes through VDD too, so it is taken out.
+    Returns the sample at which following was judged."""
     vdd     = table["vdd"][-1]
     current = table["isup"][-1] - max(table["iload"][-1], 0.0)
     last    = len(table["time"]) - 1
     k       = follow_index(table)
+    j       = None if k is None else follow_check_index(table, k)
 
     reasons = []
     if k is None:
         reasons.append(f"IN never differs from mid-supply by {LIVE_INPUT_AWAY:.4g} V, "
                        f"so following cannot be shown")
-    elif follow_check_index(table, k) is None:
+    elif j is None:
         reasons.append(f"IN is held away from mid-supply for less than "
                        f"{LIVE_FOLLOW_LEAD * 1e6:.4g} us, so following cannot be shown")
     else:
-        j = follow_check_index(table, k)
         vin, vout = table["vin"][j], table["vout"][j]
         if abs(vout - vin) > LIVE_FOLLOW_MAX:
             reasons.append(f"OUT {vout:.4g} V is {abs(vout - vin):.4g} V from "
@@ -200,6 +201,7 @@ def check_alive(table, name):
                        f"is below {LIVE_CURRENT_MIN * 1e3:.4g} mA")
     if reasons:
         raise NoFigure(f"dead: {name} at VDD {vdd:.4g} V: " + ", and ".join(reasons))
+    return j
 
 
 def require_alive(folder):
@@ -386,8 +388,7 @@ def measure_startup(args):
     """The run holds IN at 0.55 VDD, then returns it to mid-supply for the
     current test; only the part up to that return is timed."""
     table = read_table(args.dir, "startup.dat", LIVE_COLUMNS)
-    check_alive(table, "startup.dat")
-    end = follow_check_index(table, follow_index(table)) + 1
+    end = check_alive(table, "startup.dat") + 1
     time, vdd = table["time"][:end], table["vdd"][:end]
     check_time(time, "startup.dat")
 
