@@ -8,12 +8,12 @@
 xbias  VDD VSS NB  PB                   sb_bias
 
 * input pair, Lee load, followers, second stage
-xcore  VDD VSS INP INN NB PB N1A X      sb_core
+xcore  VDD VSS INP INN NB N1A X         sb_core
 
 * string and push-pull followers
-xout   VDD VSS X   OUT NB PB            sb_output
+xout   VDD VSS X   OUT NB               sb_output
 
-* Miller capacitor from X back to the N1A Lee node
-xcomp  X   N1A                          sb_comp
+* Miller capacitor and series resistor from X back to the N1A Lee node
+xcomp  X   N1A VSS                      sb_comp
 
 .ends slope_buffer
