@@ -30,6 +30,8 @@ CMRR_HOLD_MAX    = 1e-3      # V of OUT drift between rows
 LEE_LEVELS       = 501
 LEE_LOW_SHARE    = 0.02
 LEE_HIGH_SHARE   = 0.98
+LEE_REVERSAL_MAX = 5e-6      # V at the input, 15 times its Newton tolerance in the bench
+LEE_END_SLACK    = 0.01      # of the span that the down sweep may stop short
 
 STEP_TAIL_SHARE  = 0.10      # end of each interval that sets the final value
 STEP_LEAVE_SHARE = 0.01      # of the step height, marks where an edge begins
@@ -363,21 +365,77 @@ def first_crossings(x, y, levels, chunk=64):
     return np.concatenate(found)
 
 
-def measure_lee(args):
-    require_alive(args.dir)
-    up = read_table(args.dir, "lee_up.dat", ("vd", "y"))
-    down = read_table(args.dir, "lee_dn.dat", ("vd", "y"))
+def split_sweep(table, name):
+    """Up and down halves of a transient triangle, split at its peak."""
+    check_time(table["time"], name)
+    vd, y = table["vd"], table["y"]
+    peak = int(np.argmax(vd))
+    if peak == 0 or peak == len(vd) - 1:
+        raise MeasureError(f"{name}: the sweep does not run up and then down")
+    span = vd[peak] - vd[0]
+    if vd[-1] > vd[0] + LEE_END_SLACK * span:
+        raise MeasureError(f"{name}: the down sweep stops at {vd[-1]:.4g} V, "
+                           f"short of the {vd[0]:.4g} V where the up sweep began")
+    return (vd[:peak + 1], y[:peak + 1]), (vd[peak:], y[peak:])
 
-    low = max(up["y"].min(), down["y"].min())
-    high = min(up["y"].max(), down["y"].max())
+
+def trace_gap(up, down):
+    """Largest input-referred gap between two traced curves, in V."""
+    low = max(up[1].min(), down[1].min())
+    high = min(up[1].max(), down[1].max())
     if not high > low:
         raise MeasureError("lee: the up and down sweeps share no output range")
     levels = np.linspace(low + LEE_LOW_SHARE * (high - low),
                          low + LEE_HIGH_SHARE * (high - low), LEE_LEVELS)
+    gap = np.abs(first_crossings(*up, levels) - first_crossings(*down, levels))
+    return float(gap.max())
 
-    gap = np.abs(first_crossings(up["vd"], up["y"], levels)
-                 - first_crossings(down["vd"], down["y"], levels))
-    return [("hysteresis_uv", float(gap.max()) * 1e6)]
+
+def trace_distance(up, down):
+    """Largest output distance between two traced curves at equal input, in V."""
+    order = np.argsort(down[0], kind="stable")
+    vd, y = down[0][order], down[1][order]
+    inside = (up[0] >= vd[0]) & (up[0] <= vd[-1])
+    if not inside.any():
+        raise MeasureError("lee: the up and down sweeps share no input range")
+    return float(np.max(np.abs(up[1][inside] - np.interp(up[0][inside], vd, y))))
+
+
+def reversal(vd, y):
+    """Largest move of the input against the direction from its first point
+    to its last along the DC curve, which is swept in N1A - N1B, and the
+    output where that move ends."""
+    direction = np.sign(vd[-1] - vd[0])
+    if direction == 0:
+        raise MeasureError("lee_dc.dat: the input ends where it starts")
+    falling = -direction * vd
+    back = falling - np.minimum.accumulate(falling)
+    k = int(np.argmax(back))
+    return float(back[k]), float(y[k])
+
+
+def lee_curves(folder):
+    """Gap and distance of the traced curves, and the reversal of the DC curve."""
+    traced = read_table(folder, "lee_tran.dat", ("time", "vd", "y"))
+    dc = read_table(folder, "lee_dc.dat", ("vd", "y"))
+    up, down = split_sweep(traced, "lee_tran.dat")
+    back, where = reversal(dc["vd"], dc["y"])
+    return {"gap": trace_gap(up, down), "distance": trace_distance(up, down),
+            "reversal": back, "reversal_y": where}
+
+
+def measure_lee(args):
+    require_alive(args.dir)
+    curves = lee_curves(args.dir)
+    if curves["reversal"] > LEE_REVERSAL_MAX:
+        raise NoFigure(f"lee: the input of the DC curve turns back by "
+                       f"{curves['reversal'] * 1e6:.4g} uV up to "
+                       f"N1A - N1B = {curves['reversal_y'] * 1e3:.4g} mV "
+                       f"(limit {LEE_REVERSAL_MAX * 1e6:.4g} uV), so the first stage "
+                       f"latches; the traced curves lie {curves['gap'] * 1e6:.4g} uV "
+                       f"apart at the input and {curves['distance'] * 1e3:.4g} mV "
+                       f"at N1A - N1B")
+    return [("hysteresis_uv", curves["gap"] * 1e6)]
 
 
 # ------------------------------------------------------------------

@@ -233,14 +233,41 @@ def test_track_largest_error(bench, run, sign):
 # First-stage hysteresis
 # ------------------------------------------------------------------
 
-def write_lee(folder, up, down, sign=1):
-    vd = np.linspace(-1e-3, 1e-3, 2001)
-    write_table(folder, "lee_up.dat", {"vd": vd, "y": sign * up(vd)})
-    write_table(folder, "lee_dn.dat", {"vd": vd[::-1], "y": sign * down(vd[::-1])})
+LEE_WIDTH = 2e-4
+
+
+def write_lee(folder, up, down, sign=1, dc=None, stop=-1e-3):
+    """A triangle from -1 mV to 1 mV and back to stop, and a DC curve swept in
+    the output whose input defaults to the inverse of a sound stage."""
+    rise = np.linspace(-1e-3, 1e-3, 2001)
+    fall = np.linspace(1e-3, stop, 2001)[1:]
+    time = np.arange(rise.size + fall.size) * 1e-3
+    y = np.concatenate((up(rise), down(fall)))
+    write_table(folder, "lee_tran.dat", {"time": time, "vd": np.concatenate((rise, fall)),
+                                         "y": sign * y})
+    output = np.linspace(-0.99, 0.99, 2001)
+    vd = dc(output) if dc else -LEE_WIDTH * np.arctanh(output)
+    write_table(folder, "lee_dc.dat", {"vd": vd, "y": sign * output})
+
+
+def shifted(shift):
+    return lambda vd: -np.tanh((vd - shift(vd)) / LEE_WIDTH)
+
+
+def sided(left, right):
+    """Shift of left on the negative side and right on the positive side."""
+    return lambda vd: left + (right - left) * 0.5 * (1 + np.tanh(vd / 1e-4))
+
+
+def s_curve(reversal):
+    """Input vd = A (p y - y^3) with p = 0.3 turns back by 0.4 sqrt(0.1) A
+    between the bends at y = -0.316 and 0.316, and falls overall."""
+    amplitude = reversal / (0.4 * math.sqrt(0.1))
+    return lambda y: amplitude * (0.3 * y - y ** 3)
 
 
 def test_lee_identical_curves(bench, run):
-    curve = lambda vd: np.tanh(vd / 2e-4)  # noqa: E731
+    curve = shifted(lambda vd: 0.0)
     write_lee(bench, curve, curve)
     code, figures, _ = run(bench, "lee")
     assert code == 0
@@ -248,12 +275,24 @@ def test_lee_identical_curves(bench, run):
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_lee_shifted_curves(bench, run, sign):
-    write_lee(bench, lambda vd: np.tanh((vd - 15e-6) / 2e-4),
-              lambda vd: np.tanh((vd + 15e-6) / 2e-4), sign)
+@pytest.mark.parametrize("lag", [15e-6, -15e-6])
+def test_lee_shifted_curves(bench, run, sign, lag):
+    write_lee(bench, shifted(lambda vd: lag), shifted(lambda vd: -lag), sign)
     code, figures, _ = run(bench, "lee")
     assert code == 0
     assert figures["hysteresis_uv"] == pytest.approx(30.0, abs=0.5)
+
+    curves = measure.lee_curves(bench)
+    assert curves["distance"] == pytest.approx(2 * math.tanh(15e-6 / LEE_WIDTH), rel=1e-3)
+    assert curves["reversal"] == 0.0
+
+
+@pytest.mark.parametrize("left, right", [(10e-6, 40e-6), (40e-6, 10e-6)])
+def test_lee_worst_side(bench, run, left, right):
+    write_lee(bench, shifted(sided(left, right)), shifted(lambda vd: 0.0))
+    code, figures, _ = run(bench, "lee")
+    assert code == 0
+    assert figures["hysteresis_uv"] == pytest.approx(40.0, abs=0.5)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -264,6 +303,56 @@ def test_lee_fold(bench, run, sign):
     code, figures, _ = run(bench, "lee")
     assert code == 0
     assert figures["hysteresis_uv"] == pytest.approx(200.0, abs=3.0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lee_reversal_known(bench, sign):
+    curve = shifted(lambda vd: 0.0)
+    write_lee(bench, curve, curve, sign, dc=s_curve(20e-6))
+    curves = measure.lee_curves(bench)
+    assert curves["reversal"] == pytest.approx(20e-6, rel=1e-3)
+    assert curves["reversal_y"] == pytest.approx(sign * math.sqrt(0.1), abs=2e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lee_reversing_dc_curve_prints_no_figure(bench, run, sign):
+    curve = shifted(lambda vd: 0.0)
+    write_lee(bench, curve, curve, sign, dc=s_curve(20e-6))
+    code, figures, err = run(bench, "lee")
+    assert code == 0 and not figures
+    assert "latches" in err and "turns back by 20 uV" in err
+
+
+def test_lee_small_reversal_passes(bench, run):
+    curve = shifted(lambda vd: 0.0)
+    write_lee(bench, curve, curve, dc=s_curve(2e-6))
+    code, figures, _ = run(bench, "lee")
+    assert code == 0 and "hysteresis_uv" in figures
+
+
+@pytest.mark.parametrize("damage", ["no tran file", "no dc file", "garbled line", "no down sweep",
+                                    "short down sweep", "time backwards", "flat dc curve"])
+def test_lee_broken_data_fails(bench, run, damage):
+    curve = shifted(lambda vd: 0.0)
+    write_lee(bench, curve, curve, stop=0.5e-3 if damage == "short down sweep" else -1e-3,
+              dc=(lambda y: 0 * y) if damage == "flat dc curve" else None)
+    traced = bench / "lee_tran.dat"
+    lines = traced.read_text().splitlines()
+    if damage == "no tran file":
+        traced.unlink()
+    elif damage == "no dc file":
+        (bench / "lee_dc.dat").unlink()
+    elif damage == "garbled line":
+        lines[300] = lines[300][:20] + "x#" + lines[300][22:]
+    elif damage == "no down sweep":
+        lines = lines[:2002]
+    elif damage == "time backwards":
+        lines[300], lines[301] = lines[301], lines[300]
+    if damage in ("garbled line", "no down sweep", "time backwards"):
+        traced.write_text("\n".join(lines) + "\n")
+
+    code, figures, err = run(bench, "lee")
+    assert code == 2 and not figures and err.startswith("error:")
 
 
 # ------------------------------------------------------------------

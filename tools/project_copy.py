@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# project_copy.py   copies of the project for planted runs
+# ------------------------------------------------------------------
+
+import shlex
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run(command, folder, log):
+    with open(log, "a", encoding="utf-8") as handle:
+        handle.write(f"$ {shlex.join(command)}\n")
+        handle.flush()
+        return subprocess.run(command, cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT).returncode
+
+
+def make_copy(copy, log, targets, patch=None):
+    """The tracked files in a fresh folder, with a patch applied, and the
+    make targets built there. Stops the calling tool on any failure."""
+    tool = Path(sys.argv[0]).stem
+    if copy.exists():
+        shutil.rmtree(copy)
+    files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, check=True,
+                           capture_output=True).stdout.decode().split("\0")
+    for name in filter(None, files):
+        target = copy / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / name, target)
+
+    if patch is not None:
+        with open(ROOT / patch, "rb") as handle:
+            applied = subprocess.run(["patch", "-p1"], cwd=copy, stdin=handle,
+                                     capture_output=True)
+        if applied.returncode != 0:
+            sys.exit(f"{tool}: {patch} does not apply: {applied.stdout.decode()}")
+    if run(["make", *targets], copy, log) != 0:
+        sys.exit(f"{tool}: make {' '.join(targets)} failed in {copy}, see {log}")
