@@ -10,7 +10,8 @@ export PDK_ROOT
 CELLS    := sb_bias sb_core sb_output sb_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: deps schematics netlist test typical signoff dead-bias optable plots clean
+.PHONY: deps schematics netlist layout layout-image test typical signoff dead-bias crossings \
+        lee-latch optable plots clean
 
 BENCHES  := loop swing cmrr offset lee startup supply step track
 CONFIG   := signoff/slope_buffer.toml
@@ -56,6 +57,30 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	    { echo "$@: port line is not '.subckt $* $$ports'"; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Layout of the core, drawn by a Magic script
+# ------------------------------------------------------------------------------
+
+MAGIC    ?= magic
+KLAYOUT  ?= klayout
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/sb_core.gds
+
+# Magic runs in build/layout, where it writes the .mag files of the core and
+# its device cells. A script that stops early leaves no GDS.
+build/layout/sb_core.gds: layout/sb_core.tcl
+	@mkdir -p build/layout
+	@rm -f build/layout/*.mag $@
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sb_core.tcl \
+	    < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s $@ || { cat build/layout/magic.log; echo "$@: Magic wrote no GDS"; exit 1; }
+
+layout-image: build/layout/sb_core.gds
+	@mkdir -p doc/img
+	$(KLAYOUT) -zz -rd gds=build/layout/sb_core.gds -rd png=doc/img/sb_core_layout.png \
+	    -r layout/layout_image.py
+
+# ------------------------------------------------------------------------------
 # Tests and benches
 # ------------------------------------------------------------------------------
 
@@ -63,7 +88,7 @@ test: deps netlist
 	$(PYTHON) -m pytest -q tests
 
 # Every bench at typical, through signoff sim, then one table of the rows.
-typical: deps netlist
+typical: deps netlist layout
 	@rm -f build/typical.md
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -72,12 +97,21 @@ typical: deps netlist
 	    --out build/typical.md
 	@cat build/typical.md
 
-signoff: deps netlist
+signoff: deps netlist layout
 	signoff run $(CONFIG)
 
-# The start-up fault planted in a copy; every bench must print no figure.
+# The start-up fault planted in a copy; no bench but startup may print a figure.
 dead-bias: deps netlist
 	$(PYTHON) tools/dead_bias.py
+
+# Shortest benches at every crossing of the specification's ranges, and the
+# mismatch rows at the slow and fast corners; the record keeps every miss.
+crossings: deps netlist layout
+	$(PYTHON) tools/crossings.py --out doc/runs/crossings.rst
+
+# Lee cross devices widened past the diodes in copies; outside CI.
+lee-latch: deps
+	$(PYTHON) tools/lee_latch.py --samples 3
 
 optable: deps netlist
 	$(PYTHON) tools/optable.py --corner tt --netlist $(NETLISTS) --top spice/slope_buffer.spice \
@@ -90,11 +124,11 @@ SIMS := build/signoff
 plots: deps
 	@mkdir -p doc/img
 	$(PYTHON) tools/plots.py bode --data $(SIMS)/slope_buffer.sim.loop/spec/loop/tt/loop.dat \
-	    --out doc/img/bode_tt.png --title "Loop gain at tt, schematic (loop bench, signoff sim)"
+	    --out doc/img/bode_tt.png --title "Loop gain at tt, extracted core (loop bench, signoff sim)"
 	$(PYTHON) tools/plots.py step --data $(SIMS)/slope_buffer.sim.step/spec/step/tt/step.dat \
-	    --out doc/img/step_tt.png --title "1 V steps at tt, schematic (step bench, signoff sim)"
+	    --out doc/img/step_tt.png --title "1 V steps at tt, extracted core (step bench, signoff sim)"
 	$(PYTHON) tools/plots.py startup --data $(SIMS)/slope_buffer.sim.startup/spec/startup/tt_ramp_us_1/startup.dat \
-	    --out doc/img/startup_tt.png --title "Start-up, 1 us ramp at tt, schematic (startup bench, signoff sim)"
+	    --out doc/img/startup_tt.png --title "Start-up, 1 us ramp at tt, extracted core (startup bench, signoff sim)"
 
 # ------------------------------------------------------------------------------
 # Housekeeping
