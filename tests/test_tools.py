@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_tools.py   checks of the optable and plots report tools
+# test_tools.py   checks of the report tools
 # ------------------------------------------------------------------
 
 import sys
@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
+import crossings
 import optable
 import plots
 
@@ -159,3 +160,59 @@ def test_bode_margin(tmp_path):
     image = tmp_path / "bode.png"
     assert plots.main(["bode", "--data", str(data), "--out", str(image), "--title", "bode"]) == 0
     assert 0 < image.stat().st_size < 100_000
+
+
+# ------------------------------------------------------------------
+# crossings record
+# ------------------------------------------------------------------
+
+TABLE = """\
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Open-loop DC gain | at least 60 | 58.5 | dB | ff_hot_4v5 | 58.5 | 58.5 | missed |
+| Largest \\|OUT - IN\\| | at most 10 | 1.43 | mV | sf_cold | 1.43 | 1.43 | met |
+"""
+
+
+def test_crossings_table_rows_and_escaped_bars(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE)
+    rows = crossings.read_table(path)
+    assert [row["Status"] for row in rows] == ["missed", "met"]
+    assert rows[0]["Worst"] == "58.5" and rows[0]["Where"] == "ff_hot_4v5"
+    assert rows[1]["Row"] == "Largest |OUT - IN|"
+
+
+def test_crossings_record_lists_misses(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE)
+    rows = crossings.read_table(path)
+    corners = {"ff_hot_4v5": {"process": "ff", "vdd": 4.5, "temp": 85,
+                              "res": "low", "cap": "low"}}
+    runs = [("ff_hot_4v5", ["signoff", "sim"], 0, rows, ["extracted"])]
+    misses, failed = crossings.write_record(tmp_path / "x.rst", runs, corners, "now")
+    assert [row["Row"] for _, row in misses] == ["Open-loop DC gain"] and not failed
+
+    rows[1]["Status"] = "not measured"
+    misses, failed = crossings.write_record(tmp_path / "x.rst", runs, corners, "now")
+    assert [row["Row"] for _, row in failed] == ["Largest |OUT - IN|"]
+    text = (tmp_path / "x.rst").read_text()
+    assert "ff_hot_4v5: Open-loop DC gain, 58.5 dB (missed" in text
+    assert crossings.corner_words(corners, "ff_hot_4v5") == "ff, 4.5 V, 85 C, R low, C low"
+
+
+@pytest.mark.parametrize("text", ["", "no table here\n",
+                                  TABLE.replace("| Status |", "| State |"),
+                                  TABLE + "| a | b |\n"])
+def test_crossings_table_garbled_fails(tmp_path, text):
+    path = tmp_path / "table.md"
+    path.write_text(text)
+    with pytest.raises(crossings.RecordError):
+        crossings.read_table(path)
+
+
+def test_crossings_table_missing_fails(tmp_path):
+    with pytest.raises(crossings.RecordError):
+        crossings.read_table(tmp_path / "absent.md")
+    with pytest.raises(crossings.RecordError):
+        crossings.corner_words({}, "no_such_corner")

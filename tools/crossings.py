@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# crossings.py   shortest benches at the corner crossings
+# ------------------------------------------------------------------
+"""Run the shortest benches once at every crossing of the specification's
+ranges, and the mismatch rows at the slow and fast corners, then write the
+record with every row's status, misses included."""
+
+import argparse
+import datetime
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from project_copy import ROOT, run
+
+CONFIG = "crossings/crossings.toml"
+LIMITS = "signoff/slope_buffer.limits.toml"
+
+BLOCK_BENCHES = ["loop", "startup", "supply", "swing", "step", "track"]
+MISMATCH_BENCHES = ["offset", "lee"]
+MISMATCH_CORNERS = ["ss_cold", "ff_hot"]
+MISMATCH_SAMPLES = 50
+
+CROSSINGS = ["ss_cold", "ss_cold_5v5", "ss_cold_rc_low",
+             "ff_hot", "ff_hot_4v5", "ff_hot_rc_high",
+             "sf_cold", "fs_cold", "sf_hot", "fs_hot"]
+
+CELL_SPLIT = re.compile(r"(?<!\\)\|")
+
+
+class RecordError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------
+# Reading the runs
+# ------------------------------------------------------------------
+
+def read_table(path):
+    """Rows of a spec/table.md, each a dict keyed by the header."""
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    lines = [line.strip() for line in path.read_text(encoding="utf-8").splitlines()
+             if line.strip().startswith("|")]
+    if len(lines) < 3:
+        raise RecordError(f"{path} holds no table rows")
+
+    def cells(line):
+        parts = CELL_SPLIT.split(line)
+        if len(parts) < 3 or parts[0].strip() or parts[-1].strip():
+            raise RecordError(f"{path}: not a table line: {line[:80]}")
+        return [part.strip().replace("\\|", "|") for part in parts[1:-1]]
+
+    header = cells(lines[0])
+    for needed in ("Row", "Limit", "Worst", "Unit", "Where", "Status"):
+        if needed not in header:
+            raise RecordError(f"{path}: no column {needed}")
+    rows = []
+    for line in lines[2:]:
+        values = cells(line)
+        if len(values) != len(header):
+            raise RecordError(f"{path}: {len(values)} cells where the header has {len(header)}")
+        rows.append(dict(zip(header, values)))
+    return rows
+
+
+def netlists(path):
+    """The netlist kinds that a values.csv names (schematic, extracted, ...)."""
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    lines = path.read_text(encoding="utf-8").splitlines()
+    if not lines or lines[0].split(",")[-1] != "netlist":
+        raise RecordError(f"{path}: no netlist column")
+    return sorted({line.rsplit(",", 1)[-1] for line in lines[1:] if line})
+
+
+def corner_words(corners, name):
+    corner = corners.get(name)
+    if corner is None:
+        raise RecordError(f"corner {name} is in neither {CONFIG} nor {LIMITS}")
+    words = [f"{corner['process']}", f"{corner['vdd']:g} V", f"{corner['temp']:g} C"]
+    if "res" in corner:
+        words.append(f"R {corner['res']}, C {corner['cap']}")
+    else:
+        words.append("R and C nominal")
+    return ", ".join(words)
+
+
+def load_corners():
+    corners = {}
+    for name in (LIMITS, CONFIG):
+        with open(ROOT / name, "rb") as handle:
+            for corner in tomllib.load(handle).get("corner", []):
+                corners[corner["name"]] = corner
+    return corners
+
+
+# ------------------------------------------------------------------
+# Running
+# ------------------------------------------------------------------
+
+def simulate(benches, corner, out, jobs, samples, log):
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner,
+               "-j", str(jobs), "--out", str(out)]
+    if samples is not None:
+        command += ["--samples", str(samples)]
+    return command, run(command, ROOT, log)
+
+
+# ------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------
+
+def rst_table(rows):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit",
+             "     - Figure", "     - Where", "     - Status"]
+    for row in rows:
+        figure = f"{row['Worst']} {row['Unit']}".strip() or "none"
+        lines += [f"   * - {row['Row']}", f"     - {row['Limit']}", f"     - {figure}",
+                  f"     - {row['Where'] or '-'}", f"     - {row['Status']}"]
+    return lines
+
+
+def section(title, underline):
+    return [title, underline * len(title), ""]
+
+
+def write_record(path, runs, corners, started):
+    misses = [(label, row) for label, _, _, rows, _ in runs for row in rows
+              if row["Status"].startswith("missed")]
+    failed = [(label, row) for label, _, _, rows, _ in runs for row in rows
+              if not row["Status"].startswith(("met", "missed"))]
+    kinds = sorted({kind for *_, found in runs for kind in found})
+
+    text = ["..", "   " + "-" * 66, "   crossings.rst   block runs at the corner crossings",
+            "   " + "-" * 66, ""]
+    text += section("Corner crossings", "=")
+    text += [f"Written by tools/crossings.py (``make crossings``), started {started} UTC. "
+             f"Each block's shortest benches ({', '.join(BLOCK_BENCHES)}) ran once at "
+             f"every crossing below, and the offset and lee rows ran on their "
+             f"{MISMATCH_SAMPLES} seeds at {' and '.join(MISMATCH_CORNERS)}. "
+             f"Netlists as signoff reports them: {', '.join(kinds) or 'none reported'}, that "
+             f"is as {CONFIG} takes them from the sign-off configuration, in which a cell "
+             f"with a layout is simulated from its extraction. "
+             f"Each table is the spec table of that run, with every row's limit and status. "
+             f"Rows that the specification binds at typical alone (quiescent current and "
+             f"settling) are judged here at every crossing against the same limit.", ""]
+
+    text += section("1. Summary", "-")
+    if misses:
+        text += ["The rows below were missed, and stand as they were measured."]
+        text += [""] + [f"- {label}: {row['Row']}, {row['Worst']} {row['Unit']} "
+                        f"({row['Status']}, limit {row['Limit']})" for label, row in misses]
+    else:
+        text += ["Every row was met at every crossing."]
+    if failed:
+        text += ["", "These rows have no figure, because a run failed or printed none:", ""]
+        text += [f"- {label}: {row['Row']} ({row['Status']})" for label, row in failed]
+    text += [""]
+
+    text += section("2. Runs", "-")
+    for number, (label, command, code, rows, _) in enumerate(runs, 1):
+        text += section(f"2.{number}. {label}", "~")
+        text += [f"Command: ``{' '.join(command)}`` (exit {code}; signoff sim exits 1 "
+                 f"when a binding row is missed)." if code == 1 else
+                 f"Command: ``{' '.join(command)}`` (exit {code}).", ""]
+        text += rst_table(rows) + [""]
+    path.write_text("\n".join(text), encoding="utf-8")
+    return misses, failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="doc/runs/crossings.rst")
+    parser.add_argument("--work", default="build/crossings")
+    parser.add_argument("-j", "--jobs", type=int, default=8)
+    args = parser.parse_args(argv)
+
+    work = Path(args.work)
+    (ROOT / work).mkdir(parents=True, exist_ok=True)
+    log = ROOT / work / "crossings.log"
+    log.write_text("", encoding="utf-8")
+    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+
+    try:
+        corners = load_corners()
+        plan = [(f"{name} ({corner_words(corners, name)})", BLOCK_BENCHES, name, None)
+                for name in CROSSINGS]
+        plan += [(f"{name} mismatch, {MISMATCH_SAMPLES} seeds ({corner_words(corners, name)})",
+                  MISMATCH_BENCHES, name, MISMATCH_SAMPLES) for name in MISMATCH_CORNERS]
+
+        runs = []
+        for label, benches, corner, samples in plan:
+            out = work / (corner if samples is None else f"{corner}_mismatch")
+            print(f"crossings: {label}", flush=True)
+            command, code = simulate(benches, corner, out, args.jobs, samples, log)
+            rows = read_table(ROOT / out / "spec" / "table.md")
+            runs.append((label, command, code, rows, netlists(ROOT / out / "spec" / "values.csv")))
+
+        misses, failed = write_record(ROOT / args.out, runs, corners, started)
+    except RecordError as error:
+        print(f"crossings: {error} (log: {log})", file=sys.stderr)
+        return 2
+
+    print(f"crossings: {len(misses)} rows missed, {len(failed)} rows with no figure; "
+          f"record in {args.out}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
