@@ -61,8 +61,8 @@ point of this circuit's DC sweep takes about 38 Newton iterations instead of
 2. A uniform 20 uV sweep over 0.6 V then took about 70 s a run, and the lee
 row runs 150 times. The sweep variable was made cubic (20 uV steps at
 balance, 55 uV at 5 mV, 0.3 V at the ends), 2001 points a direction, which
-takes about 10 s a run. The up and down curves still share every point, so
-a fold still shows.
+takes about 10 s a run. The DC sweep was later replaced by a traced
+transient (note 12), because a DC sweep cannot show a latch as two curves.
 
 7. CMRR lost in printed digits
 ------------------------------
@@ -122,3 +122,208 @@ sign-off run of CI on the schematic then gave 6.5 to 7.2 dB of gain margin,
 81 to 88 degrees of phase margin and 65.3 to 69.9 dB of open-loop gain over
 the three corners. The cost is about 6 dB of open-loop gain and an offset 3-sigma of
 6.5 mV instead of 5.4 mV (offset bench, 50 seeds at tt).
+
+12. DC sweep blind to a latch
+-----------------------------
+
+With the Lee cross devices at 1.1 times the diodes (a planted copy), the up
+and down DC sweeps agreed within 0.13 uV at every point, because each point
+starts from the last and Newton follows the unstable middle branch both ways.
+The lee bench now traces the first stage with a slow transient triangle, in
+which the node capacitances pick a stable branch, and the 1.1 copy reads 14
+to 32 mV. A DC curve that turns back also gives no figure (note 25 gives its
+present form).
+
+13. False gaps from the solver tolerance
+----------------------------------------
+
+The first transient triangle read 250 uV on the sound amplifier, with gaps of
+random sign along the curve. At the default reltol of 1e-3, Newton stops
+within about 4 mV on the 4 to 5 V Lee nodes. With reltol = 1e-6 and
+vntol = 1e-12 the gaps take the sign of a lag and fall to about 1.5 uV at tt,
+at no extra run time.
+
+14. Miller lag at balance
+-------------------------
+
+Where X is linear in open loop, the Miller loop slows N1A to a time constant
+of about 74 us at tt, so the traced curves part by twice the sweep rate times
+that time constant. The sweep was shaped as vd = 10 mV sinh(k U), which holds
+about 10 mV/s over the ±10 mV that every seed's balance point falls in, with
+8 s a direction. The gap of a sound stage is then 1.1 to 2.4 uV over the 150
+runs of the row at tt (schematic), and a run takes about 4 s on one core.
+
+15. Unsettled start of the traced sweep
+---------------------------------------
+
+After a 20 us hold at -0.3 V the up trace started 11 mV away from the down
+trace, because the off side of the Lee load runs at nanoamperes there and
+settles in about 100 us. The hold before the triangle is now 1 ms.
+
+16. Gain margin under 7 dB at every corner
+------------------------------------------
+
+The amplifier of note 11 met the phase margin row with 81 to 88 degrees, but
+its loop gain fell only from -1.8 to -6.3 dB between 10 and 30 MHz at ff_hot
+while the phase reached -180 degrees near 30 MHz, which left 6.5 to 7.2 dB of
+gain margin. Each candidate was measured with the loop bench on the schematic
+at tt and ff_hot (``signoff sim``), and the table gives the gain margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Gain margin (dB)
+     - Phase margin (deg)
+     - GBW (MHz)
+   * - As it was
+     - 6.9 / 6.5
+     - 84.9 / 81.5
+     - 5.65 / 7.50
+   * - Shunt 3.6 pF (2 Cc) on each Lee node
+     - 8.9 / 8.3
+     - 43.0 / 41.0
+     - 4.90 / 6.37
+   * - Cc driven from OUT as the buffered copy of X
+     - oscillates
+     - none
+     - none
+   * - Cc from OUT, plus 1.25 pF at X
+     - 4.1 / 3.9
+     - 85.7 / 81.5
+     - 8.4 / 11.0
+   * - Lower plateau, M1 and M2 at 6.7 um by 6 um
+     - 10.7 / 10.4
+     - 87.5 / 85.6
+     - 3.43 / 4.47
+   * - Lower crossover, Cc of 42 um by 42 um
+     - 8.9 / 8.6
+     - 94.0 / 92.1
+     - 2.76 / 3.64
+   * - Rz of 2 kOhm with the old mirror and followers
+     - 6.2 / 5.8
+     - 91.1 / 88.5
+     - 5.88 / 7.88
+   * - Chosen (below)
+     - 12.5 / 12.2
+     - 91.4 / 88.7
+     - 5.14 / 6.77
+
+With the crossover held, cutting gm1 by about 40 % moved the margin by only
+0.5 dB, so the Lee plateau was not the main limit. The poles near the 30 MHz
+phase crossing were: the mirror (about 47 MHz), the followers and the output.
+M13 and M14 went to 15 um by 1.5 um, M7 and M8 to 16 um by 0.5 um on 20 uA
+sinks, and a res_high_po resistor of about 1.7 kOhm was put in series with a
+1.9 pF Cc, which adds 0.4 to 0.8 dB once the mirror is fast. Lowering the
+plateau alone cost the stretch GBW at ss_cold, and the buffered Cc and the
+shunt capacitors lost phase margin.
+
+17. Output quiescent current off its drawn ratio
+------------------------------------------------
+
+M21 and M22 ran at 16 times the string current against a drawn 10, because
+the string diodes sat at a Vds of about 1 V while the output devices sat at
+VDD/2, and drain-induced barrier lowering counts at L = 0.5 um. M18 now takes
+its drain from VDD like M21, so it is a follower of X and the string feed M17
+is gone, and M19 and M22 moved to L = 1 um. The ratio is 14.0 against a drawn
+14.3 at tt and within 3 % at ss_cold and ff_hot, the output runs 289 uA and
+the supply current falls from 0.453 to 0.435 mA at tt (operating-point tables
+and supply bench, schematic).
+
+18. A dead bias escapes sooner without M17
+------------------------------------------
+
+With the start-up device disabled, the K = 4 multiplier still leaves its
+near-zero state slowly by leakage. Removing M17 took about 0.3 pF off PB, and
+the faulted copy then comes alive after about 128 us at tt on the 1 us ramp,
+where it stayed dead before. A copy with 0.3 pF added back on PB stayed dead,
+which confirms the cause. The startup row still fails under the fault, every
+other bench still sees the amplifier dead in its 20 us liveness run, and the
+product keeps its start-up device.
+
+19. Layout units stacked at the origin
+--------------------------------------
+
+The first layout script moved each unit with ``move by`` in micrometres,
+which Magic did not parse ("Coordinate value cannot be parsed: assuming 0"),
+so every unit landed at the origin and Magic dropped the duplicates without
+stopping. The script now computes each lower-left corner and uses
+``move to``, and ``snap internal``, which silently changed the units, was
+removed.
+
+20. Via1 enclosure errors on the generator's stripes
+----------------------------------------------------
+
+Magic's full rules reported 1760 "Metal1 overlap of Via1 < 0.03um in one
+direction" errors. The kit generator's drain and source stripes and gate
+contact bars are 0.23 um wide, narrower than the via1 landing, and Magic does
+not count a subcell's metal as the via's surround. A 0.32 um metal 1 pad is
+now painted in the top cell under every via1.
+
+21. Magic exits 0 after a script error
+--------------------------------------
+
+Run with its input from /dev/null, Magic exits 0 even when the Tcl script
+stops partway, so a broken script could leave an old GDS behind. ``make
+layout`` deletes the old GDS first and fails when no new one is written.
+
+22. Layout fault with no strap of its own
+-----------------------------------------
+
+With one gate strap for each Lee row, the gates of the cross devices could
+not be swapped without the diodes. The cross units now take their gates on
+the bottom contact bars, on a strap of their own, and the planted layout
+fault swaps the nets of those straps, so that M5 and M6 become diodes and
+LVS fails.
+
+23. Lee wiring above the estimate
+---------------------------------
+
+The first drawn core gave 83 fF from N1A and 99 fF from N1B to VDD, against
+the 30 fF estimated on the schematic, because the Lee straps and tracks run
+about 150 um. The two halves also differed by 10 %. The phase margin at
+ff_hot fell from 81.5 to 78.3 degrees and the gain did not move (loop bench,
+extracted core, before the recompensation of note 16).
+
+24. Lee array split across two rows
+-----------------------------------
+
+The first drawn Lee load put M3 and M5 in one row and M4 and M6 in the next,
+each gate-sharing pair interdigitated. A vertical gradient then went straight
+into the offset, because the two diodes sat in different rows. The load is
+now four rows in the order A, B, B, A of 1.6 um units, 10 diode and 9 cross
+units a row, so all four devices share one centroid and the ratio stays 18
+to 20 units by geometry. Each node now carries about 280 fF of wiring, and
+N1A and N1B differ by 2.3 % (extracted core).
+
+25. Second latch sign blind to short folds
+------------------------------------------
+
+The first form of the second sign swept the DC curve in the input and flagged
+an output that turned back by more than 1 mV. On the 1.02 copy it missed
+three of the seven latching runs (traced gaps of 0.95 to 1.5 mV, which the
+row still failed), because a DC sweep in the input jumps across a short fold
+instead of following it. The DC curve is now swept in N1A - N1B by a servo of
+gain 100 on the input, so each output has one solution and the input turns
+back by the width of the fold. On the planted copies that reversal agrees
+with the traced gap within 5 %, and an input that turns back by more than
+5 uV gives no figure (lee-latch record in doc/runs, schematic). The servo is
+a linear controlled source and stays inside the outputs that the input span
+reaches, found first by a two-point sweep. A tanh-limited servo took 38 s a
+run on the extracted core, because the kit's HSPICE-compatible mode slowed
+every DC point, and the linear one takes 12 s.
+
+26. Planted cross devices off the unit finger
+---------------------------------------------
+
+The lee-latch script first widened the cross devices at their own finger
+count, so after the Lee array was drawn in 1.6 um units the cross fingers of
+the 1.02 copy were 1.81 um wide against the diodes' 1.6 um. The model's
+narrow-width terms then moved the current ratio away from the planted one,
+and the bench showed no latch in any of the nine runs of that copy. The
+planted cross devices now take the diodes' finger count, so their fingers
+differ in width by the planted ratio alone. Two runs of the 1.02 copy (seeds
+1 and 3 at -40 C) still do not latch: their servo-swept DC curve does not
+turn back, and their traced gap of 49 uV is the lag of a stage near its
+latch point.
+

@@ -12,8 +12,10 @@ Design review
 The plan was reviewed before design work, and a second review of the plan
 followed. The table holds every finding that held for the plan, with its fix
 and the test or run that covers it now. R1 to R7 come from the first review and
-S1 from the second. Figures are from the schematic netlists unless a row says
-otherwise.
+S1 from the second. T1 to T5 come from a review of the whole amplifier, whose
+cases were measured with ``signoff sim`` on the schematic netlists at tt,
+ss_cold and ff_hot before the core was drawn. Figures are from the schematic
+netlists unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -72,8 +74,9 @@ otherwise.
        missed by a zero-crossing figure.
      - minor
      - The figure is the largest input-referred gap between the whole up and
-       down curves. Every Lee device is 173 um2 or more. Interdigitating the
-       gate-sharing pairs comes with the layout.
+       down curves, traced by a slow transient (T2). Every Lee device is
+       173 um2 or more, and each gate-sharing pair is interdigitated in the
+       drawn core.
      - lee_hysteresis row, 50 seeds at -40, 27 and 85 C (``signoff run``).
    * - R6
      - R_B and Cc corners move the crossover by -20 % and +30 %.
@@ -104,9 +107,72 @@ otherwise.
      - cmrr_worst and cmrr_median rows, 50 seeds at tt (``signoff run``);
        the gds term is an estimate and is not simulated.
 
+   * - T1
+     - Gain margin 6.5 dB at ff_hot and 6.9 dB at tt. Past the crossover the
+       loop gain stays within 2 to 6 dB of unity from 10 to 30 MHz while the
+       phase passes -180 degrees near 31.6 MHz, so the closed loop peaks by
+       about 5.6 dB and a small lift of the plateau eats the rest.
+     - serious
+     - The mirror (M13 and M14 at 15 um by 1.5 um) and the followers (M7 and
+       M8 at 16 um by 0.5 um, 20 uA sinks) were made faster, and a res_high_po
+       Rz of about 1.7 kOhm was put in series with a 1.9 pF Cc. Shunt
+       capacitors on the Lee nodes, a buffered Cc, a lower plateau and a
+       lower crossover were measured and rejected (design notes, section 16).
+     - gain_margin row (at least 10 dB, every corner) in the sign-off
+       configuration (``signoff run``); the gain_margin row at every crossing
+       (``make crossings``, crossings record in doc/runs).
+   * - T2
+     - With the Lee cross devices at 1.1 times the diodes the first stage
+       latches, but the lee row read 13.6 to 38 mV from a kink while the up
+       and down DC sweeps agreed within 0.13 uV: both followed the unstable
+       middle branch. A latch where the solver jumps at the same input both
+       ways would read zero and pass.
+     - serious
+     - The lee bench traces the curves with a slow transient triangle (8 s a
+       direction, supply started from zero, reltol 1e-6), in which the node
+       capacitances choose a stable branch. A DC first-stage curve, swept in
+       N1A - N1B by a servo on the input so that it has one solution at each
+       point, gives no figure when its input turns back by more than 5 uV,
+       so the row fails without relying on the solver's choice of branch.
+     - lee_hysteresis row, 50 seeds at -40, 27 and 85 C (``signoff run``);
+       ``make lee-latch`` (cross devices at 1.1 and 1.02 times the diodes,
+       three seeds at each temperature: every planted run that latches gave
+       no figure and two curves, and two runs of the 1.02 copy at -40 C do
+       not latch); lee tests in ``tests/test_measure.py``.
+   * - T3
+     - Supply current 0.258 mA at ss_cold, 0.453 mA at tt and 0.810 mA at
+       ff_hot, because M21 and M22 carried 16 times the string current
+       against a drawn 10 (drain-induced barrier lowering at L = 0.5 um with
+       the string diodes at 0.8 V and the outputs at VDD/2).
+     - minor
+     - M18 takes its drain from VDD like M21 (M17 removed), and M19 and M22
+       moved to L = 1 um. The drawn ratio is 14.3 and holds within 3 % at
+       the three corners (design notes, section 17).
+     - Operating-point tables at tt and ss_cold (``make optable``); quiescent
+       row at tt (``signoff run``); supply current at every corner in the
+       README from the supply bench.
+   * - T4
+     - sb_core had a port PB that no device in it used, and LVS matches
+       ports.
+     - minor
+     - PB was removed from sb_core and from its instance in the top level.
+     - ``make netlist`` checks every cell's port line; LVS of the drawn
+       core in ``signoff run`` of the drawn-core configuration.
+   * - T5
+     - Cc's metal 3 bottom plate (the second terminal of cap_mim_m3_1) sat
+       on N1A, the high-impedance node, where its plate capacitance to the
+       substrate would load the Lee stage once drawn.
+     - minor
+     - Cc was turned: the top plate is on N1A and the bottom plate on X,
+       the driven side. The loop bench at tt gave the same figures before
+       and after, because the kit's model carries no plate parasitic.
+     - ``tests/test_schematics.py`` reads the netlist's terminals against
+       the device table.
+
 2. Open
 -------
 
-No finding is open in the schematic. The parts that each review asks of the
-layout (interdigitated gate-sharing pairs, the cross-quad input pair) and of
-the model come with those parts and stand in the pending list.
+No finding is open. The parts that the reviews ask of the layout (the
+cross-quad input pair, the interdigitated gate-sharing Lee pairs in one
+common-centroid array) are drawn in sb_core. The model parts come with the
+model and stand in the pending list.

@@ -39,8 +39,9 @@ def main(argv=None):
         print(f"typical_table: {error}", file=sys.stderr)
         return 2
 
-    text = ["Rows at the typical corner, from `make typical` (signoff sim at tt on the",
-            "schematic netlists).", ""] + table
+    text = ["Rows at the typical corner, from `make typical` (signoff sim at tt, with",
+            "sb_core extracted from its layout and the other cells from their schematics).",
+            ""] + table
     Path(args.out).write_text("\n".join(text) + "\n", encoding="utf-8")
     return 0
 

@@ -5,35 +5,39 @@ slope-buffer is a 5 V class-AB unity-gain buffer for SKY130 mixed-signal chips. 
 5.5 V over -40 to 85 C. The input pair works into a Lee load, cross-coupled and
 diode-connected PMOS whose conductances cancel for differential signals and add for common
 mode, which gives high differential gain and a high CMRR from one stage. Every device is a
-g5v0d10v5 transistor, a res_high_po resistor or a cap_mim_m3_1 capacitor of the kit.
+g5v0d10v5 transistor, a res_high_po resistor or a cap_mim_m3_1 capacitor of the kit. The
+core of the amplifier is drawn in Magic, and every figure of the sign-off is simulated with
+that core extracted from its layout.
 
 ## 1. Block diagram
 
 The signal passes five blocks. Source followers drop the Lee nodes by one Vgs into a
 mirror-loaded second stage, whose output X drives a diode bias string and the gates of a
 common-drain push-pull output. A constant-gm beta multiplier with a start-up circuit biases
-every block, and the Miller capacitor runs from X back to the Lee node N1A.
+every block, and the Miller capacitor with its series resistor runs from X back to the Lee
+node N1A.
 
 ```
-             +------------------------------ sb_core ----------------------------------+
+             +--------------------------- sb_core (drawn) -----------------------------+
   INP  ----->| M1/M2 pair --> N1A,N1B --> M7/M8 followers --> M11/M12 pair --> X        |---+--> sb_output --> OUT
-  INN  ----->| (own p-well)   Lee load M3..M6   (deep n-well)   mirror M13/M14           |   |   string M17..M20,
+  INN  ----->| (own p-well)   Lee load M3..M6   (deep n-well)   mirror M13/M14           |   |   string M18..M20,
              +------------------------------------^--------------------------------------+   |   followers M21 (deep n-well), M22
-                                                  |  N1A        sb_comp (Cc)        X         |
-                                                  +-----------------||-------------------------+
+                                                  |  N1A     sb_comp (Cc, Rz)       X         |
+                                                  +--------------||---/\/\---------------------+
   sb_bias (beta multiplier K = 4, start-up) --> NB, PB to every current source
 ```
 
 The top level (spice/slope_buffer.spice, hand-written SPICE) instantiates four xschem leaf
 cells. The schematics are typed out by xschem/draw_cells.py from the device table
-xschem/cell_table.py, which holds every size with its reason.
+xschem/cell_table.py, which holds every size with its reason. sb_core is also drawn by the
+Magic script layout/sb_core.tcl (section 3).
 
 | Cell      | Ports                              | Contents |
 |-----------|------------------------------------|----------|
 | sb_bias   | VDD VSS NB PB                      | beta multiplier, 10 uA a branch, R_B of res_high_po, start-up |
-| sb_core   | VDD VSS INP INN NB PB N1A X        | input pair and tail, Lee load, followers and sinks, second stage |
-| sb_output | VDD VSS X OUT NB PB                | string feed, string diodes, sink, push-pull followers |
-| sb_comp   | X N1A                              | Miller capacitor, 1.8 pF, no series resistor |
+| sb_core   | VDD VSS INP INN NB N1A X           | input pair and tail, Lee load, followers and sinks, second stage |
+| sb_output | VDD VSS X OUT NB                   | string follower M18, string diode M19, sink M20, push-pull followers M21 and M22 at 14.3 times the string |
+| sb_comp   | X N1A VSS                          | Miller capacitor Cc (1.9 pF) in series with Rz (res_high_po, 1.7 kOhm at tt) |
 
 | Port | Function |
 |------|----------|
@@ -45,63 +49,150 @@ xschem/cell_table.py, which holds every size with its reason.
 
 ## 2. Results
 
-The table below is spec/table.md of the `signoff run` that .ci/run made on a clean clone of
-commit 0feeed3 on 2026-12-25. Every figure comes from the schematic netlists with estimated wire
-and well loads, at the corners tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, high R and C) and
-ff_hot (ff, 5.5 V, 85 C, low R and C), and from 50 fixed mismatch seeds at tt where a row has
-samples. The model row has no figure yet (section 7).
+### 2.1 Amplifier sign-off
+
+The table below is spec/table.md of the `signoff run` of signoff/slope_buffer.toml that
+.ci/run made on a clean clone of commit 6b3b544 on 2026-12-25, with an empty HOME (the run
+took 5 minutes on 8 cores). sb_core is simulated as extracted from its layout (capacitance
+only, `parasitics = "c"` on its [[cell]]), and sb_bias, sb_output and sb_comp from their
+schematics with estimated wire and well loads. The corners are tt (5.0 V, 27 C), ss_cold
+(ss, 4.5 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 85 C, low R and C), and rows with
+samples use 50 fixed mismatch seeds at tt. The gain margin row is the project's own, and the
+model row has no figure yet (section 8).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Open-loop DC gain at mid-supply, every corner | at least 60 | 65.323 | dB | ff_hot | 65.323 | 69.907 | met |
-| Phase margin of the unity-gain loop, every corner | at least 50 | 81.46 | deg | ff_hot | 81.46 | 87.917 | met |
-| DC CMRR at mid-supply common mode, worst mismatch seed | at least 75 | 106.86 | dB | tt sample 48 | 106.86 | 150.62 | met |
-| Input offset, mean plus and minus 3 sigma, before trim | at least -9, at most 9 | 6.5248 | mV | tt, 3sigma of 50 samples | -6.2615 | 6.5248 | met |
-| First stage up and down differential sweep, largest input-referred gap between the two curves, every seed | at most 100 | 0.019735 | uV | tt temp=-40 sample 10 | 7.4296e-06 | 0.019735 | met |
-| Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner | at most 50 | 0.098128 | us | ss_cold ramp_us=1 | 0 | 0.098128 | met |
-| Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C | at least 50 | 65.947 | dB | ss_cold temp=-40 vdd=4.5 | 65.947 | 66.331 | met |
-| Quiescent supply current at typical | at most 0.75 | 0.45271 | mA | tt | 0.45271 | 0.45271 | met |
-| 1 V step, up and down, settling to within 10 mV, at typical | at most 2 | 0.19565 | us | tt | 0.19565 | 0.19565 | met |
-| Largest \|OUT - IN\| on a 1 Vpp 10 kHz sine about mid-supply, every corner | at most 10 | 1.4303 | mV | ss_cold | 0.87889 | 1.4303 | met |
+| Open-loop DC gain at mid-supply, every corner | at least 60 | 65.386 | dB | ff_hot | 65.386 | 70.809 | met |
+| Phase margin of the unity-gain loop, every corner | at least 50 | 84.005 | deg | ff_hot | 84.005 | 90.276 | met |
+| DC CMRR at mid-supply common mode, worst mismatch seed | at least 75 | 112.21 | dB | tt sample 46 | 112.21 | 150.87 | met |
+| Input offset, mean plus and minus 3 sigma, before trim | at least -9, at most 9 | -6.022 | mV | tt, 3sigma of 50 samples | -6.022 | 5.3576 | met |
+| First stage up and down differential sweep, largest input-referred gap between the two curves, every seed | at most 100 | 2.8504 | uV | tt temp=-40 sample 36 | 1.2133 | 2.8504 | met |
+| Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner | at most 50 | 0.11701 | us | ss_cold ramp_us=1 | 0 | 0.11701 | met |
+| Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C | at least 50 | 67.174 | dB | ff_hot temp=-40 vdd=4.5 | 67.174 | 68.125 | met |
+| Quiescent supply current at typical | at most 0.75 | 0.43386 | mA | tt | 0.43386 | 0.43386 | met |
+| 1 V step, up and down, settling to within 10 mV, at typical | at most 2 | 0.21787 | us | tt | 0.21787 | 0.21787 | met |
+| Largest \|OUT - IN\| on a 1 Vpp 10 kHz sine about mid-supply, every corner | at most 10 | 1.3886 | mV | ss_cold | 1.1895 | 1.3886 | met |
 | \|model - transistors\| open-loop DC gain, every corner | at most 2 |  | dB |  |  |  | not measured |
 | Share of seeds with CMRR of 90 dB or more; at least half puts the median seed at 90 dB | at least 0.5 | 1 |  | tt, mean of 50 samples | 1 | 1 | met (stretch) |
-| Gain-bandwidth, every corner | at least 4 | 4.417 | MHz | ss_cold | 4.417 | 7.5041 | met (stretch) |
+| Gain-bandwidth, every corner | at least 4 | 4.2285 | MHz | ss_cold | 4.2285 | 6.9856 | met (stretch) |
+| Gain margin of the unity-gain loop, every corner | at least 10 | 11.613 | dB | ff_hot | 11.613 | 11.877 | met |
 
 The run's verdict was `SIGNOFF OPEN`: every row but model_gain passed, the planted start-up
 fault failed the startup row as it must, and model_gain stands in signoff/pending.
 
-The loop bench also prints the gain margin, which no row judges. The same run gave 6.9 dB at
-tt, 7.2 dB at ss_cold and 6.5 dB at ff_hot.
+The loop figures at each corner come from the same run (values.csv), on the extracted core.
 
-## 3. Set-up and use
+| Figure             | tt    | ss_cold | ff_hot | Unit |
+|--------------------|------:|--------:|-------:|------|
+| Open-loop DC gain  | 68.35 |   70.81 |  65.39 | dB   |
+| Phase margin       | 87.4  |    90.3 |   84.0 | deg  |
+| Gain margin        | 11.85 |   11.88 |  11.61 | dB   |
+| Gain-bandwidth     | 5.33  |    4.23 |   6.99 | MHz  |
+| Tracking error     | 1.21  |    1.39 |   1.19 | mV   |
+
+The quiescent row binds at typical only. The supply bench at the other two corners comes from
+the `make crossings` run of 2026-12-25 on the same circuit and the extracted core (crossings
+record in doc/runs): 0.245 mA at ss_cold, 0.434 mA at tt (CI run above) and 0.753 mA at
+ff_hot, which lies above the typical limit of 0.75 mA that the specification does not apply
+there.
+
+### 2.2 Drawn core sign-off
+
+signoff/sb_core.toml judges the drawn core alone, in the whole amplifier with the other cells
+as schematics. The same CI run ended `SIGNOFF PASS` for it.
+
+| Check | Result |
+|-------|--------|
+| DRC   | zero errors in the KLayout deck and in Magic's full rules (antenna and density rules are not run) |
+| LVS   | match, 16 devices and 7 ports |
+| Open-loop DC gain, extracted core | 68.35 dB at tt, 70.81 dB at ss_cold, 65.39 dB at ff_hot (at least 60) |
+| Layout fault (Lee cross gate straps swapped) | caught by LVS |
+| Area | 11297 um2 (sb_core.area_um2) |
+| Extracted wiring capacitance | 1415 fF in all (sb_core.wiring_fF) |
+
+### 2.3 Crossings
+
+`make crossings` runs the shortest benches once at every crossing of the specification's
+ranges: ss and ff at both supply ends, passives against transistors, and sf and fs, cold at
+4.5 V and hot at 5.5 V, with the offset and lee rows on their 50 seeds at ss_cold and ff_hot.
+The crossings record in doc/runs holds every table. In the run of 2026-12-25 on the extracted
+core, every binding row was met at every crossing, including the gain margin (10.65 dB at
+worst, ss with low R and C). Two figures lie past a limit that the specification does not
+apply there: the supply current at ff_hot (0.753 mA against the typical limit of 0.75 mA) and
+the stretch GBW at ff with high R and C (3.94 MHz against 4 MHz). Both stand in
+signoff/pending with their figures.
+
+## 3. Layout
+
+The core is drawn by layout/sb_core.tcl in Magic from the kit's device generators, one unit a
+generator cell, with explicit wires and no router. `make layout` writes build/layout/sb_core.gds.
+The picture comes from `make layout-image`.
+
+![Drawn core](doc/img/sb_core_layout.png)
+
+The floorplan is mirror-symmetric about a vertical axis between the N1A and N1B halves.
+
+| Region | Contents |
+|--------|----------|
+| Top, one n-well | the Lee load as four rows A, B, B, A of 1.6 um by 6 um units, 10 diode and 9 cross units a row interdigitated, so M3, M4, M5 and M6 share one centroid and the 0.9 ratio is 18 to 20 units; below it the mirror M13/M14 as D A B B A A B B A D |
+| Middle, one deep n-well | three isolated p-wells: the M1/M2 cross-quad in the TAIL well, and M7 and M8 in their own wells as mirror images, each well ringed by its taps |
+| Bottom, substrate | the NB current sources as D M15 M15 M9 M9 M16 M16 M10 M10 M15 M15 D, and the stage-2 pair M11/M12 as D A B B A D |
+
+Dummies close every matched row. Metal 1 carries the device stripes and taps, metal 2 one
+track a net over each row and the gate straps, and metal 3 the verticals, which are placed as
+mirror images. The table gives the extracted capacitance of the main nets, summed from
+build/extracted/sb_core.spice of `signoff extract signoff/sb_core.toml sb_core` on the same
+commit.
+
+| Net | Total (fF) | Of it to VDD (fF) |
+|-----|-----------:|------------------:|
+| N1A | 284.9 | 200.3 |
+| N1B | 278.5 | 197.4 |
+| FA  |  46.6 |  29.2 |
+| FB  |  48.0 |  29.2 |
+| TAIL|  73.9 |  53.8 |
+| XM  |  29.0 |  14.8 |
+| X   |  19.5 |   7.0 |
+
+N1A and N1B couple to each other by 73.1 fF, and 688 fF of the total lies between VDD and VSS
+(well junctions).
+
+## 4. Set-up and use
 
 The project needs make, git, patch, Python 3 with numpy, scipy, pytest and matplotlib
-(installed by make from requirements.txt), ngspice, xschem, the sky130A PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification.
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-failure stands in signoff/pending.
+(installed by make from requirements.txt), ngspice, xschem, Magic, Netgen and KLayout (the
+sign-off runs DRC and LVS with them), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the
+sign-off command that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that every failure stands in signoff/pending.
 
 On a fresh machine two commands do all set-up:
 
 | Command        | What it does |
 |----------------|--------------|
-| `make typical` | the main job: installs the Python packages, netlists the cells and runs every bench at tt through `signoff sim`, then prints the table of rows (build/typical.md) |
+| `make typical` | the main job: installs the Python packages, netlists the cells, draws the core and runs every bench at tt through `signoff sim`, then prints the table of rows (build/typical.md) |
 | `make test`    | installs the Python packages, netlists the cells and runs the tests (pytest) |
 
-Other targets are listed below.
+Other targets are listed below. Those marked as records write a file in doc/runs and are run
+outside CI.
 
-| Target            | What it does |
-|-------------------|--------------|
-| `make signoff`    | `signoff run` of signoff/slope_buffer.toml, every row at every corner, with the planted fault |
-| `make dead-bias`  | plants the start-up fault in a copy, runs every bench at tt and records that none printed a figure (the Dead-bias record in doc/runs) |
-| `make optable`    | operating-point tables at tt and ss_cold (doc/runs/) |
-| `make plots`      | the plots below, from the runs of `make typical` |
-| `make schematics` | types out the xschem cells from the device table |
+| Target              | What it does |
+|---------------------|--------------|
+| `make layout`       | draws sb_core with layout/sb_core.tcl in Magic (build/layout/sb_core.gds) |
+| `make layout-image` | the layout picture doc/img/sb_core_layout.png, with KLayout |
+| `make signoff`      | `signoff run` of signoff/slope_buffer.toml, every row at every corner, with the planted fault |
+| `make crossings`    | record: the shortest benches at every crossing of the ranges, and the mismatch rows at ss_cold and ff_hot (crossings record) |
+| `make lee-latch`    | record: the lee bench on copies with the Lee cross devices at 1.1 and 1.02 times the diodes (lee latch record) |
+| `make dead-bias`    | record: the start-up fault planted in a copy and every bench run at tt (dead-bias record) |
+| `make optable`      | operating-point tables at tt and ss_cold (doc/runs/) |
+| `make plots`        | the plots of section 6, from the runs of `make typical` |
+| `make schematics`   | types out the xschem cells from the device table |
 
 CI (.ci/run) builds everything from source, runs `make test`, runs `signoff run` on each
-configuration in signoff/ and prints signoff/pending.
+configuration in signoff/ (slope_buffer.toml and sb_core.toml) and prints signoff/pending.
+The crossings configuration lives in crossings/, outside signoff/, so that CI does not run
+it.
 
-## 4. Benches
+## 5. Benches
 
 Each bench is a plain ngspice deck in benches/ that includes the top level and
 benches/fixture.spice (supply ramped from zero in every transient, load of 1 kOhm || 20 pF to
@@ -115,20 +206,19 @@ least 0.2 mA at the end. Otherwise the bench prints no figure and its row fails.
 
 | Bench   | Figures | Method |
 |---------|---------|--------|
-| loop    | gain_db, pm_deg, gbw_mhz | unity-gain loop broken for AC by a series source between OUT and INN |
+| loop    | gain_db, pm_deg, gm_db, gbw_mhz | unity-gain loop broken for AC by a series source between OUT and INN |
 | swing   | gain_min_db | loop gain at IN = mid-supply -0.5 V and +0.5 V, only if OUT is within 10 mV of IN at both ends |
 | cmrr    | cmrr_db, cmrr_over_90db | a unity servo on the differential input holds OUT at mid-supply while the common mode steps by 100 mV; no figure if the differential input did not move |
 | offset  | vos_mv | OUT - IN in unity gain at mid-supply, after a supply start |
-| lee     | hysteresis_uv | open loop, differential sweep up and then down over 0.6 V (2001 points each way, 20 uV steps at balance); largest input-referred gap between the two curves of N1A - N1B |
+| lee     | hysteresis_uv | open loop, a slow transient triangle of the differential input from -0.3 V to 0.3 V and back (8 s a way, about 10 mV/s near balance); largest input-referred gap between the traced up and down curves of N1A - N1B. A DC curve swept in N1A - N1B by a servo on the input gives no figure when its input turns back by more than 5 uV, which marks a latch |
 | startup | t_start_us | supply ramp of 1 us or 1 ms with IN at 0.55 VDD; time from VDD at 99 % to the last exit of OUT from the 10 mV band; no figure if OUT ends out of the band |
 | supply  | iq_ma | supply current averaged over the last 5 us of a supply start with IN at mid-supply |
 | step    | settle_us | 1 V step up and down, the slower settling to 10 mV |
 | track   | err_mv | largest OUT - IN over two periods of a 1 Vpp 10 kHz sine |
 
+## 6. Plots
 
-## 5. Plots
-
-The plots come from `make typical` and `make plots` on the schematic netlists at tt.
+The plots come from `make typical` and `make plots` at tt, with the extracted core.
 
 ![Loop gain at tt](doc/img/bode_tt.png)
 
@@ -136,16 +226,16 @@ The plots come from `make typical` and `make plots` on the schematic netlists at
 
 ![Start-up from a 1 us supply ramp at tt](doc/img/startup_tt.png)
 
-## 6. Operating points
+## 7. Operating points
 
 The tables below come from `make optable` (tools/optable.py), an ngspice operating point of
-the schematic netlists in unity gain with IN at mid-supply and the full load. Vgs, Vds and
-the current are source-referred magnitudes for the PMOS devices. Each table names its
-command line.
+the schematic netlists (sb_core from its schematic, without wiring) in unity gain with IN at
+mid-supply and the full load. Vgs, Vds and the current are source-referred magnitudes for the
+PMOS devices. Each table names its command line.
 
-### 6.1 Typical, tt, 5.0 V, 27 C
+### 7.1 Typical, tt, 5.0 V, 27 C
 
-Corner tt: process tt, VDD = 5.0 V, 27 C, R nom, C nom, supply current 0.453 mA, V(OUT) = 2.4999 V.
+Corner tt: process tt, VDD = 5.0 V, 27 C, R nom, C nom, supply current 0.434 mA, V(OUT) = 2.5001 V.
 
 | Device      | Type | Vgs/Vsg (V) | Vds/Vsd (V) | Vdsat (V) | Id/Isd (uA) | gm (uS) | gm/Id (1/V) |  gm*ro |
 | ----------- | ---- | ----------: | ----------: | --------: | ----------: | ------: | ----------: | -----: |
@@ -161,34 +251,33 @@ Corner tt: process tt, VDD = 5.0 V, 27 C, R nom, C nom, supply current 0.453 mA,
 | xbias.xms2b | pfet |       4.362 |       0.827 |     2.824 |        1.37 |    0.39 |         0.3 |    0.3 |
 | xbias.xms2c | pfet |       4.998 |       0.632 |     3.470 |        1.37 |    0.27 |         0.2 |    0.1 |
 | xbias.xms3  | nfet |       1.200 |       0.025 |     0.330 |        1.37 |    3.69 |         2.7 |    0.1 |
-| xcore.xm1   | nfet |       1.074 |       2.323 |     0.239 |       10.27 |   68.12 |         6.6 | 2022.4 |
-| xcore.xm2   | nfet |       1.074 |       2.325 |     0.239 |       10.26 |   68.09 |         6.6 | 2024.3 |
-| xcore.xm16  | nfet |       1.199 |       1.425 |     0.330 |       20.54 |   96.00 |         4.7 |  828.7 |
-| xcore.xm3   | pfet |       1.250 |       1.250 |     0.214 |        5.44 |   44.32 |         8.1 |  398.9 |
-| xcore.xm4   | pfet |       1.248 |       1.248 |     0.213 |        5.36 |   43.97 |         8.2 |  399.6 |
-| xcore.xm5   | pfet |       1.250 |       1.248 |     0.215 |        4.91 |   39.93 |         8.1 |  398.7 |
-| xcore.xm6   | pfet |       1.248 |       1.250 |     0.213 |        4.83 |   39.61 |         8.2 |  399.6 |
-| xcore.xm7   | nfet |       0.997 |       2.247 |     0.167 |       10.32 |   90.47 |         8.8 |  406.3 |
-| xcore.xm8   | nfet |       0.997 |       2.245 |     0.167 |       10.32 |   90.47 |         8.8 |  406.0 |
-| xcore.xm9   | nfet |       1.199 |       2.752 |     0.330 |       10.32 |   48.23 |         4.7 | 1804.3 |
-| xcore.xm10  | nfet |       1.199 |       2.754 |     0.330 |       10.32 |   48.23 |         4.7 | 1805.4 |
-| xcore.xm11  | nfet |       1.396 |       2.300 |     0.176 |       20.73 |  201.96 |         9.7 | 1561.1 |
-| xcore.xm12  | nfet |       1.394 |       2.014 |     0.174 |       20.32 |  199.67 |         9.8 | 1415.2 |
-| xcore.xm13  | pfet |       1.342 |       1.341 |     0.291 |       20.74 |  118.15 |         5.7 |  224.7 |
-| xcore.xm14  | pfet |       1.342 |       1.627 |     0.291 |       20.88 |  118.82 |         5.7 |  251.3 |
-| xcore.xm15  | nfet |       1.199 |       1.358 |     0.330 |       41.06 |  191.92 |         4.7 |  766.1 |
-| xout.xm17   | pfet |       1.379 |       1.627 |     0.323 |       19.99 |  103.17 |         5.2 |  321.3 |
-| xout.xm18   | nfet |       0.879 |       0.878 |     0.089 |       20.54 |  290.55 |        14.1 |   30.0 |
-| xout.xm19   | pfet |       1.038 |       1.037 |     0.113 |       20.54 |  271.60 |        13.2 |   38.1 |
-| xout.xm20   | nfet |       1.199 |       1.455 |     0.330 |       20.54 |   96.02 |         4.7 |  855.6 |
-| xout.xm21   | nfet |       0.872 |       2.499 |     0.086 |      328.41 | 4142.36 |        12.6 |   47.3 |
-| xout.xm22   | pfet |       1.044 |       2.499 |     0.124 |      328.54 | 3929.74 |        12.0 |   47.4 |
+| xcore.xm1   | nfet |       1.074 |       2.365 |     0.239 |       10.26 |   68.10 |         6.6 | 2053.1 |
+| xcore.xm2   | nfet |       1.074 |       2.364 |     0.239 |       10.27 |   68.12 |         6.6 | 2051.3 |
+| xcore.xm16  | nfet |       1.199 |       1.426 |     0.330 |       20.54 |   96.00 |         4.7 |  828.9 |
+| xcore.xm3   | pfet |       1.208 |       1.208 |     0.216 |        5.37 |   41.86 |         7.8 |  367.9 |
+| xcore.xm4   | pfet |       1.210 |       1.210 |     0.218 |        5.44 |   42.15 |         7.7 |  367.4 |
+| xcore.xm5   | pfet |       1.208 |       1.210 |     0.216 |        4.83 |   37.67 |         7.8 |  368.1 |
+| xcore.xm6   | pfet |       1.210 |       1.208 |     0.218 |        4.90 |   37.94 |         7.7 |  367.3 |
+| xcore.xm7   | nfet |       0.814 |       2.022 |     0.065 |       20.66 |  311.90 |        15.1 |   42.3 |
+| xcore.xm8   | nfet |       0.814 |       2.024 |     0.065 |       20.66 |  311.90 |        15.1 |   42.3 |
+| xcore.xm9   | nfet |       1.199 |       2.977 |     0.330 |       20.65 |   96.51 |         4.7 | 1931.0 |
+| xcore.xm10  | nfet |       1.199 |       2.975 |     0.330 |       20.65 |   96.51 |         4.7 | 1930.1 |
+| xcore.xm11  | nfet |       1.437 |       2.156 |     0.176 |       20.40 |  201.21 |         9.9 | 1478.9 |
+| xcore.xm12  | nfet |       1.438 |       1.824 |     0.177 |       20.70 |  202.62 |         9.8 | 1283.1 |
+| xcore.xm13  | pfet |       1.304 |       1.303 |     0.282 |       20.40 |  119.12 |         5.8 |  125.0 |
+| xcore.xm14  | pfet |       1.304 |       1.636 |     0.282 |       20.70 |  120.62 |         5.8 |  145.3 |
+| xcore.xm15  | nfet |       1.199 |       1.538 |     0.330 |       41.10 |  192.13 |         4.7 |  929.9 |
+| xout.xm18   | nfet |       0.855 |       2.493 |     0.082 |       20.53 |  267.61 |        13.0 |   46.8 |
+| xout.xm19   | pfet |       1.157 |       1.157 |     0.149 |       20.53 |  242.67 |        11.8 |  137.5 |
+| xout.xm20   | nfet |       1.199 |       1.349 |     0.330 |       20.53 |   95.96 |         4.7 |  758.2 |
+| xout.xm21   | nfet |       0.862 |       2.499 |     0.082 |      288.76 | 3782.60 |        13.1 |   47.7 |
+| xout.xm22   | pfet |       1.150 |       2.500 |     0.143 |      288.65 | 3511.10 |        12.2 |  250.9 |
 
 Made with `python3 tools/optable.py --corner tt --netlist build/xschem/sb_bias.spice build/xschem/sb_core.spice build/xschem/sb_output.spice build/xschem/sb_comp.spice --top spice/slope_buffer.spice --out doc/runs/optable_tt.md`.
 
-### 6.2 Slow and cold, ss_cold, 4.5 V, -40 C, high R and C
+### 7.2 Slow and cold, ss_cold, 4.5 V, -40 C, high R and C
 
-Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0.246 mA, V(OUT) = 2.2498 V.
+Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0.245 mA, V(OUT) = 2.2500 V.
 
 | Device      | Type | Vgs/Vsg (V) | Vds/Vsd (V) | Vdsat (V) | Id/Isd (uA) | gm (uS) | gm/Id (1/V) |  gm*ro |
 | ----------- | ---- | ----------: | ----------: | --------: | ----------: | ------: | ----------: | -----: |
@@ -204,37 +293,40 @@ Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0
 | xbias.xms2b | pfet |       3.964 |       0.691 |     2.327 |        1.24 |    0.42 |         0.3 |    0.3 |
 | xbias.xms2c | pfet |       4.498 |       0.530 |     2.853 |        1.24 |    0.29 |         0.2 |    0.1 |
 | xbias.xms3  | nfet |       1.152 |       0.027 |     0.207 |        1.24 |    5.88 |         4.7 |    0.1 |
-| xcore.xm1   | nfet |       1.074 |       2.000 |     0.151 |        5.81 |   61.51 |        10.6 | 2467.2 |
-| xcore.xm2   | nfet |       1.074 |       2.003 |     0.151 |        5.80 |   61.46 |        10.6 | 2470.4 |
-| xcore.xm16  | nfet |       1.152 |       1.176 |     0.207 |       11.61 |   88.13 |         7.6 | 1082.7 |
-| xcore.xm3   | pfet |       1.324 |       1.324 |     0.140 |        3.10 |   36.42 |        11.8 |  411.6 |
-| xcore.xm4   | pfet |       1.321 |       1.321 |     0.138 |        3.01 |   35.78 |        11.9 |  411.8 |
-| xcore.xm5   | pfet |       1.324 |       1.321 |     0.141 |        2.79 |   32.82 |        11.7 |  411.5 |
-| xcore.xm6   | pfet |       1.321 |       1.324 |     0.139 |        2.71 |   32.25 |        11.9 |  411.9 |
-| xcore.xm7   | nfet |       1.035 |       2.359 |     0.106 |        5.80 |   79.95 |        13.8 |  570.5 |
-| xcore.xm8   | nfet |       1.035 |       2.357 |     0.106 |        5.80 |   79.95 |        13.8 |  570.1 |
-| xcore.xm9   | nfet |       1.152 |       2.140 |     0.207 |        5.80 |   44.14 |         7.6 | 2104.7 |
-| xcore.xm10  | nfet |       1.152 |       2.143 |     0.207 |        5.80 |   44.14 |         7.6 | 2106.8 |
-| xcore.xm11  | nfet |       1.294 |       2.266 |     0.108 |       11.82 |  178.34 |        15.1 | 2080.0 |
-| xcore.xm12  | nfet |       1.292 |       2.361 |     0.107 |       11.39 |  174.41 |        15.3 | 2149.0 |
-| xcore.xm13  | pfet |       1.385 |       1.384 |     0.189 |       11.82 |  102.37 |         8.7 |  291.5 |
-| xcore.xm14  | pfet |       1.385 |       1.290 |     0.189 |       11.79 |  102.14 |         8.7 |  282.4 |
-| xcore.xm15  | nfet |       1.152 |       0.849 |     0.207 |       23.21 |  175.90 |         7.6 |  616.7 |
-| xout.xm17   | pfet |       1.406 |       1.290 |     0.208 |       11.20 |   89.76 |         8.0 |  381.9 |
-| xout.xm18   | nfet |       0.967 |       0.967 |     0.056 |       11.60 |  229.25 |        19.8 |   36.8 |
-| xout.xm19   | pfet |       1.164 |       1.164 |     0.075 |       11.60 |  204.71 |        17.6 |   46.6 |
-| xout.xm20   | nfet |       1.152 |       1.078 |     0.207 |       11.60 |   88.06 |         7.6 |  949.1 |
-| xout.xm21   | nfet |       0.960 |       2.250 |     0.054 |      175.23 | 3200.99 |        18.3 |   55.0 |
-| xout.xm22   | pfet |       1.171 |       2.249 |     0.080 |      175.38 | 2852.23 |        16.3 |   53.0 |
+| xcore.xm1   | nfet |       1.074 |       2.045 |     0.151 |        5.81 |   61.49 |        10.6 | 2507.0 |
+| xcore.xm2   | nfet |       1.074 |       2.045 |     0.151 |        5.81 |   61.48 |        10.6 | 2507.3 |
+| xcore.xm16  | nfet |       1.152 |       1.176 |     0.207 |       11.61 |   88.13 |         7.6 | 1082.9 |
+| xcore.xm3   | pfet |       1.279 |       1.279 |     0.142 |        3.06 |   34.36 |        11.2 |  380.8 |
+| xcore.xm4   | pfet |       1.279 |       1.279 |     0.142 |        3.05 |   34.30 |        11.2 |  380.8 |
+| xcore.xm5   | pfet |       1.279 |       1.279 |     0.142 |        2.75 |   30.93 |        11.2 |  380.8 |
+| xcore.xm6   | pfet |       1.279 |       1.279 |     0.142 |        2.75 |   30.88 |        11.2 |  380.8 |
+| xcore.xm7   | nfet |       0.915 |       2.194 |     0.042 |       11.67 |  238.67 |        20.4 |   53.7 |
+| xcore.xm8   | nfet |       0.915 |       2.193 |     0.042 |       11.67 |  238.67 |        20.4 |   53.7 |
+| xcore.xm9   | nfet |       1.152 |       2.306 |     0.207 |       11.67 |   88.56 |         7.6 | 2231.3 |
+| xcore.xm10  | nfet |       1.152 |       2.306 |     0.207 |       11.67 |   88.56 |         7.6 | 2231.5 |
+| xcore.xm11  | nfet |       1.328 |       2.161 |     0.108 |       11.64 |  177.86 |        15.3 | 2005.9 |
+| xcore.xm12  | nfet |       1.328 |       2.228 |     0.108 |       11.60 |  177.50 |        15.3 | 2046.7 |
+| xcore.xm13  | pfet |       1.360 |       1.360 |     0.185 |       11.64 |  102.58 |         8.8 |  168.9 |
+| xcore.xm14  | pfet |       1.360 |       1.293 |     0.185 |       11.60 |  102.29 |         8.8 |  164.5 |
+| xcore.xm15  | nfet |       1.152 |       0.978 |     0.207 |       23.25 |  176.19 |         7.6 |  805.6 |
+| xout.xm18   | nfet |       0.952 |       2.246 |     0.053 |       11.59 |  213.84 |        18.4 |   54.3 |
+| xout.xm19   | pfet |       1.270 |       1.269 |     0.097 |       11.59 |  192.43 |        16.6 |  193.2 |
+| xout.xm20   | nfet |       1.152 |       0.984 |     0.207 |       11.59 |   87.98 |         7.6 |  815.7 |
+| xout.xm21   | nfet |       0.956 |       2.250 |     0.053 |      162.46 | 3015.00 |        18.6 |   55.2 |
+| xout.xm22   | pfet |       1.266 |       2.250 |     0.093 |      162.48 | 2745.41 |        16.9 |  282.3 |
 
 Made with `python3 tools/optable.py --corner ss_cold --netlist build/xschem/sb_bias.spice build/xschem/sb_core.spice build/xschem/sb_output.spice build/xschem/sb_comp.spice --top spice/slope_buffer.spice --out doc/runs/optable_ss_cold.md`.
 
-## 7. Open items
+## 8. Records and open items
+
+The records in doc/runs are written by their make targets and name the command that made
+them: the crossings record (`make crossings`), the lee latch record (`make lee-latch`), the
+dead-bias record (`make dead-bias`) and the operating-point tables (`make optable`). The
+design review table and the design notes are kept as the documents Design review and Design
+notes in doc/.
 
 Every row and part that is not met or not built yet stands in signoff/pending, which CI
-prints. The Verilog-A model and its bench are not built, so the model_gain row has no figure.
-The core (sb_core) is not drawn yet, so every figure above comes from the schematic with
-estimated wire and well loads, and the open-loop gain is not yet shown with the extracted
-core. The datasheet, the model fault and the layout fault come with those parts. The design
-review table and the design notes are kept as the documents Design review and Design
-notes in doc/.
+prints. The Verilog-A model and its command bench are not built, so the model_gain row has no
+figure. The datasheet, the distortion sweeps and the model fault come with the model. The
+leaf schematics are still typed out from the device table by a script. Only sb_core is drawn,
+and the other three cells are simulated from their schematics with estimated wire loads.
