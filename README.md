@@ -52,8 +52,8 @@ Magic script layout/sb_core.tcl (section 3).
 ### 2.1 Amplifier sign-off
 
 The table below is spec/table.md of the `signoff run` of signoff/slope_buffer.toml that
-.ci/run made on a clean clone of commit 6b3b544 on 2026-12-25, with an empty HOME (the run
-took 5 minutes on 8 cores). sb_core is simulated as extracted from its layout (capacitance
+.ci/run made on a clean clone of commit 13e716f on 2026-12-25, with an empty HOME (the run
+took 11 minutes on 8 cores). sb_core is simulated as extracted from its layout (capacitance
 only, `parasitics = "c"` on its [[cell]]), and sb_bias, sb_output and sb_comp from their
 schematics with estimated wire and well loads. The corners are tt (5.0 V, 27 C), ss_cold
 (ss, 4.5 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 85 C, low R and C), and rows with
