@@ -13,7 +13,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from project_copy import ROOT, run
+from project_copy import ROOT, fresh_log, run
 
 CONFIG = "crossings/crossings.toml"
 LIMITS = "signoff/slope_buffer.limits.toml"
@@ -179,9 +179,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     work = Path(args.work)
-    (ROOT / work).mkdir(parents=True, exist_ok=True)
-    log = ROOT / work / "crossings.log"
-    log.write_text("", encoding="utf-8")
+    log = fresh_log(ROOT / work / "crossings.log")
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
 
     try:

@@ -10,7 +10,7 @@ import re
 import sys
 import tomllib
 
-from project_copy import ROOT, make_copy, run
+from project_copy import ROOT, finish, fresh_log, make_copy, run
 
 FAULT = "tests/faults/startup_gate_to_source.patch"
 CONFIG = "signoff/slope_buffer.toml"
@@ -50,9 +50,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     copy = (ROOT / args.copy).resolve()
-    log = ROOT / "build" / "dead_bias.log"
-    log.parent.mkdir(parents=True, exist_ok=True)
-    log.write_text("", encoding="utf-8")
+    log = fresh_log(ROOT / "build" / "dead_bias.log")
     make_copy(copy, log, ["netlist", "layout"], patch=FAULT)
 
     rows, missed = [], []
@@ -97,11 +95,7 @@ def main(argv=None):
     out = ROOT / args.out
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines), encoding="utf-8")
-    print(f"dead_bias: wrote {args.out}")
-    if missed:
-        print("\n".join(missed), file=sys.stderr)
-        return 1
-    return 0
+    return finish(args.out, missed)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ import sys
 import textwrap
 import tomllib
 
-from project_copy import ROOT, make_copy, run
+from project_copy import ROOT, finish, fresh_log, make_copy, run
 
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -302,9 +302,7 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/runs/lee_latch.rst", help="record to write")
     args = parser.parse_args(argv)
 
-    log = ROOT / "build" / "lee_latch.log"
-    log.parent.mkdir(parents=True, exist_ok=True)
-    log.write_text("", encoding="utf-8")
+    log = fresh_log(ROOT / "build" / "lee_latch.log")
 
     outcomes = []
     for name, ratio in COPIES:
@@ -314,11 +312,7 @@ def main(argv=None):
 
     given = sys.argv[1:] if argv is None else argv
     misses = write_record(ROOT / args.out, given, outcomes, hysteresis_limit())
-    print(f"lee_latch: wrote {args.out}")
-    if misses:
-        print("\n".join(misses), file=sys.stderr)
-        return 1
-    return 0
+    return finish(args.out, misses)
 
 
 if __name__ == "__main__":

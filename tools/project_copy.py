@@ -20,6 +20,23 @@ def run(command, folder, log):
                               stderr=subprocess.STDOUT).returncode
 
 
+def fresh_log(path):
+    """An empty log file at path, its folder made."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("", encoding="utf-8")
+    return path
+
+
+def finish(out, misses):
+    """Names the record written, prints the misses and gives the exit code."""
+    tool = Path(sys.argv[0]).stem
+    print(f"{tool}: wrote {out}")
+    if misses:
+        print("\n".join(misses), file=sys.stderr)
+        return 1
+    return 0
+
+
 def make_copy(copy, log, targets, patch=None):
     """The tracked files in a fresh folder, with a patch applied, and the
     make targets built there. Stops the calling tool on any failure."""
