@@ -10,10 +10,10 @@ export PDK_ROOT
 CELLS    := sb_bias sb_core sb_output sb_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: deps schematics netlist layout layout-image test typical signoff dead-bias crossings \
-        lee-latch optable plots clean
+.PHONY: deps schematics netlist layout layout-image model test typical signoff dead-bias crossings \
+        lee-latch optable plots distortion clean
 
-BENCHES  := loop swing cmrr offset lee startup supply step track
+BENCHES  := loop swing cmrr offset lee startup supply step track model
 CONFIG   := signoff/slope_buffer.toml
 
 # ------------------------------------------------------------------------------
@@ -81,6 +81,20 @@ layout-image: build/layout/sb_core.gds
 	    -r layout/layout_image.py
 
 # ------------------------------------------------------------------------------
+# Behavioural model, compiled by OpenVAF and loaded through spice.osdi
+# ------------------------------------------------------------------------------
+
+OPENVAF  ?= openvaf
+
+model: build/veriloga/slope_buffer.osdi
+
+build/veriloga/slope_buffer.osdi: veriloga/slope_buffer.va
+	@mkdir -p build/veriloga
+	@rm -f $@
+	$(OPENVAF) $< -o $@ > build/veriloga/openvaf.log 2>&1 || { cat build/veriloga/openvaf.log; exit 1; }
+	@test -s $@ || { cat build/veriloga/openvaf.log; echo "$@: OpenVAF wrote nothing"; exit 1; }
+
+# ------------------------------------------------------------------------------
 # Tests and benches
 # ------------------------------------------------------------------------------
 
@@ -88,7 +102,7 @@ test: deps netlist
 	$(PYTHON) -m pytest -q tests
 
 # Every bench at typical, through signoff sim, then one table of the rows.
-typical: deps netlist layout
+typical: deps netlist layout model
 	@rm -f build/typical.md
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -97,21 +111,25 @@ typical: deps netlist layout
 	    --out build/typical.md
 	@cat build/typical.md
 
-signoff: deps netlist layout
+signoff: deps netlist layout model
 	signoff run $(CONFIG)
 
 # The start-up fault planted in a copy; no bench but startup may print a figure.
-dead-bias: deps netlist
+dead-bias: deps netlist model
 	$(PYTHON) tools/dead_bias.py
 
 # Shortest benches at every crossing of the specification's ranges, and the
 # mismatch rows at the slow and fast corners; the record keeps every miss.
-crossings: deps netlist layout
+crossings: deps netlist layout model
 	$(PYTHON) tools/crossings.py --out doc/runs/crossings.rst
 
 # Lee cross devices widened past the diodes in copies; outside CI.
 lee-latch: deps
 	$(PYTHON) tools/lee_latch.py --samples 3
+
+# THD sweeps on the model at each corner, one point on the transistors; outside CI.
+distortion: deps netlist layout model
+	$(PYTHON) tools/distortion.py --out doc/runs/distortion.rst
 
 optable: deps netlist
 	$(PYTHON) tools/optable.py --corner tt --netlist $(NETLISTS) --top spice/slope_buffer.spice \

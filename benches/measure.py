@@ -233,8 +233,10 @@ def dc_gain_db(magnitude):
 
 def measure_loop(args):
     require_alive(args.dir)
-    frequency, magnitude, phase = read_loop(args.dir, "loop.dat")
+    return loop_figures(*read_loop(args.dir, "loop.dat"))
 
+
+def loop_figures(frequency, magnitude, phase):
     falling = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
     if falling.size == 0:
         raise MeasureError("loop.dat: the loop gain never falls through 1")

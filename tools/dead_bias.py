@@ -27,12 +27,16 @@ def bench_names(copy):
 
 
 def judge(copy, bench):
-    """Figures printed and the post's own words, for every run of one bench."""
-    runs = sorted((copy / "build/signoff" / f"slope_buffer.sim.{bench}"
-                   / "spec" / bench).glob("*/post.log"))
+    """Figures printed and the measurement's own words, for every run of one
+    bench: post.log after a deck, command.log after a command bench."""
+    folder = copy / "build/signoff" / f"slope_buffer.sim.{bench}" / "spec" / bench
+    runs = sorted(folder.glob("*/post.log")) + sorted(folder.glob("*/command.log"))
     figures, words = [], []
     for log in runs:
         for line in log.read_text(encoding="utf-8", errors="replace").splitlines():
+            # a command's log opens with the environment that signoff gave it
+            if line.startswith("SIGNOFF_"):
+                continue
             match = FIGURE.match(line)
             if match:
                 figures.append(f"{log.parent.name}: {line.strip()}")
@@ -51,7 +55,7 @@ def main(argv=None):
 
     copy = (ROOT / args.copy).resolve()
     log = fresh_log(ROOT / "build" / "dead_bias.log")
-    make_copy(copy, log, ["netlist", "layout"], patch=FAULT)
+    make_copy(copy, log, ["netlist", "layout", "model"], patch=FAULT)
 
     rows, missed = [], []
     for bench in bench_names(copy):
@@ -59,7 +63,7 @@ def main(argv=None):
             copy, log)
         runs, figures, words = judge(copy, bench)
         if not runs:
-            missed.append(f"{bench}: no run left a post.log")
+            missed.append(f"{bench}: no run left a log")
             rows.append((bench, 0, "none", "the bench did not run"))
             continue
         if figures and bench != TIMED_BENCH:

@@ -149,7 +149,7 @@ def run_order(folder):
 
 
 def run_copy(copy, ratio, samples, log):
-    make_copy(copy, log, ["netlist"])
+    make_copy(copy, log, ["netlist", "model"])
     if ratio is None:
         drawn = lee_widths((copy / CORE).read_text(encoding="utf-8").splitlines())
         widths = (drawn, drawn)

@@ -1,0 +1,25 @@
+slope-buffer model: transistor loop
+* ------------------------------------------------------------------
+* loop_transistors.sp   open-loop gain of the transistors, loop fixture
+* ------------------------------------------------------------------
+
+.include setup.inc
+.include fixture.inc
+
+Vsignal SIG   0     dc {vdd/2}
+Rsource SIG   INP   50
+xdut    VDD   0     INP INN OUT   slope_buffer
+Vinject INN   OUT   dc 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+ac dec 40 1 1g
+let loopgain = -v(out)/v(inn)
+let lgmag = mag(loopgain)
+let lgph  = cph(loopgain)
+wrdata loop.dat lgmag lgph
+.endc
+
+.end

@@ -1,0 +1,319 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# distortion.py   THD sweeps on the model, one transistor point
+# ------------------------------------------------------------------
+"""Run the model bench at each corner for its parameters, then the model
+in unity gain into the load over frequency and amplitude, and one point
+on the transistors with the extracted core; write the record and plots."""
+
+import argparse
+import datetime
+import math
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from project_copy import ROOT, finish, fresh_log, run
+
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CONFIG = "signoff/slope_buffer.toml"
+DECKS = ROOT / "benches" / "distortion"
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+FREQUENCIES = [100, 300, 1e3, 3e3, 1e4, 3e4, 1e5, 3e5, 1e6]
+SWEEP_AMPLITUDES = [1.0, 2.0]                        # Vpp, against frequency
+AMPLITUDE_FREQUENCY = 1e4
+AMPLITUDES = [0.2, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0]     # Vpp, at AMPLITUDE_FREQUENCY
+TRANSISTOR_POINT = ("tt", 1.0, 1e4)                  # corner, Vpp, Hz
+
+POINTS_PER_PERIOD = 512
+PERIODS = 8
+HARMONICS = range(2, 10)
+SETTLE = 50e-6                                       # s before the record may start
+SETUP_FILES = (".spiceinit", "setup.inc", "fixture.inc", "parameters.inc")
+
+
+# ------------------------------------------------------------------
+# Harmonics
+# ------------------------------------------------------------------
+
+def harmonics(time, signal, frequency):
+    """Amplitudes of the fundamental and of HARMONICS over the last PERIODS
+    whole periods, from a uniform record."""
+    samples = POINTS_PER_PERIOD * PERIODS
+    if time.size < samples:
+        raise MeasureError(f"{time.size} samples, {samples} are needed")
+    time, signal = time[-samples:], signal[-samples:]
+    step = np.diff(time)
+    expected = 1 / (frequency * POINTS_PER_PERIOD)
+    if np.max(np.abs(step - expected)) > 1e-3 * expected:
+        raise MeasureError("the record is not uniform at the expected step")
+
+    spectrum = np.abs(np.fft.rfft(signal)) * 2 / samples
+    fundamental = spectrum[PERIODS]
+    if not fundamental > 0:
+        raise MeasureError("no fundamental")
+    others = np.array([spectrum[PERIODS * k] for k in HARMONICS])
+    return fundamental, others
+
+
+def thd_db(fundamental, others):
+    return 20 * math.log10(math.sqrt(float(np.sum(others ** 2))) / fundamental)
+
+
+# ------------------------------------------------------------------
+# One point
+# ------------------------------------------------------------------
+
+def point_name(kind, corner, vpp, frequency):
+    return f"{kind}_{corner}_{vpp:g}vpp_{frequency:g}hz"
+
+
+def simulate_point(source, folder, kind, vpp, frequency):
+    """Run one sine in a folder of its own and return (THD, H2, H3) in dB."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    for name in SETUP_FILES:
+        shutil.copy(source / name, folder / name)
+    deck = f"thd_{kind}.sp"
+    shutil.copy(DECKS / deck, folder / deck)
+
+    period = 1 / frequency
+    start = math.ceil(max(SETTLE, period) / period) * period
+    (folder / "point.inc").write_text(
+        f".param amp = {vpp / 2:.6g}\n.param freq = {frequency:.6g}\n"
+        f".param tstep = {period / POINTS_PER_PERIOD:.9g}\n"
+        f".param tstart = {start:.9g}\n.param tstop = {start + PERIODS * period:.9g}\n")
+
+    with open(folder / "ngspice.log", "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if result.returncode != 0 or "error" in text.lower():
+        raise MeasureError(f"ngspice failed, see {folder / 'ngspice.log'}")
+
+    table = measure.read_table(folder, "thd.dat", ("time", "vout"))
+    fundamental, others = harmonics(table["time"], table["vout"], frequency)
+    if abs(2 * fundamental - vpp) > 0.1 * vpp:
+        raise MeasureError(f"OUT swings {2 * fundamental:.3g} Vpp for {vpp:g} Vpp at IN")
+    return (thd_db(fundamental, others),
+            20 * math.log10(others[0] / fundamental),
+            20 * math.log10(others[1] / fundamental))
+
+
+# ------------------------------------------------------------------
+# Model parameters
+# ------------------------------------------------------------------
+
+def model_run(corner, folder, log):
+    """The model bench at one corner; its run folder holds the parameters
+    and the transistor set-up of that corner."""
+    out = folder / f"model_{corner}"
+    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(out)]
+    code = run(command, ROOT, log)
+    source = out / "spec" / "model" / corner
+    missing = [name for name in SETUP_FILES if not (source / name).is_file()]
+    if code != 0 or missing:
+        raise MeasureError(f"model bench at {corner} exited {code}"
+                           + (f", missing {', '.join(missing)}" if missing else ""))
+    return command, source
+
+
+def extracted_core(source):
+    """The cells file that setup.inc names must hold the extracted core."""
+    for line in (source / "setup.inc").read_text().splitlines():
+        path = Path(line.split(None, 1)[1]) if line.startswith(".include") else None
+        if path is not None and path.name == "cells.spice":
+            return "sb_core, extracted" in path.read_text()
+    return False
+
+
+# ------------------------------------------------------------------
+# Record and plots
+# ------------------------------------------------------------------
+
+def rst_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def figure(result):
+    return f"{result[0]:.1f}" if isinstance(result, tuple) else "failed"
+
+
+def plot(results, corners, out_frequency, out_amplitude):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    styles = {"tt": "C0", "ss_cold": "C1", "ff_hot": "C3"}
+    fig, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    for corner in corners:
+        for vpp, line in zip(SWEEP_AMPLITUDES, ("-", "--")):
+            points = [(f, results.get(("model", corner, vpp, f))) for f in FREQUENCIES]
+            points = [(f, r[0]) for f, r in points if isinstance(r, tuple)]
+            if points:
+                axis.semilogx(*zip(*points), line, marker="o", markersize=3,
+                              color=styles.get(corner), label=f"{corner}, {vpp:g} Vpp")
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("THD (dB)")
+    axis.set_title("THD in unity gain into 1 kOhm || 20 pF (model)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out_frequency)
+    plt.close(fig)
+
+    fig, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    for corner in corners:
+        points = [(a, results.get(("model", corner, a, AMPLITUDE_FREQUENCY))) for a in AMPLITUDES]
+        points = [(a, r[0]) for a, r in points if isinstance(r, tuple)]
+        if points:
+            axis.plot(*zip(*points), marker="o", markersize=3, color=styles.get(corner),
+                      label=corner)
+    axis.set_xlabel("Output amplitude (Vpp)")
+    axis.set_ylabel("THD (dB)")
+    axis.set_title(f"THD at {AMPLITUDE_FREQUENCY / 1e3:g} kHz against amplitude (model)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out_amplitude)
+    plt.close(fig)
+
+
+def write_record(path, results, corners, commands, started, misses):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    harmonics_text = f"{HARMONICS.start} to {HARMONICS.stop - 1}"
+    lines = [
+        "Distortion record",
+        "=================",
+        "",
+        "Generated by tools/distortion.py (``make distortion``), outside CI. The model bench was",
+        "run at each corner to give the Verilog-A model its parameters from block simulations",
+        "(sb_core extracted, the other cells from their schematics), and the model was then run",
+        "in unity gain from a 50 Ohm source into 1 kOhm || 20 pF returned to mid-supply, with a",
+        f"sine about mid-supply. THD counts harmonics {harmonics_text} over the last {PERIODS} whole periods",
+        f"of a transient sampled at {POINTS_PER_PERIOD} points a period, after at least",
+        f"{SETTLE * 1e6:g} us of start-up and settling. Run on {started:%Y-%m-%d} at commit {commit}"
+        + (" with uncommitted changes." if dirty else "."),
+        "",
+        "The commands that gave the parameters:",
+        "",
+    ]
+    lines += [f"- ``{' '.join(command)}``" for command in commands] + [""]
+
+    kind, corner, vpp, frequency = ("transistors", *TRANSISTOR_POINT)
+    transistor = results.get((kind, corner, vpp, frequency))
+    model = results.get(("model", corner, vpp, frequency))
+    lines += ["1. Model against transistors", "-----------------------------", "",
+              f"One point, {vpp:g} Vpp at {frequency / 1e3:g} kHz and {corner}, was also run on the"
+              " transistors with the extracted core in the same fixture. The table gives",
+              "THD and the second and third harmonics in dB below the fundamental.", ""]
+    rows = []
+    for name, result in (("transistors (extracted core)", transistor), ("model", model)):
+        if isinstance(result, tuple):
+            rows.append([name] + [f"{value:.1f}" for value in result])
+        else:
+            rows.append([name, "failed", "", ""])
+    lines += rst_table(["View", "THD (dB)", "H2 (dBc)", "H3 (dBc)"], rows)
+    if isinstance(transistor, tuple) and isinstance(model, tuple):
+        lines += [f"The model's THD lies {model[0] - transistor[0]:+.1f} dB from the"
+                  " transistors' at this point.", ""]
+
+    lines += ["2. THD against frequency", "-------------------------", "",
+              "THD of the model in dB, at each corner and amplitude.", ""]
+    header = ["Frequency (Hz)"] + [f"{c}, {a:g} Vpp" for c in corners for a in SWEEP_AMPLITUDES]
+    rows = [[f"{f:g}"] + [figure(results.get(("model", c, a, f)))
+                          for c in corners for a in SWEEP_AMPLITUDES] for f in FREQUENCIES]
+    lines += rst_table(header, rows)
+
+    lines += ["3. THD against amplitude", "-------------------------", "",
+              f"THD of the model in dB at {AMPLITUDE_FREQUENCY / 1e3:g} kHz.", ""]
+    header = ["Amplitude (Vpp)"] + corners
+    rows = [[f"{a:g}"] + [figure(results.get(("model", c, a, AMPLITUDE_FREQUENCY)))
+                          for c in corners] for a in AMPLITUDES]
+    lines += rst_table(header, rows)
+
+    lines += ["4. Failures", "-----------", ""]
+    lines += [f"- {miss}" for miss in misses] if misses else ["None of the points failed."]
+    lines += ["", "The plots doc/img/ds_thd_frequency.png and doc/img/ds_thd_amplitude.png are",
+              "drawn from these results by the same run.", ""]
+    path.write_text("\n".join(lines), encoding="utf-8")
+
+
+# ------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corners", nargs="+", default=CORNERS)
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
+    parser.add_argument("--folder", default="build/distortion", help="run folders")
+    parser.add_argument("--out", default="doc/runs/distortion.rst", help="record to write")
+    args = parser.parse_args(argv)
+
+    started = datetime.datetime.now()
+    folder = (ROOT / args.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    log = fresh_log(folder / "distortion.log")
+    misses, commands, sources = [], [], {}
+    for corner in args.corners:
+        try:
+            command, sources[corner] = model_run(corner, folder, log)
+            commands.append(command)
+        except MeasureError as error:
+            misses.append(f"{corner}: {error}")
+
+    jobs = []
+    for corner, source in sources.items():
+        for vpp in SWEEP_AMPLITUDES:
+            jobs += [("model", corner, vpp, f) for f in FREQUENCIES]
+        jobs += [("model", corner, a, AMPLITUDE_FREQUENCY) for a in AMPLITUDES
+                 if a not in SWEEP_AMPLITUDES]
+    kind, corner, vpp, frequency = ("transistors", *TRANSISTOR_POINT)
+    if corner in sources:
+        if extracted_core(sources[corner]):
+            jobs.append((kind, corner, vpp, frequency))
+        else:
+            misses.append(f"{corner}: the model bench netlist holds no extracted sb_core")
+
+    def work(job):
+        kind, corner, vpp, frequency = job
+        point = folder / "points" / point_name(kind, corner, vpp, frequency)
+        try:
+            return job, simulate_point(sources[corner], point, kind, vpp, frequency)
+        except MeasureError as error:
+            return job, str(error)
+
+    results = {}
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        for job, result in pool.map(work, jobs):
+            results[job] = result
+            if not isinstance(result, tuple):
+                misses.append(f"{point_name(*job)}: {result}")
+
+    out = ROOT / args.out
+    out.parent.mkdir(parents=True, exist_ok=True)
+    write_record(out, results, list(sources), commands, started, misses)
+    plot(results, list(sources), ROOT / "doc/img/ds_thd_frequency.png",
+         ROOT / "doc/img/ds_thd_amplitude.png")
+    return finish(args.out, misses)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

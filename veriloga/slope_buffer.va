@@ -1,0 +1,129 @@
+// ------------------------------------------------------------------
+// slope_buffer.va   behavioural model of the slope-buffer amplifier
+// ------------------------------------------------------------------
+// Every parameter comes from a block simulation at the corner of use
+// (benches/model.py). The defaults are round numbers only, so that the
+// module compiles and runs without them.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module slope_buffer(VDD, VSS, INP, INN, OUT);
+    inout VDD, VSS, INP, INN, OUT;
+    electrical VDD, VSS, INP, INN, OUT;
+    electrical n1a, n1b, fa, fb, m, x, c;
+
+    // ------------------------------------------------------------------
+    // Input pair and Lee load
+    // ------------------------------------------------------------------
+    parameter real itail  = 20e-6  from (0:inf);   // pair tail current
+    parameter real gm1    = 60e-6  from (0:inf);   // pair gm, per side
+    parameter real g1dm   = 3e-6;                  // Lee node, differential (diode - cross)
+    parameter real g1cm   = 60e-6  from (0:inf);   // Lee node, common mode (diode + cross)
+    parameter real v1     = 1.2    from (0:inf);   // Lee node below VDD at balance
+    parameter real c1     = 0.3e-12 from (0:inf);  // Lee node to VDD
+
+    // ------------------------------------------------------------------
+    // Followers
+    // ------------------------------------------------------------------
+    parameter real af     = 0.9    from (0:inf);   // small-signal gain
+    parameter real vf     = 0.8;                   // N1A minus FA at balance
+    parameter real ff     = 300e6  from (0:inf);   // pole
+
+    // ------------------------------------------------------------------
+    // Second stage
+    // ------------------------------------------------------------------
+    parameter real i2     = 40e-6  from (0:inf);   // tail current
+    parameter real gm2    = 200e-6 from (0:inf);   // gm into X, mirror included
+    parameter real fm     = 50e6   from (0:inf);   // mirror pole
+    parameter real gx     = 2e-6   from (0:inf);   // X node conductance
+    parameter real vx0    = 3.4;                   // X above VSS where the stage alone sits
+    parameter real cx     = 0.2e-12 from (0:inf);  // X node to VSS
+    parameter real vxmax  = 4.5;                   // X above VSS where the mirror runs out
+    parameter real vxmin  = 1.5;                   // X above VSS where the pair runs out
+    parameter real vsoft  = 0.05   from (0:inf);   // knee width of both X limits
+    parameter real glimit = 1e-3   from (0:inf);   // conductance past either X limit
+
+    // ------------------------------------------------------------------
+    // Miller compensation
+    // ------------------------------------------------------------------
+    parameter real cc     = 1.9e-12 from (0:inf);
+    parameter real rz     = 1e3    from (0:inf);
+
+    // ------------------------------------------------------------------
+    // Class-AB output and supply
+    // ------------------------------------------------------------------
+    parameter real vs0    = 0.86;                  // X minus OUT with no output current
+    parameter real iqo    = 300e-6 from (0:inf);   // output device current at rest
+    parameter real vovn   = 0.2    from (0:inf);   // source side overdrive scale
+    parameter real vovp   = 0.2    from (0:inf);   // sink side overdrive scale
+    parameter real goo    = 50e-6  from [0:inf);   // output conductance beyond the followers
+    parameter real cout   = 0.2e-12 from [0:inf);  // OUT node to VSS
+    parameter real iq     = 0.43e-3 from (0:inf);  // supply current at rest
+    parameter real vout0  = 2.5;                   // OUT above VSS where goo carries nothing
+
+    real vid, ipair, va, vb, vcm;
+    real vd2, istage, xhigh, xlow;
+    real u, zn, zp, isource, isink;
+
+    // softplus: z above zero, an exponential tail below, knee width wide
+    analog function real knee;
+        input z, width;
+        real z, width;
+        knee = max(z, 0) + width * ln(1 + exp(-abs(z) / width));
+    endfunction
+
+    analog begin
+        // pair: tanh of the differential input, slope gm1 at balance
+        vid   = V(INP, INN);
+        ipair = 0.5 * itail * tanh(gm1 * vid / itail);
+        I(n1a, VSS) <+ 0.5 * itail + ipair;
+        I(n1b, VSS) <+ 0.5 * itail - ipair;
+
+        // Lee load: g1dm for the difference, g1cm for the sum
+        va  = V(VDD, n1a);
+        vb  = V(VDD, n1b);
+        vcm = 0.5 * (va + vb);
+        I(VDD, n1a) <+ 0.5 * itail + 0.5 * g1dm * (va - vb) + g1cm * (vcm - v1);
+        I(VDD, n1b) <+ 0.5 * itail - 0.5 * g1dm * (va - vb) + g1cm * (vcm - v1);
+        I(VDD, n1a) <+ c1 * ddt(va);
+        I(VDD, n1b) <+ c1 * ddt(vb);
+
+        // followers: gain af and one pole, unit conductance
+        I(fa, VSS) <+ V(fa, VSS) - (V(VDD, VSS) - v1 - vf - af * (va - v1));
+        I(fa, VSS) <+ ddt(V(fa, VSS)) / (`M_TWO_PI * ff);
+        I(fb, VSS) <+ V(fb, VSS) - (V(VDD, VSS) - v1 - vf - af * (vb - v1));
+        I(fb, VSS) <+ ddt(V(fb, VSS)) / (`M_TWO_PI * ff);
+
+        // second stage: the FA side pulls X down; half the current comes
+        // through the mirror, whose pole node m holds 100 kV per ampere
+        vd2    = V(fa, fb);
+        istage = i2 * tanh(gm2 * vd2 / i2);
+        I(m, VSS) <+ V(m, VSS) - 1e5 * istage;
+        I(m, VSS) <+ ddt(V(m, VSS)) / (`M_TWO_PI * fm);
+        I(x, VSS) <+ 0.5 * istage + 0.5e-5 * V(m, VSS);
+        I(x, VSS) <+ gx * (V(x, VSS) - vx0) + cx * ddt(V(x, VSS));
+
+        // X limits: mirror near VDD, pair near VSS
+        xhigh = knee(V(x, VSS) - vxmax, vsoft);
+        xlow  = knee(vxmin - V(x, VSS), vsoft);
+        I(x, VSS) <+ glimit * (xhigh - xlow);
+
+        // Miller capacitor with its series resistor, from X to N1A
+        I(x, c)   <+ V(x, c) / rz;
+        I(c, n1a) <+ cc * ddt(V(c, n1a));
+
+        // output: source and sink followers of square law about vs0
+        u       = V(x, OUT) - vs0;
+        zn      = knee(1 + u / vovn, 0.02);
+        zp      = knee(1 - u / vovp, 0.02);
+        isource = iqo * zn * zn;
+        isink   = iqo * zp * zp;
+        I(VDD, OUT) <+ isource;
+        I(OUT, VSS) <+ isink;
+        I(OUT, VSS) <+ goo * (V(OUT, VSS) - vout0) + cout * ddt(V(OUT, VSS));
+
+        // rest of the supply current, so that the total at rest is iq
+        I(VDD, VSS) <+ iq - iqo - itail;
+    end
+endmodule
