@@ -327,3 +327,36 @@ differ in width by the planted ratio alone. Two runs of the 1.02 copy (seeds
 turn back, and their traced gap of 49 uV is the lag of a stage near its
 latch point.
 
+
+27. Model X limits loading the high-gain node
+---------------------------------------------
+
+The first model bench run put the model's open-loop gain 0.71, 0.34 and
+1.40 dB below the transistors' at tt, ss_cold and ff_hot, while the product
+of the block figures matched the transistors within 0.1 dB. The soft limits
+on X used a hyperbolic knee, whose algebraic tail still conducted 80 nS at
+rest against the 1 uS of the X node itself. The knee is now a softplus, whose
+tail falls exponentially, and the error is 0.05, 0.01 and 0.08 dB (model
+bench, extracted core, ``signoff sim`` at each corner).
+
+28. Tail current still rising at the end of the steering sweep
+--------------------------------------------------------------
+
+At ff_hot the pair and stage-2 steering sweeps of the model bench did not
+level off within 0.75 V and 0.5 V, because the tail devices' output
+conductance keeps adding current as the common source rises. The bench
+refused the figures (the outer tenth of a sweep must hold less than 2 % of
+its span). The sweeps now run to 1 V and 0.8 V, which stays inside the
+saturation of the input and stage-2 devices at every corner.
+
+29. Reversed Lee ratio and the loop's operating point
+-----------------------------------------------------
+
+With the cross devices at 1/0.9 of the diodes, the operating point of the
+transistor loop is the balanced state of a latching first stage, so the
+open-loop gain there has the wrong sign (phase -180 degrees at 1 Hz) but a
+normal size. The model with the same block figures finds a latched state
+instead, and the gain difference reads 277 dB at tt. The model bench
+therefore prints the DC phase of both loops beside the gains, and the Lee
+ratio that the block simulation gives (0.895 sound, 1.104 planted, tt), on
+which a project row of at most 0.95 stands.

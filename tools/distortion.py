@@ -117,7 +117,8 @@ def model_run(corner, folder, log):
     """The model bench at one corner; its run folder holds the parameters
     and the transistor set-up of that corner."""
     out = folder / f"model_{corner}"
-    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, "model", "--corner", corner,
+               "--out", str(out.relative_to(ROOT))]
     code = run(command, ROOT, log)
     source = out / "spec" / "model" / corner
     missing = [name for name in SETUP_FILES if not (source / name).is_file()]
@@ -220,9 +221,9 @@ def write_record(path, results, corners, commands, started, misses):
     transistor = results.get((kind, corner, vpp, frequency))
     model = results.get(("model", corner, vpp, frequency))
     lines += ["1. Model against transistors", "-----------------------------", "",
-              f"One point, {vpp:g} Vpp at {frequency / 1e3:g} kHz and {corner}, was also run on the"
-              " transistors with the extracted core in the same fixture. The table gives",
-              "THD and the second and third harmonics in dB below the fundamental.", ""]
+              f"One point, {vpp:g} Vpp at {frequency / 1e3:g} kHz and {corner}, was also run on the",
+              "transistors with the extracted core in the same fixture. The table gives THD",
+              "and the second and third harmonics in dB below the fundamental.", ""]
     rows = []
     for name, result in (("transistors (extracted core)", transistor), ("model", model)):
         if isinstance(result, tuple):
@@ -242,7 +243,9 @@ def write_record(path, results, corners, commands, started, misses):
     lines += rst_table(header, rows)
 
     lines += ["3. THD against amplitude", "-------------------------", "",
-              f"THD of the model in dB at {AMPLITUDE_FREQUENCY / 1e3:g} kHz.", ""]
+              f"THD of the model in dB at {AMPLITUDE_FREQUENCY / 1e3:g} kHz. Where OUT reaches a",
+              "limit of X, the model clips at levels taken from a sweep of X with the first",
+              "stage held at balance. No transistor run checks the model there.", ""]
     header = ["Amplitude (Vpp)"] + corners
     rows = [[f"{a:g}"] + [figure(results.get(("model", c, a, AMPLITUDE_FREQUENCY)))
                           for c in corners] for a in AMPLITUDES]

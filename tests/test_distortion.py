@@ -1,0 +1,61 @@
+# ------------------------------------------------------------------
+# test_distortion.py   harmonic measurement on known signals
+# ------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import distortion  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+FREQUENCY = 1e4
+
+
+def record(h2=0.01, h3=0.001, periods=None, settle=3):
+    periods = distortion.PERIODS + settle if periods is None else periods
+    samples = distortion.POINTS_PER_PERIOD * periods
+    time = np.arange(samples + 1) / (FREQUENCY * distortion.POINTS_PER_PERIOD)
+    phase = 2 * math.pi * FREQUENCY * time
+    signal = 2.5 + 0.5 * (np.sin(phase) + h2 * np.sin(2 * phase + 0.3)
+                          + h3 * np.sin(3 * phase + 1.1))
+    return time, signal
+
+
+def test_known_harmonics():
+    fundamental, others = distortion.harmonics(*record(), FREQUENCY)
+    assert fundamental == pytest.approx(0.5, rel=1e-6)
+    assert others[0] / fundamental == pytest.approx(0.01, rel=1e-4)
+    assert others[1] / fundamental == pytest.approx(0.001, rel=1e-3)
+    assert distortion.thd_db(fundamental, others) == pytest.approx(
+        20 * math.log10(math.hypot(0.01, 0.001)), abs=0.01)
+
+
+def test_second_and_third_kept_apart():
+    low_second = distortion.harmonics(*record(h2=0.001, h3=0.01), FREQUENCY)[1]
+    low_third = distortion.harmonics(*record(h2=0.01, h3=0.001), FREQUENCY)[1]
+    assert low_second[0] < low_second[1]
+    assert low_third[0] > low_third[1]
+
+
+def test_wrong_frequency_fails():
+    with pytest.raises(MeasureError, match="not uniform"):
+        distortion.harmonics(*record(), 2 * FREQUENCY)
+
+
+def test_short_record_fails():
+    with pytest.raises(MeasureError, match="samples"):
+        distortion.harmonics(*record(periods=distortion.PERIODS - 1), FREQUENCY)
+
+
+def test_flat_record_fails():
+    time, signal = record()
+    with pytest.raises(MeasureError, match="fundamental"):
+        distortion.harmonics(time, np.full_like(signal, 2.5), FREQUENCY)
