@@ -59,3 +59,18 @@ def test_flat_record_fails():
     time, signal = record()
     with pytest.raises(MeasureError, match="fundamental"):
         distortion.harmonics(time, np.full_like(signal, 2.5), FREQUENCY)
+
+
+def test_parameter_card_read_back(tmp_path):
+    lines = [".model slope_buffer_model slope_buffer"]
+    lines += [f"+ {name:<6} = {index + 1.5:.8g}"
+              for index, (name, _, _) in enumerate(distortion.PARAMETER_UNITS)]
+    (tmp_path / "parameters.inc").write_text("\n".join(lines) + "\n")
+    values = distortion.model_parameters(tmp_path)
+    assert values["itail"] == 1.5 and values["iq"] == len(distortion.PARAMETER_UNITS) + 0.5
+
+
+def test_parameter_card_missing_one_fails(tmp_path):
+    (tmp_path / "parameters.inc").write_text("+ itail = 2e-05\n")
+    with pytest.raises(MeasureError, match="lacks"):
+        distortion.model_parameters(tmp_path)

@@ -149,6 +149,27 @@ def rst_table(header, rows):
     return lines + [""]
 
 
+PARAMETER_UNITS = [("itail", "uA", 1e6), ("gm1", "uS", 1e6), ("g1dm", "uS", 1e6),
+                   ("g1cm", "uS", 1e6), ("c1", "pF", 1e12), ("af", "", 1), ("i2", "uA", 1e6),
+                   ("gm2", "uS", 1e6), ("fm", "MHz", 1e-6), ("gx", "uS", 1e6),
+                   ("cx", "pF", 1e12), ("vxmin", "V", 1), ("vxmax", "V", 1), ("cc", "pF", 1e12),
+                   ("rz", "kOhm", 1e-3), ("vs0", "V", 1), ("iqo", "uA", 1e6), ("vovn", "V", 1),
+                   ("vovp", "V", 1), ("goo", "uS", 1e6), ("iq", "mA", 1e3)]
+
+
+def model_parameters(source):
+    """Name and value of every parameter on the .model card of a run."""
+    values = {}
+    for line in (source / "parameters.inc").read_text().splitlines():
+        if line.startswith("+"):
+            name, _, value = line[1:].partition("=")
+            values[name.strip()] = float(value)
+    missing = [name for name, _, _ in PARAMETER_UNITS if name not in values]
+    if missing:
+        raise MeasureError(f"{source}/parameters.inc lacks {', '.join(missing)}")
+    return values
+
+
 def figure(result):
     return f"{result[0]:.1f}" if isinstance(result, tuple) else "failed"
 
@@ -193,7 +214,7 @@ def plot(results, corners, out_frequency, out_amplitude):
     plt.close(fig)
 
 
-def write_record(path, results, corners, commands, started, misses):
+def write_record(path, results, corners, commands, started, misses, parameters):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
@@ -217,10 +238,17 @@ def write_record(path, results, corners, commands, started, misses):
     ]
     lines += [f"- ``{' '.join(command)}``" for command in commands] + [""]
 
+    lines += ["1. Model parameters", "-------------------", "",
+              "The model bench wrote these parameters at each corner (main ones; the",
+              "parameters.inc of each run folder holds all of them).", ""]
+    rows = [[name, unit] + [f"{parameters[c][name] * scale:.4g}" for c in corners]
+            for name, unit, scale in PARAMETER_UNITS]
+    lines += rst_table(["Parameter", "Unit"] + corners, rows)
+
     kind, corner, vpp, frequency = ("transistors", *TRANSISTOR_POINT)
     transistor = results.get((kind, corner, vpp, frequency))
     model = results.get(("model", corner, vpp, frequency))
-    lines += ["1. Model against transistors", "-----------------------------", "",
+    lines += ["2. Model against transistors", "-----------------------------", "",
               f"One point, {vpp:g} Vpp at {frequency / 1e3:g} kHz and {corner}, was also run on the",
               "transistors with the extracted core in the same fixture. The table gives THD",
               "and the second and third harmonics in dB below the fundamental.", ""]
@@ -235,14 +263,14 @@ def write_record(path, results, corners, commands, started, misses):
         lines += [f"The model's THD lies {model[0] - transistor[0]:+.1f} dB from the"
                   " transistors' at this point.", ""]
 
-    lines += ["2. THD against frequency", "-------------------------", "",
+    lines += ["3. THD against frequency", "-------------------------", "",
               "THD of the model in dB, at each corner and amplitude.", ""]
     header = ["Frequency (Hz)"] + [f"{c}, {a:g} Vpp" for c in corners for a in SWEEP_AMPLITUDES]
     rows = [[f"{f:g}"] + [figure(results.get(("model", c, a, f)))
                           for c in corners for a in SWEEP_AMPLITUDES] for f in FREQUENCIES]
     lines += rst_table(header, rows)
 
-    lines += ["3. THD against amplitude", "-------------------------", "",
+    lines += ["4. THD against amplitude", "-------------------------", "",
               f"THD of the model in dB at {AMPLITUDE_FREQUENCY / 1e3:g} kHz. Where OUT reaches a",
               "limit of X, the model clips at levels taken from a sweep of X with the first",
               "stage held at balance. No transistor run checks the model there.", ""]
@@ -251,7 +279,7 @@ def write_record(path, results, corners, commands, started, misses):
                           for c in corners] for a in AMPLITUDES]
     lines += rst_table(header, rows)
 
-    lines += ["4. Failures", "-----------", ""]
+    lines += ["5. Failures", "-----------", ""]
     lines += [f"- {miss}" for miss in misses] if misses else ["None of the points failed."]
     lines += ["", "The plots doc/img/ds_thd_frequency.png and doc/img/ds_thd_amplitude.png are",
               "drawn from these results by the same run.", ""]
@@ -274,10 +302,12 @@ def main(argv=None):
     folder = (ROOT / args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     log = fresh_log(folder / "distortion.log")
-    misses, commands, sources = [], [], {}
+    misses, commands, sources, parameters = [], [], {}, {}
     for corner in args.corners:
         try:
-            command, sources[corner] = model_run(corner, folder, log)
+            command, source = model_run(corner, folder, log)
+            parameters[corner] = model_parameters(source)
+            sources[corner] = source
             commands.append(command)
         except MeasureError as error:
             misses.append(f"{corner}: {error}")
@@ -312,7 +342,7 @@ def main(argv=None):
 
     out = ROOT / args.out
     out.parent.mkdir(parents=True, exist_ok=True)
-    write_record(out, results, list(sources), commands, started, misses)
+    write_record(out, results, list(sources), commands, started, misses, parameters)
     plot(results, list(sources), ROOT / "doc/img/ds_thd_frequency.png",
          ROOT / "doc/img/ds_thd_amplitude.png")
     return finish(args.out, misses)
