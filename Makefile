@@ -52,9 +52,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	    --tcl 'set undo_type memory; set top_is_subckt 1' $< > build/xschem/$*.log 2>&1 \
 	    || { cat build/xschem/$*.log; exit 1; }
 	@test -s $@ || { cat build/xschem/$*.log; echo "$@: xschem wrote no netlist"; exit 1; }
-	@ports="$$($(PYTHON) xschem/draw_cells.py --ports $*)" && \
-	    grep -qxF ".subckt $* $$ports" $@ || \
-	    { echo "$@: port line is not '.subckt $* $$ports'"; rm -f $@; exit 1; }
+	@ports="$$(sed -n 's/^B 5 .*{name=\([^ }]*\) dir=.*/\1/p' xschem/$*.sym | xargs)" && \
+	    test -n "$$ports" && grep -qxF ".subckt $* $$ports" $@ || \
+	    { echo "$@: port line is not '.subckt $* $$ports' of xschem/$*.sym"; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Layout of the core, drawn by a Magic script
