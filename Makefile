@@ -10,7 +10,7 @@ export PDK_ROOT
 CELLS    := sb_bias sb_core sb_output sb_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: deps schematics netlist layout layout-image test typical signoff dead-bias crossings \
+.PHONY: deps netlist layout layout-image test typical signoff dead-bias crossings \
         lee-latch optable plots clean
 
 BENCHES  := loop swing cmrr offset lee startup supply step track
@@ -26,13 +26,6 @@ build/.deps: requirements.txt
 	@mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
-
-# ------------------------------------------------------------------------------
-# Schematics from the device table
-# ------------------------------------------------------------------------------
-
-schematics:
-	$(PYTHON) xschem/draw_cells.py
 
 # ------------------------------------------------------------------------------
 # Netlists from the committed schematics

@@ -1,11 +1,8 @@
 # ------------------------------------------------------------------------------
-# test_schematics.py  Leaf cell schematics against the device table
+# test_schematics.py  Leaf cell netlists and schematic notes
 # ------------------------------------------------------------------------------
 
-import importlib.util
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -13,8 +10,19 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 XSCHEM_DIR = ROOT / "xschem"
 NETLIST_DIR = ROOT / "build" / "xschem"
-DRAW = XSCHEM_DIR / "draw_cells.py"
 CELLS = ("sb_bias", "sb_core", "sb_output", "sb_comp")
+
+# ------------------------------------------------------------------------------
+# Expected cells
+# ------------------------------------------------------------------------------
+
+PORTS = {
+    "sb_bias":   "VDD VSS NB PB",
+    "sb_core":   "VDD VSS INP INN NB N1A X",
+    "sb_output": "VDD VSS X OUT NB",
+    "sb_comp":   "X N1A VSS",
+}
+
 MODELS = {
     "nfet":         "sky130_fd_pr__nfet_g5v0d10v5",
     "pfet":         "sky130_fd_pr__pfet_g5v0d10v5",
@@ -22,21 +30,78 @@ MODELS = {
     "cap_mim_m3_1": "sky130_fd_pr__cap_mim_m3_1",
 }
 
+# Nets in netlist order: D G S B for MOS, M P B for res_high_po, c0 c1 for the
+# MIM capacitor. Sizes in um; the resistor and capacitor take no nf.
+DEVICES = {
+    "sb_bias": [
+        # name   kind            nets                 W     L    nf
+        ("MB1",  "nfet",         "NB NB VSS VSS",     5,    4,   1),
+        ("MB2A", "nfet",         "PB NB RS VSS",      5,    4,   1),
+        ("MB2B", "nfet",         "PB NB RS VSS",      5,    4,   1),
+        ("MB2C", "nfet",         "PB NB RS VSS",      5,    4,   1),
+        ("MB2D", "nfet",         "PB NB RS VSS",      5,    4,   1),
+        ("RB",   "res_high_po",  "RS VSS VSS",        1.41, 68,  None),
+        ("MB3",  "pfet",         "NB PB VDD VDD",     16,   4,   1),
+        ("MB4",  "pfet",         "PB PB VDD VDD",     16,   4,   1),
+        ("MS1",  "nfet",         "PB SU VSS VSS",     1,    1,   1),
+        ("MS2A", "pfet",         "SU VSS P1 VDD",     0.42, 20,  1),
+        ("MS2B", "pfet",         "P1 VSS P2 VDD",     0.42, 20,  1),
+        ("MS2C", "pfet",         "P2 VSS VDD VDD",    0.42, 20,  1),
+        ("MS3",  "nfet",         "SU NB VSS VSS",     5,    4,   1),
+    ],
+    "sb_core": [
+        ("M1",   "nfet",         "N1A INP TAIL TAIL", 10,   4,   2),
+        ("M2",   "nfet",         "N1B INN TAIL TAIL", 10,   4,   2),
+        ("M16",  "nfet",         "TAIL NB VSS VSS",   10,   4,   2),
+        ("M3",   "pfet",         "N1A N1A VDD VDD",   32,   6,   20),
+        ("M4",   "pfet",         "N1B N1B VDD VDD",   32,   6,   20),
+        ("M5",   "pfet",         "N1B N1A VDD VDD",   28.8, 6,   18),
+        ("M6",   "pfet",         "N1A N1B VDD VDD",   28.8, 6,   18),
+        ("M7",   "nfet",         "VDD N1A FA FA",     16,   0.5, 4),
+        ("M8",   "nfet",         "VDD N1B FB FB",     16,   0.5, 4),
+        ("M9",   "nfet",         "FA NB VSS VSS",     10,   4,   2),
+        ("M10",  "nfet",         "FB NB VSS VSS",     10,   4,   2),
+        ("M11",  "nfet",         "XM FB T2 VSS",      20,   2,   2),
+        ("M12",  "nfet",         "X FA T2 VSS",       20,   2,   2),
+        ("M13",  "pfet",         "XM XM VDD VDD",     15,   1.5, 4),
+        ("M14",  "pfet",         "X XM VDD VDD",      15,   1.5, 4),
+        ("M15",  "nfet",         "T2 NB VSS VSS",     20,   4,   4),
+    ],
+    "sb_output": [
+        ("M18",  "nfet",         "VDD X SM SM",       7,    0.5, 1),
+        ("M19",  "pfet",         "GP GP SM SM",       35,   1,   2),
+        ("M20",  "nfet",         "GP NB VSS VSS",     10,   4,   2),
+        ("M21",  "nfet",         "VDD X OUT OUT",     100,  0.5, 10),
+        ("M22",  "pfet",         "VSS GP OUT OUT",    500,  1,   10),
+    ],
+    "sb_comp": [
+        ("CC",   "cap_mim_m3_1", "N1A RZ",            31,   31,  None),
+        ("RZ",   "res_high_po",  "RZ X VSS",          1.41, 6,   None),
+    ],
+}
 
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+# Estimated wire and well loads to VSS. sb_core is drawn, so its extraction
+# carries the wiring and the schematic has none.
+WIRE_LOADS = {
+    "sb_bias":   [("CW_NB", "NB", "20f"), ("CW_PB", "PB", "20f")],
+    "sb_core":   [],
+    "sb_output": [("CW_SM", "SM", "20f"), ("CW_GP", "GP", "30f"), ("CW_OUT", "OUT", "150f")],
+    "sb_comp":   [("CW_RZ", "RZ", "30f")],
+}
+
+# ------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------
+
+PIN_SYMBOLS = {"ipin.sym", "opin.sym", "iopin.sym", "lab_pin.sym", "lab_wire.sym"}
+TEXT_RECORD = re.compile(r"T \{((?:[^{}\\]|\\.)*)\} (-?[\d.]+) (-?[\d.]+) \d \d [\d.]+ [\d.]+ \{[^{}]*\}\n")
+INSTANCE_RECORD = re.compile(r"^C \{([^}]+)\} (-?[\d.]+) (-?[\d.]+) \d \d \{(.*?)\}$",
+                             re.MULTILINE | re.DOTALL)
+REASON = re.compile(r"^(\w+): (\S.*)$", re.DOTALL)
 
 
-TABLE = load("cell_table", XSCHEM_DIR / "cell_table.py")
-DRAW_CELLS = load("draw_cells", DRAW)
-
-
-@pytest.fixture(scope="module")
-def pin_maps():
-    return DRAW_CELLS.load_pin_maps()
+class SchematicError(Exception):
+    pass
 
 
 def read_netlist(cell):
@@ -56,31 +121,77 @@ def parameters(tokens):
     return dict(token.split("=", 1) for token in tokens if "=" in token)
 
 
+def symbol_ports(path):
+    """Pin names of a symbol, in file order, which is the subcircuit order."""
+    return re.findall(r"^B 5 [-\d. ]+\{name=(\S+) dir=", path.read_text(), re.MULTILINE)
+
+
+def schematic_notes(text):
+    """Device names and the note texts of a schematic, from its C and T records."""
+    devices = []
+    for symbol, _, _, properties in INSTANCE_RECORD.findall(text):
+        if symbol in PIN_SYMBOLS:
+            continue
+        name = re.search(r"(?:^|\s)name=(\S+)", properties)
+        if name is None:
+            raise SchematicError(f"instance of {symbol} has no name")
+        devices.append(name.group(1))
+
+    notes = [match.group(1).replace("\\", "") for match in TEXT_RECORD.finditer(text)]
+    if text.count("\nT {") != len(notes):
+        raise SchematicError("a T record could not be read")
+    return devices, notes
+
+
+def reasons(text):
+    """Note text for each device; a note names its device before a colon."""
+    devices, notes = schematic_notes(text)
+    found = {}
+    for note in notes:
+        match = REASON.match(note)
+        if match and match.group(1) in devices:
+            found.setdefault(match.group(1), []).append(" ".join(match.group(2).split()))
+    missing = [device for device in devices if device not in found]
+    if missing:
+        raise SchematicError(f"no reason text for {' '.join(missing)}")
+    return found
+
+
 # ------------------------------------------------------------------------------
-# Generated files
+# Readers on known input
 # ------------------------------------------------------------------------------
 
-def test_committed_files_match_generator(tmp_path):
-    subprocess.run([sys.executable, str(DRAW), "--out", str(tmp_path)], check=True)
-    for cell in CELLS:
-        for suffix in (".sch", ".sym"):
-            name = cell + suffix
-            committed = (XSCHEM_DIR / name).read_text()
-            assert (tmp_path / name).read_text() == committed, \
-                f"xschem/{name} is stale, run `make schematics`"
+SAMPLE = """v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {sample} 0 -100 0 0 0.6 0.6 {}
+T {M1: input pair,
+shared p-well} 40 0 0 0 0.25 0.25 {layer=4}
+T {CW_A: estimated wire load} 40 100 0 0 0.25 0.25 {layer=4}
+C {ipin.sym} 0 0 0 0 {name=p1 lab=IN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 0 0 0 {name=M1 W=10 L=4 nf=2 mult=1}
+C {devices/capa.sym} 100 100 0 0 {name=CW_A value=20f m=1}
+"""
 
 
-def test_garbled_table_fails(tmp_path):
-    table = tmp_path / "cell_table.py"
-    table.write_text((XSCHEM_DIR / "cell_table.py").read_text() +
-                     '\nDEVICES["sb_bias"][0] = ("MB1", "nfet", "Q=NB G=NB S=VSS B=VSS", 5, 4, 1, "")\n')
+def test_reasons_known_answer():
+    found = reasons(SAMPLE)
+    assert found == {"M1": ["input pair, shared p-well"], "CW_A": ["estimated wire load"]}
 
-    result = subprocess.run(
-        [sys.executable, str(DRAW), "--table", str(table), "--out", str(tmp_path / "out")],
-        capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "pin Q is not a pin" in result.stderr
-    assert not (tmp_path / "out").exists()
+
+def test_reasons_missing_note_fails():
+    text = SAMPLE.replace("T {CW_A: estimated wire load} 40 100 0 0 0.25 0.25 {layer=4}\n", "")
+    with pytest.raises(SchematicError, match="no reason text for CW_A"):
+        reasons(text)
+
+
+def test_reasons_garbled_record_fails():
+    text = SAMPLE.replace("{layer=4}\nT {CW_A", "{layer=4\nT {CW_A")
+    with pytest.raises(SchematicError, match="could not be read"):
+        reasons(text)
 
 
 # ------------------------------------------------------------------------------
@@ -90,29 +201,32 @@ def test_garbled_table_fails(tmp_path):
 @pytest.mark.parametrize("cell", CELLS)
 def test_netlist_ports(cell):
     lines = read_netlist(cell)
-    ports = " ".join(port for port, _ in TABLE.PORTS[cell])
     subckts = [line for line in lines if line.lower().startswith(".subckt")]
-    assert subckts == [f".subckt {cell} {ports}"]
+    assert subckts == [f".subckt {cell} {PORTS[cell]}"]
     assert [line for line in lines if line.lower().startswith(".ends")] == [".ends"]
     for line in lines:
         assert not re.match(r"\.(lib|include|inc|end|control)(\s|$)", line, re.IGNORECASE), line
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_netlist_devices(cell, pin_maps):
+def test_symbol_ports(cell):
+    assert " ".join(symbol_ports(XSCHEM_DIR / f"{cell}.sym")) == PORTS[cell]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_netlist_devices(cell):
     lines = read_netlist(cell)
     instances = {line.split()[0]: line.split() for line in lines
                  if line and line[0] not in "*." and len(line.split()) > 1}
     expected = set()
 
-    for name, kind, pin_text, width, length, fingers, _ in TABLE.DEVICES[cell]:
+    for name, kind, nets, width, length, fingers in DEVICES[cell]:
         instance = "X" + name
         expected.add(instance)
         assert instance in instances, f"{cell}: {instance} is not in the netlist"
         tokens = instances[instance]
-        pins = dict(item.split("=") for item in pin_text.split())
-        count = len(pin_maps[kind])
-        assert tokens[1:1 + count] == [pins[pin] for pin in pin_maps[kind]], instance
+        count = len(nets.split())
+        assert tokens[1:1 + count] == nets.split(), instance
         assert tokens[1 + count] == MODELS[kind], instance
 
         values = parameters(tokens[2 + count:])
@@ -122,10 +236,41 @@ def test_netlist_devices(cell, pin_maps):
             assert int(values["nf"]) == fingers, instance
             for area in ("ad", "as", "pd", "ps"):
                 assert area in values, f"{instance} has no {area}"
+        else:
+            assert "nf" not in values, instance
         assert values.get("m", "1") == "1", instance
+        assert values.get("mult", "1") == "1", instance
 
-    for name, net, value, _ in TABLE.WIRE_LOADS[cell]:
+    for name, net, value in WIRE_LOADS[cell]:
         expected.add(name)
         assert instances.get(name, [])[:4] == [name, net, "VSS", value], name
 
-    assert set(instances) == expected, f"{cell}: netlist and table differ in devices"
+    assert set(instances) == expected, f"{cell}: netlist and expected devices differ"
+
+
+# ------------------------------------------------------------------------------
+# Schematic notes
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_device_has_a_reason(cell):
+    found = reasons((XSCHEM_DIR / f"{cell}.sch").read_text())
+    devices = {name for name, *_ in DEVICES[cell]} | {name for name, *_ in WIRE_LOADS[cell]}
+    assert set(found) == devices
+    for name, notes in found.items():
+        assert all(len(note) >= 10 for note in notes), name
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_wire_loads_are_marked_estimated(cell):
+    found = reasons((XSCHEM_DIR / f"{cell}.sch").read_text())
+    loads = [name for name in found if name.startswith("CW_")]
+    assert sorted(loads) == sorted(name for name, *_ in WIRE_LOADS[cell])
+    for name in loads:
+        assert any(note.startswith("estimated wire load") for note in found[name]), name
+
+
+def test_drawn_core_has_no_wire_loads():
+    text = (XSCHEM_DIR / "sb_core.sch").read_text()
+    assert "devices/capa.sym" not in text
+    assert not [line for line in read_netlist("sb_core") if line.startswith("CW_")]
