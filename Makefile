@@ -10,7 +10,7 @@ export PDK_ROOT
 CELLS    := sb_bias sb_core sb_output sb_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: deps netlist layout layout-image test typical signoff dead-bias crossings \
+.PHONY: deps netlist schematic-images layout layout-image test typical signoff dead-bias crossings \
         lee-latch optable plots clean
 
 BENCHES  := loop swing cmrr offset lee startup supply step track
@@ -48,6 +48,27 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@ports="$$(sed -n 's/^B 5 .*{name=\([^ }]*\) dir=.*/\1/p' xschem/$*.sym | xargs)" && \
 	    test -n "$$ports" && grep -qxF ".subckt $* $$ports" $@ || \
 	    { echo "$@: port line is not '.subckt $* $$ports' of xschem/$*.sym"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Schematic pictures, outside CI
+# ------------------------------------------------------------------------------
+
+# Writes doc/img/sb_*_schematic.png, which are committed. xschem draws them in
+# a virtual X display, so xvfb-run (Debian package xvfb) must be installed.
+IMAGE_SIZE := 1500 1000
+
+schematic-images:
+	@mkdir -p doc/img build "$$HOME/.xschem"
+	@for cell in $(CELLS); do \
+	    png=$(CURDIR)/doc/img/$${cell}_schematic.png; rm -f $$png; \
+	    echo "xschem xschem/$$cell.sch -> $$png"; \
+	    xvfb-run -a -s "-screen 0 1600x1200x24" $(XSCHEM) -q --rcfile xschem/xschemrc \
+	        --tcl 'set dark_colorscheme 0' \
+	        --command "wm geometry . $(word 1,$(IMAGE_SIZE))x$(word 2,$(IMAGE_SIZE)); update; \
+	                   xschem zoom_full; xschem print png $$png $(IMAGE_SIZE); exit" \
+	        xschem/$$cell.sch > build/$${cell}_schematic.log 2>&1; \
+	    test -s $$png || { cat build/$${cell}_schematic.log; echo "$$png: xschem wrote no picture"; exit 1; }; \
+	done
 
 # ------------------------------------------------------------------------------
 # Layout of the core, drawn by a Magic script
