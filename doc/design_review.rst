@@ -167,7 +167,7 @@ netlists unless a row says otherwise.
        the driven side. The loop bench at tt gave the same figures before
        and after, because the kit's model carries no plate parasitic.
      - ``tests/test_schematics.py`` reads the netlist's terminals against
-       the device table.
+       the device list that it holds.
 
 2. Open
 -------

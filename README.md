@@ -28,9 +28,11 @@ node N1A.
 ```
 
 The top level (spice/slope_buffer.spice, hand-written SPICE) instantiates four xschem leaf
-cells. The schematics are typed out by xschem/draw_cells.py from the device table
-xschem/cell_table.py, which holds every size with its reason. sb_core is also drawn by the
-Magic script layout/sb_core.tcl (section 3).
+cells. The schematics in xschem/ are the sources and are edited in xschem. Each device
+carries the reason for its size in a note beside it, and the three cells that are not drawn
+carry their estimated wire and well loads as capacitors named CW_. `make netlist` writes the
+netlists to build/xschem and checks each port line against the cell's symbol. sb_core is
+also drawn by the Magic script layout/sb_core.tcl (section 3).
 
 | Cell      | Ports                              | Contents |
 |-----------|------------------------------------|----------|
@@ -46,6 +48,16 @@ Magic script layout/sb_core.tcl (section 3).
 | INP  | non-inverting input |
 | INN  | inverting input, tied to OUT for a buffer |
 | OUT  | output, 1 kOhm || 20 pF to mid-supply |
+
+The pictures below are drawn from the committed schematics by `make schematic-images`.
+
+![sb_bias schematic](doc/img/sb_bias_schematic.png)
+
+![sb_core schematic](doc/img/sb_core_schematic.png)
+
+![sb_output schematic](doc/img/sb_output_schematic.png)
+
+![sb_comp schematic](doc/img/sb_comp_schematic.png)
 
 ## 2. Results
 
@@ -161,9 +173,10 @@ N1A and N1B couple to each other by 73.1 fF, and 688 fF of the total lies betwee
 
 The project needs make, git, patch, Python 3 with numpy, scipy, pytest and matplotlib
 (installed by make from requirements.txt), ngspice, xschem, Magic, Netgen and KLayout (the
-sign-off runs DRC and LVS with them), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the
-sign-off command that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that every failure stands in signoff/pending.
+sign-off runs DRC and LVS with them), xvfb-run for the schematic pictures only, the sky130A
+PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the
+specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every failure stands in signoff/pending.
 
 On a fresh machine two commands do all set-up:
 
@@ -175,17 +188,18 @@ On a fresh machine two commands do all set-up:
 Other targets are listed below. Those marked as records write a file in doc/runs and are run
 outside CI.
 
-| Target              | What it does |
-|---------------------|--------------|
-| `make layout`       | draws sb_core with layout/sb_core.tcl in Magic (build/layout/sb_core.gds) |
-| `make layout-image` | the layout picture doc/img/sb_core_layout.png, with KLayout |
-| `make signoff`      | `signoff run` of signoff/slope_buffer.toml, every row at every corner, with the planted fault |
-| `make crossings`    | record: the shortest benches at every crossing of the ranges, and the mismatch rows at ss_cold and ff_hot (crossings record) |
-| `make lee-latch`    | record: the lee bench on copies with the Lee cross devices at 1.1 and 1.02 times the diodes (lee latch record) |
-| `make dead-bias`    | record: the start-up fault planted in a copy and every bench run at tt (dead-bias record) |
-| `make optable`      | operating-point tables at tt and ss_cold (doc/runs/) |
-| `make plots`        | the plots of section 6, from the runs of `make typical` |
-| `make schematics`   | types out the xschem cells from the device table |
+| Target                  | What it does |
+|-------------------------|--------------|
+| `make layout`           | draws sb_core with layout/sb_core.tcl in Magic (build/layout/sb_core.gds) |
+| `make layout-image`     | the layout picture doc/img/sb_core_layout.png, with KLayout |
+| `make signoff`          | `signoff run` of signoff/slope_buffer.toml, every row at every corner, with the planted fault |
+| `make crossings`        | record: the shortest benches at every crossing of the ranges, and the mismatch rows at ss_cold and ff_hot (crossings record) |
+| `make lee-latch`        | record: the lee bench on copies with the Lee cross devices at 1.1 and 1.02 times the diodes (lee latch record) |
+| `make dead-bias`        | record: the start-up fault planted in a copy and every bench run at tt (dead-bias record) |
+| `make optable`          | operating-point tables at tt and ss_cold (doc/runs/) |
+| `make plots`            | the plots of section 6, from the runs of `make typical` |
+| `make netlist`          | netlists the xschem cells into build/xschem and checks each port line against the cell's symbol |
+| `make schematic-images` | the schematic pictures doc/img/sb_*_schematic.png, with xschem under xvfb-run |
 
 CI (.ci/run) builds everything from source, runs `make test`, runs `signoff run` on each
 configuration in signoff/ (slope_buffer.toml and sb_core.toml) and prints signoff/pending.
@@ -327,6 +341,6 @@ notes in doc/.
 
 Every row and part that is not met or not built yet stands in signoff/pending, which CI
 prints. The Verilog-A model and its command bench are not built, so the model_gain row has no
-figure. The datasheet, the distortion sweeps and the model fault come with the model. The
-leaf schematics are still typed out from the device table by a script. Only sb_core is drawn,
-and the other three cells are simulated from their schematics with estimated wire loads.
+figure. The datasheet, the distortion sweeps and the model fault come with the model. Only
+sb_core is drawn, and the other three cells are simulated from their schematics with
+estimated wire loads.
