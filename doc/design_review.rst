@@ -174,5 +174,8 @@ netlists unless a row says otherwise.
 
 No finding is open. The parts that the reviews ask of the layout (the
 cross-quad input pair, the interdigitated gate-sharing Lee pairs in one
-common-centroid array) are drawn in sb_core. The model parts come with the
-model and stand in the pending list.
+common-centroid array) are drawn in sb_core. The model that the plan asks
+for is built, and the model bench runs at every corner in ``signoff run``
+(model_gain row). Its planted fault, the Lee ratio written the wrong way round
+in the schematic and the layout alike, must fail both model_gain and the
+project row lee_ratio (``[[fault]]``).
