@@ -7,7 +7,9 @@ diode-connected PMOS whose conductances cancel for differential signals and add 
 mode, which gives high differential gain and a high CMRR from one stage. Every device is a
 g5v0d10v5 transistor, a res_high_po resistor or a cap_mim_m3_1 capacitor of the kit. The
 core of the amplifier is drawn in Magic, and every figure of the sign-off is simulated with
-that core extracted from its layout.
+that core extracted from its layout. A Verilog-A model takes its parameters from block
+simulations at the corner of use and carries the long distortion sweeps. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1. Block diagram
 
@@ -58,6 +60,22 @@ The pictures below are drawn from the committed schematics by `make schematic-im
 ![sb_output schematic](doc/img/sb_output_schematic.png)
 
 ![sb_comp schematic](doc/img/sb_comp_schematic.png)
+
+### 1.1 Views
+
+Every view of the IP is built from source by a make target. The circuit has no logic, so it
+has no logic bench, no gate-level netlist and no OpenROAD flow.
+
+| View | Source | Built by | Output |
+|------|--------|----------|--------|
+| Schematic | xschem/sb_bias.sch, sb_core.sch, sb_output.sch, sb_comp.sch (edited in xschem) | `make schematic-images` | doc/img/sb_*_schematic.png |
+| Symbol | xschem/*.sym | (committed) | |
+| Netlist | the schematics and the hand-written top level spice/slope_buffer.spice | `make netlist` | build/xschem/*.spice |
+| Layout script | layout/sb_core.tcl (Magic) | `make layout` | build/layout/sb_core.gds |
+| Extracted netlist | the GDS of the core | `signoff extract signoff/sb_core.toml sb_core` (and every `signoff run`) | build/extracted/sb_core.spice |
+| Model | veriloga/slope_buffer.va | `make model` (OpenVAF) | build/veriloga/slope_buffer.osdi |
+| Model parameters | benches/model.py with the decks in benches/model | the model bench in `signoff run`, or `signoff sim signoff/slope_buffer.toml model` | parameters.inc in the bench's run folder |
+| Datasheet | doc/datasheet.rst | `make datasheet-runs`, `make datasheet-plots` | doc/img/ds_*.png and the included tables |
 
 ## 2. Results
 
@@ -173,7 +191,7 @@ N1A and N1B couple to each other by 73.1 fF, and 688 fF of the total lies betwee
 
 The project needs make, git, patch, Python 3 with numpy, scipy, pytest and matplotlib
 (installed by make from requirements.txt), ngspice, xschem, Magic, Netgen and KLayout (the
-sign-off runs DRC and LVS with them), xvfb-run for the schematic pictures only, the sky130A
+sign-off runs DRC and LVS with them), OpenVAF for the model, xvfb-run for the schematic pictures only, the sky130A
 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failure stands in signoff/pending.
@@ -199,6 +217,10 @@ outside CI.
 | `make optable`          | operating-point tables at tt and ss_cold (doc/runs/) |
 | `make plots`            | the plots of section 6, from the runs of `make typical` |
 | `make netlist`          | netlists the xschem cells into build/xschem and checks each port line against the cell's symbol |
+| `make model`            | compiles veriloga/slope_buffer.va with OpenVAF into build/veriloga |
+| `make distortion`       | record: THD of the model over frequency and amplitude at three corners, one point on the transistors (distortion record) |
+| `make datasheet-runs`   | the datasheet benches through `signoff sim` into build/datasheet |
+| `make datasheet-plots`  | the datasheet curves and tables from build/datasheet |
 | `make schematic-images` | the schematic pictures doc/img/sb_*_schematic.png, with xschem under xvfb-run |
 
 CI (.ci/run) builds everything from source, runs `make test`, runs `signoff run` on each
@@ -331,7 +353,39 @@ Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0
 
 Made with `python3 tools/optable.py --corner ss_cold --netlist build/xschem/sb_bias.spice build/xschem/sb_core.spice build/xschem/sb_output.spice build/xschem/sb_comp.spice --top spice/slope_buffer.spice --out doc/runs/optable_ss_cold.md`.
 
-## 8. Records and open items
+## 8. Behavioural model
+
+veriloga/slope_buffer.va (ports VDD VSS INP INN OUT) follows the signal path block by block.
+The input pair is a tanh of the differential input with slope gm1 and limit itail. The Lee
+nodes see g1dm for differential and g1cm for common-mode voltages, with their capacitance to
+VDD. The followers have gain af, level shift vf and one pole. The second stage is a tanh of
+FA - FB with slope gm2 and limit i2, half of whose current passes the mirror pole, into the X
+node conductance and capacitance, with soft limits where the mirror and the pair run out.
+Cc and Rz run from X to N1A. The output is a source and a sink follower of square law about
+the rest current iqo, with the X - OUT offset vs0, and the rest of the supply current makes
+up iq. The model is continuous in time and uses no event or delay functions.
+
+The model bench (benches/model.py, a command bench of signoff/slope_buffer.toml) runs at the
+corner that signoff gives. It proves the transistors alive, takes their closed-loop operating
+point, then simulates each block through the kit and cell netlists that signoff hands it
+(sb_core extracted): sb_core with the Lee nodes held at balance (N1B reached by its flattened
+name) and X held, for gm1, the Lee conductances, the follower, gm2, the X node and the tail
+currents by steering sweeps; sb_output driven at X with OUT held, for the follower
+transconductance, the output conductance and a square-law fit of the output current; and
+sb_comp alone, for Cc and Rz. It writes parameters.inc into its run folder, runs the model and
+the transistors in the loop fixture and prints gain_error_db, the difference of their open-loop
+DC gains, with the Lee cross-to-self conductance ratio lee_ratio. Nothing is cached.
+
+The planted fault tests/faults/lee_ratio_reversed.patch writes the Lee ratio the wrong way
+round in the schematic and the layout. LVS still matches, and the model bench prints a
+lee_ratio of 1.10 in place of 0.89 and a gain difference of 277 dB, so both rows fail.
+
+`make distortion` runs the model bench at tt, ss_cold and ff_hot and the model in unity gain
+into 1 kOhm || 20 pF, over 100 Hz to 1 MHz at 1 and 2 Vpp and over amplitude at 10 kHz, with
+one point on the transistors (1 Vpp at 10 kHz, tt, extracted core). The distortion record in
+doc/runs holds the parameters, every point and the failures.
+
+## 9. Records and open items
 
 The records in doc/runs are written by their make targets and name the command that made
 them: the crossings record (`make crossings`), the lee latch record (`make lee-latch`), the
