@@ -11,7 +11,7 @@ CELLS    := sb_bias sb_core sb_output sb_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: deps schematics netlist layout layout-image test typical signoff dead-bias crossings \
-        lee-latch optable plots clean
+        lee-latch optable plots datasheet-runs datasheet-plots datasheet-table clean
 
 BENCHES  := loop swing cmrr offset lee startup supply step track
 CONFIG   := signoff/slope_buffer.toml
@@ -129,6 +129,24 @@ plots: deps
 	    --out doc/img/step_tt.png --title "1 V steps at tt, extracted core (step bench, signoff sim)"
 	$(PYTHON) tools/plots.py startup --data $(SIMS)/slope_buffer.sim.startup/spec/startup/tt_ramp_us_1/startup.dat \
 	    --out doc/img/startup_tt.png --title "Start-up, 1 us ramp at tt, extracted core (startup bench, signoff sim)"
+
+# ------------------------------------------------------------------------------
+# Datasheet, outside CI
+# ------------------------------------------------------------------------------
+
+# Curves that are no row of the specification, run through datasheet/datasheet.toml
+# into build/datasheet; the plots and their record read only those folders.
+datasheet-runs: deps netlist layout
+	$(PYTHON) tools/datasheet_runs.py -j 2
+
+datasheet-plots: deps
+	$(PYTHON) tools/datasheet_plots.py --record doc/runs/datasheet.rst
+
+# Electrical characteristics from the spec tables of sign-off runs, by default
+# those of make signoff.
+TABLE_RUNS ?= build/signoff/slope_buffer
+datasheet-table: deps
+	$(PYTHON) tools/datasheet_table.py $(TABLE_RUNS) --out doc/datasheet_characteristics.rst
 
 # ------------------------------------------------------------------------------
 # Housekeeping
