@@ -109,7 +109,7 @@ def make(tree):
     tmp_path, work = tree
     record = tmp_path / "record.rst"
     code = plots.main(["--work", str(work), "--images", str(tmp_path / "img"),
-                       "--record", str(record)])
+                       "--record", str(record), "--summary", str(tmp_path / "summary.rst")])
     return code, record.read_text() if record.exists() else ""
 
 
@@ -136,6 +136,16 @@ def test_record_figures(tree):
     assert cells(text, "Offset, mean less and plus 3 sigma") == ["-4.500 and 4.400", "mV"]
     assert cells(text, "4.5") == ["0.3900"]
     assert cells(text, "-40") == ["0.3900"]
+
+
+def test_summary_figures(tree):
+    code, _ = make(tree)
+    text = (tree[0] / "summary.rst").read_text()
+    assert code == 0
+    assert cells(text, "Phase margin").pop(0) == "load 1 pF || 1 kOhm"
+    assert "   * - Phase margin\n     - load 1 nF || 1 kOhm\n     - 72.0" in text
+    assert cells(text, "Slew rate, rising")[1:3] == ["10.40", "V/us"]
+    assert cells(text, "Input offset, standard deviation")[1] == f"{np.std(OFFSET, ddof=1):.2f}"
 
 
 def test_plot_sizes(tree):
