@@ -411,7 +411,7 @@ def plot_block_diagram(path):
     block(54, 30, 14, 16, ["Stage 2", "M11/M12", "mirror", "M13/M14"])
     block(77, 30, 18, 16, ["sb_output", "string", "M18 to M20", "push-pull", "M21/M22"])
     block(44, 6, 18, 9, ["sb_comp", "Cc 1.9 pF, Rz"])
-    block(4, 6, 26, 9, ["sb_bias", "beta multiplier", "with start-up"])
+    block(2, 4, 22, 11, ["sb_bias", "beta multiplier", "with start-up,", "NB to every current source"])
 
     arrow((1, 42), (15, 42), "INP", (-5, 1.5))
     arrow((1, 34), (15, 34), "INN", (-5, 1.5))
@@ -420,8 +420,9 @@ def plot_block_diagram(path):
     arrow((68, 38), (77, 38), "X", (0, 1.5))
     arrow((95, 38), (99.5, 38), "OUT", (0, 2.5))
     axis.plot([72.5, 72.5, 62], [38, 10.5, 10.5], color="black", linewidth=1.0)
-    arrow((44, 10.5), (23, 30), "to N1A", (3, 0))
-    axis.text(17, 19, "NB to every current source", fontsize=7.5)
+    axis.plot([44, 28], [10.5, 10.5], color="black", linewidth=1.0)
+    arrow((28, 10.5), (28, 30), "N1A", (3, 0))
+    arrow((13, 15), (13, 24), "NB", (2.5, 0))
     axis.text(50, 62, "slope-buffer, unity-gain buffer (INN tied to OUT)", ha="center",
               fontsize=9)
     figure_.tight_layout()
