@@ -186,11 +186,14 @@ outside CI.
 | `make optable`      | operating-point tables at tt and ss_cold (doc/runs/) |
 | `make plots`        | the plots of section 6, from the runs of `make typical` |
 | `make schematics`   | types out the xschem cells from the device table |
+| `make datasheet-runs`  | runs the datasheet benches of datasheet/datasheet.toml at tt (the loop also at ss_cold and ff_hot) into build/datasheet |
+| `make datasheet-plots` | record: the datasheet curves doc/img/ds_*.png, the datasheet runs record and the datasheet's figure table, from build/datasheet alone |
+| `make datasheet-table` | the datasheet's characteristics table from the spec tables of the run folders in TABLE_RUNS (default: that of `make signoff`) |
 
 CI (.ci/run) builds everything from source, runs `make test`, runs `signoff run` on each
 configuration in signoff/ (slope_buffer.toml and sb_core.toml) and prints signoff/pending.
 The crossings configuration lives in crossings/, outside signoff/, so that CI does not run
-it.
+it, and so does the datasheet configuration in datasheet/.
 
 ## 5. Benches
 
@@ -215,6 +218,17 @@ least 0.2 mA at the end. Otherwise the bench prints no figure and its row fails.
 | supply  | iq_ma | supply current averaged over the last 5 us of a supply start with IN at mid-supply |
 | step    | settle_us | 1 V step up and down, the slower settling to 10 mV |
 | track   | err_mv | largest OUT - IN over two periods of a 1 Vpp 10 kHz sine |
+
+The datasheet configuration adds four benches for curves that are no row of the
+specification. Their figures are computed by benches/curves.py, and each bench proves the
+amplifier alive first like the others.
+
+| Bench   | Figures | Method |
+|---------|---------|--------|
+| loadcap | as loop | the loop bench with the load capacitance set by `--at cload=...`, 1 kOhm kept |
+| slew    | rise_ns, fall_ns, overshoot_pct, slew_up_v_us, slew_down_v_us | 100 mV and 2 V steps up and down in unity gain, 10 % to 90 % of the settled OUT step |
+| psrr    | vdd_1khz_db, vdd_100khz_db, vss_1khz_db, vss_100khz_db | AC source in series with the amplifier's own VDD, then VSS pin, load returned to a quiet mid-supply |
+| noise   | en_1khz_nv, en_100khz_nv, vn_rms_uv | `.noise` from the signal source to OUT (KLU off); the run fails on a negative or NaN device share, a 50 Ohm source off its 4kTR, or an integral off ngspice's total by more than 2 % |
 
 ## 6. Plots
 
@@ -321,12 +335,14 @@ Made with `python3 tools/optable.py --corner ss_cold --netlist build/xschem/sb_b
 
 The records in doc/runs are written by their make targets and name the command that made
 them: the crossings record (`make crossings`), the lee latch record (`make lee-latch`), the
-dead-bias record (`make dead-bias`) and the operating-point tables (`make optable`). The
+dead-bias record (`make dead-bias`), the datasheet runs record (`make datasheet-plots`) and
+the operating-point tables (`make optable`). The
 design review table and the design notes are kept as the documents Design review and Design
 notes in doc/.
 
 Every row and part that is not met or not built yet stands in signoff/pending, which CI
 prints. The Verilog-A model and its command bench are not built, so the model_gain row has no
-figure. The datasheet, the distortion sweeps and the model fault come with the model. The
+figure. The datasheet (doc/datasheet.rst) has a first cut, whose model section and distortion curve
+come with the model, as do the distortion sweeps and the model fault. The
 leaf schematics are still typed out from the device table by a script. Only sb_core is drawn,
 and the other three cells are simulated from their schematics with estimated wire loads.
