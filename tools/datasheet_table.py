@@ -293,7 +293,7 @@ def netlist_words(netlists):
     return ", ".join(netlists)
 
 
-def write(path, lines, folders, commit, netlists):
+def write(path, lines, folders, commit, netlists, commands):
     text = ["..",
             "   " + "-" * 66,
             "   datasheet_characteristics.rst   generated characteristics table",
@@ -307,18 +307,21 @@ def write(path, lines, folders, commit, netlists):
             f"the least and greatest figure of every corner and point run. For a row over "
             f"mismatch seeds, they are the least and greatest seed (the median seed as Typ), "
             f"or the mean less and plus 3 sigma where the row judges 3 sigma.",
-            "",
-            ".. list-table::",
-            "   :header-rows: 1",
-            "   :widths: 34 24 8 8 8 6 12",
-            "",
-            "   * - Parameter",
-            "     - Conditions",
-            "     - Min",
-            "     - Typ",
-            "     - Max",
-            "     - Unit",
-            "     - Specification"]
+            ""]
+    if commands:
+        text += ["The folders were made by these commands:", ""]
+        text += [f"- ``{command}``" for command in commands] + [""]
+    text += [".. list-table::",
+             "   :header-rows: 1",
+             "   :widths: 34 24 8 8 8 6 12",
+             "",
+             "   * - Parameter",
+             "     - Conditions",
+             "     - Min",
+             "     - Typ",
+             "     - Max",
+             "     - Unit",
+             "     - Specification"]
     for line in lines:
         text += [f"   * - {literal(line['about'])}",
                  f"     - {literal(line['conditions'])}",
@@ -338,6 +341,8 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--commit", help="commit the runs were made on (default: HEAD)")
     parser.add_argument("--out", default="doc/datasheet_characteristics.rst")
+    parser.add_argument("--command", action="append", default=[],
+                        help="command that made a folder, quoted in the header (repeatable)")
     args = parser.parse_args(argv)
 
     try:
@@ -359,7 +364,7 @@ def main(argv=None):
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 2
 
-    write(ROOT / args.out, lines, args.folders, commit, netlists)
+    write(ROOT / args.out, lines, args.folders, commit, netlists, args.command)
     print(f"datasheet_table: wrote {args.out} ({len(lines)} rows)")
     return 0
 
