@@ -23,12 +23,13 @@ from datasheet_runs import CONFIG, LOADS, RUNS, SAMPLES, SUPPLIES, TEMPERATURES,
 
 ROOT = Path(__file__).resolve().parent.parent
 
-FIGURE_SIZE = (6.4, 4.2)
-DPI         = 100
-CORNERS     = ["tt", "ss_cold", "ff_hot"]
-SOURCE      = "sb_core extracted, other cells schematic with estimated wire loads"
-FIGURE_LINE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
-SI          = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+FIGURE_SIZE    = (6.4, 4.2)
+DPI            = 100
+CORNERS        = ["tt", "ss_cold", "ff_hot"]
+NOISE_PLOT_MAX = 10e6        # Hz
+SOURCE         = "sb_core extracted, other cells schematic with estimated wire loads"
+FIGURE_LINE    = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
+SI             = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class PlotError(Exception):
@@ -273,7 +274,7 @@ def save(figure_, path, note):
 
 
 def note(folder, corner="tt"):
-    return f"{corner}, {SOURCE} ({WORK}/{folder})"
+    return f"{corner}, {SOURCE} (run {folder})"
 
 
 def plot_open_loop(curves, path):
@@ -357,7 +358,7 @@ def plot_supply(by_supply, by_temperature, path):
         axis.axhline(0.75, color="grey", linestyle="--", linewidth=0.8)
         axis.grid(True, linewidth=0.3)
     figure_.suptitle("Quiescent supply current, tt process, IN at mid-supply", fontsize=10)
-    save(figure_, path, f"tt process, {SOURCE} ({WORK}/supply_vdd, {WORK}/supply_temp)")
+    save(figure_, path, f"tt process, {SOURCE} (runs supply_vdd and supply_temp)")
 
 
 def plot_psrr(data, path):
@@ -374,8 +375,11 @@ def plot_psrr(data, path):
 
 
 def plot_noise(data, path):
+    # Above the closed-loop bandwidth the input-referred density only shows the
+    # falling gain, so the curve stops at 10 MHz.
     figure_, axis = new_figure()
-    axis.loglog(data["frequency"], data["inoise"] * 1e9)
+    shown = data["frequency"] <= NOISE_PLOT_MAX
+    axis.loglog(data["frequency"][shown], data["inoise"][shown] * 1e9)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Input-referred noise (nV/sqrt(Hz))")
     axis.set_title("Input-referred noise density, unity gain, 50 Ohm source")
@@ -464,10 +468,11 @@ def write_record(path, manifest, runs, found, images):
              + (f"The tree had uncommitted changes in {', '.join(modified)}. " if modified else "")
              + "Every figure comes from the extracted core, that is sb_core simulated from its "
              "extracted layout (capacitance only) and sb_bias, sb_output and sb_comp from their "
-             "schematics with estimated wire loads. Every run is at tt (5.0 V, 27 C) except the "
-             "open-loop curves, which also ran at ss_cold and ff_hot, and the supply sweeps. "
-             "Slew rates, supply rejection, noise and the mismatch histograms were not run at "
-             "the other corners.", ""]
+             "schematics with estimated wire loads. Every run is at tt (5.0 V, 27 C) with two "
+             "exceptions. The open-loop curves also ran at ss_cold and ff_hot, and the supply "
+             "sweeps vary VDD at 27 C and the temperature at 5.0 V, at tt process. The load "
+             "sweep, steps, supply rejection, noise and mismatch runs were not made at the "
+             "other corners.", ""]
 
     text += section("1. Runs")
     text += ["Each run is one ``signoff sim`` command with its own folder.", ""]
@@ -506,8 +511,9 @@ def write_record(path, manifest, runs, found, images):
 
     text += section("5. Supply rejection")
     text += ["The psrr bench puts an AC source in series with the amplifier's own VDD pin, then "
-             "its VSS pin, while the load returns to a quiet mid-supply. PSRR is the input "
-             "over the output change, which in unity gain is the supply over the output change.",
+             "its VSS pin, while the load returns to a quiet mid-supply. PSRR is the supply "
+             "change over the output change, which in unity gain is also the rejection "
+             "referred to the input.",
              ""]
     text += list_table(["Frequency", "From VDD (dB)", "From VSS (dB)"],
                        [[f"{point} kHz", f"{rejection[f'vdd_{point}khz_db']:.1f}",
@@ -528,9 +534,11 @@ def write_record(path, manifest, runs, found, images):
 
     text += section("7. Quiescent supply current")
     text += ["The supply bench averages the supply current over the last 5 us of a supply "
-             "start with IN at mid-supply, at tt process.", ""]
+             "start with IN at mid-supply, at tt process. The first table sweeps the supply "
+             "at 27 C.", ""]
     text += list_table(["VDD (V), at 27 C", "Current (mA)"],
                        [[f"{vdd:g}", f"{current:.4f}"] for vdd, current in by_supply])
+    text += ["The second table sweeps the temperature at 5.0 V.", ""]
     text += list_table(["Temperature (C), at 5.0 V", "Current (mA)"],
                        [[f"{temperature:g}", f"{current:.4f}"] for temperature, current in by_temperature])
 

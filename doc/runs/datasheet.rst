@@ -1,0 +1,332 @@
+..
+   ------------------------------------------------------------------
+   datasheet.rst   datasheet runs record
+   ------------------------------------------------------------------
+
+Datasheet runs
+==============
+
+Written by tools/datasheet_plots.py (``make datasheet-plots``) from the runs that tools/datasheet_runs.py (``make datasheet-runs``) made with datasheet/datasheet.toml on commit 0f6b98e, from 2026-12-25 15:45 to 2026-12-25 15:52 UTC. Every figure comes from the extracted core, that is sb_core simulated from its extracted layout (capacitance only) and sb_bias, sb_output and sb_comp from their schematics with estimated wire loads. Every run is at tt (5.0 V, 27 C) with two exceptions. The open-loop curves also ran at ss_cold and ff_hot, and the supply sweeps vary VDD at 27 C and the temperature at 5.0 V, at tt process. The load sweep, steps, supply rejection, noise and mismatch runs were not made at the other corners.
+
+1. Runs
+-------
+
+Each run is one ``signoff sim`` command with its own folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 70 6 10
+
+   * - Folder
+     - Command
+     - Exit
+     - Time (s)
+   * - build/datasheet/loop
+     - ``signoff sim datasheet/datasheet.toml loop --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/loop``
+     - 0
+     - 12
+   * - build/datasheet/loadcap
+     - ``signoff sim datasheet/datasheet.toml loadcap --corner tt --at cload=1p,1.5p,2p,3p,5p,7p,10p,15p,20p,30p,50p,70p,100p,150p,200p,300p,500p,700p,1n -j 2 --out build/datasheet/loadcap``
+     - 0
+     - 39
+   * - build/datasheet/slew
+     - ``signoff sim datasheet/datasheet.toml slew --corner tt -j 2 --out build/datasheet/slew``
+     - 0
+     - 106
+   * - build/datasheet/mismatch
+     - ``signoff sim datasheet/datasheet.toml cmrr offset --corner tt --samples 50 -j 2 --out build/datasheet/mismatch``
+     - 0
+     - 209
+   * - build/datasheet/supply_vdd
+     - ``signoff sim datasheet/datasheet.toml supply --corner tt --at vdd=4.5,4.75,5,5.25,5.5 -j 2 --out build/datasheet/supply_vdd``
+     - 0
+     - 22
+   * - build/datasheet/supply_temp
+     - ``signoff sim datasheet/datasheet.toml supply --corner tt --at temp=-40,-20,0,27,50,85 -j 2 --out build/datasheet/supply_temp``
+     - 0
+     - 20
+   * - build/datasheet/psrr
+     - ``signoff sim datasheet/datasheet.toml psrr --corner tt -j 2 --out build/datasheet/psrr``
+     - 0
+     - 6
+   * - build/datasheet/noise
+     - ``signoff sim datasheet/datasheet.toml noise --corner tt -j 2 --out build/datasheet/noise``
+     - 0
+     - 8
+
+2. Open-loop gain
+-----------------
+
+The loop bench breaks the unity-gain loop for AC at INN, with the 1 kOhm || 20 pF load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain (dB)
+     - Phase margin (deg)
+     - Gain margin (dB)
+     - GBW (MHz)
+   * - tt
+     - 68.35
+     - 87.4
+     - 11.85
+     - 5.33
+   * - ss_cold
+     - 70.81
+     - 90.3
+     - 11.88
+     - 4.23
+   * - ff_hot
+     - 65.39
+     - 84.0
+     - 11.61
+     - 6.99
+
+3. Phase margin against load capacitance
+----------------------------------------
+
+The loadcap bench is the loop bench with the load capacitance replaced, the 1 kOhm kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load (pF)
+     - Phase margin (deg)
+     - Gain margin (dB)
+     - GBW (MHz)
+   * - 1
+     - 91.9
+     - 16.41
+     - 5.3
+   * - 1.5
+     - 91.7
+     - 16.17
+     - 5.3
+   * - 2
+     - 91.6
+     - 15.94
+     - 5.3
+   * - 3
+     - 91.4
+     - 15.51
+     - 5.3
+   * - 5
+     - 90.9
+     - 14.76
+     - 5.31
+   * - 7
+     - 90.4
+     - 14.13
+     - 5.31
+   * - 10
+     - 89.7
+     - 13.38
+     - 5.32
+   * - 15
+     - 88.6
+     - 12.47
+     - 5.32
+   * - 20
+     - 87.4
+     - 11.85
+     - 5.33
+   * - 30
+     - 85.0
+     - 11.14
+     - 5.33
+   * - 50
+     - 80.4
+     - 10.67
+     - 5.3
+   * - 70
+     - 76.1
+     - 10.71
+     - 5.22
+   * - 100
+     - 70.4
+     - 11.05
+     - 5.06
+   * - 150
+     - 62.7
+     - 11.78
+     - 4.74
+   * - 200
+     - 57.0
+     - 12.50
+     - 4.43
+   * - 300
+     - 49.0
+     - 13.71
+     - 3.91
+   * - 500
+     - 39.7
+     - 15.49
+     - 3.22
+   * - 700
+     - 34.3
+     - 16.76
+     - 2.79
+   * - 1000
+     - 29.2
+     - 18.17
+     - 2.38
+
+4. Step response
+----------------
+
+The slew bench steps IN through 50 Ohm with 10 ns edges in unity gain, into 1 kOhm || 20 pF. The small step is 100 mV about mid-supply and the large step 2 V, from 1.5 V to 3.5 V. Times and rates are taken from 10 % to 90 % of the settled OUT step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Unit
+   * - Small step rise time
+     - 68.4
+     - ns
+   * - Small step fall time
+     - 67.1
+     - ns
+   * - Small step overshoot, larger edge
+     - 0.23
+     - %
+   * - Slew rate up, large step
+     - 10.37
+     - V/us
+   * - Slew rate down, large step
+     - 7.96
+     - V/us
+
+5. Supply rejection
+-------------------
+
+The psrr bench puts an AC source in series with the amplifier's own VDD pin, then its VSS pin, while the load returns to a quiet mid-supply. PSRR is the supply change over the output change, which in unity gain is also the rejection referred to the input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - From VDD (dB)
+     - From VSS (dB)
+   * - 1 kHz
+     - 68.5
+     - 101.5
+   * - 100 kHz
+     - 34.6
+     - 69.2
+
+6. Noise
+--------
+
+The noise bench runs ``.noise`` from the signal source to OUT in unity gain, KLU off. The 50 Ohm source adds 0.9 nV/sqrt(Hz). The bench refuses a negative or NaN device share, a source resistor off its 4kTR, and an integral that differs from ngspice's own total by more than 2 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Unit
+   * - Input noise density at 1 kHz
+     - 254.1
+     - nV/sqrt(Hz)
+   * - Input noise density at 100 kHz
+     - 46.3
+     - nV/sqrt(Hz)
+   * - Integrated input noise, 10 Hz to 1 MHz
+     - 46.0
+     - uV rms
+
+7. Quiescent supply current
+---------------------------
+
+The supply bench averages the supply current over the last 5 us of a supply start with IN at mid-supply, at tt process. The first table sweeps the supply at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD (V), at 27 C
+     - Current (mA)
+   * - 4.5
+     - 0.4173
+   * - 4.75
+     - 0.4249
+   * - 5
+     - 0.4339
+   * - 5.25
+     - 0.4451
+   * - 5.5
+     - 0.4597
+
+The second table sweeps the temperature at 5.0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature (C), at 5.0 V
+     - Current (mA)
+   * - -40
+     - 0.3118
+   * - -20
+     - 0.3475
+   * - 0
+     - 0.3839
+   * - 27
+     - 0.4339
+   * - 50
+     - 0.4769
+   * - 85
+     - 0.5424
+
+8. Mismatch
+-----------
+
+The cmrr and offset benches ran on 50 fixed mismatch seeds at tt. The 3-sigma bounds are those of spec/values.csv of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Unit
+   * - CMRR, least seed
+     - 112.2
+     - dB
+   * - CMRR, median seed
+     - 122.1
+     - dB
+   * - CMRR, greatest seed
+     - 150.9
+     - dB
+   * - Share of seeds at 90 dB or more
+     - 1.00
+     - 
+   * - Offset, mean
+     - -0.332
+     - mV
+   * - Offset, standard deviation
+     - 1.897
+     - mV
+   * - Offset, least and greatest seed
+     - -4.666 and 3.768
+     - mV
+   * - Offset, mean less and plus 3 sigma
+     - -6.022 and 5.358
+     - mV
+
+9. Figures
+----------
+
+The script wrote these plots, each about 640 by 420 pixels. The block diagram is drawn by the script itself and reads no run.
+
+- doc/img/ds_block_diagram.png
+- doc/img/ds_open_loop.png
+- doc/img/ds_pm_load.png
+- doc/img/ds_step_small.png
+- doc/img/ds_step_large.png
+- doc/img/ds_cmrr_hist.png
+- doc/img/ds_offset_hist.png
+- doc/img/ds_iq.png
+- doc/img/ds_psrr.png
+- doc/img/ds_noise.png
