@@ -1,0 +1,366 @@
+..
+   ------------------------------------------------------------------
+   datasheet.rst   slope-buffer datasheet
+   ------------------------------------------------------------------
+
+slope-buffer datasheet
+======================
+
+5 V class-AB unity-gain buffer for SKY130
+
+1. Description
+--------------
+
+slope-buffer is a 5 V class-AB buffer for SKY130 mixed-signal chips. With INN tied to OUT it
+follows INP and drives 1 kOhm || 20 pF returned to mid-supply, from 4.5 to 5.5 V over -40 to
+85 C. The NMOS input pair works into a Lee load, in which cross-coupled and diode-connected
+PMOS cancel their conductances for differential signals and add them for common mode. One
+stage therefore gives both a high differential gain and a high common-mode rejection. Source
+followers shift the Lee nodes down by one Vgs into a mirror-loaded second stage, whose output X
+drives a diode bias string and the gates of a common-drain push-pull output. A constant-gm
+beta multiplier with a start-up circuit biases every block, and the Miller capacitor Cc with
+its series resistor Rz runs from X back to the Lee node N1A.
+
+Every device is a g5v0d10v5 transistor, a res_high_po resistor or a cap_mim_m3_1 capacitor of
+the kit. The core (input pair, Lee load, followers and second stage) is drawn in Magic, and
+every figure of this datasheet comes from that core extracted from its layout, with the other
+three cells simulated from their schematics with estimated wire loads. There is no trim, and
+every figure is before trim.
+
+The block diagram below is drawn by tools/datasheet_plots.py (``make datasheet-plots``). It is
+a sketch of the signal path, not a figure read from the schematic.
+
+.. figure:: img/ds_block_diagram.png
+   :width: 640px
+
+   Block diagram. The dashed box is the drawn core sb_core.
+
+The design is split into four leaf cells, which the table lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Cell
+     - Contents
+   * - sb_bias
+     - Beta multiplier (K = 4, 10 uA a branch, R_B of res_high_po) with its start-up circuit
+   * - sb_core
+     - Input pair M1/M2 and tail, Lee load M3 to M6, followers M7/M8 in their own p-wells in
+       deep n-well with sinks M9/M10, second stage M11/M12 with mirror M13/M14 and tail M15
+   * - sb_output
+     - String follower M18, string diode M19 and sink M20, push-pull followers M21 (NMOS in its
+       own p-well) and M22 (PMOS) at 14.3 times the string
+   * - sb_comp
+     - Cc of 1.9 pF (cap_mim_m3_1) in series with Rz of 1.7 kOhm at tt (res_high_po)
+
+2. Pins
+-------
+
+The amplifier has five pins, listed in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD
+     - supply
+     - Positive supply, 4.5 to 5.5 V
+   * - VSS
+     - supply
+     - Ground
+   * - INP
+     - input
+     - Non-inverting input
+   * - INN
+     - input
+     - Inverting input, tied to OUT for a buffer
+   * - OUT
+     - output
+     - Output, rated for 1 kOhm || 20 pF returned to mid-supply
+
+3. Operating conditions
+-----------------------
+
+3.1. Absolute maximum ratings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+No absolute maximum rating of the amplifier itself is characterised. The only maxima that the
+kit states for the devices used are the ratings in the name of the g5v0d10v5 transistors, which
+the kit's document "XSCHEM Device symbols for the Google-Skywater SKY130 Process Design Kit
+(PDK)", section Device list, gives as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Parameter
+     - Rating
+     - Source
+   * - Drain-source voltage, nfet_g5v0d10v5 and pfet_g5v0d10v5
+     - 10.5 V
+     - kit, Device list
+   * - Gate-source voltage, nfet_g5v0d10v5 and pfet_g5v0d10v5
+     - 5 V
+     - kit, Device list
+   * - Supply voltage, pin voltages, output current, ESD, junction temperature
+     - none characterised
+     -
+
+Note that the gate of the start-up pull-up in sb_bias is tied to VSS with its source at VDD, so
+at VDD = 5.5 V it sees 5.5 V, above the 5 V gate-source rating that the kit's list gives. The
+kit's models are simulated there like everywhere else, and no reliability figure is
+characterised for it.
+
+3.2. Recommended operating conditions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure in section 4 holds under the conditions in the table, which are those of the
+specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 12 12 12 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage VDD - VSS
+     - 4.5
+     - 5.0
+     - 5.5
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Load resistance to mid-supply
+     -
+     - 1
+     -
+     - kOhm
+   * - Load capacitance to mid-supply, in parallel
+     -
+     - 20
+     -
+     - pF
+   * - Input and output voltage, about mid-supply
+     - -0.5
+     -
+     - 0.5
+     - V
+
+4. Electrical characteristics
+-----------------------------
+
+4.1. Rows of the specification
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below holds every row of the specification, with the amplifier in unity gain into
+1 kOhm || 20 pF at mid-supply unless the row says otherwise. The corners are tt (5.0 V, 27 C),
+ss_cold (ss, 4.5 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 85 C, low R and C), and the
+rows over mismatch seeds run at tt. A row whose specification names tt alone is judged there,
+and its figures at the other two corners are given for information. The sign-off verdict on
+these rows is that of the CI run, not of this table.
+
+.. include:: datasheet_characteristics.rst
+
+4.2. Other characteristics
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are no rows of the specification. Each is measured by a bench of
+datasheet/datasheet.toml, outside CI, and the last column names the run folder. The Datasheet
+runs record holds every point of each sweep and the command that made each run.
+
+.. include:: datasheet_figures.rst
+
+5. Corner crossings
+-------------------
+
+The shortest benches were also run once at every crossing of the specification's ranges that
+the three sign-off corners leave out, on the extracted core. The table gives the main figures
+from the Corner crossings record, section 2, whose run started on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 12 12 12 13 13
+
+   * - Crossing
+     - Gain (dB)
+     - PM (deg)
+     - GM (dB)
+     - GBW (MHz)
+     - Iq (mA)
+   * - ss_cold (ss, 4.5 V, -40 C, R and C high)
+     - 70.81
+     - 90.3
+     - 11.88
+     - 4.23
+     - 0.245
+   * - ss, 5.5 V, -40 C, R and C high
+     - 71.57
+     - 91.3
+     - 11.95
+     - 4.58
+     - 0.274
+   * - ss, 4.5 V, -40 C, R and C low
+     - 69.74
+     - 83.8
+     - 10.65
+     - 7.66
+     - 0.418
+   * - ff_hot (ff, 5.5 V, 85 C, R and C low)
+     - 65.39
+     - 84.0
+     - 11.61
+     - 6.99
+     - 0.753
+   * - ff, 4.5 V, 85 C, R and C low
+     - 64.38
+     - 83.4
+     - 11.60
+     - 6.63
+     - 0.696
+   * - ff, 5.5 V, 85 C, R and C high
+     - 66.21
+     - 89.4
+     - 12.96
+     - 3.94
+     - 0.435
+   * - sf, 4.5 V, -40 C
+     - 70.84
+     - 87.4
+     - 11.33
+     - 5.49
+     - 0.288
+   * - fs, 4.5 V, -40 C
+     - 69.97
+     - 87.5
+     - 11.39
+     - 5.53
+     - 0.309
+   * - sf, 5.5 V, 85 C
+     - 66.02
+     - 87.2
+     - 12.20
+     - 5.18
+     - 0.554
+   * - fs, 5.5 V, 85 C
+     - 66.09
+     - 87.2
+     - 12.29
+     - 5.21
+     - 0.590
+
+Every binding row was met at every crossing, and the offset and Lee rows were also met on their
+50 seeds at ss_cold and ff_hot (offset 3 sigma at worst -6.02 mV, Lee gap at most 4.08 uV). Two
+figures lie past a limit that the specification does not apply there. The supply current at
+ff_hot is 0.753 mA, above the 0.75 mA set at typical only, and the gain-bandwidth at ff with
+high R and C is 3.94 MHz, under the 4 MHz stretch goal. Both stand as open items with their
+figures.
+
+6. Typical curves
+-----------------
+
+Every curve below comes from the extracted core (sb_core extracted, the other cells from their
+schematics with estimated wire loads) and names its run folder under build/datasheet. The runs
+are those of the Datasheet runs record, and the section in brackets is the record's section
+that holds the figures.
+
+.. figure:: img/ds_open_loop.png
+   :width: 640px
+
+   Open-loop gain and phase at tt, ss_cold and ff_hot, loop bench (run ``loop``, section 2).
+
+.. figure:: img/ds_pm_load.png
+   :width: 640px
+
+   Phase margin against load capacitance from 1 pF to 1 nF, 1 kOhm kept, tt (run ``loadcap``,
+   section 3).
+
+.. figure:: img/ds_step_small.png
+   :width: 640px
+
+   Response to 100 mV steps about mid-supply in unity gain, tt (run ``slew``, section 4).
+
+.. figure:: img/ds_step_large.png
+   :width: 640px
+
+   Response to 2 V steps from 1.5 V to 3.5 V in unity gain, tt (run ``slew``, section 4). The
+   step leaves the range of section 3.2 and is shown for the slew rate only.
+
+.. figure:: img/ds_cmrr_hist.png
+   :width: 640px
+
+   DC CMRR over 50 mismatch seeds at tt (run ``mismatch``, section 8).
+
+.. figure:: img/ds_offset_hist.png
+   :width: 640px
+
+   Input offset over 50 mismatch seeds at tt, with the mean less and plus 3 sigma (run
+   ``mismatch``, section 8).
+
+.. figure:: img/ds_iq.png
+   :width: 640px
+
+   Quiescent supply current against supply at 27 C and against temperature at 5.0 V, tt process
+   (runs ``supply_vdd`` and ``supply_temp``, section 7).
+
+.. figure:: img/ds_psrr.png
+   :width: 640px
+
+   Power-supply rejection from VDD and from VSS against frequency, tt (run ``psrr``, section 5).
+
+.. figure:: img/ds_noise.png
+   :width: 640px
+
+   Input-referred noise density from ``.noise``, tt, including the 50 Ohm source (run ``noise``,
+   section 6). The curve stops at 10 MHz, above which the closed-loop gain falls.
+
+The distortion curve below comes from the Verilog-A model, not from the transistors. It is
+taken from the model's distortion record, which names its runs.
+
+.. figure:: img/ds_thd_frequency.png
+   :width: 640px
+
+   Total harmonic distortion against frequency, from the model.
+
+7. Layout
+---------
+
+The core sb_core is drawn by a Magic script from the kit's device generators, with the input
+pair as a common-centroid cross-quad, the four Lee devices in one common-centroid array in which
+each gate-sharing pair is interdigitated, and dummies at the end of every matched row. The
+other three cells are not drawn. The table gives the figures of the drawn core from its own
+sign-off in the CI run that the README cites in section 2.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Area of sb_core
+     - 11297 um2
+   * - Extracted wiring capacitance, all nets
+     - 1415 fF
+   * - DRC
+     - zero errors (antenna and density rules not run)
+   * - LVS
+     - match, 16 devices and 7 ports
+
+.. figure:: img/sb_core_layout.png
+   :width: 640px
+
+   Layout of sb_core.
+
+8. Behavioural model
+--------------------
+
+This section describes the Verilog-A model veriloga/slope_buffer.va and is written with the model.
