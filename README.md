@@ -219,14 +219,15 @@ outside CI.
 | `make netlist`          | netlists the xschem cells into build/xschem and checks each port line against the cell's symbol |
 | `make model`            | compiles veriloga/slope_buffer.va with OpenVAF into build/veriloga |
 | `make distortion`       | record: THD of the model over frequency and amplitude at three corners, one point on the transistors (distortion record) |
-| `make datasheet-runs`   | the datasheet benches through `signoff sim` into build/datasheet |
-| `make datasheet-plots`  | the datasheet curves and tables from build/datasheet |
 | `make schematic-images` | the schematic pictures doc/img/sb_*_schematic.png, with xschem under xvfb-run |
+| `make datasheet-runs`  | runs the datasheet benches of datasheet/datasheet.toml at tt (the loop also at ss_cold and ff_hot) into build/datasheet |
+| `make datasheet-plots` | record: the datasheet curves doc/img/ds_*.png, the datasheet runs record and the datasheet's figure table, from build/datasheet alone |
+| `make datasheet-table` | the datasheet's characteristics table from the spec tables of the run folders in TABLE_RUNS (default: that of `make signoff`) |
 
 CI (.ci/run) builds everything from source, runs `make test`, runs `signoff run` on each
 configuration in signoff/ (slope_buffer.toml and sb_core.toml) and prints signoff/pending.
 The crossings configuration lives in crossings/, outside signoff/, so that CI does not run
-it.
+it, and so does the datasheet configuration in datasheet/.
 
 ## 5. Benches
 
@@ -251,6 +252,17 @@ least 0.2 mA at the end. Otherwise the bench prints no figure and its row fails.
 | supply  | iq_ma | supply current averaged over the last 5 us of a supply start with IN at mid-supply |
 | step    | settle_us | 1 V step up and down, the slower settling to 10 mV |
 | track   | err_mv | largest OUT - IN over two periods of a 1 Vpp 10 kHz sine |
+
+The datasheet configuration adds four benches for curves that are no row of the
+specification. Their figures are computed by benches/curves.py, and each bench proves the
+amplifier alive first like the others.
+
+| Bench   | Figures | Method |
+|---------|---------|--------|
+| loadcap | as loop | the loop bench with the load capacitance set by `--at cload=...`, 1 kOhm kept |
+| slew    | rise_ns, fall_ns, overshoot_pct, slew_up_v_us, slew_down_v_us | 100 mV and 2 V steps up and down in unity gain, 10 % to 90 % of the settled OUT step |
+| psrr    | vdd_1khz_db, vdd_100khz_db, vss_1khz_db, vss_100khz_db | AC source in series with the amplifier's own VDD, then VSS pin, load returned to a quiet mid-supply |
+| noise   | en_1khz_nv, en_100khz_nv, vn_rms_uv | `.noise` from the signal source to OUT (KLU off); the run fails on a negative or NaN device share, a 50 Ohm source off its 4kTR, or an integral off ngspice's total by more than 2 % |
 
 ## 6. Plots
 
@@ -389,7 +401,8 @@ doc/runs holds the parameters, every point and the failures.
 
 The records in doc/runs are written by their make targets and name the command that made
 them: the crossings record (`make crossings`), the lee latch record (`make lee-latch`), the
-dead-bias record (`make dead-bias`) and the operating-point tables (`make optable`). The
+dead-bias record (`make dead-bias`), the datasheet runs record (`make datasheet-plots`) and
+the operating-point tables (`make optable`). The
 design review table and the design notes are kept as the documents Design review and Design
 notes in doc/.
 
