@@ -360,3 +360,15 @@ instead, and the gain difference reads 277 dB at tt. The model bench
 therefore prints the DC phase of both loops beside the gains, and the Lee
 ratio that the block simulation gives (0.895 sound, 1.104 planted, tt), on
 which a project row of at most 0.95 stands.
+
+30. Start-up pull-up gates off the supply rail
+----------------------------------------------
+
+The three pull-ups of the start-up circuit had their gates on VSS, so at
+5.5 V the top one held 5.5 V from gate to source, above the 5 V gate rating
+of the g5v0d10v5 devices in the kit's device list. Their gates now sit on NB.
+NB is at VSS until the bias starts, so the start-up path is the same, and at
+1.2 V once biased, which leaves at most 4.3 V across any of their gates. The
+startup figure moved from 0.117 us to 0.127 us at ss_cold and the supply
+current at tt from 0.4339 mA to 0.4332 mA (``signoff sim`` of the startup and
+supply benches, extracted core).

@@ -14,7 +14,8 @@ followed. The table holds every finding that held for the plan, with its fix
 and the test or run that covers it now. R1 to R7 come from the first review and
 S1 from the second. T1 to T5 come from a review of the whole amplifier, whose
 cases were measured with ``signoff sim`` on the schematic netlists at tt,
-ss_cold and ff_hot before the core was drawn. Figures are from the schematic
+ss_cold and ff_hot before the core was drawn. T6 came from setting the
+device ratings of the kit against the operating points for the datasheet. Figures are from the schematic
 netlists unless a row says otherwise.
 
 .. list-table::
@@ -168,6 +169,20 @@ netlists unless a row says otherwise.
        and after, because the kit's model carries no plate parasitic.
      - ``tests/test_schematics.py`` reads the netlist's terminals against
        the device list that it holds.
+
+   * - T6
+     - The gates of the start-up pull-ups MS2A to MS2C sat on VSS, so MS2C
+       held all of VDD from gate to source (5.5 V at the top of the supply
+       range) and all three held it from gate to body, against the 5 V gate
+       rating that the kit's device list gives for g5v0d10v5 devices.
+     - minor
+     - The pull-up gates moved to NB, which is 0 V until the bias starts, so
+       start-up is unchanged, and 1.2 V once biased. MS2C's source-gate
+       voltage is 3.80 V at tt and the pull-up current 0.74 uA in place of
+       1.37 uA, still far below what MS3 sinks.
+     - Operating-point tables (``make optable``); startup row at every corner
+       on both ramps and the planted start-up fault (``signoff run``); the
+       dead-bias record.
 
 2. Open
 -------

@@ -44,9 +44,9 @@ DEVICES = {
         ("MB3",  "pfet",         "NB PB VDD VDD",     16,   4,   1),
         ("MB4",  "pfet",         "PB PB VDD VDD",     16,   4,   1),
         ("MS1",  "nfet",         "PB SU VSS VSS",     1,    1,   1),
-        ("MS2A", "pfet",         "SU VSS P1 VDD",     0.42, 20,  1),
-        ("MS2B", "pfet",         "P1 VSS P2 VDD",     0.42, 20,  1),
-        ("MS2C", "pfet",         "P2 VSS VDD VDD",    0.42, 20,  1),
+        ("MS2A", "pfet",         "SU NB P1 VDD",      0.42, 20,  1),
+        ("MS2B", "pfet",         "P1 NB P2 VDD",      0.42, 20,  1),
+        ("MS2C", "pfet",         "P2 NB VDD VDD",     0.42, 20,  1),
         ("MS3",  "nfet",         "SU NB VSS VSS",     5,    4,   1),
     ],
     "sb_core": [

@@ -6,11 +6,13 @@ S {}
 E {}
 T {sb_bias} -460 -200 0 0 0.6 0.6 {}
 T {Beta-multiplier reference for the NB sinks and PB sources, with start-up} -460 -140 0 0 0.3 0.3 {}
-T {MS2C: weak pull-up} -205 85 0 0 0.25 0.25 {layer=4}
+T {MS2C: weak pull-up; gates on NB,
+0 V until start-up, so no gate
+holds all of VDD once biased} -205 85 0 0 0.25 0.25 {layer=4}
 T {MS2B: weak pull-up} -205 185 0 0 0.25 0.25 {layer=4}
 T {MS2A: weak pull-up,
 three in series for
-about 1.4 uA} -205 280 0 0 0.25 0.25 {layer=4}
+about 1.4 uA at start} -205 280 0 0 0.25 0.25 {layer=4}
 T {MS3: senses NB,
 overpowers the
 pull-up once biased} -205 425 0 0 0.25 0.25 {layer=4}
@@ -52,12 +54,13 @@ N -300 330 -300 370 {lab=SU}
 N -300 370 -300 410 {lab=SU}
 N -300 440 -300 470 {lab=VSS}
 N -300 470 -300 560 {lab=VSS}
-N -420 100 -340 100 {lab=VSS}
-N -420 200 -340 200 {lab=VSS}
-N -420 300 -340 300 {lab=VSS}
-N -420 100 -420 200 {lab=VSS}
-N -420 200 -420 300 {lab=VSS}
-N -420 300 -420 560 {lab=VSS}
+N -420 100 -340 100 {lab=NB}
+N -420 200 -340 200 {lab=NB}
+N -420 300 -340 300 {lab=NB}
+N -420 100 -420 200 {lab=NB}
+N -420 200 -420 300 {lab=NB}
+N -420 300 -420 440 {lab=NB}
+N -420 440 -340 440 {lab=NB}
 N -300 370 -80 370 {lab=SU}
 N -40 180 -40 340 {lab=PB}
 N -40 370 -40 400 {lab=VSS}

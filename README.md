@@ -283,7 +283,7 @@ PMOS devices. Each table names its command line.
 
 ### 7.1 Typical, tt, 5.0 V, 27 C
 
-Corner tt: process tt, VDD = 5.0 V, 27 C, R nom, C nom, supply current 0.434 mA, V(OUT) = 2.5001 V.
+Corner tt: process tt, VDD = 5.0 V, 27 C, R nom, C nom, supply current 0.433 mA, V(OUT) = 2.5001 V.
 
 | Device      | Type | Vgs/Vsg (V) | Vds/Vsd (V) | Vdsat (V) | Id/Isd (uA) | gm (uS) | gm/Id (1/V) |  gm*ro |
 | ----------- | ---- | ----------: | ----------: | --------: | ----------: | ------: | ----------: | -----: |
@@ -294,11 +294,11 @@ Corner tt: process tt, VDD = 5.0 V, 27 C, R nom, C nom, supply current 0.434 mA,
 | xbias.xmb2d | nfet |       1.043 |       3.463 |     0.174 |        2.46 |   23.27 |         9.4 | 3108.6 |
 | xbias.xmb3  | pfet |       1.379 |       3.800 |     0.322 |       10.25 |   52.78 |         5.1 |  355.7 |
 | xbias.xmb4  | pfet |       1.379 |       1.379 |     0.322 |        9.89 |   51.28 |         5.2 |  291.3 |
-| xbias.xms1  | nfet |       0.025 |       3.620 |     0.037 |        0.00 |    0.00 |        16.6 |  335.9 |
-| xbias.xms2a | pfet |       3.530 |       3.502 |     1.960 |        1.37 |    1.12 |         0.8 |  152.4 |
-| xbias.xms2b | pfet |       4.362 |       0.827 |     2.824 |        1.37 |    0.39 |         0.3 |    0.3 |
-| xbias.xms2c | pfet |       4.998 |       0.632 |     3.470 |        1.37 |    0.27 |         0.2 |    0.1 |
-| xbias.xms3  | nfet |       1.200 |       0.025 |     0.330 |        1.37 |    3.69 |         2.7 |    0.1 |
+| xbias.xms1  | nfet |       0.013 |       3.620 |     0.037 |        0.00 |    0.00 |        16.6 |  335.9 |
+| xbias.xms2a | pfet |       2.778 |       3.963 |     1.363 |        0.74 |    0.86 |         1.2 |  163.5 |
+| xbias.xms2b | pfet |       3.357 |       0.577 |     1.952 |        0.74 |    0.32 |         0.4 |    0.3 |
+| xbias.xms2c | pfet |       3.799 |       0.439 |     2.386 |        0.74 |    0.22 |         0.3 |    0.1 |
+| xbias.xms3  | nfet |       1.200 |       0.013 |     0.330 |        0.74 |    1.96 |         2.7 |    0.0 |
 | xcore.xm1   | nfet |       1.074 |       2.365 |     0.239 |       10.26 |   68.10 |         6.6 | 2053.1 |
 | xcore.xm2   | nfet |       1.074 |       2.364 |     0.239 |       10.27 |   68.12 |         6.6 | 2051.3 |
 | xcore.xm16  | nfet |       1.199 |       1.426 |     0.330 |       20.54 |   96.00 |         4.7 |  828.9 |
@@ -325,7 +325,7 @@ Made with `python3 tools/optable.py --corner tt --netlist build/xschem/sb_bias.s
 
 ### 7.2 Slow and cold, ss_cold, 4.5 V, -40 C, high R and C
 
-Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0.245 mA, V(OUT) = 2.2500 V.
+Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0.244 mA, V(OUT) = 2.2500 V.
 
 | Device      | Type | Vgs/Vsg (V) | Vds/Vsd (V) | Vdsat (V) | Id/Isd (uA) | gm (uS) | gm/Id (1/V) |  gm*ro |
 | ----------- | ---- | ----------: | ----------: | --------: | ----------: | ------: | ----------: | -----: |
@@ -336,11 +336,11 @@ Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0
 | xbias.xmb2d | nfet |       1.055 |       2.997 |     0.111 |        1.39 |   20.26 |        14.5 | 3463.6 |
 | xbias.xmb3  | pfet |       1.406 |       3.348 |     0.207 |        5.77 |   46.10 |         8.0 |  456.8 |
 | xbias.xmb4  | pfet |       1.406 |       1.406 |     0.207 |        5.58 |   44.91 |         8.0 |  399.7 |
-| xbias.xms1  | nfet |       0.028 |       3.094 |     0.029 |        0.00 |    0.00 |        21.3 |  357.1 |
-| xbias.xms2a | pfet |       3.269 |       3.239 |     1.619 |        1.24 |    1.21 |         1.0 |  140.0 |
-| xbias.xms2b | pfet |       3.964 |       0.691 |     2.327 |        1.24 |    0.42 |         0.3 |    0.3 |
-| xbias.xms2c | pfet |       4.498 |       0.530 |     2.853 |        1.24 |    0.29 |         0.2 |    0.1 |
-| xbias.xms3  | nfet |       1.152 |       0.027 |     0.207 |        1.24 |    5.88 |         4.7 |    0.1 |
+| xbias.xms1  | nfet |       0.013 |       3.094 |     0.029 |        0.00 |    0.00 |        21.3 |  357.2 |
+| xbias.xms2a | pfet |       2.544 |       3.683 |     1.059 |        0.60 |    0.89 |         1.5 |  149.9 |
+| xbias.xms2b | pfet |       3.000 |       0.453 |     1.516 |        0.60 |    0.33 |         0.6 |    0.3 |
+| xbias.xms2c | pfet |       3.347 |       0.346 |     1.852 |        0.60 |    0.23 |         0.4 |    0.2 |
+| xbias.xms3  | nfet |       1.152 |       0.013 |     0.207 |        0.60 |    2.74 |         4.6 |    0.1 |
 | xcore.xm1   | nfet |       1.074 |       2.045 |     0.151 |        5.81 |   61.49 |        10.6 | 2507.0 |
 | xcore.xm2   | nfet |       1.074 |       2.045 |     0.151 |        5.81 |   61.48 |        10.6 | 2507.3 |
 | xcore.xm16  | nfet |       1.152 |       1.176 |     0.207 |       11.61 |   88.13 |         7.6 | 1082.9 |

@@ -1,4 +1,4 @@
-Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0.245 mA, V(OUT) = 2.2500 V.
+Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0.244 mA, V(OUT) = 2.2500 V.
 
 | Device      | Type | Vgs/Vsg (V) | Vds/Vsd (V) | Vdsat (V) | Id/Isd (uA) | gm (uS) | gm/Id (1/V) |  gm*ro |
 | ----------- | ---- | ----------: | ----------: | --------: | ----------: | ------: | ----------: | -----: |
@@ -9,11 +9,11 @@ Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0
 | xbias.xmb2d | nfet |       1.055 |       2.997 |     0.111 |        1.39 |   20.26 |        14.5 | 3463.6 |
 | xbias.xmb3  | pfet |       1.406 |       3.348 |     0.207 |        5.77 |   46.10 |         8.0 |  456.8 |
 | xbias.xmb4  | pfet |       1.406 |       1.406 |     0.207 |        5.58 |   44.91 |         8.0 |  399.7 |
-| xbias.xms1  | nfet |       0.028 |       3.094 |     0.029 |        0.00 |    0.00 |        21.3 |  357.1 |
-| xbias.xms2a | pfet |       3.269 |       3.239 |     1.619 |        1.24 |    1.21 |         1.0 |  140.0 |
-| xbias.xms2b | pfet |       3.964 |       0.691 |     2.327 |        1.24 |    0.42 |         0.3 |    0.3 |
-| xbias.xms2c | pfet |       4.498 |       0.530 |     2.853 |        1.24 |    0.29 |         0.2 |    0.1 |
-| xbias.xms3  | nfet |       1.152 |       0.027 |     0.207 |        1.24 |    5.88 |         4.7 |    0.1 |
+| xbias.xms1  | nfet |       0.013 |       3.094 |     0.029 |        0.00 |    0.00 |        21.3 |  357.2 |
+| xbias.xms2a | pfet |       2.544 |       3.683 |     1.059 |        0.60 |    0.89 |         1.5 |  149.9 |
+| xbias.xms2b | pfet |       3.000 |       0.453 |     1.516 |        0.60 |    0.33 |         0.6 |    0.3 |
+| xbias.xms2c | pfet |       3.347 |       0.346 |     1.852 |        0.60 |    0.23 |         0.4 |    0.2 |
+| xbias.xms3  | nfet |       1.152 |       0.013 |     0.207 |        0.60 |    2.74 |         4.6 |    0.1 |
 | xcore.xm1   | nfet |       1.074 |       2.045 |     0.151 |        5.81 |   61.49 |        10.6 | 2507.0 |
 | xcore.xm2   | nfet |       1.074 |       2.045 |     0.151 |        5.81 |   61.48 |        10.6 | 2507.3 |
 | xcore.xm16  | nfet |       1.152 |       1.176 |     0.207 |       11.61 |   88.13 |         7.6 | 1082.9 |
