@@ -110,10 +110,11 @@ the kit's document "XSCHEM Device symbols for the Google-Skywater SKY130 Process
      - none characterised
      -
 
-Note that the gate of the start-up pull-up in sb_bias is tied to VSS with its source at VDD, so
-at VDD = 5.5 V it sees 5.5 V, above the 5 V gate-source rating that the kit's list gives. The
-kit's models are simulated there like everywhere else, and no reliability figure is
-characterised for it.
+The gates of the start-up pull-ups in sb_bias sit on NB. Once the bias runs, NB is about 1.2 V,
+so the top pull-up holds at most VDD - 1.2 V from gate to source (3.80 V at tt, operating-point
+table of the README). Until the bias starts NB is at VSS, so during the first microseconds of a
+start-up at 5.5 V that pull-up holds the whole supply. No reliability figure is characterised
+for that.
 
 3.2. Recommended operating conditions
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -323,13 +324,22 @@ that holds the figures.
    Input-referred noise density from ``.noise``, tt, including the 50 Ohm source (run ``noise``,
    section 6). The curve stops at 10 MHz, above which the closed-loop gain falls.
 
-The distortion curve below comes from the Verilog-A model, not from the transistors. It is
-taken from the model's distortion record, which names its runs.
+The distortion curves below come from the Verilog-A model, not from the transistors. They are
+drawn by tools/distortion.py (``make distortion``) in the same run as the Distortion record in
+doc/runs, which names the model bench runs that gave the parameters at each corner and holds
+every point. Section 8 gives how far the model lies from the transistors at one point.
 
 .. figure:: img/ds_thd_frequency.png
    :width: 640px
 
-   Total harmonic distortion against frequency, from the model.
+   Total harmonic distortion against frequency at 1 and 2 Vpp, tt, ss_cold and ff_hot, unity
+   gain into 1 kOhm || 20 pF, from the model (Distortion record, section 3).
+
+.. figure:: img/ds_thd_amplitude.png
+   :width: 640px
+
+   Total harmonic distortion against amplitude at 10 kHz, from the model (Distortion record,
+   section 4).
 
 7. Layout
 ---------

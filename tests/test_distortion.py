@@ -74,3 +74,17 @@ def test_parameter_card_missing_one_fails(tmp_path):
     (tmp_path / "parameters.inc").write_text("+ itail = 2e-05\n")
     with pytest.raises(MeasureError, match="lacks"):
         distortion.model_parameters(tmp_path)
+
+
+def test_bench_figures_read_back(tmp_path):
+    lines = ["SIGNOFF_VDD=5.0"] + [f"{name} = {index + 0.25}"
+                                   for index, (name, _, _) in enumerate(distortion.BENCH_FIGURES)]
+    (tmp_path / "command.log").write_text("\n".join(lines) + "\n")
+    values = distortion.bench_figures(tmp_path)
+    assert values["gain_db"] == 0.25 and values["model_pm_deg"] == 5.25
+
+
+def test_bench_figures_garbled_fails(tmp_path):
+    (tmp_path / "command.log").write_text("gain_db = sixty\n")
+    with pytest.raises(MeasureError, match="unparsed"):
+        distortion.bench_figures(tmp_path)

@@ -170,6 +170,30 @@ def model_parameters(source):
     return values
 
 
+BENCH_FIGURES = [("gain_db", "Open-loop DC gain, transistors", "dB"),
+                 ("model_gain_db", "Open-loop DC gain, model", "dB"),
+                 ("gain_error_db", "Difference", "dB"),
+                 ("lee_ratio", "Lee cross to self conductance", ""),
+                 ("model_gbw_mhz", "Gain-bandwidth, model", "MHz"),
+                 ("model_pm_deg", "Phase margin, model", "deg")]
+
+
+def bench_figures(source):
+    """The figures that the model bench printed into its command.log."""
+    values = {}
+    for line in (source / "command.log").read_text(errors="replace").splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and not name.startswith("SIGNOFF_"):
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise MeasureError(f"{source}/command.log: unparsed line {line[:60]}") from None
+    missing = [name for name, _, _ in BENCH_FIGURES if name not in values]
+    if missing:
+        raise MeasureError(f"{source}/command.log lacks {', '.join(missing)}")
+    return values
+
+
 def figure(result):
     return f"{result[0]:.1f}" if isinstance(result, tuple) else "failed"
 
@@ -214,7 +238,7 @@ def plot(results, corners, out_frequency, out_amplitude):
     plt.close(fig)
 
 
-def write_record(path, results, corners, commands, started, misses, parameters):
+def write_record(path, results, corners, commands, started, misses, parameters, figures):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
@@ -244,6 +268,12 @@ def write_record(path, results, corners, commands, started, misses, parameters):
     rows = [[name, unit] + [f"{parameters[c][name] * scale:.4g}" for c in corners]
             for name, unit, scale in PARAMETER_UNITS]
     lines += rst_table(["Parameter", "Unit"] + corners, rows)
+    lines += ["The same runs printed these figures, the model and the transistors each in the",
+              "loop fixture. The model's gain-bandwidth and phase margin are no row and are",
+              "given to show how far its poles lie from the transistors'.", ""]
+    rows = [[words, unit] + [f"{figures[c][name]:.4g}" for c in corners]
+            for name, words, unit in BENCH_FIGURES]
+    lines += rst_table(["Figure", "Unit"] + corners, rows)
 
     kind, corner, vpp, frequency = ("transistors", *TRANSISTOR_POINT)
     transistor = results.get((kind, corner, vpp, frequency))
@@ -302,11 +332,12 @@ def main(argv=None):
     folder = (ROOT / args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     log = fresh_log(folder / "distortion.log")
-    misses, commands, sources, parameters = [], [], {}, {}
+    misses, commands, sources, parameters, figures = [], [], {}, {}, {}
     for corner in args.corners:
         try:
             command, source = model_run(corner, folder, log)
             parameters[corner] = model_parameters(source)
+            figures[corner] = bench_figures(source)
             sources[corner] = source
             commands.append(command)
         except MeasureError as error:
@@ -342,7 +373,7 @@ def main(argv=None):
 
     out = ROOT / args.out
     out.parent.mkdir(parents=True, exist_ok=True)
-    write_record(out, results, list(sources), commands, started, misses, parameters)
+    write_record(out, results, list(sources), commands, started, misses, parameters, figures)
     plot(results, list(sources), ROOT / "doc/img/ds_thd_frequency.png",
          ROOT / "doc/img/ds_thd_amplitude.png")
     return finish(args.out, misses)
