@@ -373,4 +373,50 @@ sign-off in the CI run that the README cites in section 2.2.
 8. Behavioural model
 --------------------
 
-This section describes the Verilog-A model veriloga/slope_buffer.va and is written with the model.
+The Verilog-A model veriloga/slope_buffer.va has the pins of section 2 and is compiled by
+OpenVAF (``make model``). It is continuous in time and follows the signal path. The table
+gives its blocks and the parameters that each takes from the block simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Block
+     - Equation
+     - Parameters
+   * - Input pair
+     - I(N1A) - I(N1B) = itail tanh(gm1 Vid / itail)
+     - itail, gm1
+   * - Lee load
+     - conductance g1dm to the difference and g1cm to the mean of the Lee nodes, capacitance c1
+     - g1dm, g1cm, v1, c1
+   * - Followers
+     - FA = N1A - vf with gain af and one pole
+     - af, vf, ff
+   * - Second stage
+     - I(X) = i2 tanh(gm2 (FA - FB) / i2), half of it through the mirror pole, into gx and cx,
+       with soft limits at vxmin and vxmax
+     - i2, gm2, fm, gx, vx0, cx, vxmin, vxmax
+   * - Compensation
+     - Cc in series with Rz from X to N1A
+     - cc, rz
+   * - Output
+     - source and sink followers of square law about the rest current, offset vs0 from X
+     - iqo, vovn, vovp, vs0, goo, cout
+   * - Supply
+     - the rest of the quiescent current
+     - iq
+
+The parameters are not stored. The model bench of the sign-off configuration simulates the
+blocks at the corner of the run (sb_core extracted, the other cells from their schematics),
+writes the parameters into its run folder and compares the open-loop DC gain of the model
+with that of the transistors in the loop fixture. The specification allows 2 dB. The
+Distortion record, section 1, lists the parameters and the bench figures at tt, ss_cold and
+ff_hot. There the gain difference is at most 0.08 dB, and the model's gain-bandwidth lies 3 %
+above the transistors' at tt, with a phase margin 2 degrees higher.
+
+The model carries the distortion curves of section 6. At 1 Vpp and 10 kHz at tt its THD lies
+about 4 dB below that of the transistors with the extracted core (Distortion record,
+section 2), so the curves are an estimate within a few dB where the output stays inside the
+limits of X. Beyond those limits the model clips at levels taken with the first stage held at
+balance, and no transistor run checks it there.

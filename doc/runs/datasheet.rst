@@ -6,7 +6,7 @@
 Datasheet runs
 ==============
 
-Written by tools/datasheet_plots.py (``make datasheet-plots``) from the runs that tools/datasheet_runs.py (``make datasheet-runs``) made with datasheet/datasheet.toml on commit 0f6b98e, from 2026-12-25 15:45 to 2026-12-25 15:52 UTC. Every figure comes from the extracted core, that is sb_core simulated from its extracted layout (capacitance only) and sb_bias, sb_output and sb_comp from their schematics with estimated wire loads. Every run is at tt (5.0 V, 27 C) with two exceptions. The open-loop curves also ran at ss_cold and ff_hot, and the supply sweeps vary VDD at 27 C and the temperature at 5.0 V, at tt process. The load sweep, steps, supply rejection, noise and mismatch runs were not made at the other corners.
+Written by tools/datasheet_plots.py (``make datasheet-plots``) from the runs that tools/datasheet_runs.py (``make datasheet-runs``) made with datasheet/datasheet.toml on commit 839791a, from 2026-12-25 16:02 to 2026-12-25 16:08 UTC. Every figure comes from the extracted core, that is sb_core simulated from its extracted layout (capacitance only) and sb_bias, sb_output and sb_comp from their schematics with estimated wire loads. Every run is at tt (5.0 V, 27 C) with two exceptions. The open-loop curves also ran at ss_cold and ff_hot, and the supply sweeps vary VDD at 27 C and the temperature at 5.0 V, at tt process. The load sweep, steps, supply rejection, noise and mismatch runs were not made at the other corners.
 
 1. Runs
 -------
@@ -22,37 +22,37 @@ Each run is one ``signoff sim`` command with its own folder.
      - Exit
      - Time (s)
    * - build/datasheet/loop
-     - ``signoff sim datasheet/datasheet.toml loop --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/loop``
+     - ``signoff sim datasheet/datasheet.toml loop --corner tt,ss_cold,ff_hot -j 3 --out build/datasheet/loop``
      - 0
-     - 12
+     - 9
    * - build/datasheet/loadcap
-     - ``signoff sim datasheet/datasheet.toml loadcap --corner tt --at cload=1p,1.5p,2p,3p,5p,7p,10p,15p,20p,30p,50p,70p,100p,150p,200p,300p,500p,700p,1n -j 2 --out build/datasheet/loadcap``
+     - ``signoff sim datasheet/datasheet.toml loadcap --corner tt --at cload=1p,1.5p,2p,3p,5p,7p,10p,15p,20p,30p,50p,70p,100p,150p,200p,300p,500p,700p,1n -j 3 --out build/datasheet/loadcap``
      - 0
-     - 39
+     - 31
    * - build/datasheet/slew
-     - ``signoff sim datasheet/datasheet.toml slew --corner tt -j 2 --out build/datasheet/slew``
+     - ``signoff sim datasheet/datasheet.toml slew --corner tt -j 3 --out build/datasheet/slew``
      - 0
-     - 106
+     - 137
    * - build/datasheet/mismatch
-     - ``signoff sim datasheet/datasheet.toml cmrr offset --corner tt --samples 50 -j 2 --out build/datasheet/mismatch``
+     - ``signoff sim datasheet/datasheet.toml cmrr offset --corner tt --samples 50 -j 3 --out build/datasheet/mismatch``
      - 0
-     - 209
+     - 166
    * - build/datasheet/supply_vdd
-     - ``signoff sim datasheet/datasheet.toml supply --corner tt --at vdd=4.5,4.75,5,5.25,5.5 -j 2 --out build/datasheet/supply_vdd``
+     - ``signoff sim datasheet/datasheet.toml supply --corner tt --at vdd=4.5,4.75,5,5.25,5.5 -j 3 --out build/datasheet/supply_vdd``
      - 0
-     - 22
+     - 14
    * - build/datasheet/supply_temp
-     - ``signoff sim datasheet/datasheet.toml supply --corner tt --at temp=-40,-20,0,27,50,85 -j 2 --out build/datasheet/supply_temp``
+     - ``signoff sim datasheet/datasheet.toml supply --corner tt --at temp=-40,-20,0,27,50,85 -j 3 --out build/datasheet/supply_temp``
      - 0
-     - 20
+     - 14
    * - build/datasheet/psrr
-     - ``signoff sim datasheet/datasheet.toml psrr --corner tt -j 2 --out build/datasheet/psrr``
+     - ``signoff sim datasheet/datasheet.toml psrr --corner tt -j 3 --out build/datasheet/psrr``
      - 0
      - 6
    * - build/datasheet/noise
-     - ``signoff sim datasheet/datasheet.toml noise --corner tt -j 2 --out build/datasheet/noise``
+     - ``signoff sim datasheet/datasheet.toml noise --corner tt -j 3 --out build/datasheet/noise``
      - 0
-     - 8
+     - 9
 
 2. Open-loop gain
 -----------------
@@ -126,7 +126,7 @@ The loadcap bench is the loop bench with the load capacitance replaced, the 1 kO
    * - 15
      - 88.6
      - 12.47
-     - 5.32
+     - 5.33
    * - 20
      - 87.4
      - 11.85
@@ -141,11 +141,11 @@ The loadcap bench is the loop bench with the load capacitance replaced, the 1 kO
      - 5.3
    * - 70
      - 76.1
-     - 10.71
+     - 10.70
      - 5.22
    * - 100
      - 70.4
-     - 11.05
+     - 11.04
      - 5.06
    * - 150
      - 62.7
@@ -153,7 +153,7 @@ The loadcap bench is the loop bench with the load capacitance replaced, the 1 kO
      - 4.74
    * - 200
      - 57.0
-     - 12.50
+     - 12.49
      - 4.43
    * - 300
      - 49.0
@@ -161,7 +161,7 @@ The loadcap bench is the loop bench with the load capacitance replaced, the 1 kO
      - 3.91
    * - 500
      - 39.7
-     - 15.49
+     - 15.48
      - 3.22
    * - 700
      - 34.3
@@ -193,7 +193,7 @@ The slew bench steps IN through 50 Ohm with 10 ns edges in unity gain, into 1 kO
      - 0.23
      - %
    * - Slew rate up, large step
-     - 10.37
+     - 10.36
      - V/us
    * - Slew rate down, large step
      - 7.96
@@ -215,7 +215,7 @@ The psrr bench puts an AC source in series with the amplifier's own VDD pin, the
      - 101.5
    * - 100 kHz
      - 34.6
-     - 69.2
+     - 69.1
 
 6. Noise
 --------
@@ -249,15 +249,15 @@ The supply bench averages the supply current over the last 5 us of a supply star
    * - VDD (V), at 27 C
      - Current (mA)
    * - 4.5
-     - 0.4173
+     - 0.4167
    * - 4.75
-     - 0.4249
+     - 0.4243
    * - 5
-     - 0.4339
+     - 0.4332
    * - 5.25
-     - 0.4451
+     - 0.4445
    * - 5.5
-     - 0.4597
+     - 0.4590
 
 The second table sweeps the temperature at 5.0 V.
 
@@ -267,17 +267,17 @@ The second table sweeps the temperature at 5.0 V.
    * - Temperature (C), at 5.0 V
      - Current (mA)
    * - -40
-     - 0.3118
+     - 0.3110
    * - -20
-     - 0.3475
+     - 0.3467
    * - 0
-     - 0.3839
+     - 0.3832
    * - 27
-     - 0.4339
+     - 0.4332
    * - 50
-     - 0.4769
+     - 0.4763
    * - 85
-     - 0.5424
+     - 0.5419
 
 8. Mismatch
 -----------

@@ -401,13 +401,12 @@ doc/runs holds the parameters, every point and the failures.
 
 The records in doc/runs are written by their make targets and name the command that made
 them: the crossings record (`make crossings`), the lee latch record (`make lee-latch`), the
-dead-bias record (`make dead-bias`), the datasheet runs record (`make datasheet-plots`) and
-the operating-point tables (`make optable`). The
+dead-bias record (`make dead-bias`), the distortion record (`make distortion`), the datasheet
+runs record (`make datasheet-plots`) and the operating-point tables (`make optable`). The
 design review table and the design notes are kept as the documents Design review and Design
 notes in doc/.
 
 Every row and part that is not met or not built yet stands in signoff/pending, which CI
-prints. The Verilog-A model and its command bench are not built, so the model_gain row has no
-figure. The datasheet, the distortion sweeps and the model fault come with the model. Only
-sb_core is drawn, and the other three cells are simulated from their schematics with
-estimated wire loads.
+prints. It now holds only the two crossing figures of section 2.3, which lie past limits that
+the specification does not apply there. Only sb_core is drawn, and the other three cells are
+simulated from their schematics with estimated wire loads.
