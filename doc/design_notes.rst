@@ -372,3 +372,12 @@ NB is at VSS until the bias starts, so the start-up path is the same, and at
 startup figure moved from 0.117 us to 0.127 us at ss_cold and the supply
 current at tt from 0.4339 mA to 0.4332 mA (``signoff sim`` of the startup and
 supply benches, extracted core).
+
+The gates of the pull-ups now also couple a fast supply ramp into NB. With the
+start-up device planted dead, a 1 us ramp started the bias within 1.5 us at
+tt and 0.43 us at ff_hot, where it had taken 63.5 us at tt before, and only
+ss_cold stays dead long enough to fail the startup row (56.0 us against
+50 us). The planted start-up fault is still caught, at ss_cold alone, and the
+dead-bias record now runs at ss_cold, where the faulted amplifier stays dead
+through the liveness run of every bench (``signoff sim`` of the startup bench
+in the planted copy, extracted core).

@@ -50,7 +50,7 @@ netlists unless a row says otherwise.
        this design can draw 0.75 mA through the output stage (see the design
        notes), so the current test alone would not catch it.
      - ``make dead-bias``: the start-up fault is planted in a copy and every
-       bench runs at tt; the dead-bias record lists each bench with no figure.
+       bench runs at ss_cold; the dead-bias record lists each bench with no figure.
    * - R3
      - With the follower bodies at VSS the level chain needs 4.4 to 4.5 V at
        ss_cold, 4.5 V.
@@ -177,12 +177,14 @@ netlists unless a row says otherwise.
        rating that the kit's device list gives for g5v0d10v5 devices.
      - minor
      - The pull-up gates moved to NB, which is 0 V until the bias starts, so
-       start-up is unchanged, and 1.2 V once biased. MS2C's source-gate
+       the pull-ups still turn the start-up device on, and 1.2 V once biased. MS2C's source-gate
        voltage is 3.80 V at tt and the pull-up current 0.74 uA in place of
        1.37 uA, still far below what MS3 sinks.
      - Operating-point tables (``make optable``); startup row at every corner
-       on both ramps and the planted start-up fault (``signoff run``); the
-       dead-bias record.
+       on both ramps and the planted start-up fault (``signoff run``), which
+       now fails the row at ss_cold alone, because the pull-up gates couple a
+       1 us ramp into NB (design notes, section 30); the dead-bias record, run
+       at ss_cold.
 
 2. Open
 -------

@@ -213,7 +213,7 @@ outside CI.
 | `make signoff`          | `signoff run` of signoff/slope_buffer.toml, every row at every corner, with the planted fault |
 | `make crossings`        | record: the shortest benches at every crossing of the ranges, and the mismatch rows at ss_cold and ff_hot (crossings record) |
 | `make lee-latch`        | record: the lee bench on copies with the Lee cross devices at 1.1 and 1.02 times the diodes (lee latch record) |
-| `make dead-bias`        | record: the start-up fault planted in a copy and every bench run at tt (dead-bias record) |
+| `make dead-bias`        | record: the start-up fault planted in a copy and every bench run at ss_cold (dead-bias record) |
 | `make optable`          | operating-point tables at tt and ss_cold (doc/runs/) |
 | `make plots`            | the plots of section 6, from the runs of `make typical` |
 | `make netlist`          | netlists the xschem cells into build/xschem and checks each port line against the cell's symbol |
