@@ -203,19 +203,19 @@ from the Corner crossings record, section 2, whose run started on 2026-12-25.
      - 90.3
      - 11.88
      - 4.23
-     - 0.245
+     - 0.244
    * - ss, 5.5 V, -40 C, R and C high
      - 71.57
      - 91.3
      - 11.95
      - 4.58
-     - 0.274
+     - 0.273
    * - ss, 4.5 V, -40 C, R and C low
      - 69.74
      - 83.8
      - 10.65
      - 7.66
-     - 0.418
+     - 0.417
    * - ff_hot (ff, 5.5 V, 85 C, R and C low)
      - 65.39
      - 84.0
@@ -224,40 +224,40 @@ from the Corner crossings record, section 2, whose run started on 2026-12-25.
      - 0.753
    * - ff, 4.5 V, 85 C, R and C low
      - 64.38
-     - 83.4
+     - 83.5
      - 11.60
      - 6.63
-     - 0.696
+     - 0.695
    * - ff, 5.5 V, 85 C, R and C high
      - 66.21
      - 89.4
      - 12.96
      - 3.94
-     - 0.435
+     - 0.434
    * - sf, 4.5 V, -40 C
      - 70.84
      - 87.4
      - 11.33
      - 5.49
-     - 0.288
+     - 0.287
    * - fs, 4.5 V, -40 C
      - 69.97
      - 87.5
      - 11.39
      - 5.53
-     - 0.309
+     - 0.308
    * - sf, 5.5 V, 85 C
      - 66.02
      - 87.2
-     - 12.20
+     - 12.19
      - 5.18
-     - 0.554
+     - 0.553
    * - fs, 5.5 V, 85 C
      - 66.09
      - 87.2
      - 12.29
      - 5.21
-     - 0.590
+     - 0.589
 
 Every binding row was met at every crossing, and the offset and Lee rows were also met on their
 50 seeds at ss_cold and ff_hot (offset 3 sigma at worst -6.02 mV, Lee gap at most 4.08 uV). Two

@@ -6,15 +6,15 @@
 Corner crossings
 ================
 
-Written by tools/crossings.py (``make crossings``), started 2026-12-25 13:44 UTC. Each block's shortest benches (loop, startup, supply, swing, step, track) ran once at every crossing below, and the offset and lee rows ran on their 50 seeds at ss_cold and ff_hot. Netlists as signoff reports them: configured, that is as crossings/crossings.toml takes them from the sign-off configuration, in which a cell with a layout is simulated from its extraction. Each table is the spec table of that run, with every row's limit and status. Rows that the specification binds at typical alone (quiescent current and settling) are judged here at every crossing against the same limit.
+Written by tools/crossings.py (``make crossings``), started 2026-12-25 16:02 UTC. Each block's shortest benches (loop, startup, supply, swing, step, track) ran once at every crossing below, and the offset and lee rows ran on their 50 seeds at ss_cold and ff_hot. Netlists as signoff reports them: configured, that is as crossings/crossings.toml takes them from the sign-off configuration, in which a cell with a layout is simulated from its extraction. Each table is the spec table of that run, with every row's limit and status. Rows that the specification binds at typical alone (quiescent current and settling) are judged here at every crossing against the same limit.
 
 1. Summary
 ----------
 
 The rows below were missed, and stand as they were measured.
 
-- ff_hot (ff, 5.5 V, 85 C, R low, C low): Quiescent supply current at typical, 0.75335 mA (missed, limit at most 0.75)
-- ff_hot_rc_high (ff, 5.5 V, 85 C, R high, C high): Gain-bandwidth, every corner, 3.9399 MHz (missed (stretch), limit at least 4)
+- ff_hot (ff, 5.5 V, 85 C, R low, C low): Quiescent supply current at typical, 0.75267 mA (missed, limit at most 0.75)
+- ff_hot_rc_high (ff, 5.5 V, 85 C, R high, C high): Gain-bandwidth, every corner, 3.9402 MHz (missed (stretch), limit at least 4)
 
 2. Runs
 -------
@@ -22,7 +22,7 @@ The rows below were missed, and stand as they were measured.
 2.1. ss_cold (ss, 4.5 V, -40 C, R high, C high)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track --corner ss_cold -j 8 --out build/crossings/ss_cold`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track --corner ss_cold -j 5 --out build/crossings/ss_cold`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -39,12 +39,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 90.276 deg
+     - 90.285 deg
      - ss_cold
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.11701 us
+     - 0.12732 us
      - ss_cold ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
@@ -54,12 +54,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.24455 mA
+     - 0.2439 mA
      - ss_cold
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.34322 us
+     - 0.34319 us
      - ss_cold
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
@@ -69,19 +69,19 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 4.2285 MHz
+     - 4.2291 MHz
      - ss_cold
      - met (stretch)
    * - Gain margin of the unity-gain loop, every corner
      - at least 10
-     - 11.877 dB
+     - 11.875 dB
      - ss_cold
      - met
 
 2.2. ss_cold_5v5 (ss, 5.5 V, -40 C, R high, C high)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track --corner ss_cold_5v5 -j 8 --out build/crossings/ss_cold_5v5`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track --corner ss_cold_5v5 -j 5 --out build/crossings/ss_cold_5v5`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -98,12 +98,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 91.268 deg
+     - 91.277 deg
      - ss_cold_5v5
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.11862 us
+     - 0.12824 us
      - ss_cold_5v5 ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
@@ -113,12 +113,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.27372 mA
+     - 0.27292 mA
      - ss_cold_5v5
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.31525 us
+     - 0.31522 us
      - ss_cold_5v5
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
@@ -128,19 +128,19 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 4.5841 MHz
+     - 4.5847 MHz
      - ss_cold_5v5
      - met (stretch)
    * - Gain margin of the unity-gain loop, every corner
      - at least 10
-     - 11.951 dB
+     - 11.949 dB
      - ss_cold_5v5
      - met
 
 2.3. ss_cold_rc_low (ss, 4.5 V, -40 C, R low, C low)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track --corner ss_cold_rc_low -j 8 --out build/crossings/ss_cold_rc_low`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track --corner ss_cold_rc_low -j 5 --out build/crossings/ss_cold_rc_low`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -157,12 +157,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 83.805 deg
+     - 83.806 deg
      - ss_cold_rc_low
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.05854 us
+     - 0.065271 us
      - ss_cold_rc_low ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
@@ -172,12 +172,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.41775 mA
+     - 0.41707 mA
      - ss_cold_rc_low
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.1733 us
+     - 0.17333 us
      - ss_cold_rc_low
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
@@ -187,19 +187,19 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 7.6616 MHz
+     - 7.6634 MHz
      - ss_cold_rc_low
      - met (stretch)
    * - Gain margin of the unity-gain loop, every corner
      - at least 10
-     - 10.648 dB
+     - 10.645 dB
      - ss_cold_rc_low
      - met
 
 2.4. ff_hot (ff, 5.5 V, 85 C, R low, C low)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track --corner ff_hot -j 8 --out build/crossings/ff_hot`` (exit 1; signoff sim exits 1 when a binding row is missed).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track --corner ff_hot -j 5 --out build/crossings/ff_hot`` (exit 1; signoff sim exits 1 when a binding row is missed).
 
 .. list-table::
    :header-rows: 1
@@ -216,12 +216,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 84.005 deg
+     - 84.008 deg
      - ff_hot
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.065906 us
+     - 0.073333 us
      - ff_hot ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
@@ -231,12 +231,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.75335 mA
+     - 0.75267 mA
      - ff_hot
      - missed
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.14423 us
+     - 0.14427 us
      - ff_hot
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
@@ -246,19 +246,19 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 6.9856 MHz
+     - 6.9868 MHz
      - ff_hot
      - met (stretch)
    * - Gain margin of the unity-gain loop, every corner
      - at least 10
-     - 11.613 dB
+     - 11.611 dB
      - ff_hot
      - met
 
 2.5. ff_hot_4v5 (ff, 4.5 V, 85 C, R low, C low)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track --corner ff_hot_4v5 -j 8 --out build/crossings/ff_hot_4v5`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track --corner ff_hot_4v5 -j 5 --out build/crossings/ff_hot_4v5`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -275,12 +275,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 83.449 deg
+     - 83.452 deg
      - ff_hot_4v5
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.062157 us
+     - 0.069621 us
      - ff_hot_4v5 ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
@@ -290,12 +290,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.69556 mA
+     - 0.69501 mA
      - ff_hot_4v5
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.15097 us
+     - 0.15102 us
      - ff_hot_4v5
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
@@ -305,19 +305,19 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 6.6316 MHz
+     - 6.6327 MHz
      - ff_hot_4v5
      - met (stretch)
    * - Gain margin of the unity-gain loop, every corner
      - at least 10
-     - 11.599 dB
+     - 11.597 dB
      - ff_hot_4v5
      - met
 
 2.6. ff_hot_rc_high (ff, 5.5 V, 85 C, R high, C high)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track --corner ff_hot_rc_high -j 8 --out build/crossings/ff_hot_rc_high`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track --corner ff_hot_rc_high -j 5 --out build/crossings/ff_hot_rc_high`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -334,12 +334,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 89.374 deg
+     - 89.382 deg
      - ff_hot_rc_high
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.13132 us
+     - 0.14346 us
      - ff_hot_rc_high ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
@@ -349,12 +349,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.43486 mA
+     - 0.43425 mA
      - ff_hot_rc_high
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.27083 us
+     - 0.27081 us
      - ff_hot_rc_high
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
@@ -364,19 +364,19 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 3.9399 MHz
+     - 3.9402 MHz
      - ff_hot_rc_high
      - missed (stretch)
    * - Gain margin of the unity-gain loop, every corner
      - at least 10
-     - 12.957 dB
+     - 12.955 dB
      - ff_hot_rc_high
      - met
 
 2.7. sf_cold (sf, 4.5 V, -40 C, R and C nominal)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track --corner sf_cold -j 8 --out build/crossings/sf_cold`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track --corner sf_cold -j 5 --out build/crossings/sf_cold`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -393,12 +393,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 87.405 deg
+     - 87.412 deg
      - sf_cold
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.087468 us
+     - 0.092375 us
      - sf_cold ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
@@ -408,12 +408,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.28812 mA
+     - 0.28746 mA
      - sf_cold
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.25529 us
+     - 0.25528 us
      - sf_cold
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
@@ -423,19 +423,19 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 5.4933 MHz
+     - 5.4944 MHz
      - sf_cold
      - met (stretch)
    * - Gain margin of the unity-gain loop, every corner
      - at least 10
-     - 11.334 dB
+     - 11.331 dB
      - sf_cold
      - met
 
 2.8. fs_cold (fs, 4.5 V, -40 C, R and C nominal)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track --corner fs_cold -j 8 --out build/crossings/fs_cold`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track --corner fs_cold -j 5 --out build/crossings/fs_cold`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -452,12 +452,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 87.463 deg
+     - 87.47 deg
      - fs_cold
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.086117 us
+     - 0.091694 us
      - fs_cold ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
@@ -467,12 +467,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.30853 mA
+     - 0.30776 mA
      - fs_cold
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.25142 us
+     - 0.25141 us
      - fs_cold
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
@@ -482,19 +482,19 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 5.5267 MHz
+     - 5.5277 MHz
      - fs_cold
      - met (stretch)
    * - Gain margin of the unity-gain loop, every corner
      - at least 10
-     - 11.388 dB
+     - 11.386 dB
      - fs_cold
      - met
 
 2.9. sf_hot (sf, 5.5 V, 85 C, R and C nominal)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track --corner sf_hot -j 8 --out build/crossings/sf_hot`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track --corner sf_hot -j 5 --out build/crossings/sf_hot`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -511,12 +511,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 87.189 deg
+     - 87.195 deg
      - sf_hot
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.09493 us
+     - 0.10255 us
      - sf_hot ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
@@ -526,12 +526,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.55351 mA
+     - 0.55293 mA
      - sf_hot
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.20291 us
+     - 0.20292 us
      - sf_hot
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
@@ -541,19 +541,19 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 5.1784 MHz
+     - 5.1792 MHz
      - sf_hot
      - met (stretch)
    * - Gain margin of the unity-gain loop, every corner
      - at least 10
-     - 12.197 dB
+     - 12.194 dB
      - sf_hot
      - met
 
 2.10. fs_hot (fs, 5.5 V, 85 C, R and C nominal)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track --corner fs_hot -j 8 --out build/crossings/fs_hot`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track --corner fs_hot -j 5 --out build/crossings/fs_hot`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -570,12 +570,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 87.152 deg
+     - 87.158 deg
      - fs_hot
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.093126 us
+     - 0.099277 us
      - fs_hot ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
@@ -585,12 +585,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.59005 mA
+     - 0.5894 mA
      - fs_hot
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.19831 us
+     - 0.19832 us
      - fs_hot
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
@@ -600,19 +600,19 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 5.2123 MHz
+     - 5.213 MHz
      - fs_hot
      - met (stretch)
    * - Gain margin of the unity-gain loop, every corner
      - at least 10
-     - 12.294 dB
+     - 12.291 dB
      - fs_hot
      - met
 
 2.11. ss_cold mismatch, 50 seeds (ss, 4.5 V, -40 C, R high, C high)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml offset lee --corner ss_cold -j 8 --out build/crossings/ss_cold_mismatch --samples 50`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml offset lee --corner ss_cold -j 5 --out build/crossings/ss_cold_mismatch --samples 50`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -629,14 +629,14 @@ Command: ``signoff sim crossings/crossings.toml offset lee --corner ss_cold -j 8
      - met
    * - First stage up and down differential sweep, largest input-referred gap between the two curves, every seed
      - at most 100
-     - 4.0806 uV
+     - 4.0807 uV
      - ss_cold temp=-40 sample 36
      - met
 
 2.12. ff_hot mismatch, 50 seeds (ff, 5.5 V, 85 C, R low, C low)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml offset lee --corner ff_hot -j 8 --out build/crossings/ff_hot_mismatch --samples 50`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml offset lee --corner ff_hot -j 5 --out build/crossings/ff_hot_mismatch --samples 50`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -653,6 +653,6 @@ Command: ``signoff sim crossings/crossings.toml offset lee --corner ff_hot -j 8 
      - met
    * - First stage up and down differential sweep, largest input-referred gap between the two curves, every seed
      - at most 100
-     - 1.8335 uV
+     - 1.8342 uV
      - ff_hot temp=-40 sample 36
      - met
