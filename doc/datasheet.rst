@@ -166,9 +166,11 @@ specification.
 The table below holds every row of the specification, with the amplifier in unity gain into
 1 kOhm || 20 pF at mid-supply unless the row says otherwise. The corners are tt (5.0 V, 27 C),
 ss_cold (ss, 4.5 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 85 C, low R and C), and the
-rows over mismatch seeds run at tt. A row whose specification names tt alone is judged there,
-and its figures at the other two corners are given for information. The sign-off verdict on
-these rows is that of the CI run, not of this table.
+rows over mismatch seeds run at tt. A row whose specification names tt alone (quiescent current
+and settling) is run at tt only. Section 5 and the supply current curve of section 6 give the
+quiescent current at the other corners. The table comes from the CI run that its header names,
+whose verdict was SIGNOFF PASS with every row met. The model row and the Lee ratio row are
+the behavioural model's, section 8.
 
 .. include:: datasheet_characteristics.rst
 

@@ -82,49 +82,55 @@ has no logic bench, no gate-level netlist and no OpenROAD flow.
 ### 2.1 Amplifier sign-off
 
 The table below is spec/table.md of the `signoff run` of signoff/slope_buffer.toml that
-.ci/run made on a clean clone of commit 13e716f on 2026-12-25, with an empty HOME (the run
-took 11 minutes on 8 cores). sb_core is simulated as extracted from its layout (capacitance
-only, `parasitics = "c"` on its [[cell]]), and sb_bias, sb_output and sb_comp from their
-schematics with estimated wire and well loads. The corners are tt (5.0 V, 27 C), ss_cold
-(ss, 4.5 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 85 C, low R and C), and rows with
-samples use 50 fixed mismatch seeds at tt. The gain margin row is the project's own, and the
-model row has no figure yet (section 8).
+.ci/run made on a clean clone of commit 8bfa415 on 2026-12-25, with an empty HOME (the whole
+of .ci/run took 14 min 44 s on 8 cores, and 205 tests passed). sb_core is simulated as
+extracted from its layout (capacitance only, `parasitics = "c"` on its [[cell]]), and
+sb_bias, sb_output and sb_comp from their schematics with estimated wire and well loads. The
+corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, high R and C) and ff_hot (ff, 5.5 V,
+85 C, low R and C), and rows with samples use 50 fixed mismatch seeds at tt. The gain margin
+and Lee ratio rows are the project's own. The model row compares the Verilog-A model with the
+transistors (section 8).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Open-loop DC gain at mid-supply, every corner | at least 60 | 65.386 | dB | ff_hot | 65.386 | 70.809 | met |
-| Phase margin of the unity-gain loop, every corner | at least 50 | 84.005 | deg | ff_hot | 84.005 | 90.276 | met |
-| DC CMRR at mid-supply common mode, worst mismatch seed | at least 75 | 112.21 | dB | tt sample 46 | 112.21 | 150.87 | met |
+| Phase margin of the unity-gain loop, every corner | at least 50 | 84.008 | deg | ff_hot | 84.008 | 90.285 | met |
+| DC CMRR at mid-supply common mode, worst mismatch seed | at least 75 | 112.21 | dB | tt sample 46 | 112.21 | 150.93 | met |
 | Input offset, mean plus and minus 3 sigma, before trim | at least -9, at most 9 | -6.022 | mV | tt, 3sigma of 50 samples | -6.022 | 5.3576 | met |
-| First stage up and down differential sweep, largest input-referred gap between the two curves, every seed | at most 100 | 2.8504 | uV | tt temp=-40 sample 36 | 1.2133 | 2.8504 | met |
-| Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner | at most 50 | 0.11701 | us | ss_cold ramp_us=1 | 0 | 0.11701 | met |
+| First stage up and down differential sweep, largest input-referred gap between the two curves, every seed | at most 100 | 2.8516 | uV | tt temp=-40 sample 36 | 1.2135 | 2.8516 | met |
+| Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner | at most 50 | 0.12732 | us | ss_cold ramp_us=1 | 0 | 0.12732 | met |
 | Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C | at least 50 | 67.174 | dB | ff_hot temp=-40 vdd=4.5 | 67.174 | 68.125 | met |
-| Quiescent supply current at typical | at most 0.75 | 0.43386 | mA | tt | 0.43386 | 0.43386 | met |
+| Quiescent supply current at typical | at most 0.75 | 0.43323 | mA | tt | 0.43323 | 0.43323 | met |
 | 1 V step, up and down, settling to within 10 mV, at typical | at most 2 | 0.21787 | us | tt | 0.21787 | 0.21787 | met |
 | Largest \|OUT - IN\| on a 1 Vpp 10 kHz sine about mid-supply, every corner | at most 10 | 1.3886 | mV | ss_cold | 1.1895 | 1.3886 | met |
-| \|model - transistors\| open-loop DC gain, every corner | at most 2 |  | dB |  |  |  | not measured |
+| \|model - transistors\| open-loop DC gain, every corner | at most 2 | 0.077301 | dB | ff_hot | 0.011875 | 0.077301 | met |
 | Share of seeds with CMRR of 90 dB or more; at least half puts the median seed at 90 dB | at least 0.5 | 1 |  | tt, mean of 50 samples | 1 | 1 | met (stretch) |
-| Gain-bandwidth, every corner | at least 4 | 4.2285 | MHz | ss_cold | 4.2285 | 6.9856 | met (stretch) |
-| Gain margin of the unity-gain loop, every corner | at least 10 | 11.613 | dB | ff_hot | 11.613 | 11.877 | met |
+| Gain-bandwidth, every corner | at least 4 | 4.2291 | MHz | ss_cold | 4.2291 | 6.9868 | met (stretch) |
+| Gain margin of the unity-gain loop, every corner | at least 10 | 11.611 | dB | ff_hot | 11.611 | 11.875 | met |
+| Lee cross to self conductance from the core block simulation, every corner; at 1 the first stage latches | at most 0.95 | 0.89485 |  | ss_cold | 0.89378 | 0.89485 | met |
 
-The run's verdict was `SIGNOFF OPEN`: every row but model_gain passed, the planted start-up
-fault failed the startup row as it must, and model_gain stands in signoff/pending.
+The run's verdict was `SIGNOFF PASS`: every row passed, and each of the three planted faults
+(the start-up device's gate tied to its source, and the Lee ratio written the wrong way round
+against the model row and against the Lee ratio row) failed its row as it must.
 
-The loop figures at each corner come from the same run (values.csv), on the extracted core.
+The loop and model figures at each corner come from the same run (values.csv), on the
+extracted core.
 
-| Figure             | tt    | ss_cold | ff_hot | Unit |
-|--------------------|------:|--------:|-------:|------|
-| Open-loop DC gain  | 68.35 |   70.81 |  65.39 | dB   |
-| Phase margin       | 87.4  |    90.3 |   84.0 | deg  |
-| Gain margin        | 11.85 |   11.88 |  11.61 | dB   |
-| Gain-bandwidth     | 5.33  |    4.23 |   6.99 | MHz  |
-| Tracking error     | 1.21  |    1.39 |   1.19 | mV   |
+| Figure                    | tt     | ss_cold | ff_hot | Unit |
+|---------------------------|-------:|--------:|-------:|------|
+| Open-loop DC gain         | 68.35  |   70.81 |  65.39 | dB   |
+| Phase margin              | 87.4   |    90.3 |   84.0 | deg  |
+| Gain margin               | 11.85  |   11.88 |  11.61 | dB   |
+| Gain-bandwidth            | 5.33   |    4.23 |   6.99 | MHz  |
+| Tracking error            | 1.21   |    1.39 |   1.19 | mV   |
+| Model gain difference     | 0.049  |   0.012 |  0.077 | dB   |
+| Lee cross to self ratio   | 0.8946 |  0.8949 | 0.8938 |      |
 
 The quiescent row binds at typical only. The supply bench at the other two corners comes from
-the `make crossings` run of 2026-12-25 on the same circuit and the extracted core (crossings
-record in doc/runs): 0.245 mA at ss_cold, 0.434 mA at tt (CI run above) and 0.753 mA at
-ff_hot, which lies above the typical limit of 0.75 mA that the specification does not apply
-there.
+the `make crossings` run started 2026-12-25 16:02 UTC on commit 839791a, the same circuit with
+the extracted core (crossings record in doc/runs): 0.244 mA at ss_cold, 0.433 mA at tt (CI run
+above) and 0.753 mA at ff_hot, which lies above the typical limit of 0.75 mA that the
+specification does not apply there.
 
 ### 2.2 Drawn core sign-off
 
@@ -146,7 +152,7 @@ as schematics. The same CI run ended `SIGNOFF PASS` for it.
 ranges: ss and ff at both supply ends, passives against transistors, and sf and fs, cold at
 4.5 V and hot at 5.5 V, with the offset and lee rows on their 50 seeds at ss_cold and ff_hot.
 The crossings record in doc/runs holds every table. In the run of 2026-12-25 on the extracted
-core, every binding row was met at every crossing, including the gain margin (10.65 dB at
+core, every binding row was met at every crossing, including the gain margin (10.645 dB at
 worst, ss with low R and C). Two figures lie past a limit that the specification does not
 apply there: the supply current at ff_hot (0.753 mA against the typical limit of 0.75 mA) and
 the stretch GBW at ff with high R and C (3.94 MHz against 4 MHz). Both stand in
@@ -266,7 +272,8 @@ amplifier alive first like the others.
 
 ## 6. Plots
 
-The plots come from `make typical` and `make plots` at tt, with the extracted core.
+The plots come from `make typical` and `make plots` at tt on commit 8bfa415, with the extracted
+core. The datasheet holds the other curves.
 
 ![Loop gain at tt](doc/img/bode_tt.png)
 
@@ -386,7 +393,12 @@ currents by steering sweeps; sb_output driven at X with OUT held, for the follow
 transconductance, the output conductance and a square-law fit of the output current; and
 sb_comp alone, for Cc and Rz. It writes parameters.inc into its run folder, runs the model and
 the transistors in the loop fixture and prints gain_error_db, the difference of their open-loop
-DC gains, with the Lee cross-to-self conductance ratio lee_ratio. Nothing is cached.
+DC gains, with the Lee cross-to-self conductance ratio lee_ratio. Nothing is cached. In the CI
+run of section 2.1 the difference was 0.049, 0.012 and 0.077 dB at tt, ss_cold and ff_hot,
+against the 2 dB that the specification allows, and the Lee ratio 0.894 to 0.895. The
+model's gain-bandwidth lies 3 % above the transistors' at tt and its phase margin 2 degrees
+higher (distortion record, section 1), so its loop gain at the distortion frequencies is
+close to theirs.
 
 The planted fault tests/faults/lee_ratio_reversed.patch writes the Lee ratio the wrong way
 round in the schematic and the layout. LVS still matches, and the model bench prints a
@@ -395,7 +407,9 @@ lee_ratio of 1.10 in place of 0.89 and a gain difference of 277 dB, so both rows
 `make distortion` runs the model bench at tt, ss_cold and ff_hot and the model in unity gain
 into 1 kOhm || 20 pF, over 100 Hz to 1 MHz at 1 and 2 Vpp and over amplitude at 10 kHz, with
 one point on the transistors (1 Vpp at 10 kHz, tt, extracted core). The distortion record in
-doc/runs holds the parameters, every point and the failures.
+doc/runs holds the parameters, every point and the failures. At 1 Vpp and 10 kHz at tt the
+model gives -100.4 dB of THD and the transistors -96.4 dB. The one failure is 2 Vpp at 1 MHz
+at ss_cold, where the output slews and swings only 1.63 Vpp.
 
 ## 9. Records and open items
 
