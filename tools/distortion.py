@@ -22,6 +22,7 @@ from project_copy import ROOT, finish, fresh_log, run
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
+import model  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CONFIG = "signoff/slope_buffer.toml"
@@ -93,13 +94,7 @@ def simulate_point(source, folder, kind, vpp, frequency):
         f".param tstep = {period / POINTS_PER_PERIOD:.9g}\n"
         f".param tstart = {start:.9g}\n.param tstop = {start + PERIODS * period:.9g}\n")
 
-    with open(folder / "ngspice.log", "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if result.returncode != 0 or "error" in text.lower():
-        raise MeasureError(f"ngspice failed, see {folder / 'ngspice.log'}")
-
+    model.simulate(folder, deck, ["thd.dat"])
     table = measure.read_table(folder, "thd.dat", ("time", "vout"))
     fundamental, others = harmonics(table["time"], table["vout"], frequency)
     if abs(2 * fundamental - vpp) > 0.1 * vpp:
