@@ -22,6 +22,9 @@ from matplotlib.patches import FancyArrowPatch, Rectangle
 from datasheet_runs import CONFIG, LOADS, RUNS, SAMPLES, SUPPLIES, TEMPERATURES, WORK
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
 
 FIGURE_SIZE    = (6.4, 4.2)
 DPI            = 100
@@ -100,24 +103,10 @@ def is_number(text):
 
 def read_data(path, columns):
     """Named columns of a wrdata table, every value finite."""
-    if not path.is_file():
-        raise PlotError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text(encoding="utf-8").splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise PlotError(f"{path} holds fewer than two rows")
-    header = [name.lower() for name in lines[0]]
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise PlotError(f"{path} has no column {', '.join(missing)}")
     try:
-        data = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError:
-        raise PlotError(f"{path} holds a line that is not numeric") from None
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise PlotError(f"{path} has lines of another length than its header")
-    if not np.all(np.isfinite(data)):
-        raise PlotError(f"{path} holds NaN or infinite values")
-    return {name: data[:, header.index(name)] for name in columns}
+        return measure.read_table(path.parent, path.name, columns)
+    except measure.MeasureError as error:
+        raise PlotError(f"{path}: {error}") from None
 
 
 def read_values(path):
