@@ -233,7 +233,8 @@ def plot(results, corners, out_frequency, out_amplitude):
     plt.close(fig)
 
 
-def write_record(path, results, corners, commands, started, misses, parameters, figures):
+def write_record(path, results, corners, commands, started, misses, parameters, figures,
+                 images):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
@@ -306,7 +307,7 @@ def write_record(path, results, corners, commands, started, misses, parameters, 
 
     lines += ["5. Failures", "-----------", ""]
     lines += [f"- {miss}" for miss in misses] if misses else ["None of the points failed."]
-    lines += ["", "The plots doc/img/ds_thd_frequency.png and doc/img/ds_thd_amplitude.png are",
+    lines += ["", f"The plots {images}/ds_thd_frequency.png and {images}/ds_thd_amplitude.png are",
               "drawn from these results by the same run.", ""]
     path.write_text("\n".join(lines), encoding="utf-8")
 
@@ -321,6 +322,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
     parser.add_argument("--folder", default="build/distortion", help="run folders")
     parser.add_argument("--out", default="doc/runs/distortion.rst", help="record to write")
+    parser.add_argument("--images", default="doc/img", help="folder for the two plots")
     args = parser.parse_args(argv)
 
     started = datetime.datetime.now()
@@ -368,9 +370,11 @@ def main(argv=None):
 
     out = ROOT / args.out
     out.parent.mkdir(parents=True, exist_ok=True)
-    write_record(out, results, list(sources), commands, started, misses, parameters, figures)
-    plot(results, list(sources), ROOT / "doc/img/ds_thd_frequency.png",
-         ROOT / "doc/img/ds_thd_amplitude.png")
+    write_record(out, results, list(sources), commands, started, misses, parameters, figures,
+                 args.images)
+    images = ROOT / args.images
+    images.mkdir(parents=True, exist_ok=True)
+    plot(results, list(sources), images / "ds_thd_frequency.png", images / "ds_thd_amplitude.png")
     return finish(args.out, misses)
 
 
