@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import (MeasureError, NoFigure, check_time, cross_at, find_edges,
-                     read_table, require_alive, segment, time_mean)
+from measure import (MeasureError, check_time, cross_at, find_edges,
+                     read_table, report, require_alive, segment, time_mean)
 
 # ------------------------------------------------------------------
 # Limits
@@ -261,25 +261,7 @@ def main(argv=None):
     if args.temp is None and os.environ.get("SIGNOFF_TEMP"):
         args.temp = float(os.environ["SIGNOFF_TEMP"])
 
-    try:
-        if not args.dir:
-            raise MeasureError("no data folder: give --dir or set SIGNOFF_DIR")
-        if not Path(args.dir).is_dir():
-            raise MeasureError(f"data folder {args.dir} does not exist")
-        figures = MEASURES[args.command](args)
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} came out as {value}")
-    except MeasureError as error:
-        print(f"error: {args.command}: {error}", file=sys.stderr)
-        return 2
-    except NoFigure as reason:
-        print(reason, file=sys.stderr)
-        return 0
-
-    for name, value in figures:
-        print(f"{name} = {value + 0.0:.6g}")
-    return 0
+    return report(MEASURES[args.command], args)
 
 
 if __name__ == "__main__":

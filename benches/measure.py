@@ -573,16 +573,14 @@ def build_parser():
     return parser
 
 
-def main(argv=None):
-    args = build_parser().parse_args(argv)
-    args.dir = args.dir or os.environ.get("SIGNOFF_DIR")
-
+def report(measurement, args):
+    """Run one measurement on args.dir and print its figures; the exit code."""
     try:
         if not args.dir:
             raise MeasureError("no data folder: give --dir or set SIGNOFF_DIR")
         if not Path(args.dir).is_dir():
             raise MeasureError(f"data folder {args.dir} does not exist")
-        figures = MEASURES[args.command][0](args)
+        figures = measurement(args)
         for name, value in figures:
             if not math.isfinite(value):
                 raise MeasureError(f"{name} came out as {value}")
@@ -596,6 +594,12 @@ def main(argv=None):
     for name, value in figures:
         print(f"{name} = {value + 0.0:.6g}")
     return 0
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    args.dir = args.dir or os.environ.get("SIGNOFF_DIR")
+    return report(MEASURES[args.command][0], args)
 
 
 if __name__ == "__main__":
