@@ -25,6 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
+from measure import is_number  # noqa: E402
 
 FIGURE_SIZE    = (6.4, 4.2)
 DPI            = 100
@@ -91,14 +92,6 @@ def figure(figures, name, folder):
     if name not in figures:
         raise PlotError(f"{folder}/post.log has no {name}")
     return figures[name]
-
-
-def is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
 
 
 def read_data(path, columns):

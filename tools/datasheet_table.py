@@ -14,6 +14,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure import is_number  # noqa: E402
 
 CELL_SPLIT = re.compile(r"(?<!\\)\|")
 AT_VALUE   = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
@@ -203,14 +206,6 @@ def conditions(found, corners_seen, samples):
     if samples:
         words.append(f"{samples} mismatch seeds")
     return "; ".join(words)
-
-
-def is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
 
 
 def characterise(row, values, line, corner_names, typical, excused):
