@@ -88,3 +88,9 @@ def test_bench_figures_garbled_fails(tmp_path):
     (tmp_path / "command.log").write_text("gain_db = sixty\n")
     with pytest.raises(MeasureError, match="unparsed"):
         distortion.bench_figures(tmp_path)
+
+
+def test_folder_outside_repository_fails(tmp_path, capsys):
+    assert distortion.main(["--folder", str(tmp_path / "runs")]) == 2
+    assert "outside the repository" in capsys.readouterr().err
+    assert not (tmp_path / "runs").exists()

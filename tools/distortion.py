@@ -320,13 +320,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", nargs="+", default=CORNERS)
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
-    parser.add_argument("--folder", default="build/distortion", help="run folders")
+    parser.add_argument("--folder", default="build/distortion",
+                        help="run folders, inside the repository")
     parser.add_argument("--out", default="doc/runs/distortion.rst", help="record to write")
     parser.add_argument("--images", default="doc/img", help="folder for the two plots")
     args = parser.parse_args(argv)
 
     started = datetime.datetime.now()
     folder = (ROOT / args.folder).resolve()
+    if not folder.is_relative_to(ROOT):
+        print(f"distortion: --folder {args.folder} lies outside the repository, "
+              "whose relative path the recorded commands name", file=sys.stderr)
+        return 2
     folder.mkdir(parents=True, exist_ok=True)
     log = fresh_log(folder / "distortion.log")
     misses, commands, sources, parameters, figures = [], [], {}, {}, {}
