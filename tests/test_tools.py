@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import crossings
 import optable
 import plots
+import rst
 
 # ------------------------------------------------------------------
 # optable
@@ -216,3 +217,16 @@ def test_crossings_table_missing_fails(tmp_path):
         crossings.read_table(tmp_path / "absent.md")
     with pytest.raises(crossings.RecordError):
         crossings.corner_words({}, "no_such_corner")
+
+
+# ------------------------------------------------------------------
+# reST pieces
+# ------------------------------------------------------------------
+
+def test_list_table_rows_in_order_and_widths():
+    lines = rst.list_table(["A", "B"], [[1, "x"], [2, "y"]], widths=(30, 70))
+    assert lines == [".. list-table::", "   :header-rows: 1", "   :widths: 30 70", "",
+                     "   * - A", "     - B", "   * - 1", "     - x", "   * - 2", "     - y", ""]
+    assert ":widths:" not in "\n".join(rst.list_table(["A"], [[1]]))
+    assert rst.section("1. Runs") == ["1. Runs", "-------", ""]
+

@@ -14,6 +14,7 @@ import tomllib
 from pathlib import Path
 
 from project_copy import ROOT, fresh_log, run
+from rst import list_table, section
 
 CONFIG = "crossings/crossings.toml"
 LIMITS = "signoff/slope_buffer.limits.toml"
@@ -113,20 +114,6 @@ def simulate(benches, corner, out, jobs, samples, log):
 # Record
 # ------------------------------------------------------------------
 
-def rst_table(rows):
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit",
-             "     - Figure", "     - Where", "     - Status"]
-    for row in rows:
-        figure = f"{row['Worst']} {row['Unit']}".strip() or "none"
-        lines += [f"   * - {row['Row']}", f"     - {row['Limit']}", f"     - {figure}",
-                  f"     - {row['Where'] or '-'}", f"     - {row['Status']}"]
-    return lines
-
-
-def section(title, underline):
-    return [title, underline * len(title), ""]
-
-
 def write_record(path, runs, corners, started):
     misses = [(label, row) for label, _, _, rows, _ in runs for row in rows
               if row["Status"].startswith("missed")]
@@ -166,7 +153,10 @@ def write_record(path, runs, corners, started):
         text += [f"Command: ``{' '.join(command)}`` (exit {code}; signoff sim exits 1 "
                  f"when a binding row is missed)." if code == 1 else
                  f"Command: ``{' '.join(command)}`` (exit {code}).", ""]
-        text += rst_table(rows) + [""]
+        text += list_table(["Row", "Limit", "Figure", "Where", "Status"],
+                           [[row["Row"], row["Limit"],
+                             f"{row['Worst']} {row['Unit']}".strip() or "none",
+                             row["Where"] or "-", row["Status"]] for row in rows])
     path.write_text("\n".join(text), encoding="utf-8")
     return misses, failed
 

@@ -19,6 +19,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.patches import FancyArrowPatch, Rectangle
 
+from rst import list_table, section
 from datasheet_runs import CONFIG, LOADS, RUNS, SAMPLES, SUPPLIES, TEMPERATURES, WORK
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -419,21 +420,6 @@ def plot_block_diagram(path):
 # ------------------------------------------------------------------
 # Record
 # ------------------------------------------------------------------
-
-def list_table(header, rows, widths=None):
-    lines = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
-    lines.append("")
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
-
-
-def section(title, underline="-"):
-    return [title, underline * len(title), ""]
-
 
 def write_record(path, manifest, runs, found, images):
     curves, points, (step_data, step), (cmrr, offset, bounds), by_supply, by_temperature, \

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import is_number  # noqa: E402
+from rst import list_table  # noqa: E402
 
 CELL_SPLIT = re.compile(r"(?<!\\)\|")
 AT_VALUE   = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
@@ -306,26 +307,13 @@ def write(path, lines, folders, commit, netlists, commands):
     if commands:
         text += ["The folders were made by these commands:", ""]
         text += [f"- ``{command}``" for command in commands] + [""]
-    text += [".. list-table::",
-             "   :header-rows: 1",
-             "   :widths: 34 24 8 8 8 6 12",
-             "",
-             "   * - Parameter",
-             "     - Conditions",
-             "     - Min",
-             "     - Typ",
-             "     - Max",
-             "     - Unit",
-             "     - Specification"]
-    for line in lines:
-        text += [f"   * - {literal(line['about'])}",
-                 f"     - {literal(line['conditions'])}",
-                 f"     - {number(line['min'])}",
-                 f"     - {number(line['typ'])}",
-                 f"     - {number(line['max'])}",
-                 f"     - {line['unit']}",
-                 f"     - {literal(line['specification'])}"]
-    path.write_text("\n".join(line.rstrip() for line in text) + "\n", encoding="utf-8")
+    text += list_table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Specification"],
+                       [[literal(line["about"]), literal(line["conditions"]), number(line["min"]),
+                         number(line["typ"]), number(line["max"]), line["unit"],
+                         literal(line["specification"])] for line in lines],
+                       widths=(34, 24, 8, 8, 8, 6, 12))
+    # the table ends in a blank line, so the text ends in one newline
+    path.write_text("\n".join(line.rstrip() for line in text), encoding="utf-8")
 
 
 def main(argv=None):

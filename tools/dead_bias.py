@@ -11,6 +11,7 @@ import sys
 import tomllib
 
 from project_copy import ROOT, finish, fresh_log, make_copy, run
+from rst import list_table
 
 FAULT = "tests/faults/startup_gate_to_source.patch"
 CONFIG = "signoff/slope_buffer.toml"
@@ -91,19 +92,11 @@ def main(argv=None):
         "the 1 us supply ramp couples into NB through the gates of the start-up",
         f"pull-ups, so {CORNER} is the corner where it stays dead through the liveness run.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Bench",
-        "     - Runs",
-        "     - Figures printed",
-        "     - What the measurement said",
     ]
-    for bench, count, figures, reason in rows:
-        lines += [f"   * - {bench}", f"     - {count}", f"     - {figures}",
-                  f"     - {reason}"]
-    lines += ["", "Result: " + (f"every bench but {TIMED_BENCH} printed no figure." if not missed
-                               else "FAILED. " + " ".join(missed)), ""]
+    lines += list_table(["Bench", "Runs", "Figures printed", "What the measurement said"],
+                        [list(row) for row in rows])
+    lines += ["Result: " + (f"every bench but {TIMED_BENCH} printed no figure." if not missed
+                            else "FAILED. " + " ".join(missed)), ""]
 
     out = ROOT / args.out
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from project_copy import ROOT, finish, fresh_log, run
+from rst import list_table
 
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -135,14 +136,6 @@ def extracted_core(source):
 # ------------------------------------------------------------------
 # Record and plots
 # ------------------------------------------------------------------
-
-def rst_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
-
 
 PARAMETER_UNITS = [("itail", "uA", 1e6), ("gm1", "uS", 1e6), ("g1dm", "uS", 1e6),
                    ("g1cm", "uS", 1e6), ("c1", "pF", 1e12), ("af", "", 1), ("i2", "uA", 1e6),
@@ -263,13 +256,13 @@ def write_record(path, results, corners, commands, started, misses, parameters, 
               "parameters.inc of each run folder holds all of them).", ""]
     rows = [[name, unit] + [f"{parameters[c][name] * scale:.4g}" for c in corners]
             for name, unit, scale in PARAMETER_UNITS]
-    lines += rst_table(["Parameter", "Unit"] + corners, rows)
+    lines += list_table(["Parameter", "Unit"] + corners, rows)
     lines += ["The same runs printed these figures, the model and the transistors each in the",
               "loop fixture. The model's gain-bandwidth and phase margin are no row and are",
               "given to show how far its poles lie from the transistors'.", ""]
     rows = [[words, unit] + [f"{figures[c][name]:.4g}" for c in corners]
             for name, words, unit in BENCH_FIGURES]
-    lines += rst_table(["Figure", "Unit"] + corners, rows)
+    lines += list_table(["Figure", "Unit"] + corners, rows)
 
     kind, corner, vpp, frequency = ("transistors", *TRANSISTOR_POINT)
     transistor = results.get((kind, corner, vpp, frequency))
@@ -284,7 +277,7 @@ def write_record(path, results, corners, commands, started, misses, parameters, 
             rows.append([name] + [f"{value:.1f}" for value in result])
         else:
             rows.append([name, "failed", "", ""])
-    lines += rst_table(["View", "THD (dB)", "H2 (dBc)", "H3 (dBc)"], rows)
+    lines += list_table(["View", "THD (dB)", "H2 (dBc)", "H3 (dBc)"], rows)
     if isinstance(transistor, tuple) and isinstance(model, tuple):
         lines += [f"The model's THD lies {model[0] - transistor[0]:+.1f} dB from the"
                   " transistors' at this point.", ""]
@@ -294,7 +287,7 @@ def write_record(path, results, corners, commands, started, misses, parameters, 
     header = ["Frequency (Hz)"] + [f"{c}, {a:g} Vpp" for c in corners for a in SWEEP_AMPLITUDES]
     rows = [[f"{f:g}"] + [figure(results.get(("model", c, a, f)))
                           for c in corners for a in SWEEP_AMPLITUDES] for f in FREQUENCIES]
-    lines += rst_table(header, rows)
+    lines += list_table(header, rows)
 
     lines += ["4. THD against amplitude", "-------------------------", "",
               f"THD of the model in dB at {AMPLITUDE_FREQUENCY / 1e3:g} kHz. Where OUT reaches a",
@@ -303,7 +296,7 @@ def write_record(path, results, corners, commands, started, misses, parameters, 
     header = ["Amplitude (Vpp)"] + corners
     rows = [[f"{a:g}"] + [figure(results.get(("model", c, a, AMPLITUDE_FREQUENCY)))
                           for c in corners] for a in AMPLITUDES]
-    lines += rst_table(header, rows)
+    lines += list_table(header, rows)
 
     lines += ["5. Failures", "-----------", ""]
     lines += [f"- {miss}" for miss in misses] if misses else ["None of the points failed."]
