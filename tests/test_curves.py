@@ -2,6 +2,7 @@
 # test_curves.py   known-answer checks of benches/curves.py
 # ------------------------------------------------------------------
 
+import functools
 import math
 import sys
 from pathlib import Path
@@ -13,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import curves  # noqa: E402
+from bench_files import run_main, write_live, write_table  # noqa: E402
 
 VDD = 5.0
 MID = VDD / 2
@@ -23,40 +25,15 @@ KT4 = 4 * 1.380649e-23 * (27 + 273.15)
 # Data files
 # ------------------------------------------------------------------
 
-def write_table(folder, name, columns):
-    names = list(columns)
-    data = np.column_stack([np.asarray(columns[key], dtype=float) for key in names])
-    lines = [" " + " ".join(f"{key:<15s}" for key in names)]
-    lines += [" " + " ".join(f"{value: .10e}" for value in row) for row in data]
-    (folder / name).write_text("\n".join(lines) + "\n")
-
-
-def write_live(folder):
-    time = np.linspace(0, 30e-6, 31)
-    ramp = np.minimum(time / 10e-6, 1)
-    held = time <= 20e-6
-    level = np.where(held, ramp * (MID + 0.3), MID)
-    write_table(folder, "live.dat", {"time": time, "vdd": ramp * VDD, "isup": ramp * 0.45e-3,
-                                     "iload": ramp * 0.0, "vin": level, "vout": level})
-
-
 @pytest.fixture
 def bench(tmp_path):
-    write_live(tmp_path)
+    write_live(tmp_path, isup=0.45e-3, vin=MID + 0.3, vout=MID + 0.3)
     return tmp_path
 
 
 @pytest.fixture
 def run(capsys):
-    def call(folder, *args):
-        code = curves.main([*args, "--dir", str(folder)])
-        out, err = capsys.readouterr()
-        figures = {}
-        for line in out.splitlines():
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-        return code, figures, err
-    return call
+    return functools.partial(run_main, curves.main, capsys)
 
 
 # ------------------------------------------------------------------

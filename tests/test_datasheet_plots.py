@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 import datasheet_plots as plots  # noqa: E402
 import datasheet_runs as runs    # noqa: E402
+from bench_files import write_table  # noqa: E402
 
 CMRR   = [80.0 + 2 * seed for seed in range(runs.SAMPLES)]
 OFFSET = [(-1) ** seed * 0.5 * (seed % 5) for seed in range(runs.SAMPLES)]
@@ -21,15 +22,6 @@ OFFSET = [(-1) ** seed * 0.5 * (seed % 5) for seed in range(runs.SAMPLES)]
 # ------------------------------------------------------------------
 # A run tree
 # ------------------------------------------------------------------
-
-def write_table(path, columns):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    names = list(columns)
-    data = np.column_stack([np.asarray(columns[key], dtype=float) for key in names])
-    lines = [" " + " ".join(f"{key:<15s}" for key in names)]
-    lines += [" " + " ".join(f"{value: .10e}" for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
-
 
 def write_post(folder, **figures):
     folder.mkdir(parents=True, exist_ok=True)
@@ -59,7 +51,7 @@ def tree(tmp_path):
     for corner in plots.CORNERS:
         folder = work / "loop" / "spec" / "loop" / corner
         response = 2000 / ((1 + 1j * frequency / 2e3) * (1 + 1j * frequency / 30e6))
-        write_table(folder / "loop.dat", {"frequency": frequency, "lgmag": np.abs(response),
+        write_table(folder, "loop.dat", {"frequency": frequency, "lgmag": np.abs(response),
                                           "lgph": np.unwrap(np.angle(response))})
         write_post(folder, gain_db=66.0, gbw_mhz=5.0, pm_deg=80.0, gm_db=12.0)
 
@@ -69,8 +61,8 @@ def tree(tmp_path):
         (folder / "cload.txt").write_text(f"cload {plots.si_value(load):.6E}\n")
 
     folder = work / "slew" / "spec" / "slew" / "tt"
-    write_table(folder / "small.dat", steps(2.45, 2.55))
-    write_table(folder / "large.dat", steps(1.5, 3.5))
+    write_table(folder, "small.dat", steps(2.45, 2.55))
+    write_table(folder, "large.dat", steps(1.5, 3.5))
     write_post(folder, rise_ns=68.0, fall_ns=67.0, overshoot_pct=0.2, slew_up_v_us=10.4,
                slew_down_v_us=7.96)
 
@@ -88,12 +80,12 @@ def tree(tmp_path):
                                         for temp in runs.TEMPERATURES])
 
     folder = work / "psrr" / "spec" / "psrr" / "tt"
-    write_table(folder / "psrr_vdd.dat", {"frequency": frequency, "gain": 1e-3 * (1 + frequency / 1e3)})
-    write_table(folder / "psrr_vss.dat", {"frequency": frequency, "gain": 1e-5 * (1 + frequency / 1e4)})
+    write_table(folder, "psrr_vdd.dat", {"frequency": frequency, "gain": 1e-3 * (1 + frequency / 1e3)})
+    write_table(folder, "psrr_vss.dat", {"frequency": frequency, "gain": 1e-5 * (1 + frequency / 1e4)})
     write_post(folder, vdd_1khz_db=54.0, vdd_100khz_db=20.0, vss_1khz_db=100.0, vss_100khz_db=60.0)
 
     folder = work / "noise" / "spec" / "noise" / "tt"
-    write_table(folder / "noise.dat", {"frequency": frequency, "onoise": 3e-8 + 0 * frequency,
+    write_table(folder, "noise.dat", {"frequency": frequency, "onoise": 3e-8 + 0 * frequency,
                                        "inoise": 3e-8 * np.sqrt(1 + 1e4 / frequency)})
     write_post(folder, en_1khz_nv=99.5, en_100khz_nv=30.1, vn_rms_uv=30.2)
 
@@ -183,7 +175,7 @@ def damage_failed_run(work):
     lambda work: (work / "loadcap" / "spec" / "loadcap" / "tt_cload_1n" / "cload.txt").write_text("cload x\n"),
     lambda work: (work / "mismatch" / "spec" / "offset" / "tt_sample_7" / "post.log").unlink(),
     lambda work: write_values(work / "supply_temp", ["quiescent,tt temp=27,0.43,mA,configured"]),
-    lambda work: write_table(work / "loop" / "spec" / "loop" / "ff_hot" / "loop.dat",
+    lambda work: write_table(work / "loop" / "spec" / "loop" / "ff_hot", "loop.dat",
                              {"frequency": [1, 2, 3], "lgmag": [1, float("nan"), 1], "lgph": [0, 0, 0]}),
 ])
 def test_broken_runs_fail(tree, damage):

@@ -2,6 +2,7 @@
 # test_measure.py   known-answer checks of benches/measure.py
 # ------------------------------------------------------------------
 
+import functools
 import math
 import os
 import subprocess
@@ -16,6 +17,7 @@ SCRIPT = ROOT / "benches" / "measure.py"
 sys.path.insert(0, str(SCRIPT.parent))
 
 import measure  # noqa: E402
+from bench_files import run_main, write_live, write_table  # noqa: E402
 
 VDD = 5.0
 MID = VDD / 2
@@ -25,30 +27,6 @@ MID = VDD / 2
 # Data files
 # ------------------------------------------------------------------
 
-def write_table(folder, name, columns):
-    names = list(columns)
-    data = np.column_stack([np.atleast_1d(np.asarray(columns[key], dtype=float))
-                            for key in names])
-    lines = [" " + " ".join(f"{key:<15s}" for key in names)]
-    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in data]
-    (folder / name).write_text("\n".join(lines) + "\n")
-
-
-def supply_ramp(isup=0.5e-3, iload=0.0, vin=1.5, vout=1.5, vdd=VDD, back=True):
-    """A supply start, IN held at vin until 20 us, then back at mid-supply."""
-    time = np.linspace(0, 30e-6, 31)
-    ramp = np.minimum(time / 10e-6, 1)
-    held = time <= 20e-6 if back else np.full(time.size, True)
-    return {"time": time, "vdd": ramp * vdd, "isup": ramp * isup,
-            "iload": ramp * iload,
-            "vin": np.where(held, ramp * vin, vdd / 2),
-            "vout": np.where(held, ramp * vout, vdd / 2)}
-
-
-def write_live(folder, **last):
-    write_table(folder, "live.dat", supply_ramp(**last))
-
-
 @pytest.fixture
 def bench(tmp_path):
     write_live(tmp_path)
@@ -57,16 +35,7 @@ def bench(tmp_path):
 
 @pytest.fixture
 def run(capsys):
-    def call(folder, *args):
-        code = measure.main([*args, "--dir", str(folder)])
-        out, err = capsys.readouterr()
-        figures = {}
-        for line in out.splitlines():
-            name, value = line.split(" = ")
-            assert value == f"{float(value):.6g}"
-            figures[name] = float(value)
-        return code, figures, err
-    return call
+    return functools.partial(run_main, measure.main, capsys)
 
 
 # ------------------------------------------------------------------
