@@ -212,6 +212,16 @@ def test_crossings_table_garbled_fails(tmp_path, text):
         crossings.read_table(path)
 
 
+def test_crossings_table_unparsed_line_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE + "Open-loop gain at least 60\n")
+    with pytest.raises(crossings.RecordError, match="not a table line"):
+        crossings.read_table(path)
+    path.write_text(TABLE.replace("|---|", "|-x-|", 1))
+    with pytest.raises(crossings.RecordError, match="not a rule"):
+        crossings.read_table(path)
+
+
 def test_crossings_table_missing_fails(tmp_path):
     with pytest.raises(crossings.RecordError):
         crossings.read_table(tmp_path / "absent.md")

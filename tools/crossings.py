@@ -8,13 +8,13 @@ record with every row's status, misses included."""
 
 import argparse
 import datetime
-import re
 import sys
 import tomllib
 from pathlib import Path
 
 from project_copy import ROOT, fresh_log, run
 from rst import list_table, section
+from spec_table import SpecTableError, read_spec_table
 
 CONFIG = "crossings/crossings.toml"
 LIMITS = "signoff/slope_buffer.limits.toml"
@@ -28,9 +28,6 @@ CROSSINGS = ["ss_cold", "ss_cold_5v5", "ss_cold_rc_low",
              "ff_hot", "ff_hot_4v5", "ff_hot_rc_high",
              "sf_cold", "fs_cold", "sf_hot", "fs_hot"]
 
-CELL_SPLIT = re.compile(r"(?<!\\)\|")
-
-
 class RecordError(Exception):
     pass
 
@@ -41,29 +38,15 @@ class RecordError(Exception):
 
 def read_table(path):
     """Rows of a spec/table.md, each a dict keyed by the header."""
-    if not path.is_file():
-        raise RecordError(f"{path} is missing")
-    lines = [line.strip() for line in path.read_text(encoding="utf-8").splitlines()
-             if line.strip().startswith("|")]
-    if len(lines) < 3:
-        raise RecordError(f"{path} holds no table rows")
-
-    def cells(line):
-        parts = CELL_SPLIT.split(line)
-        if len(parts) < 3 or parts[0].strip() or parts[-1].strip():
-            raise RecordError(f"{path}: not a table line: {line[:80]}")
-        return [part.strip().replace("\\|", "|") for part in parts[1:-1]]
-
-    header = cells(lines[0])
+    try:
+        header, rows = read_spec_table(path)
+    except SpecTableError as error:
+        raise RecordError(str(error)) from None
     for needed in ("Row", "Limit", "Worst", "Unit", "Where", "Status"):
         if needed not in header:
             raise RecordError(f"{path}: no column {needed}")
-    rows = []
-    for line in lines[2:]:
-        values = cells(line)
-        if len(values) != len(header):
-            raise RecordError(f"{path}: {len(values)} cells where the header has {len(header)}")
-        rows.append(dict(zip(header, values)))
+    if not rows:
+        raise RecordError(f"{path} holds no table rows")
     return rows
 
 

@@ -18,8 +18,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import is_number  # noqa: E402
 from rst import list_table  # noqa: E402
+from spec_table import SpecTableError, read_spec_table  # noqa: E402
 
-CELL_SPLIT = re.compile(r"(?<!\\)\|")
 AT_VALUE   = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
 STATISTIC  = re.compile(r"^(3sigma|sigma|sigma/mean|mean) of (\d+) samples$")
 VALUE_HEAD = ["row", "where", "value", "unit", "netlist"]
@@ -117,29 +117,13 @@ def read_values(path, corners):
 
 def read_table(path):
     """Lines of a spec/table.md, keyed by the row's text."""
-    if not path.is_file():
-        raise TableError(f"{path} is missing")
-    lines = [line.strip() for line in path.read_text(encoding="utf-8").splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise TableError(f"{path} holds no table")
-
-    def cells(line):
-        parts = CELL_SPLIT.split(line)
-        if len(parts) < 3 or parts[0].strip() or parts[-1].strip():
-            raise TableError(f"{path}: not a table line: {line[:80]}")
-        return [part.strip().replace("\\|", "|") for part in parts[1:-1]]
-
-    if cells(lines[0]) != TABLE_HEAD:
+    try:
+        header, rows = read_spec_table(path)
+    except SpecTableError as error:
+        raise TableError(str(error)) from None
+    if header != TABLE_HEAD:
         raise TableError(f"{path}: the header is not {' '.join(TABLE_HEAD)}")
-    if set(lines[1]) - set("|-: "):
-        raise TableError(f"{path}: the second line is not a rule")
-    table = {}
-    for line in lines[2:]:
-        found = cells(line)
-        if len(found) != len(TABLE_HEAD):
-            raise TableError(f"{path}: {len(found)} cells where the header has {len(TABLE_HEAD)}")
-        table[found[0]] = dict(zip(TABLE_HEAD, found))
-    return table
+    return {row["Row"]: row for row in rows}
 
 
 def read_folders(folders, rows, corners):
