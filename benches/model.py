@@ -6,6 +6,7 @@
 parameters into the run folder, run the model and the transistors in the
 loop fixture and print the open-loop DC gain difference."""
 
+import argparse
 import math
 import os
 import shutil
@@ -26,7 +27,7 @@ MODEL_NAME = "slope_buffer_model"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
-from measure import MeasureError, NoFigure  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 # ------------------------------------------------------------------
 # Extraction settings
@@ -317,9 +318,10 @@ def loop_gain(folder, deck):
     return figures
 
 
-def main():
+def measure_model(args):
+    """The model bench's figures; the Lee ratio is printed as soon as it is known."""
     env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
+    folder = Path(args.dir)
     vdd = float(env["SIGNOFF_VDD"])
     prepare(folder, env)
 
@@ -378,20 +380,13 @@ def main():
                ("model_dc_phase_deg", model["dc_phase_deg"]),
                ("gain_error_db", abs(model["gain_db"] - transistors["gain_db"]))]
     figures += [(f"model_{name}", model[name]) for name in ("gbw_mhz", "pm_deg") if name in model]
-    for name, value in figures:
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} came out as {value}")
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures
+
+
+def main():
+    args = argparse.Namespace(command="model", dir=os.environ.get("SIGNOFF_DIR"))
+    return measure.report(measure_model, args)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasureError as error:
-        print(f"error: model: {error}", file=sys.stderr)
-        sys.exit(2)
-    except NoFigure as reason:
-        print(reason, file=sys.stderr)
-        sys.exit(0)
+    sys.exit(main())
