@@ -38,6 +38,11 @@ STEP_LEAVE_SHARE = 0.01      # of the step height, marks where an edge begins
 
 WINDOW_SLACK     = 1e-6      # relative, for a run that ends a hair short
 
+SHORT_WINDOW     = 10e-6     # s at the end of each short that sets the current
+SHORT_QUIET_MIN  = 5e-6      # s of IN at mid-supply before the shorts, the end of which sets the rest current
+SHORT_QUIET_BAND = 0.010     # V between IN and mid-supply for the quiescent current
+SHORT_RAIL_MAX   = 0.2       # V between OUT and the shorted rail
+
 
 class MeasureError(Exception):
     """Data that cannot give the figure."""
@@ -231,15 +236,30 @@ def dc_gain_db(magnitude):
     return 20 * math.log10(magnitude[0])
 
 
+LOOP_POINTS = ("loop.dat", "loop_low.dat", "loop_high.dat")   # mid, mid - 0.5 V, mid + 0.5 V
+
+
 def measure_loop(args):
     require_alive(args.dir)
-    return loop_figures(*read_loop(args.dir, "loop.dat"))
+    return loop_range_figures([loop_figures(*read_loop(args.dir, name), name=name)
+                               for name in LOOP_POINTS])
 
 
-def loop_figures(frequency, magnitude, phase):
+def loop_range_figures(points):
+    """Gain, GBW and phase margin at mid-supply (the first point), the lowest
+    gain margin of all points and the lowest phase margin of all points."""
+    mid = dict(points[0])
+    return [("gain_db",      mid["gain_db"]),
+            ("gbw_mhz",      mid["gbw_mhz"]),
+            ("pm_deg",       mid["pm_deg"]),
+            ("gm_db",        min(dict(point)["gm_db"] for point in points)),
+            ("pm_range_deg", min(dict(point)["pm_deg"] for point in points))]
+
+
+def loop_figures(frequency, magnitude, phase, name="loop.dat"):
     falling = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
     if falling.size == 0:
-        raise MeasureError("loop.dat: the loop gain never falls through 1")
+        raise MeasureError(f"{name}: the loop gain never falls through 1")
     k = falling[0]
 
     share = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
@@ -250,7 +270,7 @@ def loop_figures(frequency, magnitude, phase):
     limit = -math.pi
     below = np.flatnonzero((phase[:-1] > limit) & (phase[1:] <= limit))
     if below.size == 0:
-        raise MeasureError("loop.dat: the phase never falls through -180 degrees")
+        raise MeasureError(f"{name}: the phase never falls through -180 degrees")
     j = below[0]
     share = (phase[j] - limit) / (phase[j] - phase[j + 1])
     log_m = math.log(magnitude[j]) + share * (math.log(magnitude[j + 1]) - math.log(magnitude[j]))
@@ -534,6 +554,85 @@ def measure_step(args):
 
 
 # ------------------------------------------------------------------
+# Output short
+# ------------------------------------------------------------------
+
+SHORT_COLUMNS = ("time", "vdd", "idd", "iss", "short_low", "short_high",
+                 "vin", "vout", "vx", "vgp", "vsm")
+
+
+def short_interval(time, control, label):
+    """First and last sample at which a short control is high, in its one
+    interval inside the run."""
+    high = control > 0.5
+    rises = np.flatnonzero(~high[:-1] & high[1:])
+    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise MeasureError(f"short.dat: the short to {label} is not one interval "
+                           f"inside the run")
+    start, end = time[rises[0] + 1], time[falls[0]]
+    if end - start < SHORT_WINDOW:
+        raise MeasureError(f"short.dat: the short to {label} lasts "
+                           f"{(end - start) * 1e6:.4g} us, shorter than the "
+                           f"{SHORT_WINDOW * 1e6:.4g} us window")
+    return start, end
+
+
+def short_quiet(time, vin, vdd, first):
+    """Last SHORT_QUIET_MIN of the stretch with IN at mid-supply that ends
+    before the first short."""
+    quiet = (time < first) & (np.abs(vin - vdd / 2) <= SHORT_QUIET_BAND)
+    ends = np.flatnonzero(quiet)
+    if ends.size:
+        last = ends[-1]
+        begin = last
+        while begin > 0 and quiet[begin - 1]:
+            begin -= 1
+        if time[last] - time[begin] >= SHORT_QUIET_MIN:
+            return time[last] - SHORT_QUIET_MIN, time[last]
+    raise MeasureError(f"short.dat: IN is at mid-supply for less than "
+                       f"{SHORT_QUIET_MIN * 1e6:.4g} us before the shorts")
+
+
+def short_figures(table):
+    """Own output current of each short, pin current less its quiescent
+    current, and the largest excursion of the output nodes beyond a rail."""
+    time = table["time"]
+    check_time(time, "short.dat")
+    low = short_interval(time, table["short_low"], "VSS")
+    high = short_interval(time, table["short_high"], "VDD")
+    first = min(low[0], high[0])
+    quiet = short_quiet(time, table["vin"], table["vdd"], first)
+
+    currents = {}
+    for name, (start, end), pin, rail in (("source", low, "idd", "VSS"),
+                                          ("sink", high, "iss", "VDD")):
+        span, (current, vout, vdd) = segment(time, end - SHORT_WINDOW, end,
+                                             table[pin], table["vout"], table["vdd"])
+        miss = np.max(np.abs(vout - (vdd if rail == "VDD" else 0.0)))
+        if miss > SHORT_RAIL_MAX:
+            raise MeasureError(f"short.dat: OUT is {miss:.4g} V from {rail} during "
+                               f"the short to it, so it was not shorted")
+        quiet_span, (quiet_current,) = segment(time, *quiet, table[pin])
+        rest = time_mean(quiet_span, quiet_current)
+        currents[name] = time_mean(span, current) - rest
+
+    after = time >= first
+    excursion = max(float(np.max(np.maximum(table[node][after] - table["vdd"][after],
+                                            -table[node][after])))
+                    for node in ("vout", "vx", "vgp", "vsm"))
+    return [("short_source_ma", currents["source"] * 1e3),
+            ("short_sink_ma",   currents["sink"] * 1e3),
+            ("short_ma",        max(abs(value) for value in currents.values()) * 1e3),
+            ("excursion_v",     max(excursion, 0.0))]
+
+
+def measure_short(args):
+    require_alive(args.dir)
+    return short_figures(read_table(args.dir, "short.dat", SHORT_COLUMNS))
+
+
+# ------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------
 
@@ -547,6 +646,7 @@ MEASURES = {
     "supply":  (measure_supply,  5e-6,   None),
     "step":    (measure_step,    None,   0.010),
     "track":   (measure_track,   200e-6, None),
+    "short":   (measure_short,   None,   None),
 }
 
 

@@ -48,10 +48,16 @@ def loop_gain(frequency, dc, poles):
             "lgph": np.unwrap(np.angle(response))}
 
 
+def write_loop(folder, mid, low=None, high=None):
+    """The three loop points; low and high default to the mid-supply one."""
+    for name, table in (("loop.dat", mid), ("loop_low.dat", low), ("loop_high.dat", high)):
+        write_table(folder, name, mid if table is None else table)
+
+
 def test_loop_two_pole(bench, run):
     # a third pole far out gives the phase its -180 degree crossing
     dc, p1, p2 = 1e4, 1e3, 10e6
-    write_table(bench, "loop.dat", loop_gain(np.logspace(0, 12, 601), dc, (p1, p2, 1e11)))
+    write_loop(bench, loop_gain(np.logspace(0, 12, 601), dc, (p1, p2, 1e11)))
 
     # |T| = 1 solved as a quadratic in f squared
     a, b, c = 1 / (p1 * p2) ** 2, 1 / p1 ** 2 + 1 / p2 ** 2, 1 - dc ** 2
@@ -69,20 +75,65 @@ def test_loop_two_pole(bench, run):
 def test_loop_gain_margin_three_poles(bench, run):
     # three equal poles: the phase is -180 degrees at sqrt(3) p, where |T| = dc / 8
     dc, pole = 3.0, 1e6
-    write_table(bench, "loop.dat", loop_gain(np.logspace(3, 9, 601), dc, (pole,) * 3))
+    write_loop(bench, loop_gain(np.logspace(3, 9, 601), dc, (pole,) * 3))
     code, figures, _ = run(bench, "loop")
     assert code == 0
     assert figures["gm_db"] == pytest.approx(20 * math.log10(8 / dc), abs=0.02)
+    assert figures["pm_range_deg"] == pytest.approx(figures["pm_deg"], abs=1e-9)
+
+
+THREE_POLES = np.logspace(3, 9, 601)
+
+
+@pytest.mark.parametrize("point", ["low", "high"])
+def test_loop_range_takes_lowest_gain_margin(bench, run, point):
+    # the range point with dc 4 has 6.02 dB, the others with dc 2 have 12.04 dB;
+    # gain and GBW stay those of mid-supply
+    mid = loop_gain(THREE_POLES, 2.0, (1e6,) * 3)
+    write_loop(bench, mid, **{point: loop_gain(THREE_POLES, 4.0, (1e6,) * 3)})
+    code, figures, _ = run(bench, "loop")
+    assert code == 0
+    assert figures["gm_db"] == pytest.approx(20 * math.log10(8 / 4), abs=0.02)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
+
+
+@pytest.mark.parametrize("point", ["low", "high"])
+def test_loop_range_takes_lowest_phase_margin(bench, run, point):
+    # a second pole at 2 MHz against 20 MHz elsewhere lowers that point's margin
+    frequency = np.logspace(0, 12, 601)
+    mid = loop_gain(frequency, 1e4, (1e3, 20e6, 1e11))
+    worse = loop_gain(frequency, 1e4, (1e3, 2e6, 1e11))
+    write_loop(bench, mid, **{point: worse})
+    code, figures, _ = run(bench, "loop")
+    assert code == 0
+    worse_figures = dict(measure.loop_figures(*(worse[key] for key in ("frequency", "lgmag", "lgph"))))
+    assert figures["pm_range_deg"] == pytest.approx(worse_figures["pm_deg"], abs=1e-3)
+    assert figures["pm_range_deg"] < figures["pm_deg"] - 20
+
+
+@pytest.mark.parametrize("missing", ["loop_low.dat", "loop_high.dat"])
+def test_loop_range_point_missing(bench, run, missing):
+    write_loop(bench, loop_gain(THREE_POLES, 3.0, (1e6,) * 3))
+    (bench / missing).unlink()
+    code, figures, err = run(bench, "loop")
+    assert code == 2 and not figures and missing in err
+
+
+def test_loop_range_point_garbled(bench, run):
+    write_loop(bench, loop_gain(THREE_POLES, 3.0, (1e6,) * 3))
+    (bench / "loop_high.dat").write_text(" frequency lgmag lgph\n 1e3 0.5 x\n")
+    code, figures, err = run(bench, "loop")
+    assert code == 2 and not figures and "loop_high.dat" in err
 
 
 def test_loop_gain_margin_needs_phase_crossing(bench, run):
-    write_table(bench, "loop.dat", loop_gain(np.logspace(0, 9, 451), 1e4, (1e3, 10e6)))
+    write_loop(bench, loop_gain(np.logspace(0, 9, 451), 1e4, (1e3, 10e6)))
     code, figures, err = run(bench, "loop")
     assert code == 2 and not figures and "-180" in err
 
 
 def test_loop_without_unity_crossing(bench, run):
-    write_table(bench, "loop.dat", loop_gain(np.logspace(0, 4, 41), 1e4, (1e3,)))
+    write_loop(bench, loop_gain(np.logspace(0, 4, 41), 1e4, (1e3,)))
     code, figures, err = run(bench, "loop")
     assert code == 2 and not figures and "falls through 1" in err
 
@@ -432,6 +483,117 @@ def test_step_needs_one_edge_each_way(bench, run):
     write_table(bench, "step.dat", {"time": time, "vin": vin, "vout": vin})
     code, figures, err = run(bench, "step")
     assert code == 2 and not figures and "edges" in err
+
+
+# ------------------------------------------------------------------
+# Output short
+# ------------------------------------------------------------------
+
+REST = 0.5e-3          # quiescent current in each supply pin
+
+
+def write_short(folder, source=6e-3, sink=4e-3, early=20e-3, kicks=(), rest_step=0.0):
+    """Shorts to VSS from 35 to 55 us and to VDD from 75 to 95 us, as the
+    bench runs them. The pin current is early for the first 10 us of each
+    short and source or sink for the last 10 us, over REST. kicks are
+    (node, time, value) spikes. rest_step adds to both pin currents before
+    25 us, outside the 25 to 30 us that sets the rest current."""
+    time = np.round(np.arange(15e-6, 110e-6 + 1e-9, 10e-9), 12)
+    vdd = np.full(time.size, VDD)
+    short_low = ((time >= 35e-6) & (time < 55e-6)).astype(float)
+    short_high = ((time >= 75e-6) & (time < 95e-6)).astype(float)
+    vin = np.where(time < 20e-6, MID + 0.3,
+                   np.where(time < 30e-6, MID, np.where(time < 70e-6, MID + 0.5, MID - 0.5)))
+    vout = np.where(short_low > 0, 0.003, np.where(short_high > 0, VDD - 0.003, vin))
+    rest = REST + np.where(time < 25e-6, rest_step, 0.0)
+    idd = rest + np.where(short_low > 0, np.where(time < 45e-6, early, source), 0.0)
+    iss = rest + np.where(short_high > 0, np.where(time < 85e-6, early, sink), 0.0)
+    nodes = {"vout": vout.copy(), "vx": vout + 1.0, "vgp": vout - 1.0, "vsm": vout.copy()}
+    nodes["vx"] = np.minimum(nodes["vx"], VDD - 0.5)
+    nodes["vgp"] = np.maximum(nodes["vgp"], 0.5)
+    for node, at, value in kicks:
+        nodes[node][np.argmin(np.abs(time - at))] = value
+    write_table(folder, "short.dat",
+                {"time": time, "vdd": vdd, "idd": idd, "iss": iss,
+                 "short_low": short_low, "short_high": short_high,
+                 "vin": vin, **nodes})
+
+
+def test_short_known_answer(bench, run):
+    # the 20 mA of the first 10 us of each short and the supply start's
+    # current before 25 us do not count
+    write_short(bench, rest_step=1e-3)
+    code, figures, _ = run(bench, "short")
+    assert code == 0
+    assert figures["short_source_ma"] == pytest.approx(6.0, abs=0.02)
+    assert figures["short_sink_ma"] == pytest.approx(4.0, abs=0.02)
+    assert figures["short_ma"] == pytest.approx(6.0, abs=0.02)
+    assert figures["excursion_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("source, sink", [(6e-3, 4e-3), (4e-3, 6e-3)])
+def test_short_takes_larger_side(bench, run, source, sink):
+    write_short(bench, source=source, sink=sink)
+    code, figures, _ = run(bench, "short")
+    assert code == 0
+    assert figures["short_ma"] == pytest.approx(6.0, abs=0.02)
+
+
+@pytest.mark.parametrize("kicks, excursion", [
+    ((("vgp", 35.01e-6, -0.25), ("vsm", 55.01e-6, VDD + 0.1)), 0.25),
+    ((("vgp", 35.01e-6, -0.1), ("vx", 95.01e-6, VDD + 0.4)), 0.4),
+    ((("vout", 75.01e-6, VDD + 0.05),), 0.05),
+])
+def test_short_excursion_either_rail(bench, run, kicks, excursion):
+    write_short(bench, kicks=kicks)
+    code, figures, _ = run(bench, "short")
+    assert code == 0
+    assert figures["excursion_v"] == pytest.approx(excursion, abs=1e-9)
+
+
+def test_short_excursion_before_shorts_not_counted(bench, run):
+    # the supply start before the first short is not judged here
+    write_short(bench, kicks=(("vgp", 16e-6, -0.5),))
+    code, figures, _ = run(bench, "short")
+    assert code == 0 and figures["excursion_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("not shorted", "not shorted"),
+    ("one short", "not one interval"),
+    ("no quiet", "mid-supply"),
+    ("missing file", "missing"),
+    ("garbled line", "not numeric"),
+    ("missing column", "no column"),
+])
+def test_short_broken_data_fails(bench, run, damage, message):
+    write_short(bench)
+    path = bench / "short.dat"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    if damage == "missing file":
+        path.unlink()
+    else:
+        rows = [line.split() for line in lines[1:]]
+        if damage == "not shorted":
+            for row in rows:
+                if float(row[header.index("short_high")]) > 0:
+                    row[header.index("vout")] = "4.0"
+        elif damage == "one short":
+            for row in rows:
+                row[header.index("short_low")] = "0"
+        elif damage == "no quiet":
+            for row in rows:
+                if float(row[0]) < 35e-6 and float(row[0]) >= 20e-6:
+                    row[header.index("vin")] = str(MID + 0.1)
+        elif damage == "garbled line":
+            rows[100][2] = "1.2.3"
+        elif damage == "missing column":
+            header = header[:-1]
+            rows = [row[:-1] for row in rows]
+        path.write_text("\n".join([" ".join(header)] + [" ".join(row) for row in rows]) + "\n")
+    code, figures, err = run(bench, "short")
+    assert code == 2 and not figures and message in err
 
 
 # ------------------------------------------------------------------

@@ -68,11 +68,22 @@ DEVICES = {
         ("M15",  "nfet",         "T2 NB VSS VSS",     20,   4,   4),
     ],
     "sb_output": [
-        ("M18",  "nfet",         "VDD X SM SM",       7,    0.5, 1),
-        ("M19",  "pfet",         "GP GP SM SM",       35,   1,   2),
-        ("M20",  "nfet",         "GP NB VSS VSS",     10,   4,   2),
+        ("M18",  "nfet",         "VDD X SM SM",       14,   0.5, 2),
+        ("M19",  "pfet",         "GP GP SM SM",       70,   1,   4),
+        ("M20",  "nfet",         "GP NB VSS VSS",     20,   4,   4),
         ("M21",  "nfet",         "VDD X OUT OUT",     100,  0.5, 10),
         ("M22",  "pfet",         "VSS GP OUT OUT",    500,  1,   10),
+        ("CF",   "cap_mim_m3_1", "GP SM",             31,   31,  None),
+        ("M23",  "nfet",         "SD X OUT OUT",      1,    0.5, 1),
+        ("M24",  "pfet",         "SD SD VDD VDD",     2,    1,   1),
+        ("M25",  "pfet",         "C SD VDD VDD",      2,    1,   1),
+        ("RL1",  "res_high_po",  "VSS C VSS",         0.69, 50,  None),
+        ("M26",  "nfet",         "X C VSS VSS",       40,   0.5, 4),
+        ("M27",  "pfet",         "SN GP OUT OUT",     5,    1,   1),
+        ("M28",  "nfet",         "SN SN VSS VSS",     2,    1,   1),
+        ("M29",  "nfet",         "E SN VSS VSS",      2,    1,   1),
+        ("RL2",  "res_high_po",  "E VDD VSS",         0.69, 50,  None),
+        ("M30",  "pfet",         "GP E VDD VDD",      8,    0.5, 1),
     ],
     "sb_comp": [
         ("CC",   "cap_mim_m3_1", "N1A RZ",            31,   31,  None),
@@ -85,7 +96,7 @@ DEVICES = {
 WIRE_LOADS = {
     "sb_bias":   [("CW_NB", "NB", "20f"), ("CW_PB", "PB", "20f")],
     "sb_core":   [],
-    "sb_output": [("CW_SM", "SM", "20f"), ("CW_GP", "GP", "30f"), ("CW_OUT", "OUT", "150f")],
+    "sb_output": [("CW_SM", "SM", "60f"), ("CW_GP", "GP", "30f"), ("CW_OUT", "OUT", "150f")],
     "sb_comp":   [("CW_RZ", "RZ", "30f")],
 }
 
