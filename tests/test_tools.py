@@ -2,6 +2,7 @@
 # test_tools.py   checks of the report tools
 # ------------------------------------------------------------------
 
+import shutil
 import sys
 from pathlib import Path
 
@@ -227,6 +228,49 @@ def test_crossings_table_missing_fails(tmp_path):
         crossings.read_table(tmp_path / "absent.md")
     with pytest.raises(crossings.RecordError):
         crossings.corner_words({}, "no_such_corner")
+
+
+def write_supply_runs(folder, nominal, values):
+    (folder / "ff_hot").mkdir(parents=True)
+    (folder / "ff_hot" / "post.log").write_text(f"iq_ma = {nominal}\n")
+    for number, value in enumerate(values, 1):
+        run_folder = folder / f"ff_hot_sample_{number}"
+        run_folder.mkdir()
+        (run_folder / "post.log").write_text(f"iq_ma = {value}\n")
+
+
+@pytest.mark.parametrize("values", [[0.70, 0.90, 0.80], [0.90, 0.80, 0.70]])
+def test_crossings_supply_seeds(tmp_path, values):
+    write_supply_runs(tmp_path, 0.85, values)
+    nominal, found = crossings.supply_samples(tmp_path, "ff_hot", 3)
+    summary = crossings.supply_summary(found)
+    assert nominal == 0.85 and found == values
+    assert summary["least"] == 0.70 and summary["greatest"] == 0.90
+    assert summary["mean"] == pytest.approx(0.80)
+    assert summary["sigma"] == pytest.approx(0.10)
+
+    supply = [("ff_hot", nominal, summary)]
+    crossings.write_record(tmp_path / "x.rst", [], {}, "now", supply)
+    text = (tmp_path / "x.rst").read_text()
+    assert "- 0.85\n     - 0.7\n     - 0.8\n     - 0.9\n" in text
+
+
+@pytest.mark.parametrize("damage", ["missing seed", "garbled", "no nominal", "two lines"])
+def test_crossings_supply_seeds_broken_fails(tmp_path, damage):
+    write_supply_runs(tmp_path, 0.85, [0.7, 0.9, 0.8])
+    if damage == "missing seed":
+        shutil.rmtree(tmp_path / "ff_hot_sample_2")
+    elif damage == "garbled":
+        (tmp_path / "ff_hot_sample_2" / "post.log").write_text("iq_ma = 0.8x\n")
+    elif damage == "no nominal":
+        (tmp_path / "ff_hot" / "post.log").unlink()
+    elif damage == "two lines":
+        (tmp_path / "ff_hot_sample_3" / "post.log").write_text("iq_ma = 0.8\niq_ma = 0.9\n")
+    with pytest.raises(crossings.RecordError):
+        crossings.supply_samples(tmp_path, "ff_hot", 3)
+    if damage == "missing seed":
+        with pytest.raises(crossings.RecordError, match="2 supply samples"):
+            crossings.supply_samples(tmp_path, "ff_hot", 3)
 
 
 # ------------------------------------------------------------------

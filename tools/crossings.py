@@ -8,6 +8,8 @@ record with every row's status, misses included."""
 
 import argparse
 import datetime
+import re
+import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -19,8 +21,8 @@ from spec_table import SpecTableError, read_spec_table
 CONFIG = "crossings/crossings.toml"
 LIMITS = "signoff/slope_buffer.limits.toml"
 
-BLOCK_BENCHES = ["loop", "startup", "supply", "swing", "step", "track"]
-MISMATCH_BENCHES = ["offset", "lee"]
+BLOCK_BENCHES = ["loop", "startup", "supply", "swing", "step", "track", "short"]
+MISMATCH_BENCHES = ["offset", "lee", "supply"]
 MISMATCH_CORNERS = ["ss_cold", "ff_hot"]
 MISMATCH_SAMPLES = 50
 
@@ -81,6 +83,43 @@ def load_corners():
     return corners
 
 
+SAMPLE_FOLDER = re.compile(r"_sample_(\d+)$")
+SUPPLY_LINE = re.compile(r"iq_ma = (\S+)")
+
+
+def printed_supply(log):
+    """The one quiescent current that the supply bench printed to a post.log."""
+    lines = log.read_text(encoding="utf-8").splitlines() if log.is_file() else []
+    values = [match for match in (SUPPLY_LINE.fullmatch(line.strip()) for line in lines)
+              if match]
+    if len(values) != 1:
+        raise RecordError(f"{log}: no single line 'iq_ma = number'")
+    try:
+        return float(values[0].group(1))
+    except ValueError:
+        raise RecordError(f"{log}: '{values[0].group(0)}' is not a number") from None
+
+
+def supply_samples(folder, corner, count):
+    """Nominal quiescent current at a corner and that of each seed, from the
+    supply bench's run folders."""
+    found = {}
+    for run_folder in Path(folder).glob(f"{corner}_sample_*"):
+        number = SAMPLE_FOLDER.search(run_folder.name)
+        if number is not None:
+            found[int(number.group(1))] = printed_supply(run_folder / "post.log")
+    if sorted(found) != list(range(1, count + 1)):
+        raise RecordError(f"{folder}: {len(found)} supply samples at {corner}, "
+                          f"{count} expected")
+    nominal = printed_supply(Path(folder) / corner / "post.log")
+    return nominal, [found[number] for number in sorted(found)]
+
+
+def supply_summary(values):
+    return {"least": min(values), "mean": statistics.fmean(values),
+            "greatest": max(values), "sigma": statistics.stdev(values)}
+
+
 # ------------------------------------------------------------------
 # Running
 # ------------------------------------------------------------------
@@ -97,7 +136,7 @@ def simulate(benches, corner, out, jobs, samples, log):
 # Record
 # ------------------------------------------------------------------
 
-def write_record(path, runs, corners, started):
+def write_record(path, runs, corners, started, supply=()):
     misses = [(label, row) for label, _, _, rows, _ in runs for row in rows
               if row["Status"].startswith("missed")]
     failed = [(label, row) for label, _, _, rows, _ in runs for row in rows
@@ -130,9 +169,19 @@ def write_record(path, runs, corners, started):
         text += [f"- {label}: {row['Row']} ({row['Status']})" for label, row in failed]
     text += [""]
 
-    text += section("2. Runs", "-")
+    if supply:
+        text += section("2. Supply current over the seeds", "-")
+        text += [f"The supply bench ran on the {MISMATCH_SAMPLES} mismatch seeds with the "
+                 f"offset and lee rows. The nominal figure is the run without mismatch.", ""]
+        text += list_table(["Corner", "Nominal (mA)", "Least (mA)", "Mean (mA)",
+                            "Greatest (mA)", "Sigma (mA)"],
+                           [[corner, f"{nominal:.4g}", f"{summary['least']:.4g}",
+                             f"{summary['mean']:.4g}", f"{summary['greatest']:.4g}",
+                             f"{summary['sigma']:.3g}"]
+                            for corner, nominal, summary in supply])
+    text += section(f"{3 if supply else 2}. Runs", "-")
     for number, (label, command, code, rows, _) in enumerate(runs, 1):
-        text += section(f"2.{number}. {label}", "~")
+        text += section(f"{3 if supply else 2}.{number}. {label}", "~")
         text += [f"Command: ``{' '.join(command)}`` (exit {code}; signoff sim exits 1 "
                  f"when a binding row is missed)." if code == 1 else
                  f"Command: ``{' '.join(command)}`` (exit {code}).", ""]
@@ -162,15 +211,18 @@ def main(argv=None):
         plan += [(f"{name} mismatch, {MISMATCH_SAMPLES} seeds ({corner_words(corners, name)})",
                   MISMATCH_BENCHES, name, MISMATCH_SAMPLES) for name in MISMATCH_CORNERS]
 
-        runs = []
+        runs, supply = [], []
         for label, benches, corner, samples in plan:
             out = work / (corner if samples is None else f"{corner}_mismatch")
             print(f"crossings: {label}", flush=True)
             command, code = simulate(benches, corner, out, args.jobs, samples, log)
             rows = read_table(ROOT / out / "spec" / "table.md")
             runs.append((label, command, code, rows, netlists(ROOT / out / "spec" / "values.csv")))
+            if samples is not None and "supply" in benches:
+                nominal, values = supply_samples(ROOT / out / "spec" / "supply", corner, samples)
+                supply.append((corner, nominal, supply_summary(values)))
 
-        misses, failed = write_record(ROOT / args.out, runs, corners, started)
+        misses, failed = write_record(ROOT / args.out, runs, corners, started, supply)
     except RecordError as error:
         print(f"crossings: {error} (log: {log})", file=sys.stderr)
         return 2

@@ -11,9 +11,10 @@ like M21, so DIBL matches; own p-well in
 deep n-well} 420 70 0 0 0.25 0.25 {layer=4}
 T {M19: string diode, 1/7.14 of M22; L = 1 um keeps
 DIBL small at its lower Vsd; own n-well} 420 215 0 0 0.25 0.25 {layer=4}
-T {M20: string sink, four NB units (40 uA);
-the string's pole at GP sets the gain
-margin while OUT sinks} 420 365 0 0 0.25 0.25 {layer=4}
+T {M20: string sink, four NB units
+(40 uA); its current sets the pole
+at GP, which bounds the gain margin
+while OUT sinks} 420 365 0 0 0.25 0.25 {layer=4}
 T {M21: output NMOS follower, own p-well
 in deep n-well} 990 120 0 0 0.25 0.25 {layer=4}
 T {M22: output PMOS follower, own n-well,
@@ -21,29 +22,29 @@ L as M19} 990 285 0 0 0.25 0.25 {layer=4}
 T {CW_SM: estimated wire load, wire plus CF metal 3 plate} 60 275 0 0 0.25 0.25 {layer=4}
 T {CW_GP: estimated wire load} 650 380 0 0 0.25 0.25 {layer=4}
 T {CW_OUT: estimated wire load, wire plus M21 p-well} 900 420 0 0 0.25 0.25 {layer=4}
-T {Output current limit} 1500 -140 0 0 0.3 0.3 {}
-T {CF: string bypass, about 2 pF; carries SM to GP
-above the string's pole; metal 3 bottom plate
-(c1) on SM, which M18 drives} 1240 250 0 0 0.25 0.25 {layer=4}
+T {Output current limit} 1440 -140 0 0 0.3 0.3 {}
 T {M23: source sense, 1/100 of M21 at its L;
-body at OUT like M21, in M21's p-well} 1440 -60 0 0 0.25 0.25 {layer=4}
-T {M24: sense load diode; its drop holds M23's
-drain about 1 V under M21's} 1700 -60 0 0 0.25 0.25 {layer=4}
-T {M25: sense mirror, 1:1 into RL1} 1960 0 0 0 0.25 0.25 {layer=4}
+body at OUT like M21, in M21's p-well} 1690 -25 0 0 0.25 0.25 {layer=4}
+T {M24: sense load diode; its drop holds
+M23's drain about 1 V under M21's} 1690 95 0 0 0.25 0.25 {layer=4}
+T {M25: sense mirror, 1:1 into RL1} 1690 225 0 0 0.25 0.25 {layer=4}
 T {RL1: about 24 kOhm; the trip is M26's
-threshold over RL1, near 5 mA at OUT} 1960 230 0 0 0.25 0.25 {layer=4}
-T {M26: source clamp; W = 40 um sinks X's
-pull-up, up to 1 mA at 5.5 V cold, with
-little gate drive beyond the trip} 2140 140 0 0 0.25 0.25 {layer=4}
+threshold over RL1, near 5 mA at OUT} 1690 335 0 0 0.25 0.25 {layer=4}
+T {M26: source clamp; 40 um sinks X's pull-up,
+up to 1 mA at 5.5 V cold, with little gate
+drive past the trip} 1690 445 0 0 0.25 0.25 {layer=4}
 T {M27: sink sense, 1/100 of M22 at its L;
-body at OUT like M22, in M22's n-well} 1440 560 0 0 0.25 0.25 {layer=4}
-T {M28: sense load diode; holds M27's drain
-about 1 V over M22's} 1700 560 0 0 0.25 0.25 {layer=4}
-T {M29: sense mirror, 1:1 into RL2} 1960 520 0 0 0.25 0.25 {layer=4}
-T {RL2: as RL1; the trip is M30's threshold
-over RL2, near 5 mA at OUT} 1960 400 0 0 0.25 0.25 {layer=4}
-T {M30: sink clamp; lifts GP against M20's
-40 uA} 2140 300 0 0 0.25 0.25 {layer=4}
+body at OUT like M22, in M22's n-well} 2450 -25 0 0 0.25 0.25 {layer=4}
+T {M28: sense load diode; holds M27's
+drain about 1 V over M22's} 2450 95 0 0 0.25 0.25 {layer=4}
+T {M29: sense mirror, 1:1 into RL2} 2450 225 0 0 0.25 0.25 {layer=4}
+T {RL2: as RL1; the trip is M30's
+threshold over RL2, near 5 mA at OUT} 2450 335 0 0 0.25 0.25 {layer=4}
+T {M30: sink clamp; lifts GP against
+M20's 40 uA} 2450 455 0 0 0.25 0.25 {layer=4}
+T {CF: string bypass, about 2 pF; carries SM to
+GP above the string's pole; metal 3 bottom
+plate (c1) on SM, which M18 drives} 1690 585 0 0 0.25 0.25 {layer=4}
 N 60 0 320 0 {lab=VDD}
 N 320 0 880 0 {lab=VDD}
 N 60 460 320 460 {lab=VSS}
@@ -94,54 +95,54 @@ C {lab_pin.sym} 840 140 0 0 {name=l1 sig_type=std_logic lab=X}
 C {lab_pin.sym} 200 250 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 460 300 0 0 {name=l3 sig_type=std_logic lab=GP}
 C {lab_wire.sym} 300 170 0 0 {name=l4 sig_type=std_logic lab=SM}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 100 0 0 {name=M23 W=1 L=0.5 nf=1 mult=1}
-N 1580 100 1580 130 {lab=OUT}
-C {lab_pin.sym} 1580 70 0 1 {name=l11 sig_type=std_logic lab=SD}
-C {lab_pin.sym} 1540 100 0 0 {name=l12 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1580 130 0 1 {name=l13 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 60 0 0 {name=M24 W=2 L=1 nf=1 mult=1}
-N 1780 30 1780 60 {lab=VDD}
-C {lab_pin.sym} 1780 90 0 1 {name=l14 sig_type=std_logic lab=SD}
-C {lab_pin.sym} 1740 60 0 0 {name=l15 sig_type=std_logic lab=SD}
-C {lab_pin.sym} 1780 30 0 1 {name=l16 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 60 0 0 {name=M25 W=2 L=1 nf=1 mult=1}
-N 1920 30 1920 60 {lab=VDD}
-C {lab_pin.sym} 1920 90 0 1 {name=l17 sig_type=std_logic lab=C}
-C {lab_pin.sym} 1880 60 0 0 {name=l18 sig_type=std_logic lab=SD}
-C {lab_pin.sym} 1920 30 0 1 {name=l19 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 1920 200 0 0 {name=RL1 W=0.69 L=50 mult=1}
-C {lab_pin.sym} 1920 170 0 1 {name=l20 sig_type=std_logic lab=C}
-C {lab_pin.sym} 1920 230 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1900 200 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 200 0 0 {name=M26 W=40 L=0.5 nf=4 mult=1}
-N 2100 200 2100 230 {lab=VSS}
-C {lab_pin.sym} 2100 170 0 1 {name=l23 sig_type=std_logic lab=X}
-C {lab_pin.sym} 2060 200 0 0 {name=l24 sig_type=std_logic lab=C}
-C {lab_pin.sym} 2100 230 0 1 {name=l25 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 420 0 0 {name=M27 W=5 L=1 nf=1 mult=1}
-N 1580 390 1580 420 {lab=OUT}
-C {lab_pin.sym} 1580 450 0 1 {name=l26 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1540 420 0 0 {name=l27 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 1580 390 0 1 {name=l28 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 480 0 0 {name=M28 W=2 L=1 nf=1 mult=1}
-N 1780 480 1780 510 {lab=VSS}
-C {lab_pin.sym} 1780 450 0 1 {name=l29 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1740 480 0 0 {name=l30 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1780 510 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 480 0 0 {name=M29 W=2 L=1 nf=1 mult=1}
-N 1920 480 1920 510 {lab=VSS}
-C {lab_pin.sym} 1920 450 0 1 {name=l32 sig_type=std_logic lab=E}
-C {lab_pin.sym} 1880 480 0 0 {name=l33 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1920 510 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1920 340 0 0 {name=RL2 W=0.69 L=50 mult=1}
-C {lab_pin.sym} 1920 310 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1920 370 0 1 {name=l36 sig_type=std_logic lab=E}
-C {lab_pin.sym} 1900 340 0 0 {name=l37 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 340 0 0 {name=M30 W=8 L=0.5 nf=1 mult=1}
-N 2100 310 2100 340 {lab=VDD}
-C {lab_pin.sym} 2100 370 0 1 {name=l38 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 2060 340 0 0 {name=l39 sig_type=std_logic lab=E}
-C {lab_pin.sym} 2100 310 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=CF W=31 L=31 MF=1}
-C {lab_pin.sym} 1400 170 0 1 {name=l41 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 1400 230 0 1 {name=l42 sig_type=std_logic lab=SM}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 0 0 0 {name=M23 W=1 L=0.5 nf=1 mult=1}
+N 1580 0 1580 30 {lab=OUT}
+C {lab_pin.sym} 1580 -30 0 1 {name=l11 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 1540 0 0 0 {name=l12 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1580 30 0 1 {name=l13 sig_type=std_logic lab=OUT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 120 0 0 {name=M24 W=2 L=1 nf=1 mult=1}
+N 1580 90 1580 120 {lab=VDD}
+C {lab_pin.sym} 1580 150 0 1 {name=l14 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 1540 120 0 0 {name=l15 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 1580 90 0 1 {name=l16 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 240 0 0 {name=M25 W=2 L=1 nf=1 mult=1}
+N 1580 210 1580 240 {lab=VDD}
+C {lab_pin.sym} 1580 270 0 1 {name=l17 sig_type=std_logic lab=C}
+C {lab_pin.sym} 1540 240 0 0 {name=l18 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 1580 210 0 1 {name=l19 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 1580 360 0 0 {name=RL1 W=0.69 L=50 mult=1}
+C {lab_pin.sym} 1580 330 0 1 {name=l20 sig_type=std_logic lab=C}
+C {lab_pin.sym} 1580 390 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1560 360 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 480 0 0 {name=M26 W=40 L=0.5 nf=4 mult=1}
+N 1580 480 1580 510 {lab=VSS}
+C {lab_pin.sym} 1580 450 0 1 {name=l23 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1540 480 0 0 {name=l24 sig_type=std_logic lab=C}
+C {lab_pin.sym} 1580 510 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2320 0 0 0 {name=M27 W=5 L=1 nf=1 mult=1}
+N 2340 -30 2340 0 {lab=OUT}
+C {lab_pin.sym} 2340 30 0 1 {name=l26 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 2300 0 0 0 {name=l27 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 2340 -30 0 1 {name=l28 sig_type=std_logic lab=OUT}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2320 120 0 0 {name=M28 W=2 L=1 nf=1 mult=1}
+N 2340 120 2340 150 {lab=VSS}
+C {lab_pin.sym} 2340 90 0 1 {name=l29 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 2300 120 0 0 {name=l30 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 2340 150 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2320 240 0 0 {name=M29 W=2 L=1 nf=1 mult=1}
+N 2340 240 2340 270 {lab=VSS}
+C {lab_pin.sym} 2340 210 0 1 {name=l32 sig_type=std_logic lab=E}
+C {lab_pin.sym} 2300 240 0 0 {name=l33 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 2340 270 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2340 360 0 0 {name=RL2 W=0.69 L=50 mult=1}
+C {lab_pin.sym} 2340 330 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2340 390 0 1 {name=l36 sig_type=std_logic lab=E}
+C {lab_pin.sym} 2320 360 0 0 {name=l37 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2320 480 0 0 {name=M30 W=8 L=0.5 nf=1 mult=1}
+N 2340 450 2340 480 {lab=VDD}
+C {lab_pin.sym} 2340 510 0 1 {name=l38 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 2300 480 0 0 {name=l39 sig_type=std_logic lab=E}
+C {lab_pin.sym} 2340 450 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 620 0 0 {name=CF W=31 L=31 MF=1}
+C {lab_pin.sym} 1580 590 0 1 {name=l41 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 1580 650 0 1 {name=l42 sig_type=std_logic lab=SM}
