@@ -231,13 +231,15 @@ row quadTop nfet 5 4 $quadTop 5.3 [members TAIL TAIL {- N1A N1B -} {- INP INN -}
 row quadBot nfet 5 4 $quadBot 5.3 [members TAIL TAIL {- N1B N1A -} {- INN INP -}] $quadTracks INP INN
 
 # ------------------------------------------------------------------------------
-# Followers M7 and M8, four units each in its own p-well, as mirror images
+# Followers M7 and M8 as D M M M M D, each in its own p-well, as mirror images
 # ------------------------------------------------------------------------------
 
-# Drains go out to the deep n-well ring at VDD, sources to the p-well ring.
+# Drains go out to the deep n-well ring at VDD, sources to the p-well ring. The
+# dummies are tied to the source, which is also their body, so they stay off
+# and LVS drops them. The pitch is 1.5 so that six units fit inside the ring.
 foreach {name x net gate xGate outer} [list M7 $xFA FA N1A $xN1A -1 M8 $xFB FB N1B $xN1B 1] {
-    set units [members $net $net {VDD VDD VDD VDD} [lrepeat 4 $gate]]
-    row $name nfet 4 0.5 $quadC 1.9 $units [list VDD 0.6 $net -0.6] $gate "" $x
+    set units [members $net $net {- VDD VDD VDD VDD -} [list - {*}[lrepeat 4 $gate] -]]
+    row $name nfet 4 0.5 $quadC 1.5 $units [list VDD 0.6 $net -0.6] $gate "" $x
     set ring [expr {$outer * 28.7}]
     set body [expr {$x - $outer * 5.05}]
     m2h $track($name,VDD) $x $ring
@@ -347,13 +349,16 @@ m3v $xTAIL $track(quadTop,TAIL) $track(sink,TAIL)
 foreach name {quadTop quadBot sink} { via2 $xTAIL $track($name,TAIL) }
 
 # follower outputs to the sinks and the second-stage gates
-foreach {x net gate follower} [list $xFA FA gate_top M7 $xFB FB gate_bottom M8] {
-    m3v $x $track($follower,$net) $track(pair,$gate)
+# FA takes the upper gate track of the pair and FB the lower one. Both
+# verticals run down to the lower track and both straps reach the far outer
+# unit, so the two routes are mirror images and carry the same capacitance.
+foreach {x net gate follower reach} [list $xFA FA gate_top M7 4.95 $xFB FB gate_bottom M8 -4.95] {
+    m3v $x $track($follower,$net) $track(pair,gate_bottom)
     via2 $x $track($follower,$net)
     via2 $x $track(sink,$net)
     via2 $x $track(pair,$gate)
     m2h $track(sink,$net) $x [expr {$x < 0 ? -6.0 : 6.0}]
-    m2h $track(pair,$gate) $x 0.0
+    m2h $track(pair,$gate) $x $reach
 }
 
 # T2 between M15 and the second-stage pair
