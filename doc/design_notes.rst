@@ -381,3 +381,113 @@ ss_cold stays dead long enough to fail the startup row (56.0 us against
 dead-bias record now runs at ss_cold, where the faulted amplifier stays dead
 through the liveness run of every bench (``signoff sim`` of the startup bench
 in the planted copy, extracted core).
+
+31. Current limit threshold tracking the bias
+---------------------------------------------
+
+The first output current limit compared the mirrored sense current with an
+NB reference sink. Its trip followed the bias current, which the
+constant-gm cell moves by three times over the corners (the string sink
+carried 12 uA at ss_cold and 36 uA at ff_hot), so the short-circuit current
+ran from 3.0 mA at ss_cold to 9.3 mA at ff_hot. The threshold is now the
+clamp's own threshold voltage across a poly resistor, in which the process
+and temperature shifts of the threshold and of the resistor partly cancel.
+
+32. Voltage coefficient of res_xhigh_po in a DC solution
+--------------------------------------------------------
+
+With the threshold resistors drawn as res_xhigh_po, the operating point of
+the loop bench at ff_hot came out of gmin stepping at a state that cannot
+exist: the clamp gate at 151 V and the supply delivering 0.25 A into VDD.
+The kit's res_xhigh_po model scales its body resistance by a voltage term
+with a negative coefficient, which turns the resistance negative above about
+180 V across a 26 um resistor, and the solver passed through that region.
+With ideal resistors of the same value the same bench converged at once.
+The resistors are res_high_po, whose model is linear.
+
+33. Source clamp pulling current through the second stage
+---------------------------------------------------------
+
+With OUT shorted to VSS the clamp holds X near 1.3 V, below the second
+stage's common source T2 (2.4 V), so M12, its gate on a high FA, conducts
+backwards from T2 into X. The clamp then sinks the whole current that M13,
+M11 and M12 pass from VDD, close to 1 mA at ff, 5.5 V, -40 C, and with a
+4 um clamp the extra gate drive that this needs let the output current rise
+to 10.6 mA there. The clamp is 40 um wide, so it takes that current with
+little drive past the trip, and the output current at the same corner is
+7.7 mA. The current through the second stage is counted in the short_circuit
+row, because the row reads the VDD pin.
+
+34. GP pulled below VSS at the onset of a short
+-----------------------------------------------
+
+When OUT is shorted to VSS within nanoseconds, M22's gate capacitance drags
+GP down with it. Without the limit GP went 0.21 V below VSS at ss_cold, and
+the limit's first cut made it 0.26 V at ss_cold and 0.33 V at sf, 4.5 V,
+-40 C. The string bypass CF, added for the gain margin (note 35), ties GP to
+SM at these speeds, and GP now stays within 0.15 V of VSS at every corner
+tried.
+
+35. Gain margin at the low end of the output range
+--------------------------------------------------
+
+With OUT 0.5 V below mid-supply the output sinks 0.5 mA and M21 backs off,
+so the loop's high-frequency path runs through the string into M22's large
+gate. The pole at GP, set by M19's transconductance at the 20 uA string
+current, lowered the gain margin to 8.6 dB at ff, 4.5 V, -40 C and to
+10.0 dB at tt, against 10.6 to 12.9 dB at mid-supply. The string current was
+raised, with M18 and M19 widened by the same factor so that the output
+quiescent current stays at its ratio, and a bypass capacitor CF was put
+from SM to GP. The table gives the lowest margin of the three points over
+the corners each change was run at (the corners are listed below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Corners run
+     - Lowest margin (dB)
+     - Supply current added at tt
+   * - none
+     - A, B, and four more
+     - 8.57
+     - none
+   * - string at 40 uA
+     - A, B
+     - 9.90
+     - 20 uA
+   * - string at 60 uA
+     - A, B
+     - 10.81
+     - 40 uA
+   * - string at 80 uA
+     - A
+     - 11.31
+     - 60 uA
+   * - CF of 2 pF alone
+     - A
+     - 10.33
+     - none
+   * - string at 40 uA and CF of 1 pF
+     - A, ff_hot, sf and fs
+     - 10.50
+     - 20 uA
+   * - string at 40 uA and CF of 2 pF
+     - A, sf and fs
+     - 10.84
+     - 20 uA
+
+A 1 pF capacitor from X straight to GP lowered the margin at every corner of
+set A, to 8.8 dB at worst, because it loads the Miller node. The string at
+40 uA with CF of 2 pF was kept.
+
+The figures in notes 31 to 35 come from prototype runs made while the limit
+was designed: the short and loop benches of this project run by ngspice
+outside ``signoff``, on the extracted core, with the output cell written as a
+SPICE netlist outside the repository. In note 35, set A is tt, ss_cold, ff at
+4.5 V and -40 C, and ss with low R and C at 4.5 V and -40 C. Set B adds
+ff_hot, ss with high R and C at 5.5 V and -40 C, and sf and fs at 4.5 V and
+-40 C. The four more of the first line are ff at 4.5 V and 85 C with low R
+and C, ff at 5.5 V and 85 C with high R and C, and sf and fs at 5.5 V and
+85 C. The figures of the design as built are in the crossings record and the
+README.
