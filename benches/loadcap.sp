@@ -1,6 +1,6 @@
 slope-buffer loadcap bench
 * ------------------------------------------------------------------
-* loadcap.sp   unity-gain loop gain at another load capacitance
+* loadcap.sp   loop gain at another load capacitance, three OUT levels
 * ------------------------------------------------------------------
 
 .include ../spice/slope_buffer.spice
@@ -14,7 +14,9 @@ slope-buffer loadcap bench
 Vsignal SIG   0     dc {vdd/2}
 * Vshift holds IN 0.3 V above mid-supply for the first 20 us of a transient
 Vshift  INS   SIG   dc 0 pwl(0 0.3 20u 0.3 20.01u 0)
-Rsource INS   INP   50
+* Voffset moves IN, and so OUT, from mid-supply for the range points
+Voffset INO   INS   dc 0
+Rsource INO   INP   50
 
 xdut    VDD   0     INP INN OUT   slope_buffer
 
@@ -41,6 +43,22 @@ let loopgain = -v(out)/v(inn)
 let lgmag = mag(loopgain)
 let lgph  = cph(loopgain)
 wrdata loop.dat lgmag lgph
+
+* OUT 0.5 V below mid-supply
+alter voffset dc = -0.5
+ac dec 40 1 1g
+let loopgain = -v(out)/v(inn)
+let lgmag = mag(loopgain)
+let lgph  = cph(loopgain)
+wrdata loop_low.dat lgmag lgph
+
+* OUT 0.5 V above mid-supply
+alter voffset dc = 0.5
+ac dec 40 1 1g
+let loopgain = -v(out)/v(inn)
+let lgmag = mag(loopgain)
+let lgph  = cph(loopgain)
+wrdata loop_high.dat lgmag lgph
 .endc
 
 .end

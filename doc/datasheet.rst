@@ -49,8 +49,9 @@ The design is split into four leaf cells, which the table lists.
      - Input pair M1/M2 and tail, Lee load M3 to M6, followers M7/M8 in their own p-wells in
        deep n-well with sinks M9/M10, second stage M11/M12 with mirror M13/M14 and tail M15
    * - sb_output
-     - String follower M18, string diode M19 and sink M20, push-pull followers M21 (NMOS in its
-       own p-well) and M22 (PMOS) at 14.3 times the string
+     - String follower M18, string diode M19 and sink M20 (40 uA) with the bypass capacitor CF,
+       push-pull followers M21 (NMOS in its own p-well) and M22 (PMOS) at 7.14 times the
+       string, and the output current limit (sense copies M23 and M27, clamps M26 and M30)
    * - sb_comp
      - Cc of 1.9 pF (cap_mim_m3_1) in series with Rz of 1.7 kOhm at tt (res_high_po)
 
@@ -106,9 +107,12 @@ the kit's document "XSCHEM Device symbols for the Google-Skywater SKY130 Process
    * - Gate-source voltage, nfet_g5v0d10v5 and pfet_g5v0d10v5
      - 5 V
      - kit, Device list
-   * - Supply voltage, pin voltages, output current, ESD, junction temperature
+   * - Supply voltage, pin voltages, ESD, junction temperature
      - none characterised
      -
+   * - Output current
+     - limited near 5 mA by the amplifier (section 4.3); shorts of 20 us simulated
+     - this design
 
 The gates of the start-up pull-ups in sb_bias sit on NB. Once the bias runs, NB is about 1.2 V,
 so the top pull-up holds at most VDD - 1.2 V from gate to source (3.80 V at tt, operating-point
@@ -183,16 +187,83 @@ runs record holds every point of each sweep and the command that made each run.
 
 .. include:: datasheet_figures.rst
 
+4.3. Output short circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A current limit in sb_output holds the output current into a short near 5 mA. Sense copies of
+M21 and M22 at 1/100 of their width feed mirrors into res_high_po resistors, and once the voltage
+on a resistor passes the threshold of its clamp transistor, the clamp pulls X down (source side)
+or lifts GP (sink side). The threshold is a transistor threshold over a poly resistor, so it
+moves less over the corners than the bias current does. The limit draws about 10 uA of the rest
+current at tt. The lowest limited current over the corners run while it was designed was
+3.2 mA (design notes, sections 31 to 35), four times what the rated load draws at the edge of the
+range of section 3.2 while slewing, and the loop, swing, step and tracking figures at tt,
+ss_cold and ff_hot were the same with and without it within 0.5 %.
+
+The short bench shorts OUT to VSS and then to VDD through 0.5 Ohm for 20 us each, with IN
+0.5 V from mid-supply towards the other rail, and releases it. The table gives the amplifier's
+own current, which is the VDD pin current (short to VSS) or the VSS pin current (short to VDD)
+less the quiescent current, averaged over the last 10 us of the short. The tt figures come from
+``signoff sim signoff/slope_buffer.toml short --corner tt`` on commit 9024b1d, and those at
+ss_cold and ff_hot from the run of the Corner crossings record (section 5), all with the
+extracted core. The power is VDD times the pin current in the last 10 us, and the recovery time
+runs from the release until OUT stays within 10 mV of IN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Current, short to VSS (mA)
+     - 4.59
+     - 4.46
+     - 6.11
+   * - Current, short to VDD (mA)
+     - 4.68
+     - 4.84
+     - 4.81
+   * - Power in the amplifier, larger side (mW)
+     - 25.7
+     - 22.9
+     - 38.0
+   * - Largest excursion of X, GP, SM or OUT beyond a rail (V)
+     - 0.073
+     - 0.061
+     - 0.057
+   * - Largest X - OUT, and OUT - X reversed (V)
+     - 2.57, 3.63
+     - 2.61, 3.63
+     - 2.54, 3.72
+   * - Largest OUT - GP (V)
+     - 1.76
+     - 1.83
+     - 1.72
+   * - Recovery after release from VSS, from VDD (us)
+     - 0.36, 0.44
+     - 0.60, 0.84
+     - 0.22, 0.26
+
+Over the ten crossings of section 5 the current stays between 4.84 and 6.89 mA on the larger
+side. Every gate-source voltage stays within the 5 V rating of section 3.1 during a short and
+after it. On release from a short to VDD the output falls past IN before the loop recovers from
+saturation, by 0.72 V at tt, and is back within 10 mV of IN in the time the table gives. A short
+longer than the 20 us of the bench was not simulated, and no thermal figure is characterised.
+
 5. Corner crossings
 -------------------
 
 The shortest benches were also run once at every crossing of the specification's ranges that
 the three sign-off corners leave out, on the extracted core. The table gives the main figures
-from the Corner crossings record, section 2, whose run started on 2026-12-25.
+from the Corner crossings record, section 3, whose run started on 2026-12-25 at 21:27 UTC on
+commit 9024b1d. The gain and phase margins are the lowest of the three loop points (OUT at
+mid-supply and 0.5 V either side), and the short-circuit current is the larger side.
 
 .. list-table::
    :header-rows: 1
-   :widths: 38 12 12 12 13 13
+   :widths: 34 10 10 10 10 10 16
 
    * - Crossing
      - Gain (dB)
@@ -200,73 +271,85 @@ from the Corner crossings record, section 2, whose run started on 2026-12-25.
      - GM (dB)
      - GBW (MHz)
      - Iq (mA)
+     - Short (mA)
    * - ss_cold (ss, 4.5 V, -40 C, R and C high)
      - 70.81
-     - 90.3
-     - 11.88
-     - 4.23
-     - 0.244
+     - 91.0
+     - 11.41
+     - 4.21
+     - 0.260
+     - 4.84
    * - ss, 5.5 V, -40 C, R and C high
-     - 71.57
-     - 91.3
-     - 11.95
-     - 4.58
-     - 0.273
+     - 71.58
+     - 92.0
+     - 11.29
+     - 4.57
+     - 0.291
+     - 6.34
    * - ss, 4.5 V, -40 C, R and C low
      - 69.74
-     - 83.8
-     - 10.65
-     - 7.66
-     - 0.417
+     - 84.7
+     - 10.70
+     - 7.62
+     - 0.443
+     - 6.89
    * - ff_hot (ff, 5.5 V, 85 C, R and C low)
-     - 65.39
-     - 84.0
-     - 11.61
-     - 6.99
-     - 0.753
+     - 65.28
+     - 84.7
+     - 11.88
+     - 6.96
+     - 0.807
+     - 6.11
    * - ff, 4.5 V, 85 C, R and C low
-     - 64.38
-     - 83.5
-     - 11.60
-     - 6.63
-     - 0.695
+     - 64.31
+     - 84.2
+     - 12.09
+     - 6.61
+     - 0.744
+     - 4.88
    * - ff, 5.5 V, 85 C, R and C high
-     - 66.21
-     - 89.4
-     - 12.96
-     - 3.94
-     - 0.434
+     - 66.06
+     - 90.0
+     - 12.85
+     - 3.93
+     - 0.467
+     - 5.71
    * - sf, 4.5 V, -40 C
-     - 70.84
-     - 87.4
-     - 11.33
-     - 5.49
-     - 0.287
+     - 70.86
+     - 88.3
+     - 11.11
+     - 5.48
+     - 0.310
+     - 5.65
    * - fs, 4.5 V, -40 C
      - 69.97
-     - 87.5
-     - 11.39
-     - 5.53
-     - 0.308
+     - 88.2
+     - 10.88
+     - 5.50
+     - 0.326
+     - 5.24
    * - sf, 5.5 V, 85 C
-     - 66.02
-     - 87.2
-     - 12.19
-     - 5.18
-     - 0.553
+     - 65.72
+     - 87.9
+     - 12.31
+     - 5.17
+     - 0.595
+     - 5.83
    * - fs, 5.5 V, 85 C
      - 66.09
-     - 87.2
-     - 12.29
-     - 5.21
-     - 0.589
+     - 87.8
+     - 12.39
+     - 5.19
+     - 0.627
+     - 5.77
 
-Every binding row was met at every crossing, and the offset and Lee rows were also met on their
-50 seeds at ss_cold and ff_hot (offset 3 sigma at worst -6.02 mV, Lee gap at most 4.08 uV). Two
-figures lie past a limit that the specification does not apply there. The supply current at
-ff_hot is 0.753 mA, above the 0.75 mA set at typical only, and the gain-bandwidth at ff with
-high R and C is 3.94 MHz, under the 4 MHz stretch goal. Both stand as open items with their
-figures.
+Every binding row was met at every crossing, and so were the project's rows on the gain margin,
+the phase margin over the output range, the short-circuit current and the excursion beyond
+the rails (0.18 V at worst, sf, 4.5 V, -40 C). The offset and Lee rows were also met on their
+50 seeds at ss_cold and ff_hot (offset 3 sigma at worst -6.82 mV, Lee gap at most 3.97 uV). Two figures lie past a limit that the specification does not
+apply there. The supply current at ff_hot is 0.807 mA, above the 0.75 mA set at typical only,
+and the gain-bandwidth at ff with high R and C is 3.93 MHz, under the 4 MHz stretch goal. Both
+stand as open items with their figures.
 
 6. Typical curves
 -----------------

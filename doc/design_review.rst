@@ -15,8 +15,12 @@ and the test or run that covers it now. R1 to R7 come from the first review and
 S1 from the second. T1 to T5 come from a review of the whole amplifier, whose
 cases were measured with ``signoff sim`` on the schematic netlists at tt,
 ss_cold and ff_hot before the core was drawn. T6 came from setting the
-device ratings of the kit against the operating points for the datasheet. Figures are from the schematic
-netlists unless a row says otherwise.
+device ratings of the kit against the operating points for the datasheet.
+T7 to T13 come from a review of the signed-off amplifier (commit d667317,
+sb_core extracted, the other cells from their schematics), which looked at
+what the sign-off does not: shorts at the output, the model beside the
+transistors, and the stability over the output range. Figures are from the
+schematic netlists unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -147,8 +151,9 @@ netlists unless a row says otherwise.
        the string diodes at 0.8 V and the outputs at VDD/2).
      - minor
      - M18 takes its drain from VDD like M21 (M17 removed), and M19 and M22
-       moved to L = 1 um. The drawn ratio is 14.3 and holds within 3 % at
-       the three corners (design notes, section 17).
+       moved to L = 1 um. The drawn ratio was 14.3 and held within 3 % at
+       the three corners (design notes, section 17). The repair of T9 later
+       doubled M18 and M19 with the string current, so the ratio is 7.14.
      - Operating-point tables at tt and ss_cold (``make optable``); quiescent
        row at tt (``signoff run``); supply current at every corner in the
        README from the supply bench.
@@ -185,6 +190,87 @@ netlists unless a row says otherwise.
        now fails the row at ss_cold alone, because the pull-up gates couple a
        1 us ramp into NB (design notes, section 30); the dead-bias record, run
        at ss_cold.
+
+   * - T7
+     - With OUT shorted to a rail through 0.5 Ohm for 20 us and IN 0.5 V
+       from mid-supply towards the other rail, the output sourced 57 to
+       66 mA and sank 82 to 96 mA over the three corners (125 mA at ff,
+       5.5 V, -40 C). M21's gate-source voltage reached 5.47 V and M22's
+       5.43 V, above the 5 V gate rating. On release from a short to VSS
+       at ff_hot, GP rose 1.6 V above VDD and SM 0.66 V above it, and OUT
+       overshot to 4.5 V against 3.25 V.
+     - serious
+     - An output current limit in sb_output. Sense copies M23 and M27 at
+       1/100 of M21 and M22 feed mirrors into res_high_po resistors RL1
+       and RL2. When the voltage on a resistor passes the threshold of its
+       clamp, M26 pulls X down or M30 lifts GP, which holds the output
+       current near 5 mA (design notes, sections 31 to 34). In the shorts
+       X stays within 2.6 V of OUT and GP within 1.9 V, and no node leaves
+       the rails by more than the excursion row allows. With OUT at VDD and
+       X low, M21 holds up to 3.7 V from source to gate, reversed, which
+       is within the rating.
+     - short bench, rows short_circuit (at most 10 mA) and short_excursion
+       (at most 0.3 V) at every corner (``signoff run``) and at every
+       crossing (``make crossings``, crossings record in doc/runs);
+       short measurement tests in ``tests/test_measure.py``.
+   * - T8
+     - The model had no low output limit. OUT's low limit at tt with IN at
+       VSS was 1.323 V on the transistors and 0.982 V on the model, a short
+       to VSS drew 62.5 mA against 230 mA, and the model's THD at 2.5 Vpp
+       and 10 kHz at tt was -93.8 dB where the transistors gave -35.3 dB,
+       so the distortion curves were wrong wherever the transistors clip.
+     - serious
+     - MODEL_FIX
+     - model bench, project row model_clip (at most 50 mV) at every corner
+       (``signoff run``); the distortion record runs the transistors beside
+       the model at 2 Vpp and 2.5 Vpp at 10 kHz and 1 Vpp at 100 kHz, at tt
+       and ss_cold (``make distortion``).
+   * - T9
+     - With IN moved so that OUT sits 0.5 V below mid-supply, the gain
+       margin was 8.57 dB at ff, 4.5 V, -40 C, 8.99 dB at ss_cold and
+       9.99 dB at tt, against 10.7 to 11.9 dB at mid-supply.
+     - serious
+     - The string runs at 40 uA in place of 20 uA, with M18 and M19 twice
+       as wide so that the output stage keeps its rest current, and a 2 pF
+       capacitor CF bypasses M19 from SM to GP. The pole at GP, which sets
+       the loop's high-frequency path while OUT sinks, moves up (design
+       notes, section 35). The supply current rose by about 30 uA at tt,
+       10 uA of it in the current limit's sense branches.
+     - loop bench at OUT = mid-supply and 0.5 V either side; gain_margin is
+       the lowest of the three and phase_margin_range (at least 50 degrees)
+       their lowest phase margin, at every corner (``signoff run``) and at
+       every crossing (``make crossings``); loop measurement tests in
+       ``tests/test_measure.py``.
+   * - T10
+     - Slew was 9.98 V/us rising and 7.73 V/us falling at tt (2 V step),
+       and the datasheet did not give the cause of the difference.
+     - minor
+     - Both are given in the datasheet, section 4.2, with the cause.
+     - ``slew`` run of the datasheet (``make datasheet-runs``).
+   * - T11
+     - The follower rows M7 and M8 had no dummies, while every other
+       matched row has them.
+     - minor
+     - layout/sb_core.tcl closes each follower row with a dummy at each end,
+       tied to the row's source and p-well, at a pitch of 1.5 um inside the
+       unchanged p-well rings.
+     - DRC and LVS in ``signoff run`` of the drawn-core configuration.
+   * - T12
+     - The FB route was longer than FA (48.0 against 46.6 fF extracted).
+     - minor
+     - The FA and FB routes to the second-stage pair are drawn as mirror
+       images, which brings them to 47.6 and 47.7 fF.
+     - Extracted netlist of ``signoff extract signoff/sb_core.toml sb_core``
+       (README, section 3).
+   * - T13
+     - Supply current over 50 seeds at tt ranged from 0.391 to 0.483 mA
+       (sigma 5.4 %), so mean plus 3 sigma at ff_hot was near 0.87 mA by
+       hand, and no seed run was made at the other corners.
+     - minor
+     - The supply bench runs on the 50 seeds at ss_cold and ff_hot, and the
+       datasheet gives least, mean and greatest from those runs. The
+       open item for the supply current at ff_hot stays with its figure.
+     - ``make crossings`` (crossings record, section 2).
 
 2. Open
 -------

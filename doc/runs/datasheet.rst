@@ -6,7 +6,7 @@
 Datasheet runs
 ==============
 
-Written by tools/datasheet_plots.py (``make datasheet-plots``) from the runs that tools/datasheet_runs.py (``make datasheet-runs``) made with datasheet/datasheet.toml on commit 839791a, from 2026-12-25 16:02 to 2026-12-25 16:08 UTC. Every figure comes from the extracted core, that is sb_core simulated from its extracted layout (capacitance only) and sb_bias, sb_output and sb_comp from their schematics with estimated wire loads. Every run is at tt (5.0 V, 27 C) with two exceptions. The open-loop curves also ran at ss_cold and ff_hot, and the supply sweeps vary VDD at 27 C and the temperature at 5.0 V, at tt process. The load sweep, steps, supply rejection, noise and mismatch runs were not made at the other corners.
+Written by tools/datasheet_plots.py (``make datasheet-plots``) from the runs that tools/datasheet_runs.py (``make datasheet-runs``) made with datasheet/datasheet.toml on commit 9024b1d, from 2026-12-25 22:24 to 2026-12-25 22:28 UTC. The tree had uncommitted changes in EADME.md, benches/loadcap.sp, signoff/pending. Every figure comes from the extracted core, that is sb_core simulated from its extracted layout (capacitance only) and sb_bias, sb_output and sb_comp from their schematics with estimated wire loads. Every run is at tt (5.0 V, 27 C) with two exceptions. The open-loop curves also ran at ss_cold and ff_hot, and the supply sweeps vary VDD at 27 C and the temperature at 5.0 V, at tt process. The load sweep, steps, supply rejection, noise and mismatch runs were not made at the other corners.
 
 1. Runs
 -------
@@ -22,37 +22,37 @@ Each run is one ``signoff sim`` command with its own folder.
      - Exit
      - Time (s)
    * - build/datasheet/loop
-     - ``signoff sim datasheet/datasheet.toml loop --corner tt,ss_cold,ff_hot -j 3 --out build/datasheet/loop``
+     - ``signoff sim datasheet/datasheet.toml loop --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/loop``
      - 0
-     - 9
+     - 7
    * - build/datasheet/loadcap
-     - ``signoff sim datasheet/datasheet.toml loadcap --corner tt --at cload=1p,1.5p,2p,3p,5p,7p,10p,15p,20p,30p,50p,70p,100p,150p,200p,300p,500p,700p,1n -j 3 --out build/datasheet/loadcap``
+     - ``signoff sim datasheet/datasheet.toml loadcap --corner tt --at cload=1p,1.5p,2p,3p,5p,7p,10p,15p,20p,30p,50p,70p,100p,150p,200p,300p,500p,700p,1n -j 2 --out build/datasheet/loadcap``
      - 0
-     - 31
+     - 21
    * - build/datasheet/slew
-     - ``signoff sim datasheet/datasheet.toml slew --corner tt -j 3 --out build/datasheet/slew``
+     - ``signoff sim datasheet/datasheet.toml slew --corner tt -j 2 --out build/datasheet/slew``
      - 0
-     - 137
+     - 68
    * - build/datasheet/mismatch
-     - ``signoff sim datasheet/datasheet.toml cmrr offset --corner tt --samples 50 -j 3 --out build/datasheet/mismatch``
+     - ``signoff sim datasheet/datasheet.toml cmrr offset --corner tt --samples 50 -j 2 --out build/datasheet/mismatch``
      - 0
-     - 166
+     - 111
    * - build/datasheet/supply_vdd
-     - ``signoff sim datasheet/datasheet.toml supply --corner tt --at vdd=4.5,4.75,5,5.25,5.5 -j 3 --out build/datasheet/supply_vdd``
+     - ``signoff sim datasheet/datasheet.toml supply --corner tt --at vdd=4.5,4.75,5,5.25,5.5 -j 2 --out build/datasheet/supply_vdd``
      - 0
-     - 14
+     - 10
    * - build/datasheet/supply_temp
-     - ``signoff sim datasheet/datasheet.toml supply --corner tt --at temp=-40,-20,0,27,50,85 -j 3 --out build/datasheet/supply_temp``
+     - ``signoff sim datasheet/datasheet.toml supply --corner tt --at temp=-40,-20,0,27,50,85 -j 2 --out build/datasheet/supply_temp``
      - 0
-     - 14
+     - 10
    * - build/datasheet/psrr
-     - ``signoff sim datasheet/datasheet.toml psrr --corner tt -j 3 --out build/datasheet/psrr``
+     - ``signoff sim datasheet/datasheet.toml psrr --corner tt -j 2 --out build/datasheet/psrr``
      - 0
-     - 6
+     - 3
    * - build/datasheet/noise
-     - ``signoff sim datasheet/datasheet.toml noise --corner tt -j 3 --out build/datasheet/noise``
+     - ``signoff sim datasheet/datasheet.toml noise --corner tt -j 2 --out build/datasheet/noise``
      - 0
-     - 9
+     - 4
 
 2. Open-loop gain
 -----------------
@@ -68,20 +68,20 @@ The loop bench breaks the unity-gain loop for AC at INN, with the 1 kOhm || 20 p
      - Gain margin (dB)
      - GBW (MHz)
    * - tt
-     - 68.35
-     - 87.4
-     - 11.85
-     - 5.33
+     - 68.36
+     - 88.1
+     - 11.65
+     - 5.31
    * - ss_cold
      - 70.81
-     - 90.3
-     - 11.88
-     - 4.23
+     - 91.0
+     - 11.41
+     - 4.21
    * - ff_hot
-     - 65.39
-     - 84.0
-     - 11.61
-     - 6.99
+     - 65.28
+     - 84.7
+     - 11.88
+     - 6.96
 
 3. Phase margin against load capacitance
 ----------------------------------------
@@ -96,80 +96,80 @@ The loadcap bench is the loop bench with the load capacitance replaced, the 1 kO
      - Gain margin (dB)
      - GBW (MHz)
    * - 1
-     - 91.9
-     - 16.41
+     - 92.5
+     - 15.90
      - 5.3
    * - 1.5
-     - 91.7
-     - 16.17
+     - 92.3
+     - 15.67
      - 5.3
    * - 2
-     - 91.6
-     - 15.94
-     - 5.3
+     - 92.2
+     - 15.46
+     - 5.31
    * - 3
-     - 91.4
-     - 15.51
-     - 5.3
+     - 92.0
+     - 15.06
+     - 5.31
    * - 5
-     - 90.9
-     - 14.76
+     - 91.5
+     - 14.35
      - 5.31
    * - 7
-     - 90.4
-     - 14.13
+     - 91.1
+     - 13.77
      - 5.31
    * - 10
-     - 89.7
-     - 13.38
-     - 5.32
+     - 90.4
+     - 13.06
+     - 5.31
    * - 15
-     - 88.6
-     - 12.47
-     - 5.33
+     - 89.2
+     - 12.21
+     - 5.31
    * - 20
-     - 87.4
-     - 11.85
-     - 5.33
+     - 88.1
+     - 11.65
+     - 5.31
    * - 30
-     - 85.0
-     - 11.14
-     - 5.33
-   * - 50
-     - 80.4
-     - 10.67
+     - 85.8
+     - 11.03
      - 5.3
+   * - 50
+     - 81.4
+     - 10.69
+     - 5.25
    * - 70
-     - 76.1
-     - 10.70
-     - 5.22
+     - 77.3
+     - 10.82
+     - 5.16
    * - 100
-     - 70.4
-     - 11.04
-     - 5.06
+     - 71.9
+     - 11.26
+     - 4.99
    * - 150
-     - 62.7
-     - 11.78
-     - 4.74
+     - 64.5
+     - 12.11
+     - 4.68
    * - 200
-     - 57.0
-     - 12.49
-     - 4.43
+     - 58.9
+     - 12.89
+     - 4.37
    * - 300
-     - 49.0
-     - 13.71
-     - 3.91
+     - 50.9
+     - 14.21
+     - 3.87
    * - 500
-     - 39.7
-     - 15.48
-     - 3.22
+     - 41.5
+     - 16.11
+     - 3.2
    * - 700
-     - 34.3
-     - 16.76
+     - 35.9
+     - 17.47
      - 2.79
    * - 1000
-     - 29.2
-     - 18.17
+     - 30.6
+     - 18.98
      - 2.38
 
 4. Step response
@@ -184,19 +184,19 @@ The slew bench steps IN through 50 Ohm with 10 ns edges in unity gain, into 1 kO
      - Value
      - Unit
    * - Small step rise time
-     - 68.4
+     - 69.4
      - ns
    * - Small step fall time
-     - 67.1
+     - 68.1
      - ns
    * - Small step overshoot, larger edge
-     - 0.23
+     - 0.26
      - %
    * - Slew rate up, large step
-     - 10.36
+     - 10.51
      - V/us
    * - Slew rate down, large step
-     - 7.96
+     - 7.93
      - V/us
 
 5. Supply rejection
@@ -215,7 +215,7 @@ The psrr bench puts an AC source in series with the amplifier's own VDD pin, the
      - 101.5
    * - 100 kHz
      - 34.6
-     - 69.1
+     - 69.0
 
 6. Noise
 --------
@@ -249,15 +249,15 @@ The supply bench averages the supply current over the last 5 us of a supply star
    * - VDD (V), at 27 C
      - Current (mA)
    * - 4.5
-     - 0.4167
+     - 0.4451
    * - 4.75
-     - 0.4243
+     - 0.4533
    * - 5
-     - 0.4332
+     - 0.4630
    * - 5.25
-     - 0.4445
+     - 0.4753
    * - 5.5
-     - 0.4590
+     - 0.4911
 
 The second table sweeps the temperature at 5.0 V.
 
@@ -267,17 +267,17 @@ The second table sweeps the temperature at 5.0 V.
    * - Temperature (C), at 5.0 V
      - Current (mA)
    * - -40
-     - 0.3110
+     - 0.3328
    * - -20
-     - 0.3467
+     - 0.3708
    * - 0
-     - 0.3832
+     - 0.4097
    * - 27
-     - 0.4332
+     - 0.4630
    * - 50
-     - 0.4763
+     - 0.5089
    * - 85
-     - 0.5419
+     - 0.5789
 
 8. Mismatch
 -----------
@@ -291,28 +291,28 @@ The cmrr and offset benches ran on 50 fixed mismatch seeds at tt. The 3-sigma bo
      - Value
      - Unit
    * - CMRR, least seed
-     - 112.2
+     - 111.8
      - dB
    * - CMRR, median seed
-     - 122.1
+     - 120.0
      - dB
    * - CMRR, greatest seed
-     - 150.9
+     - 148.9
      - dB
    * - Share of seeds at 90 dB or more
      - 1.00
      - 
    * - Offset, mean
-     - -0.332
+     - -0.226
      - mV
    * - Offset, standard deviation
-     - 1.897
+     - 2.205
      - mV
    * - Offset, least and greatest seed
-     - -4.666 and 3.768
+     - -5.241 and 5.848
      - mV
    * - Offset, mean less and plus 3 sigma
-     - -6.022 and 5.358
+     - -6.841 and 6.390
      - mV
 
 9. Figures

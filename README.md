@@ -40,7 +40,7 @@ also drawn by the Magic script layout/sb_core.tcl (section 3).
 |-----------|------------------------------------|----------|
 | sb_bias   | VDD VSS NB PB                      | beta multiplier, 10 uA a branch, R_B of res_high_po, start-up |
 | sb_core   | VDD VSS INP INN NB N1A X           | input pair and tail, Lee load, followers and sinks, second stage |
-| sb_output | VDD VSS X OUT NB                   | string follower M18, string diode M19, sink M20, push-pull followers M21 and M22 at 14.3 times the string |
+| sb_output | VDD VSS X OUT NB                   | string follower M18, string diode M19, sink M20 (40 uA), bypass CF (2 pF), push-pull followers M21 and M22 at 7.14 times the string, output current limit M23 to M30 with RL1 and RL2 |
 | sb_comp   | X N1A VSS                          | Miller capacitor Cc (1.9 pF) in series with Rz (res_high_po, 1.7 kOhm at tt) |
 
 | Port | Function |
@@ -290,7 +290,7 @@ PMOS devices. Each table names its command line.
 
 ### 7.1 Typical, tt, 5.0 V, 27 C
 
-Corner tt: process tt, VDD = 5.0 V, 27 C, R nom, C nom, supply current 0.433 mA, V(OUT) = 2.5001 V.
+Corner tt: process tt, VDD = 5.0 V, 27 C, R nom, C nom, supply current 0.463 mA, V(OUT) = 2.5001 V.
 
 | Device      | Type | Vgs/Vsg (V) | Vds/Vsd (V) | Vdsat (V) | Id/Isd (uA) | gm (uS) | gm/Id (1/V) |  gm*ro |
 | ----------- | ---- | ----------: | ----------: | --------: | ----------: | ------: | ----------: | -----: |
@@ -318,21 +318,29 @@ Corner tt: process tt, VDD = 5.0 V, 27 C, R nom, C nom, supply current 0.433 mA,
 | xcore.xm9   | nfet |       1.199 |       2.977 |     0.330 |       20.65 |   96.51 |         4.7 | 1931.0 |
 | xcore.xm10  | nfet |       1.199 |       2.975 |     0.330 |       20.65 |   96.51 |         4.7 | 1930.1 |
 | xcore.xm11  | nfet |       1.437 |       2.156 |     0.176 |       20.40 |  201.21 |         9.9 | 1478.9 |
-| xcore.xm12  | nfet |       1.438 |       1.824 |     0.177 |       20.70 |  202.62 |         9.8 | 1283.1 |
+| xcore.xm12  | nfet |       1.438 |       1.824 |     0.177 |       20.70 |  202.62 |         9.8 | 1283.2 |
 | xcore.xm13  | pfet |       1.304 |       1.303 |     0.282 |       20.40 |  119.12 |         5.8 |  125.0 |
 | xcore.xm14  | pfet |       1.304 |       1.636 |     0.282 |       20.70 |  120.62 |         5.8 |  145.3 |
 | xcore.xm15  | nfet |       1.199 |       1.538 |     0.330 |       41.10 |  192.13 |         4.7 |  929.9 |
-| xout.xm18   | nfet |       0.855 |       2.493 |     0.082 |       20.53 |  267.61 |        13.0 |   46.8 |
-| xout.xm19   | pfet |       1.157 |       1.157 |     0.149 |       20.53 |  242.67 |        11.8 |  137.5 |
-| xout.xm20   | nfet |       1.199 |       1.349 |     0.330 |       20.53 |   95.96 |         4.7 |  758.2 |
-| xout.xm21   | nfet |       0.862 |       2.499 |     0.082 |      288.76 | 3782.60 |        13.1 |   47.7 |
-| xout.xm22   | pfet |       1.150 |       2.500 |     0.143 |      288.65 | 3511.10 |        12.2 |  250.9 |
+| xout.xm18   | nfet |       0.856 |       2.492 |     0.082 |       41.06 |  535.21 |        13.0 |   46.8 |
+| xout.xm19   | pfet |       1.157 |       1.157 |     0.149 |       41.06 |  485.34 |        11.8 |  137.5 |
+| xout.xm20   | nfet |       1.199 |       1.349 |     0.330 |       41.06 |  191.91 |         4.7 |  758.3 |
+| xout.xm21   | nfet |       0.862 |       2.499 |     0.082 |      289.55 | 3790.00 |        13.1 |   47.7 |
+| xout.xm22   | pfet |       1.150 |       2.500 |     0.143 |      287.94 | 3505.48 |        12.2 |  251.0 |
+| xout.xm23   | nfet |       0.862 |       1.340 |     0.084 |        1.93 |   25.54 |        13.2 |   33.2 |
+| xout.xm24   | pfet |       1.159 |       1.159 |     0.195 |        1.93 |   17.70 |         9.1 |  109.5 |
+| xout.xm25   | pfet |       1.159 |       4.944 |     0.195 |        2.27 |   20.40 |         9.0 |  316.3 |
+| xout.xm26   | nfet |       0.055 |       3.363 |     0.042 |        0.00 |    0.00 |        18.2 |   62.6 |
+| xout.xm27   | pfet |       1.150 |       1.536 |     0.162 |        3.43 |   37.71 |        11.0 |  163.6 |
+| xout.xm28   | nfet |       0.963 |       0.963 |     0.141 |        3.43 |   35.72 |        10.4 |  132.0 |
+| xout.xm29   | nfet |       0.963 |       4.897 |     0.141 |        3.92 |   40.09 |        10.2 |  527.1 |
+| xout.xm30   | pfet |       0.103 |       3.650 |     0.041 |        0.00 |    0.00 |        21.6 |   54.2 |
 
 Made with `python3 tools/optable.py --corner tt --netlist build/xschem/sb_bias.spice build/xschem/sb_core.spice build/xschem/sb_output.spice build/xschem/sb_comp.spice --top spice/slope_buffer.spice --out doc/runs/optable_tt.md`.
 
 ### 7.2 Slow and cold, ss_cold, 4.5 V, -40 C, high R and C
 
-Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0.244 mA, V(OUT) = 2.2500 V.
+Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0.260 mA, V(OUT) = 2.2500 V.
 
 | Device      | Type | Vgs/Vsg (V) | Vds/Vsd (V) | Vdsat (V) | Id/Isd (uA) | gm (uS) | gm/Id (1/V) |  gm*ro |
 | ----------- | ---- | ----------: | ----------: | --------: | ----------: | ------: | ----------: | -----: |
@@ -360,15 +368,23 @@ Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0
 | xcore.xm9   | nfet |       1.152 |       2.306 |     0.207 |       11.67 |   88.56 |         7.6 | 2231.3 |
 | xcore.xm10  | nfet |       1.152 |       2.306 |     0.207 |       11.67 |   88.56 |         7.6 | 2231.5 |
 | xcore.xm11  | nfet |       1.328 |       2.161 |     0.108 |       11.64 |  177.86 |        15.3 | 2005.9 |
-| xcore.xm12  | nfet |       1.328 |       2.228 |     0.108 |       11.60 |  177.50 |        15.3 | 2046.7 |
+| xcore.xm12  | nfet |       1.328 |       2.227 |     0.108 |       11.60 |  177.50 |        15.3 | 2046.7 |
 | xcore.xm13  | pfet |       1.360 |       1.360 |     0.185 |       11.64 |  102.58 |         8.8 |  168.9 |
 | xcore.xm14  | pfet |       1.360 |       1.293 |     0.185 |       11.60 |  102.29 |         8.8 |  164.5 |
 | xcore.xm15  | nfet |       1.152 |       0.978 |     0.207 |       23.25 |  176.19 |         7.6 |  805.6 |
-| xout.xm18   | nfet |       0.952 |       2.246 |     0.053 |       11.59 |  213.84 |        18.4 |   54.3 |
-| xout.xm19   | pfet |       1.270 |       1.269 |     0.097 |       11.59 |  192.43 |        16.6 |  193.2 |
-| xout.xm20   | nfet |       1.152 |       0.984 |     0.207 |       11.59 |   87.98 |         7.6 |  815.7 |
-| xout.xm21   | nfet |       0.956 |       2.250 |     0.053 |      162.46 | 3015.00 |        18.6 |   55.2 |
-| xout.xm22   | pfet |       1.266 |       2.250 |     0.093 |      162.48 | 2745.41 |        16.9 |  282.3 |
+| xout.xm18   | nfet |       0.951 |       2.245 |     0.053 |       23.25 |  428.55 |        18.4 |   54.3 |
+| xout.xm19   | pfet |       1.270 |       1.269 |     0.097 |       23.25 |  385.55 |        16.6 |  193.1 |
+| xout.xm20   | nfet |       1.152 |       0.985 |     0.207 |       23.25 |  176.20 |         7.6 |  815.2 |
+| xout.xm21   | nfet |       0.956 |       2.250 |     0.053 |      162.33 | 3013.00 |        18.6 |   55.2 |
+| xout.xm22   | pfet |       1.265 |       2.250 |     0.093 |      160.99 | 2727.53 |        16.9 |  282.6 |
+| xout.xm23   | nfet |       0.956 |       1.021 |     0.051 |        0.74 |   14.07 |        19.1 |   33.3 |
+| xout.xm24   | pfet |       1.229 |       1.229 |     0.109 |        0.74 |   11.22 |        15.2 |  176.4 |
+| xout.xm25   | pfet |       1.229 |       4.477 |     0.109 |        0.88 |   12.94 |        14.8 |  374.3 |
+| xout.xm26   | nfet |       0.023 |       3.206 |     0.032 |        0.00 |    0.00 |        23.3 |   74.9 |
+| xout.xm27   | pfet |       1.265 |       1.225 |     0.112 |        2.09 |   31.14 |        14.9 |  175.3 |
+| xout.xm28   | nfet |       1.024 |       1.024 |     0.093 |        2.09 |   32.28 |        15.4 |  202.4 |
+| xout.xm29   | nfet |       1.024 |       4.435 |     0.093 |        2.37 |   35.96 |        15.1 |  635.0 |
+| xout.xm30   | pfet |       0.065 |       3.515 |     0.032 |        0.00 |    0.00 |        27.9 |   63.2 |
 
 Made with `python3 tools/optable.py --corner ss_cold --netlist build/xschem/sb_bias.spice build/xschem/sb_core.spice build/xschem/sb_output.spice build/xschem/sb_comp.spice --top spice/slope_buffer.spice --out doc/runs/optable_ss_cold.md`.
 

@@ -1,4 +1,4 @@
-Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0.244 mA, V(OUT) = 2.2500 V.
+Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0.260 mA, V(OUT) = 2.2500 V.
 
 | Device      | Type | Vgs/Vsg (V) | Vds/Vsd (V) | Vdsat (V) | Id/Isd (uA) | gm (uS) | gm/Id (1/V) |  gm*ro |
 | ----------- | ---- | ----------: | ----------: | --------: | ----------: | ------: | ----------: | -----: |
@@ -26,14 +26,22 @@ Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0
 | xcore.xm9   | nfet |       1.152 |       2.306 |     0.207 |       11.67 |   88.56 |         7.6 | 2231.3 |
 | xcore.xm10  | nfet |       1.152 |       2.306 |     0.207 |       11.67 |   88.56 |         7.6 | 2231.5 |
 | xcore.xm11  | nfet |       1.328 |       2.161 |     0.108 |       11.64 |  177.86 |        15.3 | 2005.9 |
-| xcore.xm12  | nfet |       1.328 |       2.228 |     0.108 |       11.60 |  177.50 |        15.3 | 2046.7 |
+| xcore.xm12  | nfet |       1.328 |       2.227 |     0.108 |       11.60 |  177.50 |        15.3 | 2046.7 |
 | xcore.xm13  | pfet |       1.360 |       1.360 |     0.185 |       11.64 |  102.58 |         8.8 |  168.9 |
 | xcore.xm14  | pfet |       1.360 |       1.293 |     0.185 |       11.60 |  102.29 |         8.8 |  164.5 |
 | xcore.xm15  | nfet |       1.152 |       0.978 |     0.207 |       23.25 |  176.19 |         7.6 |  805.6 |
-| xout.xm18   | nfet |       0.952 |       2.246 |     0.053 |       11.59 |  213.84 |        18.4 |   54.3 |
-| xout.xm19   | pfet |       1.270 |       1.269 |     0.097 |       11.59 |  192.43 |        16.6 |  193.2 |
-| xout.xm20   | nfet |       1.152 |       0.984 |     0.207 |       11.59 |   87.98 |         7.6 |  815.7 |
-| xout.xm21   | nfet |       0.956 |       2.250 |     0.053 |      162.46 | 3015.00 |        18.6 |   55.2 |
-| xout.xm22   | pfet |       1.266 |       2.250 |     0.093 |      162.48 | 2745.41 |        16.9 |  282.3 |
+| xout.xm18   | nfet |       0.951 |       2.245 |     0.053 |       23.25 |  428.55 |        18.4 |   54.3 |
+| xout.xm19   | pfet |       1.270 |       1.269 |     0.097 |       23.25 |  385.55 |        16.6 |  193.1 |
+| xout.xm20   | nfet |       1.152 |       0.985 |     0.207 |       23.25 |  176.20 |         7.6 |  815.2 |
+| xout.xm21   | nfet |       0.956 |       2.250 |     0.053 |      162.33 | 3013.00 |        18.6 |   55.2 |
+| xout.xm22   | pfet |       1.265 |       2.250 |     0.093 |      160.99 | 2727.53 |        16.9 |  282.6 |
+| xout.xm23   | nfet |       0.956 |       1.021 |     0.051 |        0.74 |   14.07 |        19.1 |   33.3 |
+| xout.xm24   | pfet |       1.229 |       1.229 |     0.109 |        0.74 |   11.22 |        15.2 |  176.4 |
+| xout.xm25   | pfet |       1.229 |       4.477 |     0.109 |        0.88 |   12.94 |        14.8 |  374.3 |
+| xout.xm26   | nfet |       0.023 |       3.206 |     0.032 |        0.00 |    0.00 |        23.3 |   74.9 |
+| xout.xm27   | pfet |       1.265 |       1.225 |     0.112 |        2.09 |   31.14 |        14.9 |  175.3 |
+| xout.xm28   | nfet |       1.024 |       1.024 |     0.093 |        2.09 |   32.28 |        15.4 |  202.4 |
+| xout.xm29   | nfet |       1.024 |       4.435 |     0.093 |        2.37 |   35.96 |        15.1 |  635.0 |
+| xout.xm30   | pfet |       0.065 |       3.515 |     0.032 |        0.00 |    0.00 |        27.9 |   63.2 |
 
 Made with `python3 tools/optable.py --corner ss_cold --netlist build/xschem/sb_bias.spice build/xschem/sb_core.spice build/xschem/sb_output.spice build/xschem/sb_comp.spice --top spice/slope_buffer.spice --out doc/runs/optable_ss_cold.md`.
