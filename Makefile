@@ -142,7 +142,7 @@ crossings: deps netlist layout model
 lee-latch: deps
 	$(PYTHON) tools/lee_latch.py --samples 3
 
-# THD sweeps on the model at each corner, one point on the transistors; outside CI.
+# THD sweeps on the model at each corner, points on the transistors beside it; outside CI.
 distortion: deps netlist layout model
 	$(PYTHON) tools/distortion.py --out doc/runs/distortion.rst
 

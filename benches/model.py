@@ -4,7 +4,8 @@
 # ------------------------------------------------------------------
 """Simulate the blocks at the corner that signoff gives, write the model
 parameters into the run folder, run the model and the transistors in the
-loop fixture and print the open-loop DC gain difference."""
+loop fixture and print the open-loop DC gain difference and the difference
+of OUT's limits with IN at each rail."""
 
 import argparse
 import math
@@ -38,9 +39,12 @@ CAP_BAND = (1e3, 1e5)         # Hz, where node admittances are capacitive
 COMP_CAP_FREQUENCY = 1e4      # Hz, Cc read where its reactance dominates
 COMP_RES_FREQUENCY = 1e7      # Hz, Rz read above the Cc-Rz corner
 STEER_SETTLED = 0.02          # share of the span left in the outer tenths of a sweep
-X_LIMIT_SHARE = 0.25          # of i2, departure from the X line at a limit
+X_KNEE_SHARE = 0.25           # of i2, carried by the X clamp at the middle of its knee
 CLAMP_CONDUCTANCE = 1e-3      # S, the X limit conductance in the model
 OUTPUT_FIT_SPAN = 0.4         # V of X - OUT about rest fitted to square law
+BOUND_FIT = (0.2, 0.5)        # of the short-circuit current, range fitted to square law
+BOUND_FIT_ERROR = 0.05        # largest relative miss of that fit
+RAIL_TOLERANCE = 1e-3         # V, IN at the start and end of a rail sweep
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue",
              "set ngbehavior=hsa")
 
@@ -170,21 +174,75 @@ def stage_parameters(drive_a, drive_x, stage, op_x, op_current):
             "vx0": op_x + op_current / gx}
 
 
-def x_limits(sweep, op_x, op_current, gx, i2, vdd):
-    """X levels above and below rest where the current departs from the
-    small-signal line by X_LIMIT_SHARE of i2."""
-    vx, current = sweep["vx"], sweep["ihx"]
-    inside = (vx >= 0) & (vx <= vdd)
-    vx, current = vx[inside], current[inside]
-    departure = np.abs(current - (op_current - gx * (vx - op_x)))
-    away = departure > X_LIMIT_SHARE * i2
-    above = np.flatnonzero(away & (vx > op_x))
-    below = np.flatnonzero(away & (vx < op_x))
-    if above.size == 0 or below.size == 0:
-        raise MeasureError("X sweep: no limit found on one side of rest")
-    return {"vxmax": float(vx[above[0]]), "vxmin": float(vx[below[-1]]),
-            "vsoft": X_LIMIT_SHARE * i2 / (math.log(2) * CLAMP_CONDUCTANCE),
+def x_clamp(i2):
+    """Knee width and conductance of the X limits in the model."""
+    return {"vsoft": X_KNEE_SHARE * i2 / (math.log(2) * CLAMP_CONDUCTANCE),
             "glimit": CLAMP_CONDUCTANCE}
+
+
+def sweep_from_rail(table, vdd, name):
+    out = table["v-sweep"]
+    if out.size < 10 or abs(out[0]) > RAIL_TOLERANCE or abs(out[-1] - vdd) > RAIL_TOLERANCE:
+        raise MeasureError(f"{name}: OUT does not run from VSS to VDD")
+    return out
+
+
+def rising_branch(current, step, short, name):
+    """Indices of the points fitted for a bound: from the point of least
+    output current, one way along the sweep, those whose current lies in
+    BOUND_FIT of the short-circuit current, until it leaves that range."""
+    k = int(np.argmin(np.abs(current)))
+    low, high = BOUND_FIT[0] * short, BOUND_FIT[1] * short
+    picked = []
+    while 0 <= k < current.size and current[k] <= high:
+        if current[k] >= low:
+            picked.append(k)
+        k += step
+    if len(picked) < 5:
+        raise MeasureError(f"{name}: fewer than five points to fit")
+    return np.array(picked)
+
+
+def bound_fit(drive, current, name):
+    """k and threshold of current = k (drive - threshold)^2, fitted to the
+    square root of the current."""
+    slope, intercept = np.polyfit(drive, np.sqrt(current), 1)
+    if not slope > 0:
+        raise MeasureError(f"{name}: the current does not rise with the drive")
+    k, threshold = slope ** 2, -intercept / slope
+    miss = np.max(np.abs(k * (drive - threshold) ** 2 / current - 1))
+    if miss > BOUND_FIT_ERROR:
+        raise MeasureError(f"{name}: the square law misses by {100 * miss:.1f} %")
+    return k, threshold
+
+
+def output_limits(low, high, vdd):
+    """X limits, the bounds of M21 and M22 and the current limits, from OUT
+    (and INN with it) swept rail to rail with IN at VSS (low) and at VDD
+    (high). Each X limit is the mean of X over the points fitted for its
+    bound."""
+    out = sweep_from_rail(high, vdd, "upper limit sweep")
+    isc_source = float(high["iho"][0])
+    if not isc_source > 0:
+        raise MeasureError(f"upper limit sweep: {isc_source:g} A into OUT at VSS")
+    fit = rising_branch(high["iho"], -1, isc_source, "M21 with X at its upper limit")
+    xhigh = float(np.mean(high["vx"][fit]))
+    if not 0 < xhigh < vdd + RAIL_TOLERANCE:
+        raise MeasureError(f"upper limit sweep: X at {xhigh:g} V lies outside the supply")
+    k21, vt21 = bound_fit(xhigh - out[fit], high["iho"][fit], "M21 with X at its upper limit")
+
+    out = sweep_from_rail(low, vdd, "lower limit sweep")
+    sink = -low["iho"]
+    isc_sink = float(sink[-1])
+    if not isc_sink > 0:
+        raise MeasureError(f"lower limit sweep: {isc_sink:g} A out of OUT at VDD")
+    fit = rising_branch(sink, 1, isc_sink, "M22 with X at its lower limit")
+    xlow = float(np.mean(low["vx"][fit]))
+    if not 0 < xlow < xhigh:
+        raise MeasureError(f"lower limit sweep: X at {xlow:g} V, upper limit {xhigh:g} V")
+    k22, vt22 = bound_fit(out[fit], sink[fit], "M22 with X at its lower limit")
+    return {"dxhigh": max(vdd - xhigh, 0.0), "dxlow": xlow, "k21": k21, "vt21": vt21,
+            "k22": k22, "vt22": vt22, "isc_source": isc_source, "isc_sink": isc_sink}
 
 
 def square_law(u, iqo, vovn, vovp):
@@ -242,6 +300,25 @@ def output_parameters(drive_x, drive_out, sweep, op_x, op_out, rest_supply):
             "output_go": go, "output_rest": rest_supply}
 
 
+def rail_outputs(folder, stem, vdd):
+    """OUT with IN at VSS and with IN at VDD, the ends of the two sweeps
+    from mid-supply that the deck stem wrote."""
+    ends = []
+    for side, rail in (("low", 0.0), ("high", vdd)):
+        name = f"{stem}_{side}.dat"
+        table = read(folder, name, ("vin", "vout"))
+        vin = table["vin"]
+        if abs(vin[0] - vdd / 2) > RAIL_TOLERANCE or abs(vin[-1] - rail) > RAIL_TOLERANCE:
+            raise MeasureError(f"{name}: IN does not run from mid-supply to {rail:g} V")
+        ends.append(float(table["vout"][-1]))
+    return tuple(ends)
+
+
+def clip_error(transistors, model):
+    """Larger |model - transistors| of the low and the high limit of OUT."""
+    return max(abs(model[0] - transistors[0]), abs(model[1] - transistors[1]))
+
+
 def comp_parameters(comp):
     """Cc from the reactance well below the Cc-Rz corner, Rz above it."""
     admittance = comp["ir"] + 1j * comp["ii"]
@@ -296,13 +373,14 @@ def simulate(folder, deck, outputs):
 
 def write_parameters(folder, parameters, env):
     names = ("itail", "gm1", "g1dm", "g1cm", "v1", "c1", "af", "vf", "ff",
-             "i2", "gm2", "fm", "gx", "vx0", "cx", "vxmax", "vxmin", "vsoft", "glimit",
-             "cc", "rz", "vs0", "iqo", "vovn", "vovp", "goo", "cout", "iq", "vout0")
+             "i2", "gm2", "fm", "gx", "vx0", "cx", "dxhigh", "dxlow", "vsoft", "glimit",
+             "cc", "rz", "vs0", "iqo", "vovn", "vovp", "goo", "cout", "iq", "vout0",
+             "k21", "vt21", "k22", "vt22", "isc_source", "isc_sink")
     lines = ["* model parameters from the block simulations of this run",
              f".param vdd = {float(env['SIGNOFF_VDD']):.6g}",
              f".temp {float(env['SIGNOFF_TEMP']):.6g}",
              f".model {MODEL_NAME} slope_buffer"]
-    lines += [f"+ {name:<6} = {parameters[name]:.8g}" for name in names]
+    lines += [f"+ {name:<10} = {parameters[name]:.8g}" for name in names]
     (folder / "parameters.inc").write_text("\n".join(lines) + "\n")
 
 
@@ -316,6 +394,14 @@ def loop_gain(folder, deck):
     if abs(phase[0]) < math.pi / 2:
         figures.update(measure.loop_figures(frequency, magnitude, phase))
     return figures
+
+
+def rails(folder, deck, vdd):
+    stem = Path(deck).stem
+    simulate(folder, deck, ["rails_low.dat", "rails_high.dat"])
+    for side in ("low", "high"):
+        (folder / f"rails_{side}.dat").rename(folder / f"{stem}_{side}.dat")
+    return rail_outputs(folder, stem, vdd)
 
 
 def measure_model(args):
@@ -336,9 +422,9 @@ def measure_model(args):
 
     # blocks
     simulate(folder, "core.sp", ["core_op.dat", "core_inp.dat", "core_n1a.dat", "core_n1b.dat",
-                                 "core_x.dat", "core_pair.dat", "core_stage.dat",
-                                 "core_xsweep.dat"])
+                                 "core_x.dat", "core_pair.dat", "core_stage.dat"])
     simulate(folder, "output.sp", ["output_x.dat", "output_out.dat", "output_sweep.dat"])
+    simulate(folder, "limits.sp", ["limits_low.dat", "limits_high.dat"])
     simulate(folder, "comp.sp", ["comp.dat"])
 
     core_op = read(folder, "core_op.dat", ("fa", "fb", "iha", "ihb", "ihx"))
@@ -349,10 +435,11 @@ def measure_model(args):
     drive_x = read(folder, "core_x.dat", ("frequency", "irx", "iix"))
     pair = read(folder, "core_pair.dat", ("v-sweep", "iha", "ihb"))
     stage = read(folder, "core_stage.dat", ("v-sweep", "ihx"))
-    xsweep = read(folder, "core_xsweep.dat", ("v-sweep", "vx", "ihx"))
     output_x = read(folder, "output_x.dat", ("frequency", "iro"))
     output_out = read(folder, "output_out.dat", ("frequency", "iro", "iio"))
     output_sweep = read(folder, "output_sweep.dat", ("v-sweep", "idd", "iho"))
+    limits_low = read(folder, "limits_low.dat", ("v-sweep", "vx", "iho"))
+    limits_high = read(folder, "limits_high.dat", ("v-sweep", "vx", "iho"))
     comp = read(folder, "comp.dat", ("frequency", "ir", "ii"))
 
     op_current = float(core_op["ihx"][0])
@@ -361,8 +448,8 @@ def measure_model(args):
     parameters.update(lee_parameters(drive_a, drive_b))
     parameters.update(follower_parameters(drive_a, op_n1, float(core_op["fa"][0])))
     parameters.update(stage_parameters(drive_a, drive_x, stage, op_x, op_current))
-    parameters.update(x_limits(xsweep, op_x, op_current, parameters["gx"],
-                               parameters["i2"], vdd))
+    parameters.update(x_clamp(parameters["i2"]))
+    parameters.update(output_limits(limits_low, limits_high, vdd))
     parameters.update(output_parameters(output_x, output_out, output_sweep, op_x, op_out,
                                         rest_supply))
     parameters.update(comp_parameters(comp))
@@ -380,6 +467,13 @@ def measure_model(args):
                ("model_dc_phase_deg", model["dc_phase_deg"]),
                ("gain_error_db", abs(model["gain_db"] - transistors["gain_db"]))]
     figures += [(f"model_{name}", model[name]) for name in ("gbw_mhz", "pm_deg") if name in model]
+
+    # OUT with IN at each rail, the same fixture around each
+    limits = rails(folder, "rails_transistors.sp", vdd)
+    model_limits = rails(folder, "rails_model.sp", vdd)
+    figures += [("out_low_v", limits[0]), ("out_high_v", limits[1]),
+                ("model_out_low_v", model_limits[0]), ("model_out_high_v", model_limits[1]),
+                ("clip_error_mv", 1e3 * clip_error(limits, model_limits))]
     return figures
 
 

@@ -61,13 +61,32 @@ def test_flat_record_fails():
         distortion.harmonics(time, np.full_like(signal, 2.5), FREQUENCY)
 
 
+def test_swing_within_a_tenth_is_kept():
+    assert distortion.swing_short((-80.0, -85.0, -83.0, 1.95), 2.0) is None
+    assert distortion.figure((-80.0, -85.0, -83.0, 1.95), 2.0) == "-80.0"
+
+
+def test_short_swing_is_refused_for_the_curves():
+    assert "1.63 Vpp for 2 Vpp" in distortion.swing_short((-40.0, -45.0, -43.0, 1.63), 2.0)
+    assert distortion.figure((-40.0, -45.0, -43.0, 1.63), 2.0) == "failed"
+    assert distortion.figure("no fundamental", 2.0) == "failed"
+
+
+def test_transistor_points_at_both_corners():
+    points = set(distortion.TRANSISTOR_POINTS)
+    for corner in ("tt", "ss_cold"):
+        assert {(corner, 1.0, 1e4), (corner, 2.0, 1e4), (corner, 2.5, 1e4),
+                (corner, 1.0, 1e5)} <= points
+
+
 def test_parameter_card_read_back(tmp_path):
     lines = [".model slope_buffer_model slope_buffer"]
     lines += [f"+ {name:<6} = {index + 1.5:.8g}"
               for index, (name, _, _) in enumerate(distortion.PARAMETER_UNITS)]
     (tmp_path / "parameters.inc").write_text("\n".join(lines) + "\n")
     values = distortion.model_parameters(tmp_path)
-    assert values["itail"] == 1.5 and values["iq"] == len(distortion.PARAMETER_UNITS) + 0.5
+    last = distortion.PARAMETER_UNITS[-1][0]
+    assert values["itail"] == 1.5 and values[last] == len(distortion.PARAMETER_UNITS) + 0.5
 
 
 def test_parameter_card_missing_one_fails(tmp_path):

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
+from bench_files import write_table  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 FREQUENCY = np.logspace(1, 8, 71)
@@ -135,23 +136,6 @@ def test_stage_with_inverted_drive_fails():
         model.stage_parameters(table, drive_x, stage, op_x=3.36, op_current=0.0)
 
 
-def test_x_limits_found_on_both_sides():
-    vx = np.linspace(0, 5, 501)
-    line = 1e-7 - 1e-6 * (vx - 3.4)
-    bend = np.where(vx > 4.8, -1e-4 * (vx - 4.8), 0) + np.where(vx < 1.7, 1e-4 * (1.7 - vx), 0)
-    sweep = {"vx": vx, "ihx": line + bend}
-    found = model.x_limits(sweep, op_x=3.4, op_current=1e-7, gx=1e-6, i2=40e-6, vdd=5.0)
-    assert found["vxmax"] == pytest.approx(4.9, abs=0.011)
-    assert found["vxmin"] == pytest.approx(1.6, abs=0.011)
-
-
-def test_x_limits_missing_side_fails():
-    vx = np.linspace(0, 5, 501)
-    sweep = {"vx": vx, "ihx": -1e-6 * (vx - 3.4)}
-    with pytest.raises(MeasureError, match="no limit"):
-        model.x_limits(sweep, op_x=3.4, op_current=0.0, gx=1e-6, i2=40e-6, vdd=5.0)
-
-
 # ------------------------------------------------------------------
 # Output stage
 # ------------------------------------------------------------------
@@ -183,6 +167,129 @@ def test_output_without_zero_crossing_fails():
     sweep["iho"] = np.abs(sweep["iho"]) + 1e-6
     with pytest.raises(MeasureError, match="cross zero"):
         model.output_parameters(drive_x, drive_out, sweep, 3.36, 2.5, 0.43e-3)
+
+
+# ------------------------------------------------------------------
+# Output limits
+# ------------------------------------------------------------------
+
+def limit_sweeps(k21=14e-3, vt21=0.76, k22=10e-3, vt22=0.98, isc_source=4.5e-3,
+                 isc_sink=5e-3, xlow=1.4, vdd=5.0):
+    """OUT swept rail to rail with IN at VSS (low) and at VDD (high): each
+    bound a pure square law, cut at the current limit, which pulls X down
+    on the source side; M22 begins to sink near the top of the high sweep."""
+    out = np.round(np.arange(0, vdd + 0.005, 0.01), 6)
+    source = k21 * np.maximum(vdd - out - vt21, 0) ** 2
+    limited = source > isc_source
+    vx = np.where(limited, out + vt21 + math.sqrt(isc_source / k21), vdd)
+    source = np.minimum(source, isc_source)
+    stray = 2e-3 * np.maximum(out - (vdd - vt21 - 0.05), 0)
+    high = {"v-sweep": out, "vx": vx, "iho": source - stray}
+    sink = np.minimum(k22 * np.maximum(out - vt22, 0) ** 2, isc_sink)
+    low = {"v-sweep": out, "vx": np.full(out.size, xlow), "iho": -sink}
+    return low, high
+
+
+def test_output_limits_known_answer():
+    found = model.output_limits(*limit_sweeps(), vdd=5.0)
+    assert found["k21"] == pytest.approx(14e-3, rel=1e-6)
+    assert found["vt21"] == pytest.approx(0.76, abs=1e-6)
+    assert found["k22"] == pytest.approx(10e-3, rel=1e-6)
+    assert found["vt22"] == pytest.approx(0.98, abs=1e-6)
+    assert found["isc_source"] == pytest.approx(4.5e-3, rel=1e-9)
+    assert found["isc_sink"] == pytest.approx(5e-3, rel=1e-9)
+    assert found["dxhigh"] == pytest.approx(0.0, abs=1e-9)
+    assert found["dxlow"] == pytest.approx(1.4, rel=1e-9)
+
+
+def test_output_limits_refer_x_to_vdd():
+    low, high = limit_sweeps(vdd=4.5)
+    high["vx"] = np.where(high["vx"] == 4.5, 4.45, high["vx"])
+    found = model.output_limits(low, high, vdd=4.5)
+    assert found["dxhigh"] == pytest.approx(0.05, abs=1e-9)
+
+
+def test_output_limits_with_swapped_sweeps_fail():
+    low, high = limit_sweeps()
+    with pytest.raises(MeasureError, match="into OUT at VSS"):
+        model.output_limits(high, low, vdd=5.0)
+
+
+def test_output_limits_with_inverted_current_fails():
+    low, high = limit_sweeps()
+    low["iho"] = -low["iho"]
+    with pytest.raises(MeasureError, match="out of OUT at VDD"):
+        model.output_limits(low, high, vdd=5.0)
+
+
+def test_output_limits_sweep_short_of_the_rail_fails():
+    low, high = limit_sweeps()
+    keep = high["v-sweep"] <= 4.0
+    high = {name: values[keep] for name, values in high.items()}
+    with pytest.raises(MeasureError, match="from VSS to VDD"):
+        model.output_limits(low, high, vdd=5.0)
+
+
+def test_bound_that_is_no_square_law_fails():
+    drive = np.linspace(1.0, 1.5, 20)
+    with pytest.raises(MeasureError, match="misses"):
+        model.bound_fit(drive, 1e-3 * np.exp(4 * (drive - 1.0)), "M22")
+
+
+# ------------------------------------------------------------------
+# OUT with IN at each rail
+# ------------------------------------------------------------------
+
+def write_rails(folder, stem, low, high, vdd=5.0):
+    sweep = np.linspace(0, vdd / 2, 51)
+    write_table(folder, f"{stem}_low.dat",
+                {"v-sweep": -sweep, "vin": vdd / 2 - sweep,
+                 "vout": np.maximum(vdd / 2 - sweep, low)})
+    write_table(folder, f"{stem}_high.dat",
+                {"v-sweep": sweep, "vin": vdd / 2 + sweep,
+                 "vout": np.minimum(vdd / 2 + sweep, high)})
+
+
+def test_rail_outputs_known_answer(tmp_path):
+    write_rails(tmp_path, "rails_transistors", 1.322, 3.919)
+    found = model.rail_outputs(tmp_path, "rails_transistors", 5.0)
+    assert found == pytest.approx((1.322, 3.919), abs=1e-9)
+
+
+def test_rail_sweep_short_of_the_rail_fails(tmp_path):
+    write_rails(tmp_path, "rails_model", 1.322, 3.919, vdd=4.8)
+    with pytest.raises(MeasureError, match="mid-supply to 0 V"):
+        model.rail_outputs(tmp_path, "rails_model", 5.0)
+
+
+def test_rail_file_missing_fails(tmp_path):
+    write_rails(tmp_path, "rails_model", 1.322, 3.919)
+    (tmp_path / "rails_model_high.dat").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        model.rail_outputs(tmp_path, "rails_model", 5.0)
+
+
+def test_rail_file_garbled_fails(tmp_path):
+    write_rails(tmp_path, "rails_model", 1.322, 3.919)
+    (tmp_path / "rails_model_low.dat").write_text(" v-sweep vin vout\n 0 2.5 oops\n")
+    with pytest.raises(MeasureError, match="not numeric"):
+        model.rail_outputs(tmp_path, "rails_model", 5.0)
+
+
+def test_clip_error_known_answer():
+    error = model.clip_error((1.322, 3.919), (1.351, 3.877))
+    assert error == pytest.approx(0.042, abs=1e-9)
+
+
+def test_clip_error_takes_the_larger_side_in_either_order():
+    assert model.clip_error((1.30, 3.90), (1.33, 3.91)) == pytest.approx(0.03, abs=1e-9)
+    assert model.clip_error((1.30, 3.90), (1.31, 3.87)) == pytest.approx(0.03, abs=1e-9)
+
+
+def test_clip_error_is_a_magnitude():
+    above = model.clip_error((1.30, 3.90), (1.32, 3.90))
+    below = model.clip_error((1.30, 3.90), (1.28, 3.90))
+    assert above == pytest.approx(0.02, abs=1e-9) and below == pytest.approx(0.02, abs=1e-9)
 
 
 # ------------------------------------------------------------------
@@ -221,15 +328,16 @@ def test_missing_data_file_fails(tmp_path):
 
 def test_parameter_card_lists_every_parameter(tmp_path):
     names = ("itail", "gm1", "g1dm", "g1cm", "v1", "c1", "af", "vf", "ff", "i2", "gm2", "fm",
-             "gx", "vx0", "cx", "vxmax", "vxmin", "vsoft", "glimit", "cc", "rz", "vs0", "iqo",
-             "vovn", "vovp", "goo", "cout", "iq", "vout0")
+             "gx", "vx0", "cx", "dxhigh", "dxlow", "vsoft", "glimit", "cc", "rz", "vs0", "iqo",
+             "vovn", "vovp", "goo", "cout", "iq", "vout0", "k21", "vt21", "k22", "vt22",
+             "isc_source", "isc_sink")
     parameters = {name: 1.0 + index for index, name in enumerate(names)}
     model.write_parameters(tmp_path, parameters, {"SIGNOFF_VDD": "4.5", "SIGNOFF_TEMP": "-40"})
     text = (tmp_path / "parameters.inc").read_text()
     assert ".param vdd = 4.5" in text and ".temp -40" in text
     assert f".model {model.MODEL_NAME} slope_buffer" in text
     for name in names:
-        assert f"+ {name:<6} = " in text
+        assert f"+ {name:<10} = " in text
 
 
 def test_missing_environment_fails(monkeypatch):

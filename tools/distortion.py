@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# distortion.py   THD sweeps on the model, one transistor point
+# distortion.py   THD sweeps on the model, transistor points beside it
 # ------------------------------------------------------------------
 """Run the model bench at each corner for its parameters, then the model
-in unity gain into the load over frequency and amplitude, and one point
+in unity gain into the load over frequency and amplitude, and a few points
 on the transistors with the extracted core; write the record and plots."""
 
 import argparse
@@ -33,7 +33,9 @@ FREQUENCIES = [100, 300, 1e3, 3e3, 1e4, 3e4, 1e5, 3e5, 1e6]
 SWEEP_AMPLITUDES = [1.0, 2.0]                        # Vpp, against frequency
 AMPLITUDE_FREQUENCY = 1e4
 AMPLITUDES = [0.2, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0]     # Vpp, at AMPLITUDE_FREQUENCY
-TRANSISTOR_POINT = ("tt", 1.0, 1e4)                  # corner, Vpp, Hz
+TRANSISTOR_POINTS = [(corner, vpp, frequency)       # corner, Vpp, Hz
+                     for corner in ("tt", "ss_cold")
+                     for vpp, frequency in ((1.0, 1e4), (2.0, 1e4), (2.5, 1e4), (1.0, 1e5))]
 
 POINTS_PER_PERIOD = 512
 PERIODS = 8
@@ -79,7 +81,8 @@ def point_name(kind, corner, vpp, frequency):
 
 
 def simulate_point(source, folder, kind, vpp, frequency):
-    """Run one sine in a folder of its own and return (THD, H2, H3) in dB."""
+    """Run one sine in a folder of its own and return THD, H2 and H3 in dB
+    and the swing of OUT in Vpp."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -98,11 +101,18 @@ def simulate_point(source, folder, kind, vpp, frequency):
     model.simulate(folder, deck, ["thd.dat"])
     table = measure.read_table(folder, "thd.dat", ("time", "vout"))
     fundamental, others = harmonics(table["time"], table["vout"], frequency)
-    if abs(2 * fundamental - vpp) > 0.1 * vpp:
-        raise MeasureError(f"OUT swings {2 * fundamental:.3g} Vpp for {vpp:g} Vpp at IN")
     return (thd_db(fundamental, others),
             20 * math.log10(others[0] / fundamental),
-            20 * math.log10(others[1] / fundamental))
+            20 * math.log10(others[1] / fundamental),
+            2 * fundamental)
+
+
+def swing_short(result, vpp):
+    """The reason a point is refused for the curves: OUT swings more than
+    a tenth away from the amplitude at IN."""
+    if abs(result[3] - vpp) > 0.1 * vpp:
+        return f"OUT swings {result[3]:.3g} Vpp for {vpp:g} Vpp at IN"
+    return None
 
 
 # ------------------------------------------------------------------
@@ -140,9 +150,11 @@ def extracted_core(source):
 PARAMETER_UNITS = [("itail", "uA", 1e6), ("gm1", "uS", 1e6), ("g1dm", "uS", 1e6),
                    ("g1cm", "uS", 1e6), ("c1", "pF", 1e12), ("af", "", 1), ("i2", "uA", 1e6),
                    ("gm2", "uS", 1e6), ("fm", "MHz", 1e-6), ("gx", "uS", 1e6),
-                   ("cx", "pF", 1e12), ("vxmin", "V", 1), ("vxmax", "V", 1), ("cc", "pF", 1e12),
-                   ("rz", "kOhm", 1e-3), ("vs0", "V", 1), ("iqo", "uA", 1e6), ("vovn", "V", 1),
-                   ("vovp", "V", 1), ("goo", "uS", 1e6), ("iq", "mA", 1e3)]
+                   ("cx", "pF", 1e12), ("dxlow", "V", 1), ("dxhigh", "mV", 1e3),
+                   ("cc", "pF", 1e12), ("rz", "kOhm", 1e-3), ("vs0", "V", 1), ("iqo", "uA", 1e6),
+                   ("vovn", "V", 1), ("vovp", "V", 1), ("goo", "uS", 1e6), ("iq", "mA", 1e3),
+                   ("k21", "mA/V2", 1e3), ("vt21", "V", 1), ("k22", "mA/V2", 1e3),
+                   ("vt22", "V", 1), ("isc_source", "mA", 1e3), ("isc_sink", "mA", 1e3)]
 
 
 def model_parameters(source):
@@ -163,7 +175,12 @@ BENCH_FIGURES = [("gain_db", "Open-loop DC gain, transistors", "dB"),
                  ("gain_error_db", "Difference", "dB"),
                  ("lee_ratio", "Lee cross to self conductance", ""),
                  ("model_gbw_mhz", "Gain-bandwidth, model", "MHz"),
-                 ("model_pm_deg", "Phase margin, model", "deg")]
+                 ("model_pm_deg", "Phase margin, model", "deg"),
+                 ("out_low_v", "OUT with IN at VSS, transistors", "V"),
+                 ("model_out_low_v", "OUT with IN at VSS, model", "V"),
+                 ("out_high_v", "OUT with IN at VDD, transistors", "V"),
+                 ("model_out_high_v", "OUT with IN at VDD, model", "V"),
+                 ("clip_error_mv", "Larger difference of the two", "mV")]
 
 
 def bench_figures(source):
@@ -182,8 +199,17 @@ def bench_figures(source):
     return values
 
 
-def figure(result):
-    return f"{result[0]:.1f}" if isinstance(result, tuple) else "failed"
+def figure(result, vpp):
+    if not isinstance(result, tuple) or swing_short(result, vpp):
+        return "failed"
+    return f"{result[0]:.1f}"
+
+
+def transistor_thd(results, corner, vpp, frequency):
+    """THD of a transistor point for the plots, clipped or not; None if it
+    did not run."""
+    result = results.get(("transistors", corner, vpp, frequency))
+    return result[0] if isinstance(result, tuple) else None
 
 
 def plot(results, corners, out_frequency, out_amplitude):
@@ -196,13 +222,19 @@ def plot(results, corners, out_frequency, out_amplitude):
     for corner in corners:
         for vpp, line in zip(SWEEP_AMPLITUDES, ("-", "--")):
             points = [(f, results.get(("model", corner, vpp, f))) for f in FREQUENCIES]
-            points = [(f, r[0]) for f, r in points if isinstance(r, tuple)]
+            points = [(f, r[0]) for f, r in points if figure(r, vpp) != "failed"]
             if points:
                 axis.semilogx(*zip(*points), line, marker="o", markersize=3,
                               color=styles.get(corner), label=f"{corner}, {vpp:g} Vpp")
+            points = [(f, transistor_thd(results, corner, v, f))
+                      for c, v, f in TRANSISTOR_POINTS if c == corner and v == vpp]
+            points = [point for point in points if point[1] is not None]
+            if points:
+                axis.semilogx(*zip(*points), "x", markersize=8, markeredgewidth=1.5,
+                              color=styles.get(corner))
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("THD (dB)")
-    axis.set_title("THD in unity gain into 1 kOhm || 20 pF (model)")
+    axis.set_title("THD in unity gain into 1 kOhm || 20 pF (model, x transistors)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
     fig.tight_layout()
@@ -212,13 +244,20 @@ def plot(results, corners, out_frequency, out_amplitude):
     fig, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     for corner in corners:
         points = [(a, results.get(("model", corner, a, AMPLITUDE_FREQUENCY))) for a in AMPLITUDES]
-        points = [(a, r[0]) for a, r in points if isinstance(r, tuple)]
+        points = [(a, r[0]) for a, r in points if figure(r, a) != "failed"]
         if points:
             axis.plot(*zip(*points), marker="o", markersize=3, color=styles.get(corner),
                       label=corner)
+        points = [(v, transistor_thd(results, corner, v, f))
+                  for c, v, f in TRANSISTOR_POINTS if c == corner and f == AMPLITUDE_FREQUENCY]
+        points = [point for point in points if point[1] is not None]
+        if points:
+            axis.plot(*zip(*points), "x", markersize=8, markeredgewidth=1.5,
+                      color=styles.get(corner))
     axis.set_xlabel("Output amplitude (Vpp)")
     axis.set_ylabel("THD (dB)")
-    axis.set_title(f"THD at {AMPLITUDE_FREQUENCY / 1e3:g} kHz against amplitude (model)")
+    axis.set_title(f"THD at {AMPLITUDE_FREQUENCY / 1e3:g} kHz against amplitude "
+                   "(model, x transistors)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     fig.tight_layout()
@@ -258,43 +297,61 @@ def write_record(path, results, corners, commands, started, misses, parameters, 
             for name, unit, scale in PARAMETER_UNITS]
     lines += list_table(["Parameter", "Unit"] + corners, rows)
     lines += ["The same runs printed these figures, the model and the transistors each in the",
-              "loop fixture. The model's gain-bandwidth and phase margin are no row and are",
-              "given to show how far its poles lie from the transistors'.", ""]
+              "loop fixture, and OUT at the end of a DC sweep of IN from mid-supply to each",
+              "rail. The model's gain-bandwidth and phase margin are no row and are given to",
+              "show how far its poles lie from the transistors'.", ""]
     rows = [[words, unit] + [f"{figures[c][name]:.4g}" for c in corners]
             for name, words, unit in BENCH_FIGURES]
     lines += list_table(["Figure", "Unit"] + corners, rows)
 
-    kind, corner, vpp, frequency = ("transistors", *TRANSISTOR_POINT)
-    transistor = results.get((kind, corner, vpp, frequency))
-    model = results.get(("model", corner, vpp, frequency))
     lines += ["2. Model against transistors", "-----------------------------", "",
-              f"One point, {vpp:g} Vpp at {frequency / 1e3:g} kHz and {corner}, was also run on the",
-              "transistors with the extracted core in the same fixture. The table gives THD",
-              "and the second and third harmonics in dB below the fundamental.", ""]
-    rows = []
-    for name, result in (("transistors (extracted core)", transistor), ("model", model)):
-        if isinstance(result, tuple):
-            rows.append([name] + [f"{value:.1f}" for value in result])
-        else:
-            rows.append([name, "failed", "", ""])
-    lines += list_table(["View", "THD (dB)", "H2 (dBc)", "H3 (dBc)"], rows)
-    if isinstance(transistor, tuple) and isinstance(model, tuple):
-        lines += [f"The model's THD lies {model[0] - transistor[0]:+.1f} dB from the"
-                  " transistors' at this point.", ""]
+              "These points were also run on the transistors with the extracted core in the",
+              "same fixture. The first table gives THD and the swing of OUT, the second the",
+              "second and third harmonics in dB below the fundamental. A swing short of IN",
+              "by more than a tenth marks a clipped point, whose THD is given here but",
+              "left out of the curves.", ""]
+    rows, harmonic_rows = [], []
+    for corner, vpp, frequency in TRANSISTOR_POINTS:
+        if corner not in corners:
+            continue
+        transistor = results.get(("transistors", corner, vpp, frequency))
+        model = results.get(("model", corner, vpp, frequency))
+        point = [corner, f"{vpp:g}", f"{frequency / 1e3:g}"]
+        both = isinstance(transistor, tuple) and isinstance(model, tuple)
+        cells = []
+        for result in (transistor, model):
+            cells.append(f"{result[0]:.1f}" if isinstance(result, tuple) else "failed")
+        cells.append(f"{model[0] - transistor[0]:+.1f}" if both else "")
+        for result in (transistor, model):
+            cells.append(f"{result[3]:.3f}" if isinstance(result, tuple) else "")
+        rows.append(point + cells)
+        cells = []
+        for index in (1, 2):
+            for result in (transistor, model):
+                cells.append(f"{result[index]:.1f}" if isinstance(result, tuple) else "")
+        harmonic_rows.append(point + cells)
+    lines += list_table(["Corner", "IN (Vpp)", "Frequency (kHz)", "THD, transistors (dB)",
+                         "THD, model (dB)", "Model less transistors (dB)",
+                         "OUT, transistors (Vpp)", "OUT, model (Vpp)"], rows)
+    lines += list_table(["Corner", "IN (Vpp)", "Frequency (kHz)", "H2, transistors (dBc)",
+                         "H2, model (dBc)", "H3, transistors (dBc)", "H3, model (dBc)"],
+                        harmonic_rows)
 
     lines += ["3. THD against frequency", "-------------------------", "",
               "THD of the model in dB, at each corner and amplitude.", ""]
     header = ["Frequency (Hz)"] + [f"{c}, {a:g} Vpp" for c in corners for a in SWEEP_AMPLITUDES]
-    rows = [[f"{f:g}"] + [figure(results.get(("model", c, a, f)))
+    rows = [[f"{f:g}"] + [figure(results.get(("model", c, a, f)), a)
                           for c in corners for a in SWEEP_AMPLITUDES] for f in FREQUENCIES]
     lines += list_table(header, rows)
 
     lines += ["4. THD against amplitude", "-------------------------", "",
-              f"THD of the model in dB at {AMPLITUDE_FREQUENCY / 1e3:g} kHz. Where OUT reaches a",
-              "limit of X, the model clips at levels taken from a sweep of X with the first",
-              "stage held at balance. No transistor run checks the model there.", ""]
+              f"THD of the model in dB at {AMPLITUDE_FREQUENCY / 1e3:g} kHz. Where OUT nears a",
+              "limit, the model's output is bounded by M21 with X at its upper limit and by",
+              "M22 with X at its lower limit, each taken from a block simulation with IN at",
+              "that rail, and by the current limit. Section 1 compares OUT's limits with IN",
+              "at each rail and section 2 the THD at 2 and 2.5 Vpp.", ""]
     header = ["Amplitude (Vpp)"] + corners
-    rows = [[f"{a:g}"] + [figure(results.get(("model", c, a, AMPLITUDE_FREQUENCY)))
+    rows = [[f"{a:g}"] + [figure(results.get(("model", c, a, AMPLITUDE_FREQUENCY)), a)
                           for c in corners] for a in AMPLITUDES]
     lines += list_table(header, rows)
 
@@ -344,10 +401,10 @@ def main(argv=None):
             jobs += [("model", corner, vpp, f) for f in FREQUENCIES]
         jobs += [("model", corner, a, AMPLITUDE_FREQUENCY) for a in AMPLITUDES
                  if a not in SWEEP_AMPLITUDES]
-    kind, corner, vpp, frequency = ("transistors", *TRANSISTOR_POINT)
-    if corner in sources:
+    for corner in sorted({corner for corner, _, _ in TRANSISTOR_POINTS} & set(sources)):
         if extracted_core(sources[corner]):
-            jobs.append((kind, corner, vpp, frequency))
+            jobs += [("transistors", corner, vpp, frequency)
+                     for c, vpp, frequency in TRANSISTOR_POINTS if c == corner]
         else:
             misses.append(f"{corner}: the model bench netlist holds no extracted sb_core")
 
@@ -363,8 +420,9 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         for job, result in pool.map(work, jobs):
             results[job] = result
-            if not isinstance(result, tuple):
-                misses.append(f"{point_name(*job)}: {result}")
+            reason = swing_short(result, job[2]) if isinstance(result, tuple) else result
+            if reason:
+                misses.append(f"{point_name(*job)}: {reason}")
 
     out = ROOT / args.out
     out.parent.mkdir(parents=True, exist_ok=True)

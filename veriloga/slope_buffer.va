@@ -39,8 +39,8 @@ module slope_buffer(VDD, VSS, INP, INN, OUT);
     parameter real gx     = 2e-6   from (0:inf);   // X node conductance
     parameter real vx0    = 3.4;                   // X above VSS where the stage alone sits
     parameter real cx     = 0.2e-12 from (0:inf);  // X node to VSS
-    parameter real vxmax  = 4.5;                   // X above VSS where the mirror runs out
-    parameter real vxmin  = 1.5;                   // X above VSS where the pair runs out
+    parameter real dxhigh = 0.01   from [0:inf);   // upper limit of X, below VDD, IN at VDD
+    parameter real dxlow  = 1.5    from [0:inf);   // lower limit of X, above VSS, IN at VSS
     parameter real vsoft  = 0.05   from (0:inf);   // knee width of both X limits
     parameter real glimit = 1e-3   from (0:inf);   // conductance past either X limit
 
@@ -62,15 +62,32 @@ module slope_buffer(VDD, VSS, INP, INN, OUT);
     parameter real iq     = 0.43e-3 from (0:inf);  // supply current at rest
     parameter real vout0  = 2.5;                   // OUT above VSS where goo carries nothing
 
+    // ------------------------------------------------------------------
+    // Output limits
+    // ------------------------------------------------------------------
+    parameter real k21        = 5e-3 from (0:inf);   // M21 square law with X at its upper limit
+    parameter real vt21       = 0.8;                 // M21 threshold, the same
+    parameter real k22        = 3e-3 from (0:inf);   // M22 square law with X at its lower limit
+    parameter real vt22       = 0.9;                 // M22 threshold, the same
+    parameter real isc_source = 5e-3 from (0:inf);   // current limit, OUT shorted to VSS
+    parameter real isc_sink   = 5e-3 from (0:inf);   // current limit, OUT shorted to VDD
+
     real vid, ipair, va, vb, vcm;
     real vd2, istage, xhigh, xlow;
-    real u, zn, zp, isource, isink;
+    real u, znmax, zpmax, zn, zp, isource, isink;
 
     // softplus: z above zero, an exponential tail below, knee width wide
     analog function real knee;
         input z, width;
         real z, width;
         knee = max(z, 0) + width * ln(1 + exp(-abs(z) / width));
+    endfunction
+
+    // a current held below its limit, with a soft knee
+    analog function real limited;
+        input i, limit;
+        real i, limit;
+        limited = i / pow(1 + pow(i / limit, 4), 0.25);
     endfunction
 
     analog begin
@@ -104,24 +121,34 @@ module slope_buffer(VDD, VSS, INP, INN, OUT);
         I(x, VSS) <+ 0.5 * istage + 0.5e-5 * V(m, VSS);
         I(x, VSS) <+ gx * (V(x, VSS) - vx0) + cx * ddt(V(x, VSS));
 
-        // X limits: mirror near VDD, pair near VSS
-        xhigh = knee(V(x, VSS) - vxmax, vsoft);
-        xlow  = knee(vxmin - V(x, VSS), vsoft);
+        // X limits: mirror near VDD, pair near VSS; each knee is placed so
+        // that the clamp carries the whole of i2 at the limit
+        xhigh = knee(V(x, VDD) + dxhigh + i2 / glimit, vsoft);
+        xlow  = knee(V(VSS, x) + dxlow + i2 / glimit, vsoft);
         I(x, VSS) <+ glimit * (xhigh - xlow);
 
         // Miller capacitor with its series resistor, from X to N1A
         I(x, c)   <+ V(x, c) / rz;
         I(c, n1a) <+ cc * ddt(V(c, n1a));
 
-        // output: source and sink followers of square law about vs0
+        // output: source and sink followers of square law about vs0, each
+        // overdrive (in units of its rest value) no larger than that of
+        // M21 with X at its upper limit and of M22 with X at its lower
+        // limit, where GP sits at VSS or just above it
         u       = V(x, OUT) - vs0;
-        zn      = knee(1 + u / vovn, 0.02);
-        zp      = knee(1 - u / vovp, 0.02);
-        isource = iqo * zn * zn;
-        isink   = iqo * zp * zp;
+        znmax   = sqrt(k21 / iqo) * (V(VDD, OUT) - dxhigh - vt21);
+        zpmax   = sqrt(k22 / iqo) * (V(OUT, VSS) - vt22);
+        zn      = knee(znmax - knee(znmax - 1 - u / vovn, 0.02), 0.02);
+        zp      = knee(zpmax - knee(zpmax - 1 + u / vovp, 0.02), 0.02);
+        isource = limited(iqo * zn * zn, isc_source);
+        isink   = limited(iqo * zp * zp, isc_sink);
+
         I(VDD, OUT) <+ isource;
         I(OUT, VSS) <+ isink;
-        I(OUT, VSS) <+ goo * (V(OUT, VSS) - vout0) + cout * ddt(V(OUT, VSS));
+
+        // goo comes from the followers while both conduct, so it fades as
+        // either turns off; the bound then holds the whole current
+        I(OUT, VSS) <+ goo * zn * zp * (V(OUT, VSS) - vout0) + cout * ddt(V(OUT, VSS));
 
         // rest of the supply current, so that the total at rest is iq
         I(VDD, VSS) <+ iq - iqo - itail;

@@ -77,7 +77,7 @@ let irx = real(i(vhx))
 let iix = imag(i(vhx))
 wrdata core_x.dat irx iix
 
-* large signal: pair steered, stage 2 steered, X swept rail to rail
+* large signal: pair steered, stage 2 steered
 dc vinp -1 1 0.01
 let iha = i(vha)
 let ihb = i(vhb)
@@ -86,11 +86,6 @@ wrdata core_pair.dat iha ihb
 dc vha -0.8 0.8 0.01
 let ihx = i(vhx)
 wrdata core_stage.dat ihx
-
-dc vhx -3 2 0.01
-let vx  = v(x)
-let ihx = i(vhx)
-wrdata core_xsweep.dat vx ihx
 .endc
 
 .end
