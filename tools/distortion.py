@@ -308,8 +308,8 @@ def write_record(path, results, corners, commands, started, misses, parameters, 
               "These points were also run on the transistors with the extracted core in the",
               "same fixture. The first table gives THD and the swing of OUT, the second the",
               "second and third harmonics in dB below the fundamental. A swing short of IN",
-              "by more than a tenth marks a clipped point, whose THD is given here but",
-              "left out of the curves.", ""]
+              "by more than a tenth marks a clipped point, which the model's curves leave",
+              "out and the plots still mark for the transistors.", ""]
     rows, harmonic_rows = [], []
     for corner, vpp, frequency in TRANSISTOR_POINTS:
         if corner not in corners:
