@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
         crossings lee-latch optable plots distortion datasheet-runs datasheet-plots datasheet-table \
         clean
 
-BENCHES  := loop swing cmrr offset lee startup supply step track model
+BENCHES  := loop swing cmrr offset lee startup supply step track short model
 CONFIG   := signoff/slope_buffer.toml
 
 # ------------------------------------------------------------------------------

@@ -178,6 +178,31 @@ the behavioural model's, section 8.
 
 .. include:: datasheet_characteristics.rst
 
+The quiescent supply current over the 50 mismatch seeds at the other two corners comes from the
+run of the Corner crossings record (section 2 of the record), with typical taken as the mean of
+the seeds and the run without mismatch given beside it. The ff_hot figures lie above the 0.75 mA
+that the specification sets at typical only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Min (mA)
+     - Typ (mA)
+     - Max (mA)
+     - No mismatch (mA)
+   * - ss_cold
+     - 0.215
+     - 0.258
+     - 0.305
+     - 0.260
+   * - ff_hot
+     - 0.743
+     - 0.805
+     - 0.878
+     - 0.807
+
 4.2. Other characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -186,6 +211,15 @@ datasheet/datasheet.toml, outside CI, and the last column names the run folder. 
 runs record holds every point of each sweep and the command that made each run.
 
 .. include:: datasheet_figures.rst
+
+The slew rate is 10.5 V/us rising and 7.9 V/us falling at tt (2 V step, run ``slew``). Both
+edges are set by the current that the input pair can put into the Miller capacitor, about
+21 uA rising, when the whole tail current pulls N1A down, and about 18 uA falling, when the Lee
+load must pull N1A up. On the falling edge OUT also lags X, because M21 turns off and M22 must
+take over through the string, so OUT falls at 7.9 V/us while X falls at 9.2 V/us. These
+currents and rates come from a copy of the slew bench at tt with the Miller capacitor's current
+and X saved, run on the circuit before the follower dummies were added to the core, and not
+committed.
 
 4.3. Output short circuit
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -251,6 +285,37 @@ side. Every gate-source voltage stays within the 5 V rating of section 3.1 durin
 after it. On release from a short to VDD the output falls past IN before the loop recovers from
 saturation, by 0.72 V at tt, and is back within 10 mV of IN in the time the table gives. A short
 longer than the 20 us of the bench was not simulated, and no thermal figure is characterised.
+
+4.4. Output range
+~~~~~~~~~~~~~~~~~
+
+The table gives OUT with IN driven to each rail in unity gain into 1 kOhm || 20 pF, on the
+transistors with the extracted core. The figures come from the model bench runs of the
+Distortion record (section 1), each at the end of a DC sweep of IN from mid-supply to the rail.
+The output clips on the low side where M22's gate reaches its floor near VSS, and on the high
+side where X nears VDD. Every corner leaves a margin beyond the 0.5 V of section 3.2, least at
+ss_cold on the low side. The model's limits lie within 9.5 mV of these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - OUT with IN at VSS (V)
+     - 1.322
+     - 1.406
+     - 1.410
+   * - OUT with IN at VDD (V)
+     - 3.919
+     - 3.366
+     - 4.460
+   * - Range about mid-supply (V)
+     - -1.18 to +1.42
+     - -0.84 to +1.12
+     - -1.34 to +1.71
 
 5. Corner crossings
 -------------------
@@ -409,22 +474,24 @@ that holds the figures.
    Input-referred noise density from ``.noise``, tt, including the 50 Ohm source (run ``noise``,
    section 6). The curve stops at 10 MHz, above which the closed-loop gain falls.
 
-The distortion curves below come from the Verilog-A model, not from the transistors. They are
-drawn by tools/distortion.py (``make distortion``) in the same run as the Distortion record in
-doc/runs, which names the model bench runs that gave the parameters at each corner and holds
-every point. Section 8 gives how far the model lies from the transistors at one point.
+The distortion curves below come from the Verilog-A model, and the crosses are points run on
+the transistors with the extracted core at tt and ss_cold. They are drawn by tools/distortion.py
+(``make distortion``) in the same run as the Distortion record in doc/runs, which names the
+model bench runs that gave the parameters at each corner and holds every point. Section 8 gives
+where the model holds.
 
 .. figure:: img/ds_thd_frequency.png
    :width: 640px
 
    Total harmonic distortion against frequency at 1 and 2 Vpp, tt, ss_cold and ff_hot, unity
-   gain into 1 kOhm || 20 pF, from the model (Distortion record, section 3).
+   gain into 1 kOhm || 20 pF, from the model, with the transistor points (Distortion record,
+   sections 2 and 3).
 
 .. figure:: img/ds_thd_amplitude.png
    :width: 640px
 
-   Total harmonic distortion against amplitude at 10 kHz, from the model (Distortion record,
-   section 4).
+   Total harmonic distortion against amplitude at 10 kHz, from the model, with the transistor
+   points (Distortion record, sections 2 and 4).
 
 7. Layout
 ---------
@@ -480,28 +547,34 @@ gives its blocks and the parameters that each takes from the block simulations.
      - af, vf, ff
    * - Second stage
      - I(X) = i2 tanh(gm2 (FA - FB) / i2), half of it through the mirror pole, into gx and cx,
-       with soft limits at vxmin and vxmax
-     - i2, gm2, fm, gx, vx0, cx, vxmin, vxmax
+       with soft limits dxhigh below VDD and dxlow above VSS
+     - i2, gm2, fm, gx, vx0, cx, dxhigh, dxlow
    * - Compensation
      - Cc in series with Rz from X to N1A
      - cc, rz
    * - Output
-     - source and sink followers of square law about the rest current, offset vs0 from X
-     - iqo, vovn, vovp, vs0, goo, cout
+     - source and sink followers of square law about the rest current, offset vs0 from X, each
+       bounded by M21 or M22 with X at its limit and capped by the current limit
+     - iqo, vovn, vovp, vs0, goo, cout, k21, vt21, k22, vt22, isc_source, isc_sink
    * - Supply
      - the rest of the quiescent current
      - iq
 
 The parameters are not stored. The model bench of the sign-off configuration simulates the
 blocks at the corner of the run (sb_core extracted, the other cells from their schematics),
-writes the parameters into its run folder and compares the open-loop DC gain of the model
-with that of the transistors in the loop fixture. The specification allows 2 dB. The
-Distortion record, section 1, lists the parameters and the bench figures at tt, ss_cold and
-ff_hot. There the gain difference is at most 0.08 dB, and the model's gain-bandwidth lies 3 %
-above the transistors' at tt, with a phase margin 2 degrees higher.
+writes the parameters into its run folder and compares the model with the transistors in the
+loop fixture. It prints the difference of their open-loop DC gains, for which the
+specification allows 2 dB, and the larger difference of OUT's limits with IN at each rail, for
+which the project allows 50 mV. The Distortion record, section 1, lists the parameters and the
+bench figures at tt, ss_cold and ff_hot. There the gain difference is at most 0.95 dB (ff_hot)
+and the limits differ by at most 9.5 mV.
 
-The model carries the distortion curves of section 6. At 1 Vpp and 10 kHz at tt its THD lies
-about 4 dB below that of the transistors with the extracted core (Distortion record,
-section 2), so the curves are an estimate within a few dB where the output stays inside the
-limits of X. Beyond those limits the model clips at levels taken with the first stage held at
-balance, and no transistor run checks it there.
+The model carries the distortion curves of section 6. The Distortion record, section 2, sets it
+beside the transistors with the extracted core at 1, 2 and 2.5 Vpp at 10 kHz and 1 Vpp at
+100 kHz, at tt and ss_cold. Where OUT clips, the model's THD lies within 0.2 dB of the
+transistors'. Inside the output range it is optimistic. At 1 Vpp it lies within 4 dB of the
+transistors, but at 2 Vpp and 10 kHz at tt it gives -91.4 dB against -79.6 dB, because near
+the low limit GP approaches VSS and the string shortens, which lowers the loop gain of the
+transistors and which the model leaves out. Short-circuit currents of the model lie within
+3 % of the transistors at tt and ss_cold and 13 % low on the source side at ff_hot (a copy of
+the short bench run on the model, not committed).

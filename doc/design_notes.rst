@@ -491,3 +491,45 @@ ff_hot, ss with high R and C at 5.5 V and -40 C, and sf and fs at 4.5 V and
 and C, ff at 5.5 V and 85 C with high R and C, and sf and fs at 5.5 V and
 85 C. The figures of the design as built are in the crossings record and the
 README.
+
+36. Planted Lee fault no longer seen by the model gain row
+----------------------------------------------------------
+
+With the Lee ratio reversed, the transistor loop sits at the balanced state of
+a latching first stage, and the earlier model found a latched state in its
+place, so the model gain row read a difference of 277 dB and failed. Once the
+model's output was bounded at both ends (review finding T8), the model latches
+along with the transistors and the gain difference under the planted fault is
+0.058 dB at tt. The fault is still seen. OUT's limits with IN at each rail swap
+places in the model, so the model_clip row misses by about 2.6 V, and the Lee
+ratio row reads 1.10. The planted fault's first entry now names model_clip in
+place of model_gain. These figures come from ``signoff run
+signoff/slope_buffer.toml --only faults`` on three cores, in which each of the
+three patched copies failed its row. The clean reference of that check did
+not finish within its 60 minutes on three cores, so that check was complete
+only in the CI run of the README, section 2.1.
+
+37. Model sink bound above VSS at ff_hot
+----------------------------------------
+
+The sink bound was meant as M22 with its gate at VSS, but at ff_hot with IN at
+VSS GP stops at 0.19 V, because X does not reach the rail. The bound is
+therefore taken as M22 with X at its measured lower limit, from a block
+simulation of sb_core and sb_output with IN at each rail. The bound is applied
+to each follower's overdrive with a sharp knee. A knee as wide as GP's floor
+(0.15 V) brought the model's THD at 2 Vpp and 10 kHz at tt from -91.4 to
+-82.9 dB, nearer the transistors' -79.6 dB, but moved the low limit at ff_hot
+by 29 mV, so the sharp knee was kept. Near the low limit GP nears VSS and the
+string shortens, which the model leaves out, so below the clip the model's
+THD at 2 Vpp is about 12 dB better than the transistors'.
+
+38. Model gain at ff_hot after the current limit
+------------------------------------------------
+
+With the current limit in sb_output, the core block simulation reads the X
+node conductance as 1.73 uS at ff_hot where it read 1.55 uS before, and the
+model's open-loop gain falls 0.95 dB below the transistors' there (0.08 dB
+before). The figure is within the 2 dB of the model row and was left as it is.
+With the earlier conductance the model gave 65.32 dB against the transistors'
+65.28 dB. These figures come from ``signoff sim signoff/slope_buffer.toml
+model`` at ff_hot, on the repository with and without the bounded model.

@@ -220,7 +220,15 @@ schematic netlists unless a row says otherwise.
        and 10 kHz at tt was -93.8 dB where the transistors gave -35.3 dB,
        so the distortion curves were wrong wherever the transistors clip.
      - serious
-     - MODEL_FIX
+     - The model's output is bounded at both ends. The source current
+       cannot exceed what M21 gives with X at its upper limit, the sink
+       current what M22 gives with X at its lower limit, where GP sits at
+       VSS, and both are capped by the current limit. The X limits are
+       referred to VDD and VSS. Each bound comes from a block simulation
+       with IN at that rail, at the corner of use. The distortion record
+       now runs the transistors at 1, 2 and 2.5 Vpp at 10 kHz and 1 Vpp at
+       100 kHz at tt and ss_cold beside the model, and the THD curves mark
+       the transistor points.
      - model bench, project row model_clip (at most 50 mV) at every corner
        (``signoff run``); the distortion record runs the transistors beside
        the model at 2 Vpp and 2.5 Vpp at 10 kHz and 1 Vpp at 100 kHz, at tt
@@ -279,6 +287,9 @@ No finding is open. The parts that the reviews ask of the layout (the
 cross-quad input pair, the interdigitated gate-sharing Lee pairs in one
 common-centroid array) are drawn in sb_core. The model that the plan asks
 for is built, and the model bench runs at every corner in ``signoff run``
-(model_gain row). Its planted fault, the Lee ratio written the wrong way round
-in the schematic and the layout alike, must fail both model_gain and the
-project row lee_ratio (``[[fault]]``).
+(model_gain and model_clip rows). Its planted fault, the Lee ratio written the
+wrong way round in the schematic and the layout alike, must fail both the
+project rows lee_ratio and model_clip (``[[fault]]``). Before the model's
+output was bounded (T8) that fault failed model_gain in place of model_clip
+(design notes, section 36). The cells other than sb_core are not drawn yet,
+and the open items list them.

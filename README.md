@@ -150,13 +150,37 @@ as schematics. The same CI run ended `SIGNOFF PASS` for it.
 
 `make crossings` runs the shortest benches once at every crossing of the specification's
 ranges: ss and ff at both supply ends, passives against transistors, and sf and fs, cold at
-4.5 V and hot at 5.5 V, with the offset and lee rows on their 50 seeds at ss_cold and ff_hot.
-The crossings record in doc/runs holds every table. In the run of 2026-12-25 on the extracted
-core, every binding row was met at every crossing, including the gain margin (10.645 dB at
-worst, ss with low R and C). Two figures lie past a limit that the specification does not
-apply there: the supply current at ff_hot (0.753 mA against the typical limit of 0.75 mA) and
-the stretch GBW at ff with high R and C (3.94 MHz against 4 MHz). Both stand in
-signoff/pending with their figures.
+4.5 V and hot at 5.5 V, with the offset, lee and supply benches on their 50 seeds at ss_cold and
+ff_hot. The crossings record in doc/runs holds every table. In the run started 2026-12-25
+21:27 UTC on commit 9024b1d, on the extracted core, every binding row and every project row was
+met at every crossing. The lowest gain margin over the output range was 10.70 dB (ss with low R
+and C), the lowest phase margin over the range 84.2 degrees, the short-circuit current 4.84 to
+6.89 mA and the largest excursion beyond a rail 0.18 V. Two figures lie past a limit that the
+specification does not apply there: the supply current at ff_hot (0.807 mA against the typical
+limit of 0.75 mA) and the stretch GBW at ff with high R and C (3.93 MHz against 4 MHz). Both
+stand in signoff/pending with their figures.
+
+The supply current over the 50 seeds in the same run is given below, with the run without
+mismatch as nominal.
+
+| Corner  | Nominal (mA) | Least (mA) | Mean (mA) | Greatest (mA) |
+|---------|-------------:|-----------:|----------:|--------------:|
+| ss_cold | 0.260 | 0.215 | 0.258 | 0.305 |
+| ff_hot  | 0.807 | 0.743 | 0.805 | 0.878 |
+
+### 2.4 Output short circuit
+
+A current limit in sb_output (sense copies of M21 and M22, whose mirrored current on a poly
+resistor turns on a clamp at X or at GP) holds the output current into a short near 5 mA. The
+short bench gave the figures below, the tt ones from `signoff sim signoff/slope_buffer.toml
+short --corner tt` on commit 9024b1d and the others from the crossings run above, all on the
+extracted core. The datasheet, section 4.3, gives the power, the gate voltages and the recovery.
+
+| Figure | tt | ss_cold | ff_hot |
+|--------|---:|--------:|-------:|
+| Own current, short to VSS (mA) | 4.59 | 4.46 | 6.11 |
+| Own current, short to VDD (mA) | 4.68 | 4.84 | 4.81 |
+| Largest excursion beyond a rail (V) | 0.073 | 0.061 | 0.057 |
 
 ## 3. Layout
 
@@ -171,27 +195,28 @@ The floorplan is mirror-symmetric about a vertical axis between the N1A and N1B 
 | Region | Contents |
 |--------|----------|
 | Top, one n-well | the Lee load as four rows A, B, B, A of 1.6 um by 6 um units, 10 diode and 9 cross units a row interdigitated, so M3, M4, M5 and M6 share one centroid and the 0.9 ratio is 18 to 20 units; below it the mirror M13/M14 as D A B B A A B B A D |
-| Middle, one deep n-well | three isolated p-wells: the M1/M2 cross-quad in the TAIL well, and M7 and M8 in their own wells as mirror images, each well ringed by its taps |
+| Middle, one deep n-well | three isolated p-wells: the M1/M2 cross-quad in the TAIL well, and M7 and M8 in their own wells as mirror images, each a row D A A A A D at 1.5 um pitch with dummies tied to the source and p-well, each well ringed by its taps |
 | Bottom, substrate | the NB current sources as D M15 M15 M9 M9 M16 M16 M10 M10 M15 M15 D, and the stage-2 pair M11/M12 as D A B B A D |
 
 Dummies close every matched row. Metal 1 carries the device stripes and taps, metal 2 one
 track a net over each row and the gate straps, and metal 3 the verticals, which are placed as
-mirror images. The table gives the extracted capacitance of the main nets, summed from
-build/extracted/sb_core.spice of `signoff extract signoff/sb_core.toml sb_core` on the same
-commit.
+mirror images. The FA and FB routes to the second-stage pair are mirror images too, so both
+verticals run down to the lower gate track and both straps reach the far outer unit. The table
+gives the extracted capacitance of the main nets, summed from build/extracted/sb_core.spice of
+`signoff extract signoff/sb_core.toml sb_core` on commit b55707e.
 
 | Net | Total (fF) | Of it to VDD (fF) |
 |-----|-----------:|------------------:|
 | N1A | 284.9 | 200.3 |
 | N1B | 278.5 | 197.4 |
-| FA  |  46.6 |  29.2 |
-| FB  |  48.0 |  29.2 |
+| FA  |  47.6 |  29.4 |
+| FB  |  47.7 |  29.4 |
 | TAIL|  73.9 |  53.8 |
-| XM  |  29.0 |  14.8 |
+| XM  |  29.1 |  14.8 |
 | X   |  19.5 |   7.0 |
 
-N1A and N1B couple to each other by 73.1 fF, and 688 fF of the total lies between VDD and VSS
-(well junctions).
+N1A and N1B couple to each other by 73.1 fF and FA and FB by 0.65 fF, and 688 fF of the total
+lies between VDD and VSS (well junctions).
 
 ## 4. Set-up and use
 
@@ -249,7 +274,7 @@ least 0.2 mA at the end. Otherwise the bench prints no figure and its row fails.
 
 | Bench   | Figures | Method |
 |---------|---------|--------|
-| loop    | gain_db, pm_deg, gm_db, gbw_mhz | unity-gain loop broken for AC by a series source between OUT and INN |
+| loop    | gain_db, pm_deg, gm_db, gbw_mhz, pm_range_deg | unity-gain loop broken for AC by a series source between OUT and INN, at OUT = mid-supply and 0.5 V below and above it; gain, GBW and pm_deg at mid-supply, gm_db the lowest gain margin and pm_range_deg the lowest phase margin of the three points |
 | swing   | gain_min_db | loop gain at IN = mid-supply -0.5 V and +0.5 V, only if OUT is within 10 mV of IN at both ends |
 | cmrr    | cmrr_db, cmrr_over_90db | a unity servo on the differential input holds OUT at mid-supply while the common mode steps by 100 mV; no figure if the differential input did not move |
 | offset  | vos_mv | OUT - IN in unity gain at mid-supply, after a supply start |
@@ -258,6 +283,7 @@ least 0.2 mA at the end. Otherwise the bench prints no figure and its row fails.
 | supply  | iq_ma | supply current averaged over the last 5 us of a supply start with IN at mid-supply |
 | step    | settle_us | 1 V step up and down, the slower settling to 10 mV |
 | track   | err_mv | largest OUT - IN over two periods of a 1 Vpp 10 kHz sine |
+| short   | short_source_ma, short_sink_ma, short_ma, excursion_v | OUT shorted through 0.5 Ohm to VSS for 20 us with IN 0.5 V above mid-supply, released, then to VDD with IN 0.5 V below; VDD or VSS pin current less the quiescent current over the last 10 us of each short, the larger side, and the largest excursion of X, GP, SM and OUT beyond a rail from the first short to the end; no figure if OUT is more than 0.2 V from the shorted rail |
 
 The datasheet configuration adds four benches for curves that are no row of the
 specification. Their figures are computed by benches/curves.py, and each bench proves the
@@ -265,14 +291,14 @@ amplifier alive first like the others.
 
 | Bench   | Figures | Method |
 |---------|---------|--------|
-| loadcap | as loop | the loop bench with the load capacitance set by `--at cload=...`, 1 kOhm kept |
+| loadcap | as loop | the loop bench, three points included, with the load capacitance set by `--at cload=...`, 1 kOhm kept |
 | slew    | rise_ns, fall_ns, overshoot_pct, slew_up_v_us, slew_down_v_us | 100 mV and 2 V steps up and down in unity gain, 10 % to 90 % of the settled OUT step |
 | psrr    | vdd_1khz_db, vdd_100khz_db, vss_1khz_db, vss_100khz_db | AC source in series with the amplifier's own VDD, then VSS pin, load returned to a quiet mid-supply |
 | noise   | en_1khz_nv, en_100khz_nv, vn_rms_uv | `.noise` from the signal source to OUT (KLU off); the run fails on a negative or NaN device share, a 50 Ohm source off its 4kTR, or an integral off ngspice's total by more than 2 % |
 
 ## 6. Plots
 
-The plots come from `make typical` and `make plots` at tt on commit 8bfa415, with the extracted
+The plots come from `make typical` and `make plots` at tt on commit 59e3df9, with the extracted
 core. The datasheet holds the other curves.
 
 ![Loop gain at tt](doc/img/bode_tt.png)
@@ -395,10 +421,13 @@ The input pair is a tanh of the differential input with slope gm1 and limit itai
 nodes see g1dm for differential and g1cm for common-mode voltages, with their capacitance to
 VDD. The followers have gain af, level shift vf and one pole. The second stage is a tanh of
 FA - FB with slope gm2 and limit i2, half of whose current passes the mirror pole, into the X
-node conductance and capacitance, with soft limits where the mirror and the pair run out.
-Cc and Rz run from X to N1A. The output is a source and a sink follower of square law about
-the rest current iqo, with the X - OUT offset vs0, and the rest of the supply current makes
-up iq. The model is continuous in time and uses no event or delay functions.
+node conductance and capacitance, with soft limits dxhigh below VDD and dxlow above VSS where
+the mirror and the pair run out. Cc and Rz run from X to N1A. The output is a source and a sink
+follower of square law about the rest current iqo, with the X - OUT offset vs0. The source
+side is bounded by M21 with X at its upper limit (k21, vt21) and the sink side by M22 with X at
+its lower limit (k22, vt22), each referred to its rail, and both are capped by the current
+limit (isc_source, isc_sink). The rest of the supply current makes up iq. The model is
+continuous in time and uses no event or delay functions.
 
 The model bench (benches/model.py, a command bench of signoff/slope_buffer.toml) runs at the
 corner that signoff gives. It proves the transistors alive, takes their closed-loop operating
@@ -406,26 +435,32 @@ point, then simulates each block through the kit and cell netlists that signoff 
 (sb_core extracted): sb_core with the Lee nodes held at balance (N1B reached by its flattened
 name) and X held, for gm1, the Lee conductances, the follower, gm2, the X node and the tail
 currents by steering sweeps; sb_output driven at X with OUT held, for the follower
-transconductance, the output conductance and a square-law fit of the output current; and
-sb_comp alone, for Cc and Rz. It writes parameters.inc into its run folder, runs the model and
-the transistors in the loop fixture and prints gain_error_db, the difference of their open-loop
-DC gains, with the Lee cross-to-self conductance ratio lee_ratio. Nothing is cached. In the CI
-run of section 2.1 the difference was 0.049, 0.012 and 0.077 dB at tt, ss_cold and ff_hot,
-against the 2 dB that the specification allows, and the Lee ratio 0.894 to 0.895. The
-model's gain-bandwidth lies 3 % above the transistors' at tt and its phase margin 2 degrees
-higher (distortion record, section 1), so its loop gain at the distortion frequencies is
-close to theirs.
+transconductance, the output conductance and a square-law fit of the output current; sb_core
+and sb_output together with IN at each rail and OUT swept from rail to rail, for the X limits,
+the bounds of the followers and the short-circuit currents; and sb_comp alone, for Cc and Rz.
+It writes parameters.inc into its run folder and runs the model and the transistors in the
+loop fixture and with IN swept from mid-supply to each rail. It prints gain_error_db, the
+difference of their open-loop DC gains, clip_error_mv, the larger difference of OUT's low and
+high limits, and the Lee cross-to-self conductance ratio lee_ratio. Nothing is cached. In the
+model bench runs of the distortion record (section 1) the gain difference was 0.058, 0.012 and
+0.95 dB at tt, ss_cold and ff_hot, against the 2 dB that the specification allows, the limits
+differed by 1.5, 1.4 and 9.5 mV against the project's 50 mV, and the Lee ratio was 0.894 to
+0.895.
 
 The planted fault tests/faults/lee_ratio_reversed.patch writes the Lee ratio the wrong way
-round in the schematic and the layout. LVS still matches, and the model bench prints a
-lee_ratio of 1.10 in place of 0.89 and a gain difference of 277 dB, so both rows fail.
+round in the schematic and the layout. LVS still matches. The model bench prints a lee_ratio
+of 1.10 in place of 0.89, and OUT's limits with IN at each rail swap places in the model, so the
+lee_ratio and model_clip rows fail. The model latches along with the transistors, so the gain
+difference stays small (design notes, section 36).
 
 `make distortion` runs the model bench at tt, ss_cold and ff_hot and the model in unity gain
-into 1 kOhm || 20 pF, over 100 Hz to 1 MHz at 1 and 2 Vpp and over amplitude at 10 kHz, with
-one point on the transistors (1 Vpp at 10 kHz, tt, extracted core). The distortion record in
-doc/runs holds the parameters, every point and the failures. At 1 Vpp and 10 kHz at tt the
-model gives -100.4 dB of THD and the transistors -96.4 dB. The one failure is 2 Vpp at 1 MHz
-at ss_cold, where the output slews and swings only 1.63 Vpp.
+into 1 kOhm || 20 pF, over 100 Hz to 1 MHz at 1 and 2 Vpp and over amplitude at 10 kHz. At tt
+and ss_cold it also runs the transistors with the extracted core at 1, 2 and 2.5 Vpp at 10 kHz
+and 1 Vpp at 100 kHz. The distortion record in doc/runs holds the parameters, every point and
+the failures. Where OUT clips the model lies within 0.2 dB of the transistors. Inside the range
+it is optimistic: at 1 Vpp and 10 kHz at tt it gives -100.1 dB of THD and the transistors
+-96.5 dB, and at 2 Vpp -91.4 dB against -79.6 dB, because near the low limit the string
+shortens, which the model leaves out (design notes, section 37).
 
 ## 9. Records and open items
 
