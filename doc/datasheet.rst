@@ -173,8 +173,9 @@ ss_cold (ss, 4.5 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 85 C, low R and 
 rows over mismatch seeds run at tt. A row whose specification names tt alone (quiescent current
 and settling) is run at tt only. Section 5 and the supply current curve of section 6 give the
 quiescent current at the other corners. The table comes from the CI run that its header names,
-whose verdict was SIGNOFF PASS with every row met. The model row and the Lee ratio row are
-the behavioural model's, section 8.
+whose verdict was SIGNOFF PASS with every row met. The two model rows and the Lee ratio row are
+the behavioural model's, section 8, and the rows on the gain margin, the phase margin over the
+output range and the short circuit are the project's own (sections 4.3 and 5).
 
 .. include:: datasheet_characteristics.rst
 

@@ -82,55 +82,65 @@ has no logic bench, no gate-level netlist and no OpenROAD flow.
 ### 2.1 Amplifier sign-off
 
 The table below is spec/table.md of the `signoff run` of signoff/slope_buffer.toml that
-.ci/run made on a clean clone of commit 8bfa415 on 2026-12-25, with an empty HOME (the whole
-of .ci/run took 14 min 44 s on 8 cores, and 205 tests passed). sb_core is simulated as
-extracted from its layout (capacitance only, `parasitics = "c"` on its [[cell]]), and
-sb_bias, sb_output and sb_comp from their schematics with estimated wire and well loads. The
-corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, high R and C) and ff_hot (ff, 5.5 V,
-85 C, low R and C), and rows with samples use 50 fixed mismatch seeds at tt. The gain margin
-and Lee ratio rows are the project's own. The model row compares the Verilog-A model with the
-transistors (section 8).
+.ci/run made on a clean clone of commit 861cca7 on 2026-12-25, with an empty HOME (the whole
+of .ci/run took 11 min 0 s on 8 cores, and 252 tests passed). The clone lay outside the
+folder that holds the shared lock, so that run reported the lock check as not applicable; the
+lock check passed in the working checkout (`signoff run signoff/slope_buffer.toml --only lock`).
+sb_core is simulated as extracted from its layout (capacitance only, `parasitics = "c"` on its
+[[cell]]), and sb_bias, sb_output and sb_comp from their schematics with estimated wire and
+well loads. The corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, high R and C) and
+ff_hot (ff, 5.5 V, 85 C, low R and C), and rows with samples use 50 fixed mismatch seeds at tt.
+The rows on the gain margin, the phase margin over the output range, the short circuit, the
+Lee ratio and the model's limits are the project's own. The two model rows compare the
+Verilog-A model with the transistors (section 8).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Open-loop DC gain at mid-supply, every corner | at least 60 | 65.386 | dB | ff_hot | 65.386 | 70.809 | met |
-| Phase margin of the unity-gain loop, every corner | at least 50 | 84.008 | deg | ff_hot | 84.008 | 90.285 | met |
-| DC CMRR at mid-supply common mode, worst mismatch seed | at least 75 | 112.21 | dB | tt sample 46 | 112.21 | 150.93 | met |
-| Input offset, mean plus and minus 3 sigma, before trim | at least -9, at most 9 | -6.022 | mV | tt, 3sigma of 50 samples | -6.022 | 5.3576 | met |
-| First stage up and down differential sweep, largest input-referred gap between the two curves, every seed | at most 100 | 2.8516 | uV | tt temp=-40 sample 36 | 1.2135 | 2.8516 | met |
-| Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner | at most 50 | 0.12732 | us | ss_cold ramp_us=1 | 0 | 0.12732 | met |
-| Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C | at least 50 | 67.174 | dB | ff_hot temp=-40 vdd=4.5 | 67.174 | 68.125 | met |
-| Quiescent supply current at typical | at most 0.75 | 0.43323 | mA | tt | 0.43323 | 0.43323 | met |
-| 1 V step, up and down, settling to within 10 mV, at typical | at most 2 | 0.21787 | us | tt | 0.21787 | 0.21787 | met |
-| Largest \|OUT - IN\| on a 1 Vpp 10 kHz sine about mid-supply, every corner | at most 10 | 1.3886 | mV | ss_cold | 1.1895 | 1.3886 | met |
-| \|model - transistors\| open-loop DC gain, every corner | at most 2 | 0.077301 | dB | ff_hot | 0.011875 | 0.077301 | met |
+| Open-loop DC gain at mid-supply, every corner | at least 60 | 65.279 | dB | ff_hot | 65.279 | 70.814 | met |
+| Phase margin of the unity-gain loop, every corner | at least 50 | 84.725 | deg | ff_hot | 84.725 | 91.031 | met |
+| DC CMRR at mid-supply common mode, worst mismatch seed | at least 75 | 111.79 | dB | tt sample 8 | 111.79 | 148.93 | met |
+| Input offset, mean plus and minus 3 sigma, before trim | at least -9, at most 9 | -6.8413 | mV | tt, 3sigma of 50 samples | -6.8413 | 6.3901 | met |
+| First stage up and down differential sweep, largest input-referred gap between the two curves, every seed | at most 100 | 2.7586 | uV | tt temp=-40 sample 36 | 1.2147 | 2.7586 | met |
+| Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner | at most 50 | 0.12728 | us | ss_cold ramp_us=1 | 0 | 0.12728 | met |
+| Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C | at least 50 | 67.182 | dB | ff_hot temp=-40 vdd=4.5 | 67.182 | 68.13 | met |
+| Quiescent supply current at typical | at most 0.75 | 0.46303 | mA | tt | 0.46303 | 0.46303 | met |
+| 1 V step, up and down, settling to within 10 mV, at typical | at most 2 | 0.21691 | us | tt | 0.21691 | 0.21691 | met |
+| Largest \|OUT - IN\| on a 1 Vpp 10 kHz sine about mid-supply, every corner | at most 10 | 1.3881 | mV | ss_cold | 1.1856 | 1.3881 | met |
+| \|model - transistors\| open-loop DC gain, every corner | at most 2 | 0.94742 | dB | ff_hot | 0.011864 | 0.94742 | met |
 | Share of seeds with CMRR of 90 dB or more; at least half puts the median seed at 90 dB | at least 0.5 | 1 |  | tt, mean of 50 samples | 1 | 1 | met (stretch) |
-| Gain-bandwidth, every corner | at least 4 | 4.2291 | MHz | ss_cold | 4.2291 | 6.9868 | met (stretch) |
-| Gain margin of the unity-gain loop, every corner | at least 10 | 11.611 | dB | ff_hot | 11.611 | 11.875 | met |
+| Gain-bandwidth, every corner | at least 4 | 4.2131 | MHz | ss_cold | 4.2131 | 6.9591 | met (stretch) |
+| Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner | at least 10 | 11.407 | dB | ss_cold | 11.407 | 11.882 | met |
+| Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner | at least 50 | 84.363 | deg | ff_hot | 84.363 | 90.025 | met |
+| Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner | at most 10 | 6.1093 | mA | ff_hot | 4.6793 | 6.1093 | met |
+| Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner | at most 0.3 | 0.072851 | V | tt | 0.057241 | 0.072851 | met |
 | Lee cross to self conductance from the core block simulation, every corner; at 1 the first stage latches | at most 0.95 | 0.89485 |  | ss_cold | 0.89378 | 0.89485 | met |
+| Largest \|model - transistors\| of OUT's low and high limits with IN at each rail, every corner | at most 50 | 9.4746 | mV | ff_hot | 1.4253 | 9.4746 | met |
 
 The run's verdict was `SIGNOFF PASS`: every row passed, and each of the three planted faults
 (the start-up device's gate tied to its source, and the Lee ratio written the wrong way round
-against the model row and against the Lee ratio row) failed its row as it must.
+against the model_clip row and against the Lee ratio row) failed its row as it must.
 
-The loop and model figures at each corner come from the same run (values.csv), on the
-extracted core.
+The loop, short and model figures at each corner come from the same run (values.csv), on the
+extracted core. The gain and phase margins are the lowest of the three loop points.
 
 | Figure                    | tt     | ss_cold | ff_hot | Unit |
 |---------------------------|-------:|--------:|-------:|------|
-| Open-loop DC gain         | 68.35  |   70.81 |  65.39 | dB   |
-| Phase margin              | 87.4   |    90.3 |   84.0 | deg  |
-| Gain margin               | 11.85  |   11.88 |  11.61 | dB   |
-| Gain-bandwidth            | 5.33   |    4.23 |   6.99 | MHz  |
-| Tracking error            | 1.21   |    1.39 |   1.19 | mV   |
-| Model gain difference     | 0.049  |   0.012 |  0.077 | dB   |
+| Open-loop DC gain         | 68.36  |   70.81 |  65.28 | dB   |
+| Phase margin, mid-supply  | 88.1   |    91.0 |   84.7 | deg  |
+| Phase margin, range       | 87.3   |    90.0 |   84.4 | deg  |
+| Gain margin, range        | 11.65  |   11.41 |  11.88 | dB   |
+| Gain-bandwidth            | 5.31   |    4.21 |   6.96 | MHz  |
+| Tracking error            | 1.20   |    1.39 |   1.19 | mV   |
+| Short-circuit current     | 4.68   |    4.84 |   6.11 | mA   |
+| Excursion beyond a rail   | 0.073  |   0.061 |  0.057 | V    |
+| Model gain difference     | 0.058  |   0.012 |  0.947 | dB   |
+| Model limit difference    | 1.45   |    1.43 |   9.47 | mV   |
 | Lee cross to self ratio   | 0.8946 |  0.8949 | 0.8938 |      |
 
 The quiescent row binds at typical only. The supply bench at the other two corners comes from
-the `make crossings` run started 2026-12-25 16:02 UTC on commit 839791a, the same circuit with
-the extracted core (crossings record in doc/runs): 0.244 mA at ss_cold, 0.433 mA at tt (CI run
-above) and 0.753 mA at ff_hot, which lies above the typical limit of 0.75 mA that the
-specification does not apply there.
+the `make crossings` run of section 2.3: 0.260 mA at ss_cold, 0.463 mA at tt (CI run above) and
+0.807 mA at ff_hot, which lies above the typical limit of 0.75 mA that the specification does
+not apply there. The current limit and the doubled string added about 30 uA at tt.
 
 ### 2.2 Drawn core sign-off
 
@@ -141,7 +151,7 @@ as schematics. The same CI run ended `SIGNOFF PASS` for it.
 |-------|--------|
 | DRC   | zero errors in the KLayout deck and in Magic's full rules (antenna and density rules are not run) |
 | LVS   | match, 16 devices and 7 ports |
-| Open-loop DC gain, extracted core | 68.35 dB at tt, 70.81 dB at ss_cold, 65.39 dB at ff_hot (at least 60) |
+| Open-loop DC gain, extracted core | 68.36 dB at tt, 70.81 dB at ss_cold, 65.28 dB at ff_hot (at least 60) |
 | Layout fault (Lee cross gate straps swapped) | caught by LVS |
 | Area | 11297 um2 (sb_core.area_um2) |
 | Extracted wiring capacitance | 1415 fF in all (sb_core.wiring_fF) |
@@ -181,6 +191,23 @@ extracted core. The datasheet, section 4.3, gives the power, the gate voltages a
 | Own current, short to VSS (mA) | 4.59 | 4.46 | 6.11 |
 | Own current, short to VDD (mA) | 4.68 | 4.84 | 4.81 |
 | Largest excursion beyond a rail (V) | 0.073 | 0.061 | 0.057 |
+
+### 2.5 Output range and gain margin over it
+
+OUT with IN driven to each rail, on the transistors with the extracted core, comes from the
+model bench runs of the distortion record (section 1 of the record, `make distortion` on commit
+59e3df9). The model's limits lie within 9.5 mV of these.
+
+| Figure | tt | ss_cold | ff_hot |
+|--------|---:|--------:|-------:|
+| OUT with IN at VSS (V) | 1.322 | 1.406 | 1.410 |
+| OUT with IN at VDD (V) | 3.919 | 3.366 | 4.460 |
+
+The loop bench runs at OUT = mid-supply and 0.5 V below and above it. The gain margin row is the
+lowest of the three points and phase_margin_range the lowest phase margin. Before the string
+current was raised and CF added, the point 0.5 V below mid-supply gave 8.57 dB at ff, 4.5 V,
+-40 C and 9.99 dB at tt (design notes, section 35). Section 2.1 gives the figures of the CI run
+at the three corners and section 2.3 those of the crossings, 10.70 dB at worst.
 
 ## 3. Layout
 
