@@ -14,6 +14,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+import printed
 from project_copy import ROOT, fresh_log, run
 from rst import list_table, section
 from spec_table import SpecTableError, read_spec_table
@@ -84,20 +85,17 @@ def load_corners():
 
 
 SAMPLE_FOLDER = re.compile(r"_sample_(\d+)$")
-SUPPLY_LINE = re.compile(r"iq_ma = (\S+)")
 
 
-def printed_supply(log):
-    """The one quiescent current that the supply bench printed to a post.log."""
-    lines = log.read_text(encoding="utf-8").splitlines() if log.is_file() else []
-    values = [match for match in (SUPPLY_LINE.fullmatch(line.strip()) for line in lines)
-              if match]
-    if len(values) != 1:
-        raise RecordError(f"{log}: no single line 'iq_ma = number'")
+def printed_supply(folder):
+    """The quiescent current that the supply bench printed in a run folder."""
     try:
-        return float(values[0].group(1))
-    except ValueError:
-        raise RecordError(f"{log}: '{values[0].group(0)}' is not a number") from None
+        figures = printed.read_figures(folder)
+    except printed.PrintedError as error:
+        raise RecordError(str(error)) from None
+    if "iq_ma" not in figures:
+        raise RecordError(f"{folder}/post.log has no iq_ma")
+    return figures["iq_ma"]
 
 
 def supply_samples(folder, corner, count):
@@ -107,11 +105,11 @@ def supply_samples(folder, corner, count):
     for run_folder in Path(folder).glob(f"{corner}_sample_*"):
         number = SAMPLE_FOLDER.search(run_folder.name)
         if number is not None:
-            found[int(number.group(1))] = printed_supply(run_folder / "post.log")
+            found[int(number.group(1))] = printed_supply(run_folder)
     if sorted(found) != list(range(1, count + 1)):
         raise RecordError(f"{folder}: {len(found)} supply samples at {corner}, "
                           f"{count} expected")
-    nominal = printed_supply(Path(folder) / corner / "post.log")
+    nominal = printed_supply(Path(folder) / corner)
     return nominal, [found[number] for number in sorted(found)]
 
 

@@ -19,6 +19,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.patches import FancyArrowPatch, Rectangle
 
+import printed
 from rst import list_table, section
 from datasheet_runs import CONFIG, LOADS, RUNS, SAMPLES, SUPPLIES, TEMPERATURES, WORK
 
@@ -33,7 +34,6 @@ DPI            = 100
 CORNERS        = ["tt", "ss_cold", "ff_hot"]
 NOISE_PLOT_MAX = 10e6        # Hz
 SOURCE         = "sb_core extracted, other cells schematic with estimated wire loads"
-FIGURE_LINE    = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 SI             = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -70,23 +70,10 @@ def read_manifest(work):
 
 def read_figures(folder):
     """Figures a post script printed in one run folder."""
-    path = folder / "post.log"
-    if not path.is_file():
-        raise PlotError(f"{path} is missing")
-    figures = {}
-    for number, line in enumerate(path.read_text(encoding="utf-8").splitlines(), 1):
-        if not line.strip():
-            continue
-        found = FIGURE_LINE.match(line.strip())
-        if not found:
-            raise PlotError(f"{path} line {number} is no figure: {line[:80]}")
-        value = float(found.group(2)) if is_number(found.group(2)) else math.nan
-        if not math.isfinite(value):
-            raise PlotError(f"{path} line {number}: {line[:80]}")
-        figures[found.group(1)] = value
-    if not figures:
-        raise PlotError(f"{path} holds no figure")
-    return figures
+    try:
+        return printed.read_figures(folder)
+    except printed.PrintedError as error:
+        raise PlotError(str(error)) from None
 
 
 def figure(figures, name, folder):
