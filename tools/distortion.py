@@ -205,11 +205,16 @@ def figure(result, vpp):
     return f"{result[0]:.1f}"
 
 
-def transistor_thd(results, corner, vpp, frequency):
-    """THD of a transistor point for the plots, clipped or not; None if it
-    did not run."""
-    result = results.get(("transistors", corner, vpp, frequency))
-    return result[0] if isinstance(result, tuple) else None
+TRANSISTOR_MARK = {"linestyle": "", "marker": "x", "markersize": 8, "markeredgewidth": 1.5}
+
+
+def transistor_thd(results, corner):
+    """(Vpp, Hz, THD) of the transistor points of a corner that ran, clipped
+    or not, for the plots."""
+    points = [(vpp, frequency, results.get(("transistors", corner, vpp, frequency)))
+              for c, vpp, frequency in TRANSISTOR_POINTS if c == corner]
+    return [(vpp, frequency, result[0]) for vpp, frequency, result in points
+            if isinstance(result, tuple)]
 
 
 def plot(results, corners, out_frequency, out_amplitude):
@@ -226,12 +231,9 @@ def plot(results, corners, out_frequency, out_amplitude):
             if points:
                 axis.semilogx(*zip(*points), line, marker="o", markersize=3,
                               color=styles.get(corner), label=f"{corner}, {vpp:g} Vpp")
-            points = [(f, transistor_thd(results, corner, v, f))
-                      for c, v, f in TRANSISTOR_POINTS if c == corner and v == vpp]
-            points = [point for point in points if point[1] is not None]
+            points = [(f, thd) for v, f, thd in transistor_thd(results, corner) if v == vpp]
             if points:
-                axis.semilogx(*zip(*points), "x", markersize=8, markeredgewidth=1.5,
-                              color=styles.get(corner))
+                axis.semilogx(*zip(*points), color=styles.get(corner), **TRANSISTOR_MARK)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("THD (dB)")
     axis.set_title("THD in unity gain into 1 kOhm || 20 pF (model, x transistors)")
@@ -248,12 +250,10 @@ def plot(results, corners, out_frequency, out_amplitude):
         if points:
             axis.plot(*zip(*points), marker="o", markersize=3, color=styles.get(corner),
                       label=corner)
-        points = [(v, transistor_thd(results, corner, v, f))
-                  for c, v, f in TRANSISTOR_POINTS if c == corner and f == AMPLITUDE_FREQUENCY]
-        points = [point for point in points if point[1] is not None]
+        points = [(v, thd) for v, f, thd in transistor_thd(results, corner)
+                  if f == AMPLITUDE_FREQUENCY]
         if points:
-            axis.plot(*zip(*points), "x", markersize=8, markeredgewidth=1.5,
-                      color=styles.get(corner))
+            axis.plot(*zip(*points), color=styles.get(corner), **TRANSISTOR_MARK)
     axis.set_xlabel("Output amplitude (Vpp)")
     axis.set_ylabel("THD (dB)")
     axis.set_title(f"THD at {AMPLITUDE_FREQUENCY / 1e3:g} kHz against amplitude "
