@@ -82,10 +82,10 @@ has no logic bench, no gate-level netlist and no OpenROAD flow.
 ### 2.1 Amplifier sign-off
 
 The table below is spec/table.md of the `signoff run` of signoff/slope_buffer.toml that
-.ci/run made on a clean clone of commit 861cca7 on 2026-12-25, with an empty HOME (the whole
-of .ci/run took 11 min 0 s on 8 cores, and 252 tests passed). The clone lay outside the
-folder that holds the shared lock, so that run reported the lock check as not applicable; the
-lock check passed in the working checkout (`signoff run signoff/slope_buffer.toml --only lock`).
+.ci/run made on a clean clone of commit d08c526 on 2026-12-26, with an empty HOME (the whole
+of .ci/run took 11 min 44 s on 8 cores, 252 tests passed, and the lock check passed in both
+configurations). A run on commit 861cca7, whose circuit, benches and rows are the same, gave
+the same table.
 sb_core is simulated as extracted from its layout (capacitance only, `parasitics = "c"` on its
 [[cell]]), and sb_bias, sb_output and sb_comp from their schematics with estimated wire and
 well loads. The corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, high R and C) and
