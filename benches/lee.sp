@@ -39,7 +39,7 @@ Eminus  INNS  CMS   D   0   -0.5
 Rplus   INPS  INP   50
 Rminus  INNS  INN   50
 
-xdut    VDD   0     INP INN OUT   slope_buffer
+xdut    VDD   0     DVDD  DVDD  INP INN OUT   slope_buffer
 
 .control
 set wr_singlescale

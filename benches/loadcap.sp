@@ -18,7 +18,7 @@ Vshift  INS   SIG   dc 0 pwl(0 0.3 20u 0.3 20.01u 0)
 Voffset INO   INS   dc 0
 Rsource INO   INP   50
 
-xdut    VDD   0     INP INN OUT   slope_buffer
+xdut    VDD   0     DVDD  DVDD  INP INN OUT   slope_buffer
 
 * loop broken for AC by a series source, closed for DC
 Vinject INN   OUT   dc 0 ac 1

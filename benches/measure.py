@@ -43,6 +43,12 @@ SHORT_QUIET_MIN  = 5e-6      # s of IN at mid-supply before the shorts, the end 
 SHORT_QUIET_BAND = 0.010     # V between IN and mid-supply for the quiescent current
 SHORT_RAIL_MAX   = 0.2       # V between OUT and the shorted rail
 
+OFF_CURRENT_MAX  = 10e-6     # A of VDD current that ends the shut-down
+LEAK_FORCE_BAND  = 0.010     # V between OUT and its forced level
+RAIL_OFF_MAX     = 0.1       # V between EN_H, ENB_H or GP and its off rail
+OUT_OFF_MAX      = 1e-6      # A in OUT with the logic supply absent
+SWEEP_END_SHARE  = 0.05      # of DVDD that the EN sweep must come down to
+
 
 class MeasureError(Exception):
     """Data that cannot give the figure."""
@@ -633,6 +639,165 @@ def measure_short(args):
 
 
 # ------------------------------------------------------------------
+# Power-down
+# ------------------------------------------------------------------
+
+ENABLE_COLUMNS = ("time", "vdd", "idd", "en", "dvdd", "vin", "vout")
+
+
+def logic_edges(time, en, dvdd, name):
+    """Falling and rising crossings of half of DVDD by EN, one of each."""
+    offset = en - 0.5 * dvdd
+    falling = np.flatnonzero((offset[:-1] > 0) & (offset[1:] <= 0))
+    rising = np.flatnonzero((offset[:-1] <= 0) & (offset[1:] > 0))
+    if len(falling) != 1 or len(rising) != 1 or rising[0] < falling[0]:
+        raise MeasureError(f"{name}: EN falls {len(falling)} and rises {len(rising)} "
+                           f"times, one fall followed by one rise is expected")
+    return [cross_at(time[k], time[k + 1], offset[k], offset[k + 1], 0.0)
+            for k in (falling[0], rising[0])]
+
+
+def enable_figures(table, band):
+    """Shut-down time from EN falling until the VDD current stays under
+    OFF_CURRENT_MAX, and wake-up time from EN rising until OUT stays within
+    the band about IN."""
+    time = table["time"]
+    check_time(time, "enable.dat")
+    fall, rise = logic_edges(time, table["en"], table["dvdd"], "enable.dat")
+
+    span, (idd, error) = segment(time, fall, rise, table["idd"],
+                                 np.abs(table["vout"] - table["vin"]))
+    if idd[0] < OFF_CURRENT_MAX:
+        raise NoFigure(f"enable: the VDD current is {idd[0] * 1e6:.4g} uA as EN falls, "
+                       f"so the amplifier was not running")
+    high = np.flatnonzero(idd >= OFF_CURRENT_MAX)
+    if high[-1] == len(idd) - 1:
+        raise NoFigure(f"enable: the VDD current is still {idd[-1] * 1e6:.4g} uA when EN "
+                       f"rises {(rise - fall) * 1e6:.4g} us after it fell")
+    k = high[-1]
+    shut = cross_at(span[k], span[k + 1], idd[k], idd[k + 1], OFF_CURRENT_MAX) - fall
+    if error.max() <= band:
+        raise NoFigure(f"enable: OUT stays within {band * 1e3:.4g} mV of IN in power-down, "
+                       f"so the wake-up cannot be timed")
+
+    span, (error,) = segment(time, rise, time[-1], np.abs(table["vout"] - table["vin"]))
+    if error[-1] > band:
+        raise NoFigure(f"enable: OUT ends {error[-1] * 1e3:.4g} mV from IN, "
+                       f"outside the {band * 1e3:.4g} mV band")
+    exit_time = settle_exit(span, error, band)
+    wake = 0.0 if exit_time is None else exit_time - rise
+    return [("shutdown_us", shut * 1e6), ("wake_up_us", wake * 1e6)]
+
+
+def measure_enable(args):
+    require_alive(args.dir)
+    return enable_figures(read_table(args.dir, "enable.dat", ENABLE_COLUMNS), args.band)
+
+
+def forced_current(time, vout, iout, level, stop, window, name):
+    """Mean current into OUT over the window that ends at stop, where OUT
+    must sit at its forced level."""
+    span, (forced, current) = segment(time, stop - window, stop, vout, iout)
+    if np.max(np.abs(forced - level)) > LEAK_FORCE_BAND:
+        raise MeasureError(f"{name}: OUT is not held at {level:.4g} V "
+                           f"in the {window * 1e6:.4g} us before {stop * 1e6:.4g} us")
+    return abs(time_mean(span, current))
+
+
+def power_down_figures(off, leak, window):
+    """Supply current of both pins and the larger current into OUT forced
+    inside either rail, each averaged over the window at the end of its
+    stretch."""
+    for table, name in ((off, "off.dat"), (leak, "leak.dat")):
+        check_time(table["time"], name)
+    span, (idd, idvdd) = last_window(off["time"], window, "off.dat",
+                                     off["idd"], off["idvdd"])
+    supply = time_mean(span, np.abs(idd)) + time_mean(span, np.abs(idvdd))
+
+    time, vout, vdd = leak["time"], leak["vout"], leak["vdd"][-1]
+    middle = 0.5 * vdd
+    rises = np.flatnonzero((vout[:-1] < middle) & (vout[1:] >= middle))
+    if len(rises) != 1:
+        raise MeasureError("leak.dat: OUT must step once from near VSS to near VDD")
+    held = np.flatnonzero(np.abs(vout[:rises[0] + 1] - 0.5) <= LEAK_FORCE_BAND)
+    if held.size == 0 or time[held[-1]] - time[0] < window \
+            or time[-1] - time[rises[0] + 1] < window:
+        raise MeasureError(f"leak.dat: each forced level must last {window * 1e6:.4g} us")
+    low = forced_current(time, vout, leak["iout"], 0.5, time[held[-1]], window, "leak.dat")
+    high = forced_current(time, vout, leak["iout"], vdd - 0.5, time[-1], window, "leak.dat")
+    return [("shutdown_ua", supply * 1e6), ("leakage_ua", max(low, high) * 1e6)]
+
+
+def measure_power_down(args):
+    require_alive(args.dir)
+    off = read_table(args.dir, "off.dat", ("time", "vdd", "idd", "idvdd"))
+    leak = read_table(args.dir, "leak.dat", ("time", "vdd", "vout", "iout"))
+    return power_down_figures(off, leak, args.window)
+
+
+def threshold_figures(table):
+    """EN as a share of DVDD where the VDD current crosses half of its
+    enabled value, on the way down and on the way up."""
+    time, idd, en, dvdd = (table[key] for key in ("time", "idd", "en", "dvdd"))
+    check_time(time, "threshold.dat")
+    turn = int(np.argmin(en))
+    if en[turn] > SWEEP_END_SHARE * dvdd[turn] or turn == len(en) - 1:
+        raise MeasureError("threshold.dat: EN does not come down to zero and back")
+    start = np.flatnonzero(en[:turn] >= 0.99 * dvdd[:turn])
+    if start.size == 0:
+        raise MeasureError("threshold.dat: EN does not start at DVDD")
+    level = 0.5 * idd[start[-1]]
+
+    shares = []
+    for first, last, crossed, label in ((start[-1], turn, idd < level, "off"),
+                                        (turn, len(en) - 1, idd > level, "on")):
+        found = np.flatnonzero(crossed[first:last + 1])
+        if found.size == 0 or found[0] == 0:
+            raise NoFigure(f"threshold: the amplifier does not switch {label} "
+                           f"in the EN sweep")
+        k = first + found[0]
+        share = en / dvdd
+        shares.append(cross_at(share[k - 1], share[k], idd[k - 1], idd[k], level))
+    return [("fall_share", shares[0]), ("rise_share", shares[1])]
+
+
+def measure_threshold(args):
+    require_alive(args.dir)
+    return threshold_figures(read_table(args.dir, "threshold.dat",
+                                        ("time", "idd", "en", "dvdd")))
+
+
+def vdd_first_figures(table, window):
+    """VDD current at the end of a ramp with the logic supply absent,
+    printed only where EN_H, ENB_H and GP sit at their off rails and OUT
+    carries no current."""
+    check_time(table["time"], "vdd_first.dat")
+    span, (vdd, idd, iout, enh, enbh, gp) = last_window(
+        table["time"], window, "vdd_first.dat",
+        *(table[key] for key in ("vdd", "idd", "iout", "enh", "enbh", "gp")))
+    if vdd.min() < 0.99 * vdd[-1]:
+        raise MeasureError("vdd_first.dat: VDD is still ramping in the last window")
+
+    reasons = []
+    for node, value, rail in (("EN_H", enh, 0.0), ("ENB_H", enbh, vdd), ("GP", gp, vdd)):
+        miss = np.max(np.abs(value - rail))
+        if miss > RAIL_OFF_MAX:
+            reasons.append(f"{node} is {miss:.4g} V from its off rail")
+    if np.max(np.abs(iout)) > OUT_OFF_MAX:
+        reasons.append(f"OUT carries {np.max(np.abs(iout)) * 1e6:.4g} uA")
+    if reasons:
+        raise NoFigure("vdd_first: not powered down: " + ", and ".join(reasons))
+    return [("vdd_first_ua", time_mean(span, np.abs(idd)) * 1e6)]
+
+
+def measure_vdd_first(args):
+    require_alive(args.dir)
+    return vdd_first_figures(read_table(args.dir, "vdd_first.dat",
+                                        ("time", "vdd", "idd", "iout", "enh", "enbh", "gp")),
+                             args.window)
+
+
+# ------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------
 
@@ -647,6 +812,10 @@ MEASURES = {
     "step":    (measure_step,    None,   0.010),
     "track":   (measure_track,   200e-6, None),
     "short":   (measure_short,   None,   None),
+    "enable":     (measure_enable,     None,   0.010),
+    "power_down": (measure_power_down, 10e-6,  None),
+    "threshold":  (measure_threshold,  None,   None),
+    "vdd_first":  (measure_vdd_first,  10e-6,  None),
 }
 
 

@@ -11,7 +11,7 @@ Vsignal SIG   0     dc {vdd/2} ac 1
 Vshift  INS   SIG   dc 0 pwl(0 0.3 20u 0.3 20.01u 0)
 Rsource INS   INP   50
 
-xdut    VDD   0     INP OUT OUT   slope_buffer
+xdut    VDD   0     DVDD  DVDD  INP OUT OUT   slope_buffer
 
 .control
 set wr_singlescale

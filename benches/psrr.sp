@@ -16,7 +16,7 @@ Rsource INS   INP   50
 Vripple VDD   VDDA  dc 0 ac 0
 Vground VSSA  0     dc 0 ac 0
 
-xdut    VDDA  VSSA  INP OUT OUT   slope_buffer
+xdut    VDDA  VSSA  DVDD  DVDD  INP OUT OUT   slope_buffer
 
 .control
 set wr_singlescale

@@ -16,7 +16,7 @@ Rsource INS   INP   50
 
 * VSS pin through its own sense source
 Vss     VSSP  0     dc 0
-xdut    VDD   VSSP  INP OUT OUT   slope_buffer
+xdut    VDD   VSSP  DVDD  DVDD  INP OUT OUT   slope_buffer
 
 * 0.5 Ohm shorts, both after the liveness run's 30 us: to VSS from 35 to
 * 55 us, to VDD from 75 to 95 us

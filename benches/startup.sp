@@ -13,7 +13,7 @@ Vshare  SHARE 0     dc 0.05 pwl(0 0.05 {tend} 0.05 {tend+10n} 0)
 Bsignal INS   0     V = V(VDD)*(0.5 + V(SHARE))
 Rsource INS   INP   50
 
-xdut    VDD   0     INP OUT OUT   slope_buffer
+xdut    VDD   0     DVDD  DVDD  INP OUT OUT   slope_buffer
 
 .csparam tstop = {tend + 20u}
 

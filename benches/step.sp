@@ -14,7 +14,7 @@ Vsignal SIG   0     dc {vdd/2} pwl(0 {vdd/2} 32u {vdd/2} 32.01u {vdd/2-0.5}
 Vshift  INS   SIG   dc 0 pwl(0 0.3 20u 0.3 20.01u 0)
 Rsource INS   INP   50
 
-xdut    VDD   0     INP OUT OUT   slope_buffer
+xdut    VDD   0     DVDD  DVDD  INP OUT OUT   slope_buffer
 
 .control
 set wr_singlescale

@@ -17,9 +17,9 @@ CELLS = ("sb_bias", "sb_core", "sb_output", "sb_comp")
 # ------------------------------------------------------------------------------
 
 PORTS = {
-    "sb_bias":   "VDD VSS NB PB",
+    "sb_bias":   "VDD VSS DVDD EN NB PB EN_H ENB_H",
     "sb_core":   "VDD VSS INP INN NB N1A X",
-    "sb_output": "VDD VSS X OUT NB",
+    "sb_output": "VDD VSS X OUT NB EN_H ENB_H",
     "sb_comp":   "X N1A VSS",
 }
 
@@ -41,13 +41,30 @@ DEVICES = {
         ("MB2C", "nfet",         "PB NB RS VSS",      5,    4,   1),
         ("MB2D", "nfet",         "PB NB RS VSS",      5,    4,   1),
         ("RB",   "res_high_po",  "RS VSS VSS",        1.41, 68,  None),
-        ("MB3",  "pfet",         "NB PB VDD VDD",     16,   4,   1),
+        ("MB3",  "pfet",         "NC PB VDD VDD",     16,   4,   1),
         ("MB4",  "pfet",         "PB PB VDD VDD",     16,   4,   1),
         ("MS1",  "nfet",         "PB SU VSS VSS",     1,    1,   1),
         ("MS2A", "pfet",         "SU NB P1 VDD",      0.42, 20,  1),
         ("MS2B", "pfet",         "P1 NB P2 VDD",      0.42, 20,  1),
-        ("MS2C", "pfet",         "P2 NB VDD VDD",     0.42, 20,  1),
+        ("MS2C", "pfet",         "P2 NB P3 VDD",      0.42, 20,  1),
         ("MS3",  "nfet",         "SU NB VSS VSS",     5,    4,   1),
+        ("MI1P", "pfet",         "ENB_L EN DVDD DVDD", 2,   0.5, 1),
+        ("MI1N", "nfet",         "ENB_L EN VSS VSS",  1,    0.5, 1),
+        ("MI2P", "pfet",         "EN_L ENB_L DVDD DVDD", 2, 0.5, 1),
+        ("MI2N", "nfet",         "EN_L ENB_L VSS VSS", 1,   0.5, 1),
+        ("ML1N", "nfet",         "ENB_H EN_L VSS VSS", 4,   0.5, 1),
+        ("ML2N", "nfet",         "EN_H ENB_L VSS VSS", 4,   0.5, 1),
+        ("ML1P", "pfet",         "ENB_H EN_H VDD VDD", 1,   1,   1),
+        ("ML2P", "pfet",         "EN_H ENB_H VDD VDD", 0.42, 2,  1),
+        ("MLD1", "nfet",         "EN_H VDD PD VSS",   0.42, 20,  1),
+        ("MLD2", "nfet",         "PD VDD VSS VSS",    0.42, 20,  1),
+        ("MC1",  "pfet",         "VDD ENB_H VDD VDD", 4,    4,   1),
+        ("MC2",  "nfet",         "VSS EN_H VSS VSS",  4,    4,   1),
+        ("MD1",  "nfet",         "NB ENB_H VSS VSS",  1,    0.5, 1),
+        ("MD2",  "pfet",         "PB EN_H VDD VDD",   0.42, 4,   1),
+        ("MD3",  "nfet",         "NC EN_H NB VSS",    2,    0.5, 1),
+        ("MD4",  "pfet",         "P3 ENB_H VDD VDD",  0.42, 0.5, 1),
+        ("MD5",  "nfet",         "SU ENB_H VSS VSS",  0.42, 0.5, 1),
     ],
     "sb_core": [
         ("M1",   "nfet",         "N1A INP TAIL TAIL", 10,   4,   2),
@@ -68,13 +85,13 @@ DEVICES = {
         ("M15",  "nfet",         "T2 NB VSS VSS",     20,   4,   4),
     ],
     "sb_output": [
-        ("M18",  "nfet",         "VDD X SM SM",       14,   0.5, 2),
+        ("M18",  "nfet",         "VDD XG SM SM",      14,   0.5, 2),
         ("M19",  "pfet",         "GP GP SM SM",       70,   1,   4),
         ("M20",  "nfet",         "GP NB VSS VSS",     20,   4,   4),
-        ("M21",  "nfet",         "VDD X OUT OUT",     100,  0.5, 10),
+        ("M21",  "nfet",         "VDD XG OUT OUT",    100,  0.5, 10),
         ("M22",  "pfet",         "VSS GP OUT OUT",    500,  1,   10),
         ("CF",   "cap_mim_m3_1", "GP SM",             31,   31,  None),
-        ("M23",  "nfet",         "SD X OUT OUT",      1,    0.5, 1),
+        ("M23",  "nfet",         "SD XG OUT OUT",     1,    0.5, 1),
         ("M24",  "pfet",         "SD SD VDD VDD",     2,    1,   1),
         ("M25",  "pfet",         "C SD VDD VDD",      2,    1,   1),
         ("RL1",  "res_high_po",  "VSS C VSS",         0.69, 50,  None),
@@ -84,6 +101,11 @@ DEVICES = {
         ("M29",  "nfet",         "E SN VSS VSS",      2,    1,   1),
         ("RL2",  "res_high_po",  "E VDD VSS",         0.69, 50,  None),
         ("M30",  "pfet",         "GP E VDD VDD",      8,    0.5, 1),
+        ("M31",  "nfet",         "X EN_H XG VSS",     4,    0.5, 1),
+        ("M32",  "pfet",         "X ENB_H XG VDD",    8,    0.5, 1),
+        ("M33",  "nfet",         "XG ENB_H VSS VSS",  1,    0.5, 1),
+        ("M34",  "pfet",         "GP EN_H VDD VDD",   1,    0.5, 1),
+        ("M35",  "pfet",         "SM EN_H VDD VDD",   1,    0.5, 1),
     ],
     "sb_comp": [
         ("CC",   "cap_mim_m3_1", "N1A RZ",            31,   31,  None),
@@ -94,9 +116,11 @@ DEVICES = {
 # Estimated wire and well loads to VSS. sb_core is drawn, so its extraction
 # carries the wiring and the schematic has none.
 WIRE_LOADS = {
-    "sb_bias":   [("CW_NB", "NB", "20f"), ("CW_PB", "PB", "20f")],
+    "sb_bias":   [("CW_NB", "NB", "20f"), ("CW_PB", "PB", "20f"),
+                  ("CW_EN_H", "EN_H", "20f"), ("CW_ENB_H", "ENB_H", "20f")],
     "sb_core":   [],
-    "sb_output": [("CW_SM", "SM", "60f"), ("CW_GP", "GP", "30f"), ("CW_OUT", "OUT", "150f")],
+    "sb_output": [("CW_SM", "SM", "60f"), ("CW_GP", "GP", "30f"), ("CW_OUT", "OUT", "150f"),
+                  ("CW_XG", "XG", "20f")],
     "sb_comp":   [("CW_RZ", "RZ", "30f")],
 }
 

@@ -23,7 +23,7 @@ T {CW_SM: estimated wire load, wire plus CF metal 3 plate} 60 275 0 0 0.25 0.25 
 T {CW_GP: estimated wire load} 650 380 0 0 0.25 0.25 {layer=4}
 T {CW_OUT: estimated wire load, wire plus M21 p-well} 900 420 0 0 0.25 0.25 {layer=4}
 T {Output current limit} 1440 -140 0 0 0.3 0.3 {}
-T {M23: source sense, 1/100 of M21 at its L;
+T {M23: source sense, 1/100 of M21 at its L, gate on XG;
 body at OUT like M21, in M21's p-well} 1690 -25 0 0 0.25 0.25 {layer=4}
 T {M24: sense load diode; its drop holds
 M23's drain about 1 V under M21's} 1690 95 0 0 0.25 0.25 {layer=4}
@@ -51,7 +51,6 @@ N 60 460 320 460 {lab=VSS}
 N 320 460 640 460 {lab=VSS}
 N 640 460 880 460 {lab=VSS}
 N 880 460 1260 460 {lab=VSS}
-N 60 100 280 100 {lab=X}
 N 60 380 280 380 {lab=NB}
 N 320 0 320 70 {lab=VDD}
 N 320 100 320 130 {lab=SM}
@@ -91,14 +90,14 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 860 300 0 0 {name=M22 W=500 L=1 nf=10 mult=1
 C {devices/capa.sym} 200 200 0 0 {name=CW_SM value=60f m=1}
 C {devices/capa.sym} 640 330 0 0 {name=CW_GP value=30f m=1}
 C {devices/capa.sym} 1260 250 0 0 {name=CW_OUT value=150f m=1}
-C {lab_pin.sym} 840 140 0 0 {name=l1 sig_type=std_logic lab=X}
+C {lab_pin.sym} 840 140 0 0 {name=l1 sig_type=std_logic lab=XG}
 C {lab_pin.sym} 200 250 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 460 300 0 0 {name=l3 sig_type=std_logic lab=GP}
 C {lab_wire.sym} 300 170 0 0 {name=l4 sig_type=std_logic lab=SM}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 0 0 0 {name=M23 W=1 L=0.5 nf=1 mult=1}
 N 1580 0 1580 30 {lab=OUT}
 C {lab_pin.sym} 1580 -30 0 1 {name=l11 sig_type=std_logic lab=SD}
-C {lab_pin.sym} 1540 0 0 0 {name=l12 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1540 0 0 0 {name=l12 sig_type=std_logic lab=XG}
 C {lab_pin.sym} 1580 30 0 1 {name=l13 sig_type=std_logic lab=OUT}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 120 0 0 {name=M24 W=2 L=1 nf=1 mult=1}
 N 1580 90 1580 120 {lab=VDD}
@@ -146,3 +145,44 @@ C {lab_pin.sym} 2340 450 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 620 0 0 {name=CF W=31 L=31 MF=1}
 C {lab_pin.sym} 1580 590 0 1 {name=l41 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1580 650 0 1 {name=l42 sig_type=std_logic lab=SM}
+C {lab_pin.sym} 280 100 0 0 {name=l301 sig_type=std_logic lab=XG}
+C {ipin.sym} 3200 -60 0 0 {name=p6 lab=EN_H}
+C {ipin.sym} 3200 -20 0 0 {name=p7 lab=ENB_H}
+T {Power-down switches} 3200 -140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 80 0 0 {name=M31 W=4 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 3320 50 0 1 {name=l302 sig_type=std_logic lab=X}
+C {lab_pin.sym} 3280 80 0 0 {name=l303 sig_type=std_logic lab=EN_H}
+C {lab_pin.sym} 3320 110 0 1 {name=l304 sig_type=std_logic lab=XG}
+C {lab_pin.sym} 3320 80 0 1 {name=l305 sig_type=std_logic lab=VSS}
+T {M31: pass gate from X to the follower gates, NMOS half;
+with M32 about 2 kOhm, a pole near 400 MHz on XG} 3360 40 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 220 0 0 {name=M32 W=8 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 3320 190 0 1 {name=l306 sig_type=std_logic lab=XG}
+C {lab_pin.sym} 3280 220 0 0 {name=l307 sig_type=std_logic lab=ENB_H}
+C {lab_pin.sym} 3320 250 0 1 {name=l308 sig_type=std_logic lab=X}
+C {lab_pin.sym} 3320 220 0 1 {name=l309 sig_type=std_logic lab=VDD}
+T {M32: pass gate, PMOS half, carries X near VDD where M31 runs out} 3360 180 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 360 0 0 {name=M33 W=1 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 3320 330 0 1 {name=l310 sig_type=std_logic lab=XG}
+C {lab_pin.sym} 3280 360 0 0 {name=l311 sig_type=std_logic lab=ENB_H}
+C {lab_pin.sym} 3320 390 0 1 {name=l312 sig_type=std_logic lab=VSS}
+N 3320 360 3320 390 {lab=VSS}
+T {M33: holds the follower gates at VSS in power-down.
+X itself floats, because pulling it low would run stage 2 backwards from VDD through M11 and M12} 3360 320 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3800 80 0 0 {name=M34 W=1 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 3820 50 0 1 {name=l313 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3780 80 0 0 {name=l314 sig_type=std_logic lab=EN_H}
+C {lab_pin.sym} 3820 110 0 1 {name=l315 sig_type=std_logic lab=GP}
+N 3820 80 3820 50 {lab=VDD}
+T {M34: pulls GP to VDD in power-down, so M22 and M27 are off at any OUT} 3860 40 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3800 220 0 0 {name=M35 W=1 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 3820 190 0 1 {name=l316 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3780 220 0 0 {name=l317 sig_type=std_logic lab=EN_H}
+C {lab_pin.sym} 3820 250 0 1 {name=l318 sig_type=std_logic lab=SM}
+N 3820 220 3820 190 {lab=VDD}
+T {M35: pulls SM to VDD in power-down;
+otherwise CF lifts SM above VDD when GP rises, and M18's p-well conducts into the deep n-well} 3860 180 0 0 0.25 0.25 {layer=4}
+C {devices/capa.sym} 3800 380 0 0 {name=CW_XG value=20f m=1}
+C {lab_pin.sym} 3800 350 0 1 {name=l319 sig_type=std_logic lab=XG}
+C {lab_pin.sym} 3800 410 0 1 {name=l320 sig_type=std_logic lab=VSS}
+T {CW_XG: estimated wire load, the gate line to M18, M21 and M23} 3860 360 0 0 0.25 0.25 {layer=4}

@@ -14,14 +14,20 @@ B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 L 7 0 60 0 80 {}
 T {VSS} 0 44 0 0 0.2 0.2 {hcenter=true}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
-L 7 -100 -10 -80 -10 {}
-T {X} -75 -16 0 0 0.2 0.2 {}
-B 5 -102.5 -12.5 -97.5 -7.5 {name=X dir=in}
+L 7 -100 -30 -80 -30 {}
+T {X} -75 -36 0 0 0.2 0.2 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=X dir=in}
 L 7 80 -10 100 -10 {}
 T {OUT} 75 -16 0 1 0.2 0.2 {}
 B 5 97.5 -12.5 102.5 -7.5 {name=OUT dir=out}
+L 7 -100 -10 -80 -10 {}
+T {NB} -75 -16 0 0 0.2 0.2 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=NB dir=in}
 L 7 -100 10 -80 10 {}
-T {NB} -75 4 0 0 0.2 0.2 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=NB dir=in}
+T {EN_H} -75 4 0 0 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=EN_H dir=in}
+L 7 -100 30 -80 30 {}
+T {ENB_H} -75 24 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=ENB_H dir=in}
 T {@symname} -80 -80 0 0 0.25 0.25 {}
 T {@name} 80 -80 0 1 0.25 0.25 {}

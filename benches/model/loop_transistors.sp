@@ -8,7 +8,7 @@ slope-buffer model: transistor loop
 
 Vsignal SIG   0     dc {vdd/2}
 Rsource SIG   INP   50
-xdut    VDD   0     INP INN OUT   slope_buffer
+xdut    VDD   0     DVDD  DVDD  INP INN OUT   slope_buffer
 Vinject INN   OUT   dc 0 ac 1
 
 .control

@@ -9,7 +9,7 @@ slope-buffer model: transistors at each rail
 * IN about the mid-supply node of the fixture
 Vsignal SIG   MID   dc 0
 Rsource SIG   INP   50
-xdut    VDD   0     INP OUT OUT   slope_buffer
+xdut    VDD   0     DVDD  DVDD  INP OUT OUT   slope_buffer
 .csparam half = {vdd/2}
 
 .control
