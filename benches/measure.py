@@ -694,44 +694,44 @@ def measure_enable(args):
     return enable_figures(read_table(args.dir, "enable.dat", ENABLE_COLUMNS), args.band)
 
 
-def forced_current(time, vout, iout, level, stop, window, name):
+def forced_current(time, vforce, vout, iout, stop, window, name):
     """Mean current into OUT over the window that ends at stop, where OUT
-    must sit at its forced level."""
-    span, (forced, current) = segment(time, stop - window, stop, vout, iout)
+    must follow the forcing source."""
+    span, (level, forced, current) = segment(time, stop - window, stop, vforce, vout, iout)
     if np.max(np.abs(forced - level)) > LEAK_FORCE_BAND:
-        raise MeasureError(f"{name}: OUT is not held at {level:.4g} V "
+        raise MeasureError(f"{name}: OUT is not held at the forced level "
                            f"in the {window * 1e6:.4g} us before {stop * 1e6:.4g} us")
     return abs(time_mean(span, current))
 
 
 def power_down_figures(off, leak, window):
     """Supply current of both pins and the larger current into OUT forced
-    inside either rail, each averaged over the window at the end of its
-    stretch."""
+    near either rail, each averaged over the window at the end of its
+    level."""
     for table, name in ((off, "off.dat"), (leak, "leak.dat")):
         check_time(table["time"], name)
     span, (idd, idvdd) = last_window(off["time"], window, "off.dat",
                                      off["idd"], off["idvdd"])
     supply = time_mean(span, np.abs(idd)) + time_mean(span, np.abs(idvdd))
 
-    time, vout, vdd = leak["time"], leak["vout"], leak["vdd"][-1]
-    middle = 0.5 * vdd
-    rises = np.flatnonzero((vout[:-1] < middle) & (vout[1:] >= middle))
-    if len(rises) != 1:
-        raise MeasureError("leak.dat: OUT must step once from near VSS to near VDD")
-    held = np.flatnonzero(np.abs(vout[:rises[0] + 1] - 0.5) <= LEAK_FORCE_BAND)
-    if held.size == 0 or time[held[-1]] - time[0] < window \
-            or time[-1] - time[rises[0] + 1] < window:
+    time, vforce = leak["time"], leak["vforce"]
+    middle = 0.5 * (vforce.min() + vforce.max())
+    rises = np.flatnonzero((vforce[:-1] < middle) & (vforce[1:] >= middle))
+    if len(rises) != 1 or np.any(vforce[1:] < vforce[:-1]):
+        raise MeasureError("leak.dat: the forcing source must step once, upwards")
+    low = np.flatnonzero(vforce[:rises[0] + 1] == vforce[0])
+    stop = time[low[-1]]
+    if stop - time[0] < window or time[-1] - time[rises[0] + 1] < window:
         raise MeasureError(f"leak.dat: each forced level must last {window * 1e6:.4g} us")
-    low = forced_current(time, vout, leak["iout"], 0.5, time[held[-1]], window, "leak.dat")
-    high = forced_current(time, vout, leak["iout"], vdd - 0.5, time[-1], window, "leak.dat")
-    return [("shutdown_ua", supply * 1e6), ("leakage_ua", max(low, high) * 1e6)]
+    currents = [forced_current(time, vforce, leak["vout"], leak["iout"], end, window,
+                               "leak.dat") for end in (stop, time[-1])]
+    return [("shutdown_ua", supply * 1e6), ("leakage_ua", max(currents) * 1e6)]
 
 
 def measure_power_down(args):
     require_alive(args.dir)
     off = read_table(args.dir, "off.dat", ("time", "vdd", "idd", "idvdd"))
-    leak = read_table(args.dir, "leak.dat", ("time", "vdd", "vout", "iout"))
+    leak = read_table(args.dir, "leak.dat", ("time", "vforce", "vout", "iout"))
     return power_down_figures(off, leak, args.window)
 
 

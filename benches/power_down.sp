@@ -16,10 +16,11 @@ Vshift  INS   SIG   dc 0 pwl(0 0.3 20u 0.3 20.01u 0)
 Rsource INS   INP   50
 
 * OUT reaches the load and the forcing source through switches: the load
-* is removed and OUT forced 0.5 V inside VSS, then inside VDD, for the
-* leakage run alone
-.param  force = 0
-Vforce  FORCE 0     dc 0 pwl(0 0.5 80u 0.5 80.01u {vdd-0.5})
+* is removed and OUT forced inside VSS, then inside VDD, by inside, for
+* the leakage run alone
+.param  force  = 0
+.param  inside = 0.5
+Vforce  FORCE 0     dc 0 pwl(0 {inside} 80u {inside} 80.01u {vdd-inside})
 Vprobe  FORCE FP    dc 0
 Sforce  FP    OUTL  SELECT 0  switch
 Sload   OUTL  OUT   SELECT 0  switchback
@@ -56,8 +57,9 @@ alterparam force = 1
 reset
 tran 20n 160u
 let iout  = i(vprobe)
+let vforce = v(force)
 let vout  = v(outl)
-wrdata leak.dat vdd vout iout
+wrdata leak.dat vdd vforce vout iout
 .endc
 
 .end

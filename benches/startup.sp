@@ -13,7 +13,16 @@ Vshare  SHARE 0     dc 0.05 pwl(0 0.05 {tend} 0.05 {tend+10n} 0)
 Bsignal INS   0     V = V(VDD)*(0.5 + V(SHARE))
 Rsource INS   INP   50
 
-xdut    VDD   0     DVDD  DVDD  INP OUT OUT   slope_buffer
+* EN tied to DVDD; with toggle = 1 it is low from 20 % to 70 % of the ramp,
+* so the start-up must work after EN changes during the ramp
+.param  toggle = 0
+.param  tlow   = {ramp_us*0.2u}
+.param  thigh  = {ramp_us*0.7u}
+Ven     ENS   0     dc {dvdd} pwl(0 {dvdd} {tlow} {dvdd} {tlow+1n} {dvdd*(1-toggle)}
++                                  {thigh} {dvdd*(1-toggle)} {thigh+1n} {dvdd})
+Ren     ENS   EN    1k
+
+xdut    VDD   0     DVDD  EN    INP OUT OUT   slope_buffer
 
 .csparam tstop = {tend + 20u}
 

@@ -7,8 +7,9 @@ slope-buffer VDD-first bench
 .include fixture.spice
 
 * EN tied to DVDD; dvdd is set to zero after the liveness run, so that
-* both are held at zero while VDD ramps
-Ven     EN    0     dc {dvdd}
+* both are held at zero while VDD ramps, or EN is held at en_hold
+.param  en_hold = 0
+Ven     EN    0     dc {max(dvdd, en_hold)}
 
 * IN 0.3 V above mid-supply for 20 us after the ramp and at mid-supply for
 * 10 us more for the liveness run, then at 0.55 VDD, so that M22 sinking

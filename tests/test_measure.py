@@ -597,6 +597,241 @@ def test_short_broken_data_fails(bench, run, damage, message):
 
 
 # ------------------------------------------------------------------
+# Power-down
+# ------------------------------------------------------------------
+
+DVDD    = 1.8
+IDD_ON  = 0.5e-3       # VDD current of the running amplifier
+FALL    = 40e-6        # EN edges of the enable bench with off_us 10
+RISE    = 50e-6
+
+
+def damage(path, kind):
+    """Remove a data file, drop its last column or spoil one number."""
+    if kind == "missing file":
+        path.unlink()
+        return
+    lines = path.read_text().splitlines()
+    if kind == "missing column":
+        lines = [line.rsplit(None, 1)[0] for line in lines]
+    elif kind == "garbled line":
+        lines[3] = lines[3].replace("e", "#", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def logic_low(time, start, stop, edge=10e-9):
+    return np.interp(time, [start - edge / 2, start + edge / 2, stop - edge / 2, stop + edge / 2],
+                     [0, 1, 1, 0])
+
+
+def write_enable(folder, drop=1e-6, tau=2e-6, sign=1, on=IDD_ON, off=0.0, parked=0.25,
+                 end_error=0.0, glitch=0.0, lows=((FALL, RISE),)):
+    """IN at 0.55 VDD. The VDD current falls linearly from on to off over drop
+    after EN falls, and OUT, parked away from IN in power-down, comes back
+    with the time constant tau after EN rises."""
+    time = np.linspace(30e-6, 65e-6, 3501)
+    en = DVDD * (1 - sum(logic_low(time, start, stop) for start, stop in lows))
+    idd = np.interp(time, [FALL, FALL + drop, RISE, RISE + 0.5e-6], [on, off, off, on])
+    idd += glitch * np.interp(time, [FALL + 3e-6 - 20e-9, FALL + 3e-6, FALL + 3e-6 + 20e-9],
+                              [0, 1, 0])
+    error = parked * np.where(time < FALL, 0, np.where(time < RISE, 1,
+                                                       np.exp(-(time - RISE) / tau)))
+    vin = np.full(time.size, 0.55 * VDD)
+    write_table(folder, "enable.dat",
+                {"time": time, "vdd": np.full(time.size, VDD), "idd": idd, "en": en,
+                 "dvdd": np.full(time.size, DVDD), "vin": vin,
+                 "vout": vin - sign * (error + end_error)})
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("drop, tau", [(1e-6, 2e-6), (3e-6, 0.5e-6)])
+def test_enable_times(bench, run, drop, tau, sign):
+    write_enable(bench, drop, tau, sign)
+    code, figures, _ = run(bench, "enable")
+    assert code == 0
+    assert figures["shutdown_us"] == pytest.approx(0.98 * drop * 1e6, rel=1e-4)
+    assert figures["wake_up_us"] == pytest.approx(tau * math.log(25) * 1e6, rel=1e-3)
+
+
+def test_enable_wider_band(bench, run):
+    write_enable(bench)
+    code, figures, _ = run(bench, "enable", "--band", "0.05")
+    assert code == 0
+    assert figures["wake_up_us"] == pytest.approx(2 * math.log(5), rel=1e-3)
+
+
+def test_enable_shutdown_counts_last_crossing(bench, run):
+    # a 30 uA spike 3 us after EN falls comes back under 10 uA 13.3 ns later
+    write_enable(bench, glitch=30e-6)
+    code, figures, _ = run(bench, "enable")
+    assert code == 0
+    assert figures["shutdown_us"] == pytest.approx(3 + 0.02 * 2 / 3, abs=1e-4)
+
+
+@pytest.mark.parametrize("fault, message", [
+    ({"on": 5e-6}, "not running"),
+    ({"off": 20e-6}, "still"),
+    ({"parked": 0.0}, "stays within"),
+    ({"end_error": 0.02}, "ends"),
+])
+def test_enable_prints_no_figure(bench, run, fault, message):
+    write_enable(bench, **fault)
+    code, figures, err = run(bench, "enable")
+    assert code == 0 and not figures and message in err
+
+
+@pytest.mark.parametrize("lows", [((32e-6, 35e-6), (FALL, RISE)), ((0.0, 35e-6), (45e-6, 1.0))],
+                         ids=["two pulses", "rise first"])
+def test_enable_edge_count(bench, run, lows):
+    write_enable(bench, lows=lows)
+    code, figures, err = run(bench, "enable")
+    assert code == 2 and not figures and "one fall followed by one rise" in err
+
+
+LEAK_STEP = np.arange(1601)
+LEAK_LOW  = LEAK_STEP <= 800       # OUT forced at 0.5 V to 80 us
+
+
+FORCED = np.where(LEAK_LOW, 0.5, VDD - 0.5)
+
+
+def write_power_down(folder, idd=0.3e-6, idvdd=-0.1e-6, low=-30e-9, high=10e-9, vout=FORCED,
+                     vforce=FORCED):
+    """Pin currents settle at 40 us, and OUT draws 2 uA for the first 10 us of
+    each forced level, all of which the 10 us windows leave out."""
+    time = np.linspace(0, 60e-6, 601)
+    early = time < 40e-6
+    write_table(folder, "off.dat", {"time": time, "vdd": np.full(time.size, VDD),
+                                    "idd": np.where(early, 50e-6, idd),
+                                    "idvdd": np.where(early, 5e-6, idvdd)})
+
+    time = LEAK_STEP * 0.1e-6
+    settling = (LEAK_STEP < 100) | ((LEAK_STEP > 800) & (LEAK_STEP < 900))
+    write_table(folder, "leak.dat",
+                {"time": time, "vforce": vforce, "vout": vout,
+                 "iout": np.where(LEAK_LOW, low, high) + np.where(settling, 2e-6, 0.0)})
+
+
+@pytest.mark.parametrize("idd, idvdd", [(0.3e-6, -0.1e-6), (-0.1e-6, 0.3e-6)])
+@pytest.mark.parametrize("low, high", [(-30e-9, 10e-9), (10e-9, -30e-9)])
+def test_power_down_currents(bench, run, idd, idvdd, low, high):
+    write_power_down(bench, idd, idvdd, low, high)
+    code, figures, _ = run(bench, "power_down")
+    assert code == 0
+    assert figures["shutdown_ua"] == pytest.approx(0.4, rel=1e-6)
+    assert figures["leakage_ua"] == pytest.approx(0.03, rel=1e-6)
+
+
+@pytest.mark.parametrize("vforce, vout, message", [
+    (FORCED, np.where(LEAK_LOW, 0.5, VDD - 0.3), "not held"),
+    (FORCED, np.where(LEAK_LOW, 0.7, VDD - 0.5), "not held"),
+    (FORCED, np.where(LEAK_LOW, np.where(LEAK_STEP > 750, 0.6, 0.5), VDD - 0.5), "not held"),
+    (np.where(LEAK_LOW | (LEAK_STEP % 200 < 100), 0.5, VDD - 0.5), FORCED, "step once"),
+    (FORCED[::-1], FORCED[::-1], "step once"),
+    (np.where(LEAK_STEP <= 50, 0.5, VDD - 0.5), np.where(LEAK_STEP <= 50, 0.5, VDD - 0.5),
+     "must last"),
+], ids=["high level missed", "low level missed", "low level lost at end", "three steps",
+        "step down", "low level too short"])
+def test_power_down_out_not_forced(bench, run, vforce, vout, message):
+    write_power_down(bench, vout=vout, vforce=vforce)
+    code, figures, err = run(bench, "power_down")
+    assert code == 2 and not figures and message in err
+
+
+def test_power_down_window_longer_than_run(bench, run):
+    write_power_down(bench)
+    code, figures, err = run(bench, "power_down", "--window", "100e-6")
+    assert code == 2 and not figures and "window" in err
+
+
+def write_threshold(folder, fall=0.4, rise=0.6, dvdd=DVDD, top=1.0, bottom=0.0, stop=450e-6):
+    """EN from top down to bottom and back to DVDD, as shares of DVDD. The
+    VDD current crosses half of IDD_ON at share fall on the way down and at
+    rise on the way up, with a ramp 0.02 wide about each."""
+    time = np.arange(0, stop + 1e-9, 0.5e-6)
+    share = np.interp(time, [40e-6, 240e-6, 440e-6], [top, bottom, 1.0])
+    level = np.where(time <= 240e-6, fall, rise)
+    write_table(folder, "threshold.dat",
+                {"time": time, "idd": IDD_ON * np.clip((share - level) / 0.02 + 0.5, 0, 1),
+                 "en": share * dvdd, "dvdd": np.full(time.size, dvdd)})
+
+
+@pytest.mark.parametrize("fall, rise, dvdd", [(0.4, 0.6, 1.8), (0.55, 0.45, 3.3)])
+def test_threshold_shares(bench, run, fall, rise, dvdd):
+    write_threshold(bench, fall, rise, dvdd)
+    code, figures, _ = run(bench, "threshold")
+    assert code == 0
+    assert figures["fall_share"] == pytest.approx(fall, abs=1e-6)
+    assert figures["rise_share"] == pytest.approx(rise, abs=1e-6)
+
+
+@pytest.mark.parametrize("fall, rise, message", [(-1.0, -1.0, "switch off"),
+                                                 (0.4, 2.0, "switch on")])
+def test_threshold_no_switching(bench, run, fall, rise, message):
+    write_threshold(bench, fall, rise)
+    code, figures, err = run(bench, "threshold")
+    assert code == 0 and not figures and message in err
+
+
+@pytest.mark.parametrize("sweep", [{"top": 0.9}, {"bottom": 0.2}, {"stop": 240e-6}])
+def test_threshold_bad_sweep(bench, run, sweep):
+    write_threshold(bench, **sweep)
+    code, figures, err = run(bench, "threshold")
+    assert code == 2 and not figures and "threshold.dat: EN does not" in err
+
+
+def write_vdd_first(folder, idd=0.25e-6, ramp=20e-6, enh=0.0, enbh=0.0, gp=0.0, iout=0.0):
+    """VDD ramps over ramp, and the VDD current settles at 30 us. enbh and
+    gp are distances below VDD."""
+    time = np.linspace(0, 50e-6, 501)
+    vdd = VDD * np.minimum(time / ramp, 1)
+    flat = np.zeros(time.size)
+    write_table(folder, "vdd_first.dat",
+                {"time": time, "vdd": vdd, "idd": np.where(time < 30e-6, 40e-6, idd),
+                 "iout": flat + iout, "enh": flat + enh, "enbh": vdd - enbh, "gp": vdd - gp})
+
+
+@pytest.mark.parametrize("idd", [0.25e-6, -0.25e-6])
+def test_vdd_first_current(bench, run, idd):
+    write_vdd_first(bench, idd, enh=0.05, enbh=-0.05, gp=0.05, iout=-0.5e-6)
+    code, figures, _ = run(bench, "vdd_first")
+    assert code == 0
+    assert figures["vdd_first_ua"] == pytest.approx(0.25, rel=1e-6)
+
+
+@pytest.mark.parametrize("fault, message", [
+    ({"enh": 0.3}, "EN_H"), ({"enbh": 0.3}, "ENB_H"), ({"gp": -0.3}, "GP"),
+    ({"iout": 2e-6}, "OUT carries"), ({"iout": -2e-6}, "OUT carries"),
+])
+def test_vdd_first_not_powered_down(bench, run, fault, message):
+    write_vdd_first(bench, **fault)
+    code, figures, err = run(bench, "vdd_first")
+    assert code == 0 and not figures and message in err
+
+
+def test_vdd_first_still_ramping(bench, run):
+    write_vdd_first(bench, ramp=45e-6)
+    code, figures, err = run(bench, "vdd_first")
+    assert code == 2 and not figures and "ramping" in err
+
+
+POWER_DOWN_WRITERS = {"enable": write_enable, "power_down": write_power_down,
+                      "threshold": write_threshold, "vdd_first": write_vdd_first}
+
+
+@pytest.mark.parametrize("kind", ["missing file", "missing column", "garbled line"])
+@pytest.mark.parametrize("command, name", [
+    ("enable", "enable.dat"), ("power_down", "off.dat"), ("power_down", "leak.dat"),
+    ("threshold", "threshold.dat"), ("vdd_first", "vdd_first.dat"),
+])
+def test_power_down_broken_files(bench, run, command, name, kind):
+    POWER_DOWN_WRITERS[command](bench)
+    damage(bench / name, kind)
+    code, figures, err = run(bench, command)
+    assert code == 2 and not figures and name in err
+
+
+# ------------------------------------------------------------------
 # Liveness
 # ------------------------------------------------------------------
 

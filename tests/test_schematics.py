@@ -56,7 +56,7 @@ DEVICES = {
         ("ML2N", "nfet",         "EN_H ENB_L VSS VSS", 4,   0.5, 1),
         ("ML1P", "pfet",         "ENB_H EN_H VDD VDD", 1,   1,   1),
         ("ML2P", "pfet",         "EN_H ENB_H VDD VDD", 0.42, 2,  1),
-        ("MLD1", "nfet",         "EN_H VDD PD VSS",   0.42, 20,  1),
+        ("MLD1", "nfet",         "EN_H ENB_H PD VSS", 0.42, 20,  1),
         ("MLD2", "nfet",         "PD VDD VSS VSS",    0.42, 20,  1),
         ("MC1",  "pfet",         "VDD ENB_H VDD VDD", 4,    4,   1),
         ("MC2",  "nfet",         "VSS EN_H VSS VSS",  4,    4,   1),

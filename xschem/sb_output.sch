@@ -155,7 +155,8 @@ C {lab_pin.sym} 3280 80 0 0 {name=l303 sig_type=std_logic lab=EN_H}
 C {lab_pin.sym} 3320 110 0 1 {name=l304 sig_type=std_logic lab=XG}
 C {lab_pin.sym} 3320 80 0 1 {name=l305 sig_type=std_logic lab=VSS}
 T {M31: pass gate from X to the follower gates, NMOS half;
-with M32 about 2 kOhm, a pole near 400 MHz on XG} 3360 40 0 0 0.25 0.25 {layer=4}
+XG lags X by 0.24 to 0.32 degrees at 10 MHz over the
+three corners, a pole near 2 GHz} 3360 40 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 220 0 0 {name=M32 W=8 L=0.5 nf=1 mult=1}
 C {lab_pin.sym} 3320 190 0 1 {name=l306 sig_type=std_logic lab=XG}
 C {lab_pin.sym} 3280 220 0 0 {name=l307 sig_type=std_logic lab=ENB_H}
