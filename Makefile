@@ -14,7 +14,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
         crossings lee-latch optable plots distortion datasheet-runs datasheet-plots datasheet-table \
         clean
 
-BENCHES  := loop swing cmrr offset lee startup supply step track short model
+BENCHES  := loop swing cmrr offset lee startup supply step track short \
+            enable power_down threshold vdd_first model
 CONFIG   := signoff/slope_buffer.toml
 
 # ------------------------------------------------------------------------------
@@ -162,6 +163,8 @@ plots: deps
 	    --out doc/img/step_tt.png --title "1 V steps at tt, extracted core (step bench, signoff sim)"
 	$(PYTHON) tools/plots.py startup --data $(SIMS)/slope_buffer.sim.startup/spec/startup/tt_ramp_us_1/startup.dat \
 	    --out doc/img/startup_tt.png --title "Start-up, 1 us ramp at tt, extracted core (startup bench, signoff sim)"
+	$(PYTHON) tools/plots.py wake --data $(SIMS)/slope_buffer.sim.enable/spec/enable/tt_off_us_100/enable.dat \
+	    --out doc/img/wake_tt.png --title "Wake-up after 100 us off at tt, extracted core (enable bench, signoff sim)"
 
 # ------------------------------------------------------------------------------
 # Datasheet, outside CI

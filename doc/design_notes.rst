@@ -533,3 +533,81 @@ before). The figure is within the 2 dB of the model row and was left as it is.
 With the earlier conductance the model gave 65.32 dB against the transistors'
 65.28 dB. These figures come from ``signoff sim signoff/slope_buffer.toml
 model`` at ff_hot, on the repository with and without the bounded model.
+
+39. Second stage running backwards in power-down
+------------------------------------------------
+
+The first power-down pulled X itself to VSS. With NB at VSS the follower sinks
+are off, so FA and FB float up to about 4 V, and with X held low M12 conducts
+from its source side. Current then ran from VDD through the mirror diode M13,
+M11, the tail node and M12 into the X pull-down, 0.59 mA at tt, and X stopped
+at 2.15 V. sb_core has no port at FA, FB or the mirror, so the fix is in
+sb_output: the follower gates (M18, M21, M23) now sit on their own node XG,
+joined to X by the pass gate M31 and M32 while enabled and held at VSS by M33
+in power-down, and X floats. The operating point in power-down then draws
+0.2 nA at tt and 4 nA at ff_hot. The pass gate puts a pole near 2 GHz on XG
+(0.24 to 0.32 degrees of lag at 10 MHz over the three corners), and the loop
+bench at tt gave a gain margin of 11.45 dB and a phase margin of 87.4 degrees
+with it, against 11.65 dB and 88.1 degrees before.
+
+40. CF lifting SM above VDD at shut-down
+----------------------------------------
+
+When M34 pulls GP to VDD at shut-down, the 2 pF bypass CF carries the step to
+SM, which nothing drives once M18's gate is low. SM rose to 5.42 V at tt, and
+M18's p-well, which is on SM, conducted into the deep n-well on VDD. The VDD
+pin then took back 18 uA, falling to 12 uA over 100 us. M35 now pulls SM to
+VDD with GP, and the supply current in power-down settles within the
+shut-down time.
+
+41. Level shifter default lost on a fast VDD ramp
+-------------------------------------------------
+
+With DVDD and EN at zero and VDD ramped in 1 us, the first latch came up
+enabled at tt and ff_hot (EN_H at 4.8 V, GP at 2.3 V, 46 uA and 93 uA from
+VDD), although the weak pull-down on EN_H was meant to set it off. The gates
+of the PMOS switches on EN_H couple it to VDD during the ramp, far harder than
+a pull-down of a few uA holds it. The latch was made unequal (ML1P, which
+lifts ENB_H, is the stronger load), and two gate capacitors (MC1 from ENB_H to
+VDD, MC2 from EN_H to VSS) make the ramp itself push the latch the right way.
+The vdd_first bench then reads under 5 nA at every corner and at the level
+shifter crossings, on both ramps.
+
+42. EN_H pull-down drawing current while enabled
+------------------------------------------------
+
+The pull-down on EN_H first had its gates on VDD, two devices of L = 20 um in
+series. While enabled it drew 6.0 to 7.1 uA over the three corners and held
+EN_H 0.27 to 0.32 V below VDD, where the PMOS switches on EN_H begin to
+conduct. The upper device's gate is now on ENB_H, so the pull-down acts only
+while ENB_H is high, which is exactly the power-down state it must hold, and
+draws nothing while enabled.
+
+43. Trapezoidal ring in switched gate currents
+----------------------------------------------
+
+In the first shut-down runs the VDD current stayed near 10 uA for tens of
+microseconds, in either sign. A gate capacitor switched from 0 to 5 V alone in
+a deck showed 1.6 uA 20 us after the step and 0.4 uA after 70 us with the
+trapezoidal rule, and 5e-17 A with Gear integration; its operating point
+draws nothing. The ring is a property of the integration method, not of the
+circuit. The enable, power_down, threshold and vdd_first benches use Gear
+integration (``.options method=gear``).
+
+44. Bias that starts without its start-up device
+------------------------------------------------
+
+With the planted fault that ties MS1's gate to its source, the startup bench
+gave 2.08 us at tt and 0.51 us at ff_hot on the 1 us ramp, and 0 us on the
+1 ms ramp, because leakage and coupling through the new switches start the
+beta multiplier in the end. At ss_cold it gave 86.8 us and 59.4 us against
+the 50 us row, where it had printed no figure before. The fault is still
+caught there. The new planted fault, which holds the start-up off while
+enabled, shows the other side: the bias still starts from the supply ramp at
+tt, but never after a power-down, and the enable bench prints no wake-up.
+
+The figures of notes 39 to 43 come from ngspice runs of prototype netlists of
+sb_bias and sb_output, written outside the repository before the schematics
+were changed, with sb_core extracted; those of note 44 and the loop figures
+of note 39 from ``signoff sim`` on the schematics of commit 0b0f730 and its
+patched copies, before the change of note 42.

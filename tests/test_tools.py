@@ -201,6 +201,9 @@ def test_crossings_record_lists_misses(tmp_path):
     text = (tmp_path / "x.rst").read_text()
     assert "ff_hot_4v5: Open-loop DC gain, 58.5 dB (missed" in text
     assert crossings.corner_words(corners, "ff_hot_4v5") == "ff, 4.5 V, 85 C, R low, C low"
+    corners["ff_hot_4v5"]["params"] = {"dvdd": 1.98}
+    assert crossings.corner_words(corners, "ff_hot_4v5") == \
+        "ff, 4.5 V, 85 C, DVDD 1.98 V, R low, C low"
 
 
 @pytest.mark.parametrize("text", ["", "no table here\n",
@@ -284,3 +287,26 @@ def test_list_table_rows_in_order_and_widths():
     assert ":widths:" not in "\n".join(rst.list_table(["A"], [[1]]))
     assert rst.section("1. Runs") == ["1. Runs", "-------", ""]
 
+
+
+def wake_rows(rise=True):
+    time = np.linspace(0, 10e-6, 1001)
+    en = np.where((time > 2e-6) & ((time < 5e-6) | (not rise)), 0.0, 1.8)
+    return [[t, e, 0.4e-3 * (e > 0.9), 2.75, 2.75 - 0.25 * (e < 0.9)]
+            for t, e in zip(time, en)]
+
+
+def test_plot_wake(tmp_path):
+    data = tmp_path / "enable.dat"
+    write_table(data, ["time", "en", "idd", "vin", "vout"], wake_rows())
+    code = plots.main(["wake", "--data", str(data), "--out", str(tmp_path / "wake.png"),
+                       "--title", "wake"])
+    assert code == 0 and (tmp_path / "wake.png").stat().st_size > 0
+
+
+def test_plot_wake_without_rise_fails(tmp_path):
+    data = tmp_path / "enable.dat"
+    write_table(data, ["time", "en", "idd", "vin", "vout"], wake_rows(rise=False))
+    code = plots.main(["wake", "--data", str(data), "--out", str(tmp_path / "wake.png"),
+                       "--title", "wake"])
+    assert code == 2 and not (tmp_path / "wake.png").exists()

@@ -15,14 +15,15 @@ import tomllib
 from pathlib import Path
 
 import printed
-from project_copy import ROOT, fresh_log, run
+from project_copy import ROOT, committed_head, fresh_log, run
 from rst import list_table, section
 from spec_table import SpecTableError, read_spec_table
 
 CONFIG = "crossings/crossings.toml"
 LIMITS = "signoff/slope_buffer.limits.toml"
 
-BLOCK_BENCHES = ["loop", "startup", "supply", "swing", "step", "track", "short"]
+BLOCK_BENCHES = ["loop", "startup", "supply", "swing", "step", "track", "short",
+                 "enable", "power_down", "threshold", "vdd_first"]
 MISMATCH_BENCHES = ["offset", "lee", "supply"]
 MISMATCH_CORNERS = ["ss_cold", "ff_hot"]
 MISMATCH_SAMPLES = 50
@@ -68,6 +69,8 @@ def corner_words(corners, name):
     if corner is None:
         raise RecordError(f"corner {name} is in neither {CONFIG} nor {LIMITS}")
     words = [f"{corner['process']}", f"{corner['vdd']:g} V", f"{corner['temp']:g} C"]
+    if "dvdd" in corner.get("params", {}):
+        words.append(f"DVDD {corner['params']['dvdd']:g} V")
     if "res" in corner:
         words.append(f"R {corner['res']}, C {corner['cap']}")
     else:
@@ -144,7 +147,7 @@ def write_record(path, runs, corners, started, supply=()):
     text = ["..", "   " + "-" * 66, "   crossings.rst   block runs at the corner crossings",
             "   " + "-" * 66, ""]
     text += section("Corner crossings", "=")
-    text += [f"Written by tools/crossings.py (``make crossings``), started {started} UTC. "
+    text += [f"Written by tools/crossings.py (``make crossings``), started {started}. "
              f"Each block's shortest benches ({', '.join(BLOCK_BENCHES)}) ran once at "
              f"every crossing below, and the offset and lee rows ran on their "
              f"{MISMATCH_SAMPLES} seeds at {' and '.join(MISMATCH_CORNERS)}. "
@@ -200,7 +203,9 @@ def main(argv=None):
 
     work = Path(args.work)
     log = fresh_log(ROOT / work / "crossings.log")
-    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+    commit = committed_head()
+    started = (datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+               + f" UTC on commit {commit}")
 
     try:
         corners = load_corners()

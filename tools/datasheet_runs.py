@@ -10,7 +10,7 @@ import subprocess
 import sys
 import time
 
-from project_copy import ROOT, fresh_log, run
+from project_copy import ROOT, committed_head, fresh_log, run
 
 CONFIG  = "datasheet/datasheet.toml"
 WORK    = "build/datasheet"
@@ -46,10 +46,10 @@ def main(argv=None):
 
     work = ROOT / WORK
     log = fresh_log(work / "runs.log")
+    committed_head()
     manifest = {
         "commit":   git("rev-parse", "HEAD"),
-        "modified": [line[3:] for line in git("status", "--porcelain").splitlines()
-                     if not line[3:].startswith(("doc/", "build/"))],
+        "modified": [],
         "started":  datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M"),
         "config":   CONFIG,
         "runs":     [],

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from project_copy import ROOT, finish, fresh_log, run
+from project_copy import ROOT, committed_head, finish, fresh_log, run
 from rst import list_table
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -269,8 +269,6 @@ def write_record(path, results, corners, commands, started, misses, parameters, 
                  images):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
     harmonics_text = f"{HARMONICS.start} to {HARMONICS.stop - 1}"
     lines = [
         "Distortion record",
@@ -282,8 +280,7 @@ def write_record(path, results, corners, commands, started, misses, parameters, 
         "in unity gain from a 50 Ohm source into 1 kOhm || 20 pF returned to mid-supply, with a",
         f"sine about mid-supply. THD counts harmonics {harmonics_text} over the last {PERIODS} whole periods",
         f"of a transient sampled at {POINTS_PER_PERIOD} points a period, after at least",
-        f"{SETTLE * 1e6:g} us of start-up and settling. Run on {started:%Y-%m-%d} at commit {commit}"
-        + (" with uncommitted changes." if dirty else "."),
+        f"{SETTLE * 1e6:g} us of start-up and settling. Run on {started:%Y-%m-%d} at commit {commit}.",
         "",
         "The commands that gave the parameters:",
         "",
@@ -382,6 +379,7 @@ def main(argv=None):
         print(f"distortion: --folder {args.folder} lies outside the repository, "
               "whose relative path the recorded commands name", file=sys.stderr)
         return 2
+    committed_head()
     folder.mkdir(parents=True, exist_ok=True)
     log = fresh_log(folder / "distortion.log")
     misses, commands, sources, parameters, figures = [], [], {}, {}, {}

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# plots.py   loop, step and start-up plots for the README
+# plots.py   loop, step, start-up and wake-up plots
 # ------------------------------------------------------------------
 
 import argparse
@@ -135,10 +135,38 @@ def plot_startup(data, title):
     return plot_traces(data, [("vdd", "VDD"), ("vin", "IN"), ("vout", "OUT")], title)
 
 
+def plot_wake(data, title):
+    """EN, IN and OUT above the VDD current, from 1 us before the last rise
+    of EN to 2 us after it."""
+    time, en = data["time"], data["en"]
+    half = 0.5 * en.max()
+    rises = np.flatnonzero((en[:-1] < half) & (en[1:] >= half))
+    if rises.size == 0:
+        raise PlotError("EN never rises")
+    edge = time[rises[-1]]
+    keep = (time >= edge - 1e-6) & (time <= edge + 2e-6)
+    time_us = (time[keep] - edge) * 1e6
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=FIGURE_SIZE)
+    for name, label in (("en", "EN"), ("vin", "IN"), ("vout", "OUT")):
+        top.plot(time_us, data[name][keep], label=label, linewidth=1.2)
+    top.set_ylabel("Voltage (V)")
+    top.legend(loc="best")
+    bottom.plot(time_us, data["idd"][keep] * 1e3, color="tab:red", linewidth=1.2)
+    bottom.set_ylabel("VDD current (mA)")
+    bottom.set_xlabel("Time from EN rising (us)")
+    bottom.set_xlim(time_us[0], time_us[-1])
+    top.set_title(title)
+    for axis in (top, bottom):
+        axis.grid(True, linewidth=0.3)
+    return figure
+
+
 PLOTS = {
     "bode":    (["frequency", "lgmag", "lgph"], plot_bode),
     "step":    (["time", "vin", "vout"],        plot_step),
     "startup": (["time", "vdd", "vin", "vout"], plot_startup),
+    "wake":    (["time", "en", "idd", "vin", "vout"], plot_wake),
 }
 
 
@@ -161,7 +189,11 @@ def main(argv=None):
         print(f"plots: error: {error}", file=sys.stderr)
         return 2
 
-    figure = draw(data, options.title)
+    try:
+        figure = draw(data, options.title)
+    except PlotError as error:
+        print(f"plots: error: {error}", file=sys.stderr)
+        return 2
     figure.tight_layout()
     figure.savefig(options.out, dpi=DPI)
     plt.close(figure)

@@ -37,6 +37,21 @@ def finish(out, misses):
     return 0
 
 
+def committed_head():
+    """Short commit of HEAD, for a record to name. Stops the calling tool
+    when a tracked file differs from it, so that no record is made from a
+    tree that no commit holds."""
+    tool = Path(sys.argv[0]).stem
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                             cwd=ROOT, check=True, capture_output=True, text=True).stdout
+    if changed.strip():
+        names = ", ".join(line[3:] for line in changed.splitlines())
+        sys.exit(f"{tool}: uncommitted changes in {names}; commit them first, "
+                 f"so that the record names the tree it ran on")
+    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                          capture_output=True, text=True).stdout.strip()
+
+
 def make_copy(copy, log, targets, patch=None):
     """The tracked files in a fresh folder, with a patch applied, and the
     make targets built there. Stops the calling tool on any failure."""
