@@ -4,8 +4,9 @@
 # ------------------------------------------------------------------
 """Simulate the blocks at the corner that signoff gives, write the model
 parameters into the run folder, run the model and the transistors in the
-loop fixture and print the open-loop DC gain difference and the difference
-of OUT's limits with IN at each rail."""
+loop fixture and print the open-loop DC gain difference, the difference
+of OUT's limits with IN at each rail and the relative difference of the
+wake-up times after a power-down."""
 
 import argparse
 import math
@@ -28,7 +29,7 @@ MODEL_NAME = "slope_buffer_model"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, NoFigure  # noqa: E402
 
 # ------------------------------------------------------------------
 # Extraction settings
@@ -45,6 +46,18 @@ OUTPUT_FIT_SPAN = 0.4         # V of X - OUT about rest fitted to square law
 BOUND_FIT = (0.2, 0.5)        # of the short-circuit current, range fitted to square law
 BOUND_FIT_ERROR = 0.05        # largest relative miss of that fit
 RAIL_TOLERANCE = 1e-3         # V, IN at the start and end of a rail sweep
+# The model's enable state reaches WAKE_SHARE of its final value when NB
+# first does in the bias block. NB rests near a fifth of its final value
+# until the start-up releases it and then jumps; a third lies above that
+# rest, and gives a time constant that also covers the recovery of the
+# output stage, which the model leaves out.
+WAKE_SHARE = 0.33             # of NB's final value, reached by the model's enable state with NB
+WAKE_SETTLED = 0.01           # of NB's final value, its largest move over the last tenth
+ENABLE_WIDTH = 0.01           # V, width of the EN and DVDD thresholds in the model
+LOGIC_SUPPLY_MIN = 0.8        # V, DVDD below which the model stays off whatever EN is
+OFF_CONDUCTANCE = 1e-9        # S, OUT to vout0 in the model, which alone holds OUT in power-down
+OFF_WINDOW = 5e-6             # s before EN rises over which the power-down current is averaged
+WAKE_BAND = measure.MEASURES["enable"][2]   # V between OUT and IN that ends the wake-up
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue",
              "set ngbehavior=hsa")
 
@@ -333,11 +346,97 @@ def comp_parameters(comp):
 
 
 # ------------------------------------------------------------------
+# Enable and power-down
+# ------------------------------------------------------------------
+
+def switch_level(sweep, output, high, name):
+    """Input level where an output rises through half of high, once; the
+    sweep runs upwards and the output starts low."""
+    if sweep.size < 10 or np.any(np.diff(sweep) <= 0):
+        raise MeasureError(f"{name}: the sweep does not run upwards")
+    offset = output - 0.5 * high
+    if not offset[0] < 0:
+        raise MeasureError(f"{name}: the output does not start low")
+    rising = np.flatnonzero((offset[:-1] < 0) & (offset[1:] >= 0))
+    falling = np.flatnonzero((offset[:-1] >= 0) & (offset[1:] < 0))
+    if rising.size != 1 or falling.size != 0:
+        raise MeasureError(f"{name}: the output rises {rising.size} and falls "
+                           f"{falling.size} times, one rise is expected")
+    k = rising[0]
+    return measure.cross_at(sweep[k], sweep[k + 1], offset[k], offset[k + 1], 0.0)
+
+
+def wake_constant(wake, share):
+    """Time constant of a first-order state that reaches share of its
+    final value when NB first does, counted from EN rising through half
+    of DVDD."""
+    time, en, nb = wake["time"], wake["en"], wake["nb"]
+    measure.check_time(time, "bias_wake.dat")
+    if not 0 < share < 1:
+        raise MeasureError(f"wake share {share:g} must lie between 0 and 1")
+    offset = en - 0.5 * wake["dvdd"]
+    rising = np.flatnonzero((offset[:-1] <= 0) & (offset[1:] > 0))
+    if rising.size != 1:
+        raise MeasureError(f"bias_wake.dat: EN rises {rising.size} times, once is expected")
+    k = rising[0]
+    start = measure.cross_at(time[k], time[k + 1], offset[k], offset[k + 1], 0.0)
+
+    final = float(nb[-1])
+    tail = nb[time >= time[-1] - 0.1 * (time[-1] - time[0])]
+    if not final > 0 or np.ptp(tail) > WAKE_SETTLED * final:
+        raise MeasureError(f"bias_wake.dat: NB ends at {final:.4g} V and has not settled")
+    after = time > start
+    level = nb[after] - share * final
+    up = np.flatnonzero((level[:-1] < 0) & (level[1:] >= 0))
+    if level[0] >= 0 or up.size == 0:
+        raise MeasureError(f"bias_wake.dat: NB does not rise through {share:g} of "
+                           f"{final:.4g} V after EN rises")
+    j = up[0]
+    span = time[after]
+    reached = measure.cross_at(span[j], span[j + 1], level[j], level[j + 1], 0.0)
+    return (reached - start) / math.log(1 / (1 - share))
+
+
+def enable_parameters(off, en_sweep, wake, vdd, dvdd):
+    """EN threshold as a share of DVDD, where EN_H rises through half of
+    VDD in the bias block; the enable time constant from NB in the same
+    block; the VDD current of the closed-loop operating point in
+    power-down."""
+    share = switch_level(en_sweep["en"], en_sweep["enh"], vdd, "EN sweep") / dvdd
+    ioff = float(off["idd"][0])
+    if not 0 < share < 1:
+        raise MeasureError(f"EN sweep: EN_H switches at {share:g} of DVDD")
+    if not 0 <= ioff < 1e-6:
+        raise MeasureError(f"power-down: {ioff:g} A from VDD is no power-down current")
+    return {"enshare": share, "dvddmin": LOGIC_SUPPLY_MIN, "enwidth": ENABLE_WIDTH,
+            "tauen": wake_constant(wake, WAKE_SHARE), "ioff": ioff, "goff": OFF_CONDUCTANCE}
+
+
+def wake_error(transistors, model):
+    """|model - transistors| / transistors of the wake-up time."""
+    if not transistors > 0 or not model >= 0:
+        raise MeasureError(f"wake-up times {transistors:g} and {model:g} us: the "
+                           f"transistors' must be positive and the model's not negative")
+    return abs(model - transistors) / transistors
+
+
+def off_current(table, name):
+    """Mean VDD current over OFF_WINDOW before EN rises."""
+    fall, rise = measure.logic_edges(table["time"], table["en"], table["dvdd"], name)
+    if rise - fall < OFF_WINDOW:
+        raise MeasureError(f"{name}: EN is low for {(rise - fall) * 1e6:.4g} us, "
+                           f"shorter than the {OFF_WINDOW * 1e6:.4g} us window")
+    span, (idd,) = measure.segment(table["time"], rise - OFF_WINDOW, rise, table["idd"])
+    return measure.time_mean(span, idd)
+
+
+# ------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+             "SIGNOFF_DVDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MeasureError(f"not set: {', '.join(missing)}")
@@ -375,9 +474,11 @@ def write_parameters(folder, parameters, env):
     names = ("itail", "gm1", "g1dm", "g1cm", "v1", "c1", "af", "vf", "ff",
              "i2", "gm2", "fm", "gx", "vx0", "cx", "dxhigh", "dxlow", "vsoft", "glimit",
              "cc", "rz", "vs0", "iqo", "vovn", "vovp", "goo", "cout", "iq", "vout0",
-             "k21", "vt21", "k22", "vt22", "isc_source", "isc_sink")
+             "k21", "vt21", "k22", "vt22", "isc_source", "isc_sink",
+             "enshare", "dvddmin", "enwidth", "tauen", "ioff", "goff")
     lines = ["* model parameters from the block simulations of this run",
              f".param vdd = {float(env['SIGNOFF_VDD']):.6g}",
+             f".param dvdd = {float(env['SIGNOFF_DVDD']):.6g}",
              f".temp {float(env['SIGNOFF_TEMP']):.6g}",
              f".model {MODEL_NAME} slope_buffer"]
     lines += [f"+ {name:<10} = {parameters[name]:.8g}" for name in names]
@@ -404,15 +505,26 @@ def rails(folder, deck, vdd):
     return rail_outputs(folder, stem, vdd)
 
 
+def wake(folder, deck):
+    """Wake-up time in us and mean power-down VDD current in A of one deck,
+    timed as the enable bench times it."""
+    name = Path(deck).stem + ".dat"
+    simulate(folder, deck, ["wake.dat"])
+    (folder / "wake.dat").rename(folder / name)
+    table = measure.read_table(folder, name, measure.ENABLE_COLUMNS)
+    figures = dict(measure.enable_figures(table, WAKE_BAND))
+    return figures["wake_up_us"], off_current(table, name)
+
+
 def measure_model(args):
     """The model bench's figures; the Lee ratio is printed as soon as it is known."""
     env = environment()
     folder = Path(args.dir)
-    vdd = float(env["SIGNOFF_VDD"])
+    vdd, dvdd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_DVDD"])
     prepare(folder, env)
 
     # closed-loop operating point of the transistors, once they are alive
-    simulate(folder, "op.sp", ["live.dat", "op.dat"])
+    simulate(folder, "op.sp", ["live.dat", "op.dat", "off.dat"])
     measure.require_alive(folder)
     op = read(folder, "op.dat", ("n1a", "n1b", "x", "out", "idd"))
     op_n1 = float(op["n1a"][0] + op["n1b"][0]) / 2
@@ -426,6 +538,7 @@ def measure_model(args):
     simulate(folder, "output.sp", ["output_x.dat", "output_out.dat", "output_sweep.dat"])
     simulate(folder, "limits.sp", ["limits_low.dat", "limits_high.dat"])
     simulate(folder, "comp.sp", ["comp.dat"])
+    simulate(folder, "bias.sp", ["bias_wake.dat", "bias_en.dat"])
 
     core_op = read(folder, "core_op.dat", ("fa", "fb", "iha", "ihb", "ihx"))
     inp = read(folder, "core_inp.dat", ("frequency", "ira", "iia", "irb", "irx"))
@@ -441,6 +554,9 @@ def measure_model(args):
     limits_low = read(folder, "limits_low.dat", ("v-sweep", "vx", "iho"))
     limits_high = read(folder, "limits_high.dat", ("v-sweep", "vx", "iho"))
     comp = read(folder, "comp.dat", ("frequency", "ir", "ii"))
+    off = read(folder, "off.dat", ("idd",))
+    bias_wake = read(folder, "bias_wake.dat", ("time", "en", "dvdd", "nb"))
+    bias_en = read(folder, "bias_en.dat", ("en", "enh"))
 
     op_current = float(core_op["ihx"][0])
     parameters = {"v1": vdd - op_n1, "iq": rest_supply}
@@ -453,6 +569,7 @@ def measure_model(args):
     parameters.update(output_parameters(output_x, output_out, output_sweep, op_x, op_out,
                                         rest_supply))
     parameters.update(comp_parameters(comp))
+    parameters.update(enable_parameters(off, bias_en, bias_wake, vdd, dvdd))
     write_parameters(folder, parameters, env)
 
     # the Lee ratio is printed first, so that a latching load still shows it
@@ -474,6 +591,18 @@ def measure_model(args):
     figures += [("out_low_v", limits[0]), ("out_high_v", limits[1]),
                 ("model_out_low_v", model_limits[0]), ("model_out_high_v", model_limits[1]),
                 ("clip_error_mv", 1e3 * clip_error(limits, model_limits))]
+
+    # wake-up after a power-down, the same fixture around each; an amplifier
+    # that does not wake leaves the figures above standing
+    try:
+        wake_time, off_supply = wake(folder, "wake_transistors.sp")
+        model_wake_time, model_off_supply = wake(folder, "wake_model.sp")
+    except NoFigure as reason:
+        print(f"wake-up: {reason}", file=sys.stderr)
+        return figures
+    figures += [("wake_up_us", wake_time), ("model_wake_up_us", model_wake_time),
+                ("wake_error", wake_error(wake_time, model_wake_time)),
+                ("off_ua", 1e6 * off_supply), ("model_off_ua", 1e6 * model_off_supply)]
     return figures
 
 

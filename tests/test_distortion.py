@@ -113,3 +113,14 @@ def test_folder_outside_repository_fails(tmp_path, capsys):
     assert distortion.main(["--folder", str(tmp_path / "runs")]) == 2
     assert "outside the repository" in capsys.readouterr().err
     assert not (tmp_path / "runs").exists()
+
+
+def test_model_and_transistors_wired_alike():
+    nodes = {}
+    for kind in ("model", "transistors"):
+        for line in (distortion.DECKS / f"thd_{kind}.sp").read_text().splitlines():
+            fields = line.split()
+            if fields and fields[0].lower() in ("ndut", "xdut"):
+                nodes[kind] = fields[1:-1]
+    assert nodes["model"] == nodes["transistors"]
+    assert nodes["model"] == ["VDD", "0", "DVDD", "DVDD", "INP", "OUT", "OUT"]

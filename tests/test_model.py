@@ -306,6 +306,192 @@ def test_comp_series_rc_recovered():
 
 
 # ------------------------------------------------------------------
+# Enable and power-down
+# ------------------------------------------------------------------
+
+def en_sweep(threshold=0.837, dvdd=1.8, vdd=5.0):
+    """EN swept up, EN_H switching from VSS to VDD over 10 mV about the
+    threshold."""
+    en = np.round(np.arange(0, dvdd + 1e-9, 0.002), 6)
+    return {"en": en, "enh": vdd * np.clip((en - threshold) / 0.01 + 0.5, 0, 1)}
+
+
+def test_switch_level_known_answer():
+    sweep = en_sweep()
+    assert model.switch_level(sweep["en"], sweep["enh"], 5.0, "EN") == pytest.approx(
+        0.837, abs=1e-9)
+
+
+def test_switch_level_never_switching_fails():
+    sweep = en_sweep(threshold=2.5)
+    with pytest.raises(MeasureError, match="rises 0"):
+        model.switch_level(sweep["en"], sweep["enh"], 5.0, "EN")
+
+
+def test_switch_level_output_starting_high_fails():
+    sweep = en_sweep()
+    with pytest.raises(MeasureError, match="start low"):
+        model.switch_level(sweep["en"], 5.0 - sweep["enh"], 5.0, "EN")
+
+
+def test_switch_level_glitch_fails():
+    sweep = en_sweep()
+    enh = sweep["enh"].copy()
+    enh[600:605] = 0.0
+    with pytest.raises(MeasureError, match="rises 2 and falls 1"):
+        model.switch_level(sweep["en"], enh, 5.0, "EN")
+
+
+def test_switch_level_sweep_running_down_fails():
+    sweep = en_sweep()
+    with pytest.raises(MeasureError, match="upwards"):
+        model.switch_level(sweep["en"][::-1], sweep["enh"][::-1], 5.0, "EN")
+
+
+def nb_wake(tau=150e-9, final=1.2, edge=1e-6, rest=None, dvdd=1.8):
+    """EN stepped up at edge, NB first order after it with time constant
+    tau, or held at rest times its final value for 60 ns and then at its
+    final value."""
+    time = np.round(np.arange(0, 3e-6 + 1e-12, 0.5e-9), 15)
+    en = np.where(time > edge, dvdd, 0.0)
+    after = np.maximum(time - edge, 0)
+    if rest is None:
+        nb = final * (1 - np.exp(-after / tau))
+    else:
+        nb = np.where(time <= edge, 0.0, np.where(after < 60e-9, rest * final, final))
+    return {"time": time, "en": en, "dvdd": np.full(time.size, dvdd), "nb": nb}
+
+
+def test_wake_constant_of_a_first_order_nb():
+    for share in (0.33, 0.5, 0.9):
+        assert model.wake_constant(nb_wake(tau=150e-9), share) == pytest.approx(
+            150e-9, rel=0.01)
+
+
+def test_wake_constant_from_the_first_crossing_after_a_rest():
+    # NB rests at a fifth of its final value and jumps at 60 ns: a state
+    # that reaches a third at 60 ns has a time constant of 60 ns / ln 1.5
+    found = model.wake_constant(nb_wake(rest=0.2), 1 / 3)
+    assert found == pytest.approx(60e-9 / math.log(1.5), rel=0.02)
+
+
+def test_wake_constant_with_en_falling_fails():
+    wake = nb_wake()
+    wake["en"] = 1.8 - wake["en"]
+    with pytest.raises(MeasureError, match="EN rises 0"):
+        model.wake_constant(wake, 0.33)
+
+
+def test_wake_constant_nb_still_moving_fails():
+    with pytest.raises(MeasureError, match="not settled"):
+        model.wake_constant(nb_wake(tau=2e-6), 0.33)
+
+
+def test_wake_constant_nb_resting_above_the_share_fails():
+    with pytest.raises(MeasureError, match="does not rise through"):
+        model.wake_constant(nb_wake(rest=0.5), 0.33)
+
+
+def test_enable_parameters_known_answer():
+    found = model.enable_parameters({"idd": np.array([2.4e-10])}, en_sweep(),
+                                    nb_wake(tau=150e-9), vdd=5.0, dvdd=1.8)
+    assert found["enshare"] == pytest.approx(0.837 / 1.8, abs=1e-9)
+    assert found["tauen"] == pytest.approx(150e-9, rel=0.01)
+    assert found["ioff"] == pytest.approx(2.4e-10, rel=1e-9)
+    assert found["enwidth"] == model.ENABLE_WIDTH
+    assert found["dvddmin"] == model.LOGIC_SUPPLY_MIN
+    assert found["goff"] == model.OFF_CONDUCTANCE
+
+
+def test_enable_parameters_negative_off_current_fails():
+    with pytest.raises(MeasureError, match="power-down"):
+        model.enable_parameters({"idd": np.array([-1e-9])}, en_sweep(), nb_wake(),
+                                vdd=5.0, dvdd=1.8)
+
+
+def test_enable_parameters_running_amplifier_fails():
+    with pytest.raises(MeasureError, match="power-down"):
+        model.enable_parameters({"idd": np.array([0.6e-3])}, en_sweep(), nb_wake(),
+                                vdd=5.0, dvdd=1.8)
+
+
+def test_wake_error_known_answer():
+    assert model.wake_error(0.2186, 0.2290) == pytest.approx(0.0104 / 0.2186, rel=1e-9)
+
+
+def test_wake_error_is_relative_to_the_transistors_in_either_order():
+    assert model.wake_error(0.20, 0.25) == pytest.approx(0.25, rel=1e-9)
+    assert model.wake_error(0.25, 0.20) == pytest.approx(0.20, rel=1e-9)
+
+
+def test_wake_error_without_transistor_time_fails():
+    for transistors in (0.0, -0.2, float("nan")):
+        with pytest.raises(MeasureError, match="wake-up times"):
+            model.wake_error(transistors, 0.2)
+    with pytest.raises(MeasureError, match="wake-up times"):
+        model.wake_error(0.2, float("nan"))
+
+
+def wake_table(off=20e-6, idd_off=2e-9):
+    """EN high, low at 10 us for off, high again; the VDD current 0.6 mA
+    while on and idd_off while off, each edge of it 10 ns after EN's."""
+    time = np.round(np.arange(0, 10e-6 + off + 5e-6 + 1e-12, 5e-9), 15)
+    low = (time > 10e-6) & (time < 10e-6 + off)
+    off_time = (time > 10.01e-6) & (time < 10.01e-6 + off)
+    return {"time": time, "en": np.where(low, 0.0, 1.8), "dvdd": np.full(time.size, 1.8),
+            "idd": np.where(off_time, idd_off, 0.6e-3)}
+
+
+def test_off_current_known_answer():
+    assert model.off_current(wake_table(), "wake.dat") == pytest.approx(2e-9, rel=1e-6)
+
+
+def test_off_current_window_longer_than_the_power_down_fails():
+    with pytest.raises(MeasureError, match="shorter than"):
+        model.off_current(wake_table(off=2e-6), "wake.dat")
+
+
+def test_off_current_without_a_power_down_fails():
+    table = wake_table()
+    table["en"] = np.full(table["time"].size, 1.8)
+    with pytest.raises(MeasureError, match="falls 0"):
+        model.off_current(table, "wake.dat")
+
+
+# ------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------
+
+def model_instances(folder):
+    """Node lists of the Verilog-A model in the decks of a folder."""
+    found = []
+    for deck in sorted(folder.glob("*.sp")):
+        for line in deck.read_text().splitlines():
+            fields = line.split()
+            if fields and fields[-1] == model.MODEL_NAME:
+                found.append((deck.name, fields[1:-1]))
+    return found
+
+
+def test_model_ports_follow_the_top_level():
+    top = next(line.split()[2:] for line in
+               (ROOT / "spice" / "slope_buffer.spice").read_text().splitlines()
+               if line.startswith(".subckt slope_buffer "))
+    text = (ROOT / "veriloga" / "slope_buffer.va").read_text()
+    ports = text.split("module slope_buffer(", 1)[1].split(")", 1)[0]
+    assert [port.strip() for port in ports.split(",")] == top
+
+
+def test_model_decks_give_every_port():
+    instances = model_instances(ROOT / "benches" / "model")
+    names = {name for name, _ in instances}
+    assert {"loop_model.sp", "rails_model.sp", "wake_model.sp"} <= names
+    for name, nodes in instances:
+        assert len(nodes) == 7, name
+        assert nodes[2] == "DVDD" and nodes[3] in ("DVDD", "EN"), name
+
+
+# ------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------
 
@@ -330,11 +516,13 @@ def test_parameter_card_lists_every_parameter(tmp_path):
     names = ("itail", "gm1", "g1dm", "g1cm", "v1", "c1", "af", "vf", "ff", "i2", "gm2", "fm",
              "gx", "vx0", "cx", "dxhigh", "dxlow", "vsoft", "glimit", "cc", "rz", "vs0", "iqo",
              "vovn", "vovp", "goo", "cout", "iq", "vout0", "k21", "vt21", "k22", "vt22",
-             "isc_source", "isc_sink")
+             "isc_source", "isc_sink", "enshare", "dvddmin", "enwidth", "tauen", "ioff", "goff")
     parameters = {name: 1.0 + index for index, name in enumerate(names)}
-    model.write_parameters(tmp_path, parameters, {"SIGNOFF_VDD": "4.5", "SIGNOFF_TEMP": "-40"})
+    model.write_parameters(tmp_path, parameters,
+                           {"SIGNOFF_VDD": "4.5", "SIGNOFF_TEMP": "-40", "SIGNOFF_DVDD": "1.62"})
     text = (tmp_path / "parameters.inc").read_text()
     assert ".param vdd = 4.5" in text and ".temp -40" in text
+    assert ".param dvdd = 1.62" in text
     assert f".model {model.MODEL_NAME} slope_buffer" in text
     for name in names:
         assert f"+ {name:<10} = " in text
@@ -343,4 +531,13 @@ def test_parameter_card_lists_every_parameter(tmp_path):
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(MeasureError, match="SIGNOFF_HEADER"):
+        model.environment()
+
+
+def test_missing_logic_supply_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                 "SIGNOFF_TEMP"):
+        monkeypatch.setenv(name, "1")
+    monkeypatch.delenv("SIGNOFF_DVDD", raising=False)
+    with pytest.raises(MeasureError, match="not set: SIGNOFF_DVDD$"):
         model.environment()

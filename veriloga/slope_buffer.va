@@ -8,10 +8,20 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module slope_buffer(VDD, VSS, INP, INN, OUT);
-    inout VDD, VSS, INP, INN, OUT;
-    electrical VDD, VSS, INP, INN, OUT;
-    electrical n1a, n1b, fa, fb, m, x, c;
+module slope_buffer(VDD, VSS, DVDD, EN, INP, INN, OUT);
+    inout VDD, VSS, DVDD, EN, INP, INN, OUT;
+    electrical VDD, VSS, DVDD, EN, INP, INN, OUT;
+    electrical n1a, n1b, fa, fb, m, x, c, s;
+
+    // ------------------------------------------------------------------
+    // Enable and power-down
+    // ------------------------------------------------------------------
+    parameter real enshare = 0.46   from (0:1);      // EN threshold, share of DVDD
+    parameter real dvddmin = 0.8    from (0:inf);    // DVDD below which the amplifier stays off
+    parameter real enwidth = 0.01   from (0:inf);    // width of both thresholds
+    parameter real tauen   = 50e-9  from (0:inf);    // time constant of the enable state
+    parameter real ioff    = 1e-9   from [0:inf);    // supply current in power-down
+    parameter real goff    = 1e-9   from [0:inf);    // OUT to vout0, on or off
 
     // ------------------------------------------------------------------
     // Input pair and Lee load
@@ -72,8 +82,9 @@ module slope_buffer(VDD, VSS, INP, INN, OUT);
     parameter real isc_source = 5e-3 from (0:inf);   // current limit, OUT shorted to VSS
     parameter real isc_sink   = 5e-3 from (0:inf);   // current limit, OUT shorted to VDD
 
+    real target, state;
     real vid, ipair, va, vb, vcm;
-    real vd2, istage, xhigh, xlow;
+    real vd2, istage, xrest, xhigh, xlow;
     real u, znmax, zpmax, zn, zp, isource, isink;
 
     // softplus: z above zero, an exponential tail below, knee width wide
@@ -91,18 +102,27 @@ module slope_buffer(VDD, VSS, INP, INN, OUT);
     endfunction
 
     analog begin
+        // enable: on with EN above a share of DVDD and DVDD itself present;
+        // the state follows with the time constant tauen, unit conductance
+        // on node s, and every current of the amplifier scales with it
+        target = 0.5 * (1 + tanh((V(EN, VSS) - enshare * V(DVDD, VSS)) / enwidth))
+               * 0.5 * (1 + tanh((V(DVDD, VSS) - dvddmin) / enwidth));
+        I(s, VSS) <+ V(s, VSS) - target;
+        I(s, VSS) <+ tauen * ddt(V(s, VSS));
+        state = V(s, VSS);
+
         // pair: tanh of the differential input, slope gm1 at balance
         vid   = V(INP, INN);
-        ipair = 0.5 * itail * tanh(gm1 * vid / itail);
-        I(n1a, VSS) <+ 0.5 * itail + ipair;
-        I(n1b, VSS) <+ 0.5 * itail - ipair;
+        ipair = 0.5 * state * itail * tanh(gm1 * vid / itail);
+        I(n1a, VSS) <+ 0.5 * state * itail + ipair;
+        I(n1b, VSS) <+ 0.5 * state * itail - ipair;
 
         // Lee load: g1dm for the difference, g1cm for the sum
         va  = V(VDD, n1a);
         vb  = V(VDD, n1b);
         vcm = 0.5 * (va + vb);
-        I(VDD, n1a) <+ 0.5 * itail + 0.5 * g1dm * (va - vb) + g1cm * (vcm - v1);
-        I(VDD, n1b) <+ 0.5 * itail - 0.5 * g1dm * (va - vb) + g1cm * (vcm - v1);
+        I(VDD, n1a) <+ 0.5 * state * itail + 0.5 * g1dm * (va - vb) + g1cm * (vcm - v1);
+        I(VDD, n1b) <+ 0.5 * state * itail - 0.5 * g1dm * (va - vb) + g1cm * (vcm - v1);
         I(VDD, n1a) <+ c1 * ddt(va);
         I(VDD, n1b) <+ c1 * ddt(vb);
 
@@ -115,11 +135,15 @@ module slope_buffer(VDD, VSS, INP, INN, OUT);
         // second stage: the FA side pulls X down; half the current comes
         // through the mirror, whose pole node m holds 100 kV per ampere
         vd2    = V(fa, fb);
-        istage = i2 * tanh(gm2 * vd2 / i2);
+        istage = state * i2 * tanh(gm2 * vd2 / i2);
         I(m, VSS) <+ V(m, VSS) - 1e5 * istage;
         I(m, VSS) <+ ddt(V(m, VSS)) / (`M_TWO_PI * fm);
         I(x, VSS) <+ 0.5 * istage + 0.5e-5 * V(m, VSS);
-        I(x, VSS) <+ gx * (V(x, VSS) - vx0) + cx * ddt(V(x, VSS));
+
+        // X node: gx to vx0 while on; in power-down X rests where the
+        // output would be balanced with OUT at vout0
+        xrest = state * vx0 + (1 - state) * (vout0 + vs0);
+        I(x, VSS) <+ gx * (V(x, VSS) - xrest) + cx * ddt(V(x, VSS));
 
         // X limits: mirror near VDD, pair near VSS; each knee is placed so
         // that the clamp carries the whole of i2 at the limit
@@ -140,17 +164,20 @@ module slope_buffer(VDD, VSS, INP, INN, OUT);
         zpmax   = sqrt(k22 / iqo) * (V(OUT, VSS) - vt22);
         zn      = knee(znmax - knee(znmax - 1 - u / vovn, 0.02), 0.02);
         zp      = knee(zpmax - knee(zpmax - 1 + u / vovp, 0.02), 0.02);
-        isource = limited(iqo * zn * zn, isc_source);
-        isink   = limited(iqo * zp * zp, isc_sink);
+        isource = state * limited(iqo * zn * zn, isc_source);
+        isink   = state * limited(iqo * zp * zp, isc_sink);
 
         I(VDD, OUT) <+ isource;
         I(OUT, VSS) <+ isink;
 
         // goo comes from the followers while both conduct, so it fades as
-        // either turns off; the bound then holds the whole current
-        I(OUT, VSS) <+ goo * zn * zp * (V(OUT, VSS) - vout0) + cout * ddt(V(OUT, VSS));
+        // either turns off; the bound then holds the whole current. goff
+        // alone is left in power-down
+        I(OUT, VSS) <+ (state * goo * zn * zp + goff) * (V(OUT, VSS) - vout0)
+                       + cout * ddt(V(OUT, VSS));
 
-        // rest of the supply current, so that the total at rest is iq
-        I(VDD, VSS) <+ iq - iqo - itail;
+        // rest of the supply current, so that the total at rest is iq and
+        // ioff in power-down
+        I(VDD, VSS) <+ state * (iq - iqo - itail) + (1 - state) * ioff;
     end
 endmodule

@@ -9,7 +9,7 @@ slope-buffer distortion: model
 
 Vsignal SIG   0     dc {vdd/2} sin({vdd/2} {amp} {freq})
 Rsource SIG   INP   50
-Ndut    VDD   0     INP OUT OUT   slope_buffer_model
+Ndut    VDD   0     DVDD  DVDD  INP OUT OUT   slope_buffer_model
 
 * tight tolerances, for harmonics far below the fundamental
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14

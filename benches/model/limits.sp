@@ -7,9 +7,10 @@ slope-buffer model: output limits
 .include op.inc
 
 Vdd     VDD   0     dc {vdd}
-xbias   VDD   0     NB  PB                    sb_bias
+Vdvdd   DVDD  0     dc {dvdd}
+xbias   VDD   0     DVDD DVDD NB PB EN_H ENB_H sb_bias
 xcore   VDD   0     INP OUT NB N1A X          sb_core
-xout    VDD   0     X   OUT NB                sb_output
+xout    VDD   0     X   OUT NB EN_H ENB_H     sb_output
 
 * IN at VSS, then at VDD. INN is OUT, which is swept rail to rail with no load.
 Vinp    INP   0     dc 0

@@ -8,7 +8,7 @@ slope-buffer model: model loop
 
 Vsignal SIG   0     dc {vdd/2}
 Rsource SIG   INP   50
-Ndut    VDD   0     INP INN OUT   slope_buffer_model
+Ndut    VDD   0     DVDD  DVDD  INP INN OUT   slope_buffer_model
 Vinject INN   OUT   dc 0 ac 1
 
 .control

@@ -1,6 +1,6 @@
 slope-buffer model: closed-loop operating point
 * ------------------------------------------------------------------
-* op.sp   transistor operating point in unity gain at mid-supply
+* op.sp   transistor operating points in unity gain at mid-supply, on and off
 * ------------------------------------------------------------------
 
 .include setup.inc
@@ -11,7 +11,9 @@ Vsignal SIG   0     dc {vdd/2}
 Vshift  INS   SIG   dc 0 pwl(0 0.3 20u 0.3 20.01u 0)
 Rsource INS   INP   50
 
-xdut    VDD   0     DVDD  DVDD  INP OUT OUT   slope_buffer
+* EN at DVDD, then low for the power-down operating point
+Ven     EN    0     dc {dvdd}
+xdut    VDD   0     DVDD  EN    INP OUT OUT   slope_buffer
 
 .control
 set wr_singlescale
@@ -33,6 +35,12 @@ let x   = v(xdut.x)
 let out = v(out)
 let idd = -i(vdd)
 wrdata op.dat n1a n1b x out idd
+
+* power-down operating point at mid-supply
+alter ven dc = 0
+op
+let idd = -i(vdd)
+wrdata off.dat idd
 .endc
 
 .end

@@ -7,8 +7,9 @@ slope-buffer model: output block
 .include op.inc
 
 Vdd     VDD   0     dc {vdd}
-xbias   VDD   0     NB  PB                    sb_bias
-xout    VDD   0     X   OUT NB                sb_output
+Vdvdd   DVDD  0     dc {dvdd}
+xbias   VDD   0     DVDD DVDD NB PB EN_H ENB_H sb_bias
+xout    VDD   0     X   OUT NB EN_H ENB_H     sb_output
 
 * X driven about its operating point, OUT held at its own
 Vx      XH    0     dc {op_x}

@@ -9,7 +9,7 @@ slope-buffer model: model at each rail
 * IN about the mid-supply node of the fixture
 Vsignal SIG   MID   dc 0
 Rsource SIG   INP   50
-Ndut    VDD   0     INP OUT OUT   slope_buffer_model
+Ndut    VDD   0     DVDD  DVDD  INP OUT OUT   slope_buffer_model
 .csparam half = {vdd/2}
 
 .control
