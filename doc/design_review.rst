@@ -19,8 +19,13 @@ device ratings of the kit against the operating points for the datasheet.
 T7 to T13 come from a review of the signed-off amplifier (commit d667317,
 sb_core extracted, the other cells from their schematics), which looked at
 what the sign-off does not: shorts at the output, the model beside the
-transistors, and the stability over the output range. Figures are from the
-schematic netlists unless a row says otherwise.
+transistors, and the stability over the output range. P1 to P7 come from a
+review of the plan for the power-down mode and the output current limit
+before they were built, and E1 to E6 from a review of the power-down mode as
+built, which worked mode changes through the circuit by reading and by short
+runs of the enable, startup, power_down and vdd_first benches with their
+parameters moved (``signoff sim ... --at``). Figures are from the schematic
+netlists with sb_core extracted unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -279,11 +284,127 @@ schematic netlists unless a row says otherwise.
        datasheet gives least, mean and greatest from those runs. The
        open item for the supply current at ff_hot stays with its figure.
      - ``make crossings`` (crossings record, section 2).
+   * - P1
+     - Power-down pulls NB to VSS, which turns the start-up pull-up string
+       (gates on NB) fully on, 1.5 to 1.8 uA, and SU then drives MS1
+       against the PB pull-up, so both 1 uA rows fail at every corner.
+     - serious
+     - MD4 cuts the string at its top and MD5 holds SU low, both on ENB_H.
+       The PB pull-up MD2 is weak (W 0.42 um, L 4 um), so that MS1 wins on
+       enable while EN_H is still low.
+     - shutdown_current and wake_up rows at every corner, wake_up after 1 us
+       and 100 us off (``signoff run``); the planted fault that holds the
+       start-up off while enabled must fail wake_up (``[[fault]]``).
+   * - P2
+     - VDD up with DVDD and EN at zero: both latch outputs follow VDD, a
+       pull-up on ENB_H leaves EN_H high and GP floating, and M22 sinks
+       about 1.2 mA from the load while the VDD current reads nothing.
+     - serious
+     - A weak pull-down on EN_H (MLD1 and MLD2) is the default. On a 1 us
+       ramp it was not enough (design notes, section 41), so the latch is
+       unequal and two gate capacitors push it the right way.
+     - vdd_first row on 1 us and 1 ms ramps at every corner, which prints no
+       figure unless EN_H, ENB_H and GP are within 0.1 V of their off rails
+       and OUT carries under 1 uA (``signoff run``); the level-shifter
+       crossings (``make crossings``).
+   * - P4
+     - A short-circuit peak counts the load resistor, the 20 pF discharge
+       and the clamp's own delay, so any limit fails a peak reading.
+     - serious
+     - The figure is the VDD or VSS pin current less the quiescent current,
+       averaged over the last 10 us of a 20 us short.
+     - short_circuit row (``signoff run``); short measurement tests in
+       ``tests/test_measure.py``.
+   * - P5
+     - A wake-up bench with IN at mid-supply reads 0 us for an amplifier
+       that never wakes, because the load holds OUT at mid-supply.
+     - minor
+     - The enable bench holds IN at 0.55 VDD, prints no wake-up unless OUT
+       left the 10 mV band in power-down, and none when OUT ends outside it.
+     - wake_up row (``signoff run``); the planted start-up fault gives no
+       wake-up figure; enable measurement tests in ``tests/test_measure.py``.
+   * - P6
+     - The level shifter's hardest pairings (VDD 5.5 V with DVDD 1.62 V at
+       ss, -40 C, and VDD 4.5 V with DVDD 1.98 V at ff, 85 C) lie at no
+       sign-off corner.
+     - minor
+     - Both are crossings of crossings/crossings.toml (ss_cold_5v5 and
+       ff_hot_4v5 carry those DVDD levels), and the enable, power_down,
+       threshold and vdd_first benches run at every crossing.
+     - ``make crossings`` (Corner crossings record).
+   * - P7
+     - The sense copies carry their share of the rest current, the output
+       leakage figure would read the load with it in place, and on enable
+       ENB_H falls before EN_H rises, so MS1 meets the PB pull-up.
+     - minor
+     - The limit is judged by the rows it must not move. The power_down
+       bench removes the load by a switch before it forces OUT. MD2 is
+       weak against MS1.
+     - quiescent, swing, function and loop rows (``signoff run``);
+       output_off_leakage and wake_up rows.
+   * - E1
+     - EN low during the supply ramp, from 20 % to 70 % of it, then high.
+     - minor, found sound
+     - None needed. The start-up times were 0.094, 0.026 and 0.074 us on
+       the 1 us ramp and 0 us on the 1 ms ramp at tt, ss_cold and ff_hot.
+     - ``signoff sim signoff/slope_buffer.toml startup --corner CORNER --at
+       toggle=1`` on commit 7412eb1.
+   * - E2
+     - A 100 ns EN pulse low.
+     - minor, found sound
+     - None needed. The VDD current fell under 10 uA in 0.063, 0.065 and
+       0.060 us, and OUT was back within 10 mV of IN 0.175, 0.203 and
+       0.173 us after EN rose, at tt, ss_cold and ff_hot.
+     - ``signoff sim signoff/slope_buffer.toml enable --corner CORNER --at
+       off_us=0.1`` on commit 7412eb1.
+   * - E3
+     - EN held high at 1.98 V while DVDD is absent and VDD ramps.
+     - minor, found sound
+     - None needed. Both inverters on DVDD are unpowered, so both latch
+       inputs are off and the default holds the power-down. The VDD
+       current after the ramp was 0.0013 uA at tt with EN_H, ENB_H and GP
+       at their off rails.
+     - ``signoff sim signoff/slope_buffer.toml vdd_first --corner CORNER
+       --at en_hold=1.98`` on commit 7412eb1.
+   * - E4
+     - DVDD above VDD, during every supply ramp of the benches (DVDD is up
+       first) and with VDD held at zero.
+     - minor, found sound
+     - None needed. No junction joins the two domains: MI1P and MI2P sit in
+       an n-well on DVDD, and their outputs reach only gates in the VDD
+       domain. With VDD at zero and DVDD and EN at their corner level, the
+       DVDD current was 6 pA, 3 pA and 0.16 nA at tt, ss_cold and ff_hot.
+     - Every bench's supply start; the static case from a prototype deck
+       of the amplifier netlists of commit 7412eb1 with VDD at zero, run
+       outside the benches and not kept.
+   * - E5
+     - OUT shorted to either rail while disabled.
+     - minor, found sound
+     - None needed. With XG at VSS and GP at VDD, M21, M23, M22 and M27 see
+       no gate drive at any OUT level inside the rails. OUT forced at VSS
+       and then at VDD drew 0.00017, 0.000015 and 0.012 uA at tt, ss_cold
+       and ff_hot.
+     - ``signoff sim signoff/slope_buffer.toml power_down --corner CORNER
+       --at inside=0`` on commit 7412eb1.
+   * - E6
+     - The power-down switches and the level shifter's latch hold the whole
+       supply from gate to source in one of the two states (MD1, MD5 and
+       M33 with ENB_H at VDD, MD2, M34 and M35 with EN_H at VSS, MC1 and
+       MC2, MLD2 always), up to 5.5 V at ff_hot, above the 5 V that the
+       datasheet, section 3.1, gives as the device rating.
+     - minor, open
+     - None yet. The datasheet's rating is to be set beside the kit's own
+       rating for g5v0d10v5 with its source. Until then the figure stands
+       in the open items.
+     - Reading of the schematics; signoff/pending.
 
 2. Open
 -------
 
-No finding is open. The parts that the reviews ask of the layout (the
+E6 is open, with its figure in signoff/pending. P3 (the plate order of Cc in
+sb_comp) and P8 (the class-AB ratios in unit fingers) ask for the layout of
+the cells that are not drawn yet, and stand with those cells in the open
+items. The parts that the reviews ask of the drawn core (the
 cross-quad input pair, the interdigitated gate-sharing Lee pairs in one
 common-centroid array) are drawn in sb_core. The model that the plan asks
 for is built, and the model bench runs at every corner in ``signoff run``
