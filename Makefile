@@ -10,6 +10,9 @@ export PDK_ROOT
 CELLS    := sb_bias sb_core sb_output sb_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
+# A recipe that fails leaves no target behind, so the next make tries again.
+.DELETE_ON_ERROR:
+
 .PHONY: deps netlist schematic-images layout layout-image model test typical signoff dead-bias \
         crossings lee-latch optable plots distortion datasheet-runs datasheet-plots datasheet-table \
         clean

@@ -611,3 +611,13 @@ sb_bias and sb_output, written outside the repository before the schematics
 were changed, with sb_core extracted; those of note 44 and the loop figures
 of note 39 from ``signoff sim`` on the schematics of commit 0b0f730 and its
 patched copies, before the change of note 42.
+
+45. xschem exit code on a pin direction mismatch
+------------------------------------------------
+
+sb_bias first had DVDD as an input pin in the schematic and as an inout pin
+in its symbol. xschem then wrote a complete netlist but exited with code 10,
+so ``make netlist`` failed, and the netlist that it left behind made the next
+``make`` see nothing to do. DVDD is now an inout pin in both, as the supplies
+are, and the Makefile deletes the target of a failed recipe
+(``.DELETE_ON_ERROR``).

@@ -138,7 +138,7 @@ C {lab_wire.sym} -300 150 0 0 {name=l8 sig_type=std_logic lab=P2}
 C {lab_wire.sym} 60 180 0 0 {name=l9 sig_type=std_logic lab=PB}
 C {lab_wire.sym} 1080 180 0 0 {name=l10 sig_type=std_logic lab=NB}
 T {Power-down: level shifter from DVDD to VDD and the bias switches} 1600 -140 0 0 0.3 0.3 {}
-C {ipin.sym} 1600 -60 0 0 {name=p5 lab=DVDD}
+C {iopin.sym} 1600 -60 0 1 {name=p5 lab=DVDD}
 C {ipin.sym} 1600 -20 0 0 {name=p6 lab=EN}
 C {opin.sym} 1800 -60 0 0 {name=p7 lab=EN_H}
 C {opin.sym} 1800 -20 0 0 {name=p8 lab=ENB_H}
