@@ -33,7 +33,7 @@ XR1 OUT VSS VSS sky130_fd_pr__res_high_po W=1.41 L=10
 """
 
 TOP = """\
-.subckt slope_buffer VDD VSS INP INN OUT
+.subckt slope_buffer VDD VSS DVDD EN INP INN OUT
 xcore VDD VSS INP INN OUT sb_pair
 .ends
 .end
@@ -88,6 +88,15 @@ def test_value_lands_in_column(devices):
     assert first["Id/Isd (uA)"] == "10.27"
     assert first["gm*ro"] == "2000.0"
     assert dict(zip(titles, rows[1]))["Vgs/Vsg (V)"] == "1.258"
+
+
+def test_zero_current_has_no_ratios(devices):
+    output = ngspice_output(devices).replace("1.027000e-05", "0.000000e+00")
+    rows = optable.device_rows(devices, optable.parse_values(output))
+    titles = [title for title, _ in optable.COLUMNS]
+    first, second = (dict(zip(titles, row)) for row in rows)
+    assert first["Id/Isd (uA)"] == "0.00" and first["gm/Id (1/V)"] == "-" and first["gm*ro"] == "-"
+    assert second["gm*ro"] != "-"
 
 
 def test_report_lines(devices):

@@ -15,20 +15,22 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from project_copy import committed_head
+
 # ------------------------------------------------------------------
 # Corners and bench
 # ------------------------------------------------------------------
 
 CORNERS = {
-    "tt":      {"process": "tt", "vdd": 5.0, "temp": 27,  "res": "nom",  "cap": "nom"},
-    "ss_cold": {"process": "ss", "vdd": 4.5, "temp": -40, "res": "high", "cap": "high"},
-    "ff_hot":  {"process": "ff", "vdd": 5.5, "temp": 85,  "res": "low",  "cap": "low"},
+    "tt":      {"process": "tt", "vdd": 5.0, "dvdd": 1.8,  "temp": 27,  "res": "nom",  "cap": "nom"},
+    "ss_cold": {"process": "ss", "vdd": 4.5, "dvdd": 1.62, "temp": -40, "res": "high", "cap": "high"},
+    "ff_hot":  {"process": "ff", "vdd": 5.5, "dvdd": 1.98, "temp": 85,  "res": "low",  "cap": "low"},
 }
 
 RESCAP_NAME = {"nom": "typical", "high": "high", "low": "low"}
 
 TOP_CELL  = "slope_buffer"
-TOP_PORTS = ["vdd", "vss", "inp", "inn", "out"]
+TOP_PORTS = ["vdd", "vss", "dvdd", "en", "inp", "inn", "out"]
 TOP_INST  = "xa"
 
 QUANTITIES = ["vgs", "vds", "vdsat", "id", "gm", "gds"]
@@ -255,10 +257,11 @@ def build_deck(corner_name, header, netlist, devices):
         "* bench",
         f".temp {corner['temp']}",
         f"Vdd   VDD 0   {vdd}",
+        f"Vdvdd DVDD 0  {corner['dvdd']}",
         f"Vin   IN  0   {vdd / 2}",
         f"Vmid  MID 0   {vdd / 2}",
         "Rin   IN  INP 50",
-        f"{TOP_INST}    VDD 0 INP OUT OUT {TOP_CELL}",
+        f"{TOP_INST}    VDD 0 DVDD DVDD INP OUT OUT {TOP_CELL}",
         "Rload OUT MID 1k",
         "Cload OUT MID 20p",
         "",
@@ -342,8 +345,8 @@ def device_rows(devices, values):
     rows = []
     for device in devices:
         vgs, vds, vdsat, drain, gm, gds = (number(values, device.vector(q)) for q in QUANTITIES)
-        if drain == 0 or gds == 0:
-            raise OptableError(f"{device.path}: zero Id or gds, gm/Id and gm*ro are undefined")
+        # a gate capacitor (drain on source) carries no current, so its ratios are undefined
+        carries = drain != 0 and gds != 0
         rows.append([
             device.path,
             device.polarity + "fet",
@@ -352,8 +355,8 @@ def device_rows(devices, values):
             f"{vdsat:.3f}",
             f"{drain * 1e6:.2f}",
             f"{gm * 1e6:.2f}",
-            f"{gm / abs(drain):.1f}",
-            f"{gm / gds:.1f}",
+            f"{gm / abs(drain):.1f}" if carries else "-",
+            f"{gm / gds:.1f}" if carries else "-",
         ])
     return rows
 
@@ -399,6 +402,8 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     options = arguments(argv)
     command = shlex.join(["python3", os.path.relpath(__file__), *argv])
+    # a table written to a file is a record, so it names a commit that holds the tree
+    commit = committed_head() if options.out else None
     try:
         paths = unique_paths([*options.netlist, options.top])
         cells, netlist = read_netlists(paths)
@@ -416,7 +421,7 @@ def main(argv=None):
         return 1
 
     if options.out:
-        Path(options.out).write_text(text)
+        Path(options.out).write_text(text + f"Run on commit {commit}.\n")
     else:
         sys.stdout.write(text)
     return 0
