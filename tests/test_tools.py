@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import crossings
 import optable
 import plots
+import project_copy
 import rst
 
 # ------------------------------------------------------------------
@@ -319,3 +321,26 @@ def test_plot_wake_without_rise_fails(tmp_path):
     code = plots.main(["wake", "--data", str(data), "--out", str(tmp_path / "wake.png"),
                        "--title", "wake"])
     assert code == 2 and not (tmp_path / "wake.png").exists()
+
+
+# ------------------------------------------------------------------
+# project_copy
+# ------------------------------------------------------------------
+
+def test_committed_head_refuses_changed_sources(tmp_path, monkeypatch):
+    def git(*args):
+        subprocess.run(["git", "-C", str(tmp_path), *args], check=True, capture_output=True)
+
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "record.rst").write_text("old\n")
+    (tmp_path / "bench.sp").write_text("old\n")
+    git("init", "-q")
+    git("add", ".")
+    git("-c", "user.name=test", "-c", "user.email=test@localhost", "commit", "-qm", "first")
+    monkeypatch.setattr(project_copy, "ROOT", tmp_path)
+
+    (tmp_path / "doc" / "record.rst").write_text("new\n")
+    assert len(project_copy.committed_head()) >= 7
+    (tmp_path / "bench.sp").write_text("new\n")
+    with pytest.raises(SystemExit, match="bench.sp"):
+        project_copy.committed_head()

@@ -39,13 +39,15 @@ def finish(out, misses):
 
 def committed_head():
     """Short commit of HEAD, for a record to name. Stops the calling tool
-    when a tracked file differs from it, so that no record is made from a
-    tree that no commit holds."""
+    when a tracked file outside doc/ differs from it, so that no record is
+    made from sources that no commit holds; doc/ holds the records
+    themselves, which the runs write."""
     tool = Path(sys.argv[0]).stem
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                              cwd=ROOT, check=True, capture_output=True, text=True).stdout
-    if changed.strip():
-        names = ", ".join(line[3:] for line in changed.splitlines())
+    names = [line[3:] for line in changed.splitlines() if not line[3:].startswith("doc/")]
+    if names:
+        names = ", ".join(names)
         sys.exit(f"{tool}: uncommitted changes in {names}; commit them first, "
                  f"so that the record names the tree it ran on")
     return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
