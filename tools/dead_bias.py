@@ -19,6 +19,11 @@ CONFIG = "signoff/slope_buffer.toml"
 # startup bench times that, and its row must then fail under the fault.
 TIMED_BENCH = "startup"
 
+# On the 1 ms supply ramp the late start falls inside the ramp (59 us at
+# ss_cold, Design notes, section 44), so a bench that rides that ramp finds
+# the amplifier alive and may print. Such figures are listed, not counted.
+LATE_START_RUN = "_ramp_us_1000"
+
 # With the start-up device planted dead, coupling and leakage still start
 # the bias within about 2 us at tt and ff_hot (design notes, section 44), but
 # not within the benches' 30 us liveness run at ss_cold, so the dead case is
@@ -74,8 +79,9 @@ def main(argv=None):
             missed.append(f"{bench}: no run left a log")
             rows.append((bench, 0, "none", "the bench did not run"))
             continue
-        if figures and bench != TIMED_BENCH:
-            missed.append(f"{bench}: printed {'; '.join(figures)}")
+        early = [figure for figure in figures if LATE_START_RUN not in figure.split(":")[0]]
+        if early and bench != TIMED_BENCH:
+            missed.append(f"{bench}: printed {'; '.join(early)}")
         reason = words[0] if words else ""
         rows.append((bench, len(runs), "; ".join(figures) or "none", reason))
 
@@ -92,11 +98,15 @@ def main(argv=None):
         "At tt and ff_hot the planted copy starts within about 2 us all the same,",
         "through coupling and leakage on the 1 us supply ramp (Design notes, section 44),",
         f"so {CORNER} is the corner where it stays dead through the liveness run.",
+        "On the 1 ms supply ramp the late start falls inside the ramp itself, so a bench",
+        "that rides that ramp finds the amplifier alive, and its figures are listed but",
+        "not counted as a miss.",
         "",
     ]
     lines += list_table(["Bench", "Runs", "Figures printed", "What the measurement said"],
                         [list(row) for row in rows])
-    lines += ["Result: " + (f"every bench but {TIMED_BENCH} printed no figure." if not missed
+    lines += ["Result: " + (f"every bench but {TIMED_BENCH} printed no figure, apart from "
+                            f"runs on the 1 ms ramp." if not missed
                             else "FAILED. " + " ".join(missed)), ""]
 
     out = ROOT / args.out
