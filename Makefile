@@ -167,7 +167,7 @@ plots: deps
 	$(PYTHON) tools/plots.py startup --data $(SIMS)/slope_buffer.sim.startup/spec/startup/tt_ramp_us_1/startup.dat \
 	    --out doc/img/startup_tt.png --title "Start-up, 1 us ramp at tt, extracted core (startup bench, signoff sim)"
 	$(PYTHON) tools/plots.py wake --data $(SIMS)/slope_buffer.sim.enable/spec/enable/tt_off_us_100/enable.dat \
-	    --out doc/img/wake_tt.png --title "Wake-up after 100 us off at tt, extracted core (enable bench, signoff sim)"
+	    --out doc/img/wake_tt.png --title "Wake-up after 100 us off at tt, extracted core (enable bench)"
 
 # ------------------------------------------------------------------------------
 # Datasheet, outside CI

@@ -21,6 +21,11 @@ drives a diode bias string and the gates of a common-drain push-pull output. A c
 beta multiplier with a start-up circuit biases every block, and the Miller capacitor Cc with
 its series resistor Rz runs from X back to the Lee node N1A.
 
+An enable pin EN, driven by 1.8 V logic on the supply DVDD, switches the amplifier off. In
+power-down the supply current falls under a nanoampere at typical, OUT is high-impedance, and
+the load takes OUT to its return level. The amplifier wakes within a quarter of a microsecond
+(section 4.5).
+
 Every device is a g5v0d10v5 transistor, a res_high_po resistor or a cap_mim_m3_1 capacitor of
 the kit. The core (input pair, Lee load, followers and second stage) is drawn in Magic, and
 every figure of this datasheet comes from that core extracted from its layout, with the other
@@ -44,21 +49,24 @@ The design is split into four leaf cells, which the table lists.
    * - Cell
      - Contents
    * - sb_bias
-     - Beta multiplier (K = 4, 10 uA a branch, R_B of res_high_po) with its start-up circuit
+     - Beta multiplier (K = 4, 10 uA a branch, R_B of res_high_po) with its start-up circuit, the
+       EN level shifter (two inverters on DVDD, a latch on VDD) and the switches MD1 to MD5 that
+       turn the bias off
    * - sb_core
      - Input pair M1/M2 and tail, Lee load M3 to M6, followers M7/M8 in their own p-wells in
        deep n-well with sinks M9/M10, second stage M11/M12 with mirror M13/M14 and tail M15
    * - sb_output
      - String follower M18, string diode M19 and sink M20 (40 uA) with the bypass capacitor CF,
        push-pull followers M21 (NMOS in its own p-well) and M22 (PMOS) at 7.14 times the
-       string, and the output current limit (sense copies M23 and M27, clamps M26 and M30)
+       string, the output current limit (sense copies M23 and M27, clamps M26 and M30), the pass
+       gate M31 and M32 from X to the follower gates and the power-down switches M33 to M35
    * - sb_comp
      - Cc of 1.9 pF (cap_mim_m3_1) in series with Rz of 1.7 kOhm at tt (res_high_po)
 
 2. Pins
 -------
 
-The amplifier has five pins, listed in the table.
+The amplifier has seven pins, listed in the table.
 
 .. list-table::
    :header-rows: 1
@@ -73,6 +81,15 @@ The amplifier has five pins, listed in the table.
    * - VSS
      - supply
      - Ground
+   * - DVDD
+     - supply
+     - Logic supply that EN refers to, 1.62 to 1.98 V. It draws only leakage, and it may be up
+       before VDD, after it or not at all
+   * - EN
+     - input
+     - Enable, active high. The amplifier switches on at 0.457 to 0.467 of DVDD and off at
+       0.431 to 0.469 of DVDD over the three corners (section 4.5). With DVDD absent the amplifier
+       stays off whatever EN is
    * - INP
      - input
      - Non-inverting input
@@ -120,6 +137,11 @@ table of the README). Until the bias starts NB is at VSS, so during the first mi
 start-up at 5.5 V that pull-up holds the whole supply. No reliability figure is characterised
 for that.
 
+The power-down switches and the latch of the EN level shifter are logic in the VDD domain, so in
+one of the two states each holds the whole supply from gate to source, up to 5.5 V at the top of
+the supply range. That is above the 5 V of the table. The rating's source and the kit's own
+rating for g5v0d10v5 are still to be set side by side, and the item stands open.
+
 3.2. Recommended operating conditions
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -160,6 +182,21 @@ specification.
      -
      - 0.5
      - V
+   * - Logic supply DVDD - VSS
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - EN low, share of DVDD
+     -
+     -
+     - 0.3
+     -
+   * - EN high, share of DVDD
+     - 0.7
+     -
+     -
+     -
 
 4. Electrical characteristics
 -----------------------------
@@ -173,9 +210,10 @@ ss_cold (ss, 4.5 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 85 C, low R and 
 rows over mismatch seeds run at tt. A row whose specification names tt alone (quiescent current
 and settling) is run at tt only. Section 5 and the supply current curve of section 6 give the
 quiescent current at the other corners. The table comes from the CI run that its header names,
-whose verdict was SIGNOFF PASS with every row met. The two model rows and the Lee ratio row are
-the behavioural model's, section 8, and the rows on the gain margin, the phase margin over the
-output range and the short circuit are the project's own (sections 4.3 and 5).
+whose verdict was SIGNOFF PASS with every row met. The three model rows and the Lee ratio row
+are the behavioural model's, section 8, and the rows on the gain margin, the phase margin over
+the output range, the short circuit and the power-down are the project's own (sections 4.3, 4.5
+and 5).
 
 .. include:: datasheet_characteristics.rst
 
@@ -317,6 +355,109 @@ ss_cold on the low side. The model's limits lie within 9.5 mV of these.
      - -1.18 to +1.42
      - -0.84 to +1.12
      - -1.34 to +1.71
+
+4.5. Power-down
+~~~~~~~~~~~~~~~
+
+EN enters sb_bias through two inverters on DVDD, whose outputs drive a cross-coupled latch on
+VDD. The latch gives the complementary controls EN_H and ENB_H in the VDD domain. With EN low,
+NB is pulled to VSS and PB to VDD, the branch of MB3 is cut, and the start-up is held off with
+its pull-up string cut at the top. In sb_output a pass gate joins X to the follower gates XG
+while enabled. In power-down XG is held at VSS and GP and SM at VDD, so neither follower nor its
+sense copy conducts at any OUT level between the rails, and X is left to float. With DVDD absent
+both latch inputs are off, and a weak pull-down on EN_H, gated by ENB_H, holds the latch in
+power-down. The latch is unequal, and two gate capacitors tie ENB_H to VDD and EN_H to VSS, so
+that a fast VDD ramp pushes it the same way. On enable the start-up starts the bias exactly as
+after a supply ramp.
+
+The three modes are given in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 25 25
+
+   * - Mode
+     - Logic supply and EN
+     - Bias and output
+     - Supply current
+   * - Enabled
+     - DVDD 1.62 to 1.98 V, EN above 0.7 DVDD
+     - running, OUT follows IN
+     - quiescent current, section 4.1
+   * - Power-down
+     - DVDD 1.62 to 1.98 V, EN below 0.3 DVDD
+     - off, OUT high-impedance
+     - 0.0003 to 0.006 uA, VDD and DVDD together
+   * - VDD up before DVDD
+     - DVDD absent, EN low or high
+     - off, OUT high-impedance
+     - 0.0004 to 0.006 uA from VDD
+
+The figures below come from the CI run that the README names in section 2.1, on the extracted
+core. The wake-up runs from EN rising through half of DVDD until OUT stays within 10 mV of IN,
+with IN at 0.55 VDD and EN low for 1 us or 100 us before. The shut-down runs from EN falling
+until the VDD current stays under 10 uA. The leakage is the larger current into OUT with the
+load removed and OUT forced 0.5 V inside either rail. The thresholds come from a slow sweep of
+EN, where the VDD current crosses half of its enabled value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Supply current in power-down, VDD and DVDD (uA)
+     - 0.0005
+     - 0.0003
+     - 0.0056
+   * - Current into OUT in power-down (uA)
+     - 0.0001
+     - 0.00001
+     - 0.0008
+   * - Wake-up after 1 us off (us)
+     - 0.211
+     - 0.235
+     - 0.190
+   * - Wake-up after 100 us off (us)
+     - 0.218
+     - 0.242
+     - 0.199
+   * - Shut-down (us)
+     - 0.063
+     - 0.065
+     - 0.060
+   * - EN threshold rising, share of DVDD
+     - 0.466
+     - 0.457
+     - 0.467
+   * - EN threshold falling, share of DVDD
+     - 0.463
+     - 0.431
+     - 0.469
+   * - VDD current, VDD up before DVDD, 1 us and 1 ms ramp (uA)
+     - 0.0015, 0.0009
+     - 0.0005, 0.0004
+     - 0.0054, 0.0042
+
+At the level shifter's crossings of the Corner crossings record, VDD 5.5 V with DVDD 1.62 V at
+ss and -40 C and VDD 4.5 V with DVDD 1.98 V at ff and 85 C, {crossing_words}
+
+.. figure:: img/wake_tt.png
+   :width: 640px
+
+   Wake-up after 100 us off at tt: EN, IN and OUT above the VDD current, enable bench
+   (``signoff sim signoff/slope_buffer.toml enable --corner tt`` on commit {plot_commit}).
+
+About 80 ns after EN rises, as the bias starts, OUT overshoots IN by 0.45 to 0.51 V at tt (0.40
+to 0.59 V over the three corners) for about 20 ns, and the VDD current peaks near 3.4 mA, as
+the figure shows. No row bounds the overshoot, and it stands as an open item.
+
+A pulse of 100 ns on EN shuts the amplifier down and wakes it again in the same times, and EN
+may change during a supply ramp. OUT may be shorted to either rail while disabled, and DVDD may
+exceed VDD, without current beyond leakage. The Design review document, section 1 (E1 to E5),
+gives the runs.
 
 5. Corner crossings
 -------------------
@@ -560,13 +701,21 @@ gives its blocks and the parameters that each takes from the block simulations.
    * - Supply
      - the rest of the quiescent current
      - iq
+   * - Enable
+     - a state that follows EN above enshare DVDD (with DVDD above 0.8 V) with the time constant
+       tauen; every current scales with it, and ioff is drawn in power-down
+     - enshare, tauen, ioff
 
 The parameters are not stored. The model bench of the sign-off configuration simulates the
 blocks at the corner of the run (sb_core extracted, the other cells from their schematics),
 writes the parameters into its run folder and compares the model with the transistors in the
 loop fixture. It prints the difference of their open-loop DC gains, for which the
 specification allows 2 dB, and the larger difference of OUT's limits with IN at each rail, for
-which the project allows 50 mV. The Distortion record, section 1, lists the parameters and the
+which the project allows 50 mV, and the relative difference of the wake-up times, for which
+the project allows 0.25. enshare and tauen come from a block simulation of sb_bias loaded by the
+other cells, with EN swept and then stepped, and ioff from the operating point with EN low. The
+model's shut-down follows the same time constant and is slower than the transistors'. The
+Distortion record, section 1, lists the parameters and the
 bench figures at tt, ss_cold and ff_hot. There the gain difference is at most 0.95 dB (ff_hot)
 and the limits differ by at most 9.5 mV.
 

@@ -24,7 +24,8 @@ review of the plan for the power-down mode and the output current limit
 before they were built, and E1 to E6 from a review of the power-down mode as
 built, which worked mode changes through the circuit by reading and by short
 runs of the enable, startup, power_down and vdd_first benches with their
-parameters moved (``signoff sim ... --at``). Figures are from the schematic
+parameters moved (``signoff sim ... --at``), with E7 read from the wake-up
+waveforms of the CI run. Figures are from the schematic
 netlists with sb_core extracted unless a row says otherwise.
 
 .. list-table::
@@ -397,11 +398,24 @@ netlists with sb_core extracted unless a row says otherwise.
        rating for g5v0d10v5 with its source. Until then the figure stands
        in the open items.
      - Reading of the schematics; signoff/pending.
+   * - E7
+     - Wake-up into the rated load: OUT overshoots IN by 0.45 to 0.51 V at
+       tt, 0.40 to 0.44 V at ss_cold and 0.52 to 0.59 V at ff_hot, about
+       80 ns after EN rises, for about 20 ns above 50 mV, and the VDD
+       current peaks at 3.1 to 3.5 mA. The peak comes as the bias starts,
+       with X still near VDD, where it floated in power-down.
+     - minor, open
+     - None yet. The wake-up row is met, and the overshoot lies within the
+       wake-up time. A start of the output stage held back until the bias
+       runs would remove it. The figure stands in the open items.
+     - enable.dat of the enable bench in the CI run of commit 1bc896f, all
+       three corners, read for the largest OUT - IN after EN rises; the
+       wake-up plot of the README, section 6.
 
 2. Open
 -------
 
-E6 is open, with its figure in signoff/pending. P3 (the plate order of Cc in
+E6 and E7 are open, with their figures in signoff/pending. P3 (the plate order of Cc in
 sb_comp) and P8 (the class-AB ratios in unit fingers) ask for the layout of
 the cells that are not drawn yet, and stand with those cells in the open
 items. The parts that the reviews ask of the drawn core (the

@@ -8,8 +8,9 @@ mode, which gives high differential gain and a high CMRR from one stage. Every d
 g5v0d10v5 transistor, a res_high_po resistor or a cap_mim_m3_1 capacitor of the kit. The
 core of the amplifier is drawn in Magic, and every figure of the sign-off is simulated with
 that core extracted from its layout. A Verilog-A model takes its parameters from block
-simulations at the corner of use and carries the long distortion sweeps. The datasheet is
-[doc/datasheet.rst](doc/datasheet.rst).
+simulations at the corner of use and carries the long distortion sweeps. An enable pin EN
+from 1.8 V logic switches the amplifier off, with OUT high-impedance and under 1 uA drawn, and
+wakes it again within a microsecond. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1. Block diagram
 
@@ -17,7 +18,8 @@ The signal passes five blocks. Source followers drop the Lee nodes by one Vgs in
 mirror-loaded second stage, whose output X drives a diode bias string and the gates of a
 common-drain push-pull output. A constant-gm beta multiplier with a start-up circuit biases
 every block, and the Miller capacitor with its series resistor runs from X back to the Lee
-node N1A.
+node N1A. A level shifter in sb_bias takes EN from the DVDD domain to the VDD domain, and its
+outputs EN_H and ENB_H drive the switches that turn the bias off and make OUT high-impedance.
 
 ```
              +--------------------------- sb_core (drawn) -----------------------------+
@@ -27,6 +29,7 @@ node N1A.
                                                   |  N1A     sb_comp (Cc, Rz)       X         |
                                                   +--------------||---/\/\---------------------+
   sb_bias (beta multiplier K = 4, start-up) --> NB, PB to every current source
+  EN, DVDD --> sb_bias level shifter --> EN_H, ENB_H to the bias switches and to sb_output
 ```
 
 The top level (spice/slope_buffer.spice, hand-written SPICE) instantiates four xschem leaf
@@ -38,15 +41,17 @@ also drawn by the Magic script layout/sb_core.tcl (section 3).
 
 | Cell      | Ports                              | Contents |
 |-----------|------------------------------------|----------|
-| sb_bias   | VDD VSS NB PB                      | beta multiplier, 10 uA a branch, R_B of res_high_po, start-up |
+| sb_bias   | VDD VSS DVDD EN NB PB EN_H ENB_H   | beta multiplier, 10 uA a branch, R_B of res_high_po, start-up; EN level shifter (two inverters on DVDD, latch on VDD) and the power-down switches MD1 to MD5 |
 | sb_core   | VDD VSS INP INN NB N1A X           | input pair and tail, Lee load, followers and sinks, second stage |
-| sb_output | VDD VSS X OUT NB                   | string follower M18, string diode M19, sink M20 (40 uA), bypass CF (2 pF), push-pull followers M21 and M22 at 7.14 times the string, output current limit M23 to M30 with RL1 and RL2 |
+| sb_output | VDD VSS X OUT NB EN_H ENB_H        | string follower M18, string diode M19, sink M20 (40 uA), bypass CF (2 pF), push-pull followers M21 and M22 at 7.14 times the string, output current limit M23 to M30 with RL1 and RL2, pass gate M31 and M32 from X to the follower gates XG, power-down switches M33 to M35 |
 | sb_comp   | X N1A VSS                          | Miller capacitor Cc (1.9 pF) in series with Rz (res_high_po, 1.7 kOhm at tt) |
 
 | Port | Function |
 |------|----------|
 | VDD  | supply, 4.5 to 5.5 V |
 | VSS  | ground |
+| DVDD | logic supply that EN refers to, 1.62 to 1.98 V |
+| EN   | enable, active high from DVDD logic; low switches the amplifier off and leaves OUT high-impedance |
 | INP  | non-inverting input |
 | INN  | inverting input, tied to OUT for a buffer |
 | OUT  | output, 1 kOhm || 20 pF to mid-supply |
@@ -82,43 +87,52 @@ has no logic bench, no gate-level netlist and no OpenROAD flow.
 ### 2.1 Amplifier sign-off
 
 The table below is spec/table.md of the `signoff run` of signoff/slope_buffer.toml that
-.ci/run made on a clean clone of commit d08c526 on 2026-12-26, with an empty HOME (the whole
-of .ci/run took 11 min 44 s on 8 cores, 252 tests passed, and the lock check passed in both
-configurations). A run on commit 861cca7, whose circuit, benches and rows are the same, gave
-the same table.
+.ci/run made on a clean clone of commit 1bc896f on 2026-12-26, with an empty HOME (the whole
+of .ci/run took 17 min 20 s on 8 cores, 346 tests passed, and the lock check passed in both
+configurations).
 sb_core is simulated as extracted from its layout (capacitance only, `parasitics = "c"` on its
 [[cell]]), and sb_bias, sb_output and sb_comp from their schematics with estimated wire and
-well loads. The corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, high R and C) and
-ff_hot (ff, 5.5 V, 85 C, low R and C), and rows with samples use 50 fixed mismatch seeds at tt.
-The rows on the gain margin, the phase margin over the output range, the short circuit, the
-Lee ratio and the model's limits are the project's own. The two model rows compare the
-Verilog-A model with the transistors (section 8).
+well loads. The corners are tt (5.0 V, 27 C, DVDD 1.8 V), ss_cold (ss, 4.5 V, -40 C, high R and
+C, DVDD 1.62 V) and ff_hot (ff, 5.5 V, 85 C, low R and C, DVDD 1.98 V), and rows with samples
+use 50 fixed mismatch seeds at tt. The rows on the gain margin, the phase margin over the output
+range, the short circuit, the Lee ratio, the model's limits and wake-up, and the power-down are
+the project's own. The three model rows compare the Verilog-A model with the transistors
+(section 8).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Open-loop DC gain at mid-supply, every corner | at least 60 | 65.279 | dB | ff_hot | 65.279 | 70.814 | met |
-| Phase margin of the unity-gain loop, every corner | at least 50 | 84.725 | deg | ff_hot | 84.725 | 91.031 | met |
-| DC CMRR at mid-supply common mode, worst mismatch seed | at least 75 | 111.79 | dB | tt sample 8 | 111.79 | 148.93 | met |
-| Input offset, mean plus and minus 3 sigma, before trim | at least -9, at most 9 | -6.8413 | mV | tt, 3sigma of 50 samples | -6.8413 | 6.3901 | met |
-| First stage up and down differential sweep, largest input-referred gap between the two curves, every seed | at most 100 | 2.7586 | uV | tt temp=-40 sample 36 | 1.2147 | 2.7586 | met |
-| Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner | at most 50 | 0.12728 | us | ss_cold ramp_us=1 | 0 | 0.12728 | met |
-| Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C | at least 50 | 67.182 | dB | ff_hot temp=-40 vdd=4.5 | 67.182 | 68.13 | met |
-| Quiescent supply current at typical | at most 0.75 | 0.46303 | mA | tt | 0.46303 | 0.46303 | met |
-| 1 V step, up and down, settling to within 10 mV, at typical | at most 2 | 0.21691 | us | tt | 0.21691 | 0.21691 | met |
-| Largest \|OUT - IN\| on a 1 Vpp 10 kHz sine about mid-supply, every corner | at most 10 | 1.3881 | mV | ss_cold | 1.1856 | 1.3881 | met |
-| \|model - transistors\| open-loop DC gain, every corner | at most 2 | 0.94742 | dB | ff_hot | 0.011864 | 0.94742 | met |
+| Open-loop DC gain at mid-supply, every corner | at least 60 | 65.281 | dB | ff_hot | 65.281 | 70.815 | met |
+| Phase margin of the unity-gain loop, every corner | at least 50 | 83.945 | deg | ff_hot | 83.945 | 90.452 | met |
+| DC CMRR at mid-supply common mode, worst mismatch seed | at least 75 | 108.08 | dB | tt sample 13 | 108.08 | 148.81 | met |
+| Input offset, mean plus and minus 3 sigma, before trim | at least -9, at most 9 | -5.7055 | mV | tt, 3sigma of 50 samples | -5.7055 | 5.5754 | met |
+| First stage up and down differential sweep, largest input-referred gap between the two curves, every seed | at most 100 | 2.8004 | uV | tt temp=-40 sample 36 | 1.2368 | 2.8004 | met |
+| Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner | at most 50 | 0.1269 | us | ss_cold ramp_us=1 | 0 | 0.1269 | met |
+| Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C | at least 50 | 67.183 | dB | ff_hot temp=-40 vdd=4.5 | 67.183 | 68.131 | met |
+| Quiescent supply current at typical | at most 0.75 | 0.46278 | mA | tt | 0.46278 | 0.46278 | met |
+| 1 V step, up and down, settling to within 10 mV, at typical | at most 2 | 0.21684 | us | tt | 0.21684 | 0.21684 | met |
+| Largest \|OUT - IN\| on a 1 Vpp 10 kHz sine about mid-supply, every corner | at most 10 | 1.3889 | mV | ss_cold | 1.1865 | 1.3889 | met |
+| \|model - transistors\| open-loop DC gain, every corner | at most 2 | 0.94624 | dB | ff_hot | 0.011855 | 0.94624 | met |
 | Share of seeds with CMRR of 90 dB or more; at least half puts the median seed at 90 dB | at least 0.5 | 1 |  | tt, mean of 50 samples | 1 | 1 | met (stretch) |
-| Gain-bandwidth, every corner | at least 4 | 4.2131 | MHz | ss_cold | 4.2131 | 6.9591 | met (stretch) |
-| Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner | at least 10 | 11.407 | dB | ss_cold | 11.407 | 11.882 | met |
-| Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner | at least 50 | 84.363 | deg | ff_hot | 84.363 | 90.025 | met |
-| Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner | at most 10 | 6.1093 | mA | ff_hot | 4.6793 | 6.1093 | met |
-| Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner | at most 0.3 | 0.072851 | V | tt | 0.057241 | 0.072851 | met |
+| Gain-bandwidth, every corner | at least 4 | 4.2143 | MHz | ss_cold | 4.2143 | 6.9546 | met (stretch) |
+| Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner | at least 10 | 11.245 | dB | ss_cold | 11.245 | 11.68 | met |
+| Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner | at least 50 | 83.62 | deg | ff_hot | 83.62 | 89.514 | met |
+| Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner | at most 10 | 6.1109 | mA | ff_hot | 4.6791 | 6.1109 | met |
+| Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner | at most 0.3 | 0.074531 | V | tt | 0.055839 | 0.074531 | met |
 | Lee cross to self conductance from the core block simulation, every corner; at 1 the first stage latches | at most 0.95 | 0.89485 |  | ss_cold | 0.89378 | 0.89485 | met |
-| Largest \|model - transistors\| of OUT's low and high limits with IN at each rail, every corner | at most 50 | 9.4746 | mV | ff_hot | 1.4253 | 9.4746 | met |
+| Largest \|model - transistors\| of OUT's low and high limits with IN at each rail, every corner | at most 50 | 9.4365 | mV | ff_hot | 1.4251 | 9.4365 | met |
+| \|model - transistors\| / transistors of the wake-up time, IN at 0.55 VDD, every corner | at most 0.25 | 0.11107 |  | ss_cold | 0.010654 | 0.11107 | met |
+| VDD and DVDD current together in power-down, every corner | at most 1 | 0.0055674 | uA | ff_hot | 0.0002986 | 0.0055674 | met |
+| Current into OUT in power-down, load removed, OUT forced 0.5 V inside either rail, larger, every corner | at most 1 | 0.00078019 | uA | ff_hot | 8.4554e-06 | 0.00078019 | met |
+| EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner | at most 10 | 0.24174 | us | ss_cold off_us=100 | 0.18995 | 0.24174 | met |
+| EN falling until the VDD current is under 10 uA, every corner | at most 10 | 0.065065 | us | ss_cold off_us=1 | 0.060185 | 0.065065 | met |
+| VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner | at most 1 | 0.005377 | uA | ff_hot ramp_us=1 | 0.0003845 | 0.005377 | met |
+| EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner | at least 0.3, at most 0.7 | 0.45727 |  | ss_cold | 0.45727 | 0.46723 | met |
+| EN level as a share of DVDD where the amplifier switches off in a slow sweep, every corner | at least 0.3, at most 0.7 | 0.43138 |  | ss_cold | 0.43138 | 0.4692 | met |
 
-The run's verdict was `SIGNOFF PASS`: every row passed, and each of the three planted faults
-(the start-up device's gate tied to its source, and the Lee ratio written the wrong way round
-against the model_clip row and against the Lee ratio row) failed its row as it must.
+The run's verdict was `SIGNOFF PASS`: every row passed, and each of the four planted faults
+failed its row as it must: the start-up device's gate tied to its source (startup), the
+start-up held off while enabled (wake_up), and the Lee ratio written the wrong way round
+(model_clip and lee_ratio).
 
 The loop, short and model figures at each corner come from the same run (values.csv), on the
 extracted core. The gain and phase margins are the lowest of the three loop points.
@@ -126,21 +140,24 @@ extracted core. The gain and phase margins are the lowest of the three loop poin
 | Figure                    | tt     | ss_cold | ff_hot | Unit |
 |---------------------------|-------:|--------:|-------:|------|
 | Open-loop DC gain         | 68.36  |   70.81 |  65.28 | dB   |
-| Phase margin, mid-supply  | 88.1   |    91.0 |   84.7 | deg  |
-| Phase margin, range       | 87.3   |    90.0 |   84.4 | deg  |
-| Gain margin, range        | 11.65  |   11.41 |  11.88 | dB   |
-| Gain-bandwidth            | 5.31   |    4.21 |   6.96 | MHz  |
-| Tracking error            | 1.20   |    1.39 |   1.19 | mV   |
+| Phase margin, mid-supply  | 87.4   |    90.5 |   83.9 | deg  |
+| Phase margin, range       | 86.7   |    89.5 |   83.6 | deg  |
+| Gain margin, range        | 11.47  |   11.24 |  11.68 | dB   |
+| Gain-bandwidth            | 5.31   |    4.21 |   6.95 | MHz  |
+| Tracking error            | 1.21   |    1.39 |   1.19 | mV   |
 | Short-circuit current     | 4.68   |    4.84 |   6.11 | mA   |
-| Excursion beyond a rail   | 0.073  |   0.061 |  0.057 | V    |
-| Model gain difference     | 0.058  |   0.012 |  0.947 | dB   |
-| Model limit difference    | 1.45   |    1.43 |   9.47 | mV   |
+| Excursion beyond a rail   | 0.075  |   0.062 |  0.056 | V    |
+| Model gain difference     | 0.058  |   0.012 |  0.946 | dB   |
+| Model limit difference    | 1.45   |    1.43 |   9.44 | mV   |
+| Model wake-up difference  | 0.011  |   0.111 |  0.106 |      |
 | Lee cross to self ratio   | 0.8946 |  0.8949 | 0.8938 |      |
 
 The quiescent row binds at typical only. The supply bench at the other two corners comes from
 the `make crossings` run of section 2.3: 0.260 mA at ss_cold, 0.463 mA at tt (CI run above) and
 0.807 mA at ff_hot, which lies above the typical limit of 0.75 mA that the specification does
-not apply there. The current limit and the doubled string added about 30 uA at tt.
+not apply there. The current limit and the doubled string added about 30 uA at tt. The
+power-down circuits add no measurable current while enabled (0.4630 mA at tt before them,
+0.4628 mA after).
 
 ### 2.2 Drawn core sign-off
 
@@ -208,6 +225,31 @@ lowest of the three points and phase_margin_range the lowest phase margin. Befor
 current was raised and CF added, the point 0.5 V below mid-supply gave 8.57 dB at ff, 4.5 V,
 -40 C and 9.99 dB at tt (design notes, section 35). Section 2.1 gives the figures of the CI run
 at the three corners and section 2.3 those of the crossings, 10.70 dB at worst.
+
+### 2.6 Power-down
+
+EN low turns the bias off through the switches in sb_bias and holds the follower gates of
+sb_output off, so OUT is high-impedance. The figures come from the CI run of section 2.1, on the
+extracted core. The wake-up runs from EN rising until OUT stays within 10 mV of IN at 0.55 VDD,
+and the shut-down from EN falling until the VDD current stays under 10 uA.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|--------|---:|--------:|-------:|------:|
+| Supply current in power-down, VDD and DVDD (uA) | 0.0005 | 0.0003 | 0.0056 | 1 |
+| Current into OUT forced 0.5 V inside either rail (uA) | 0.0001 | 0.00001 | 0.0008 | 1 |
+| Wake-up after 1 us off (us) | 0.211 | 0.235 | 0.190 | 10 |
+| Wake-up after 100 us off (us) | 0.218 | 0.242 | 0.199 | 10 |
+| Shut-down (us) | 0.063 | 0.065 | 0.060 | 10 |
+| VDD current with DVDD and EN at zero, 1 us ramp (uA) | 0.0015 | 0.0005 | 0.0054 | 1 |
+| EN threshold rising, share of DVDD | 0.466 | 0.457 | 0.467 | 0.3 to 0.7 |
+| EN threshold falling, share of DVDD | 0.463 | 0.431 | 0.469 | 0.3 to 0.7 |
+
+The mode changes that the review of the power-down worked through (EN toggled during a supply
+ramp, a 100 ns EN pulse, EN high with DVDD absent, DVDD above VDD, a short at OUT while
+disabled) are in the design review document, section 1 (E1 to E6), with their runs. The
+switches and the level shifter hold the whole supply from gate to source in one of their
+states, which stands open in signoff/pending (E6). On wake-up OUT overshoots IN by up to
+0.59 V for about 20 ns as the bias starts (E7, plot in section 6), which stands open too.
 
 ## 3. Layout
 
@@ -294,7 +336,8 @@ benches/fixture.spice (supply ramped from zero in every transient, load of 1 kOh
 mid-supply). IN is fed through 50 Ohm with 10 ns edges. The figures are computed by
 benches/measure.py from the data each deck writes.
 
-Every bench first proves the amplifier alive in the same run. A transient starts the supply
+Every bench first proves the amplifier alive in the same run, with EN tied to DVDD, which
+benches/fixture.spice holds at the corner's level from the start of each transient. A transient starts the supply
 from zero with IN 0.3 V above mid-supply for 20 us and at mid-supply for 10 us more. OUT must
 be within 20 mV of the raised IN, and the supply current less the load current must be at
 least 0.2 mA at the end. Otherwise the bench prints no figure and its row fails.
@@ -311,6 +354,10 @@ least 0.2 mA at the end. Otherwise the bench prints no figure and its row fails.
 | step    | settle_us | 1 V step up and down, the slower settling to 10 mV |
 | track   | err_mv | largest OUT - IN over two periods of a 1 Vpp 10 kHz sine |
 | short   | short_source_ma, short_sink_ma, short_ma, excursion_v | OUT shorted through 0.5 Ohm to VSS for 20 us with IN 0.5 V above mid-supply, released, then to VDD with IN 0.5 V below; VDD or VSS pin current less the quiescent current over the last 10 us of each short, the larger side, and the largest excursion of X, GP, SM and OUT beyond a rail from the first short to the end; no figure if OUT is more than 0.2 V from the shorted rail |
+| enable  | shutdown_us, wake_up_us | EN from a 1.8 V gate through 1 kOhm falls at 40 us for off_us (1 and 100 us in the rows) and rises again, IN at 0.55 VDD; shut-down from EN falling until the VDD current stays under 10 uA, wake-up from EN rising until OUT stays within 10 mV of IN; no wake-up figure unless OUT left the band while off, and none if it ends outside it |
+| power_down | shutdown_ua, leakage_ua | a supply start with EN low, VDD and DVDD currents averaged over the last 10 us; then the load removed by a switch and OUT forced 0.5 V inside VSS and then inside VDD, the larger mean current into OUT over the last 10 us of each level |
+| threshold | fall_share, rise_share | EN swept from DVDD to zero in 200 us and back, IN at mid-supply; EN as a share of DVDD where the VDD current crosses half of its enabled value, on the way down and up |
+| vdd_first | vdd_first_ua | VDD ramped in 1 us and 1 ms with DVDD and EN at zero, IN at 0.55 VDD; the VDD current over the last 10 us, printed only where EN_H and ENB_H are within 0.1 V of VSS and VDD, GP within 0.1 V of VDD and OUT carries under 1 uA |
 
 The datasheet configuration adds four benches for curves that are no row of the
 specification. Their figures are computed by benches/curves.py, and each bench proves the
@@ -325,7 +372,7 @@ amplifier alive first like the others.
 
 ## 6. Plots
 
-The plots come from `make typical` and `make plots` at tt on commit 59e3df9, with the extracted
+The plots come from `make typical` and `make plots` at tt on commit 1bc896f, with the extracted
 core. The datasheet holds the other curves.
 
 ![Loop gain at tt](doc/img/bode_tt.png)
@@ -333,6 +380,8 @@ core. The datasheet holds the other curves.
 ![1 V steps at tt](doc/img/step_tt.png)
 
 ![Start-up from a 1 us supply ramp at tt](doc/img/startup_tt.png)
+
+![Wake-up after 100 us off at tt](doc/img/wake_tt.png)
 
 ## 7. Operating points
 
@@ -347,49 +396,72 @@ Corner tt: process tt, VDD = 5.0 V, 27 C, R nom, C nom, supply current 0.463 mA,
 
 | Device      | Type | Vgs/Vsg (V) | Vds/Vsd (V) | Vdsat (V) | Id/Isd (uA) | gm (uS) | gm/Id (1/V) |  gm*ro |
 | ----------- | ---- | ----------: | ----------: | --------: | ----------: | ------: | ----------: | -----: |
-| xbias.xmb1  | nfet |       1.199 |       1.199 |     0.330 |       10.25 |   47.92 |         4.7 |  615.7 |
-| xbias.xmb2a | nfet |       1.043 |       3.463 |     0.174 |        2.46 |   23.27 |         9.4 | 3108.6 |
-| xbias.xmb2b | nfet |       1.043 |       3.463 |     0.174 |        2.46 |   23.27 |         9.4 | 3108.6 |
-| xbias.xmb2c | nfet |       1.043 |       3.463 |     0.174 |        2.46 |   23.27 |         9.4 | 3108.6 |
-| xbias.xmb2d | nfet |       1.043 |       3.463 |     0.174 |        2.46 |   23.27 |         9.4 | 3108.6 |
-| xbias.xmb3  | pfet |       1.379 |       3.800 |     0.322 |       10.25 |   52.78 |         5.1 |  355.7 |
+| xbias.xmb1  | nfet |       1.199 |       1.199 |     0.330 |       10.25 |   47.91 |         4.7 |  615.8 |
+| xbias.xmb2a | nfet |       1.043 |       3.463 |     0.174 |        2.46 |   23.27 |         9.4 | 3108.8 |
+| xbias.xmb2b | nfet |       1.043 |       3.463 |     0.174 |        2.46 |   23.27 |         9.4 | 3108.8 |
+| xbias.xmb2c | nfet |       1.043 |       3.463 |     0.174 |        2.46 |   23.27 |         9.4 | 3108.8 |
+| xbias.xmb2d | nfet |       1.043 |       3.463 |     0.174 |        2.46 |   23.27 |         9.4 | 3108.8 |
+| xbias.xmb3  | pfet |       1.379 |       3.788 |     0.322 |       10.24 |   52.77 |         5.2 |  356.0 |
 | xbias.xmb4  | pfet |       1.379 |       1.379 |     0.322 |        9.89 |   51.28 |         5.2 |  291.3 |
 | xbias.xms1  | nfet |       0.013 |       3.620 |     0.037 |        0.00 |    0.00 |        16.6 |  335.9 |
-| xbias.xms2a | pfet |       2.778 |       3.963 |     1.363 |        0.74 |    0.86 |         1.2 |  163.5 |
-| xbias.xms2b | pfet |       3.357 |       0.577 |     1.952 |        0.74 |    0.32 |         0.4 |    0.3 |
-| xbias.xms2c | pfet |       3.799 |       0.439 |     2.386 |        0.74 |    0.22 |         0.3 |    0.1 |
-| xbias.xms3  | nfet |       1.200 |       0.013 |     0.330 |        0.74 |    1.96 |         2.7 |    0.0 |
-| xcore.xm1   | nfet |       1.074 |       2.365 |     0.239 |       10.26 |   68.10 |         6.6 | 2053.1 |
-| xcore.xm2   | nfet |       1.074 |       2.364 |     0.239 |       10.27 |   68.12 |         6.6 | 2051.3 |
-| xcore.xm16  | nfet |       1.199 |       1.426 |     0.330 |       20.54 |   96.00 |         4.7 |  828.9 |
-| xcore.xm3   | pfet |       1.208 |       1.208 |     0.216 |        5.37 |   41.86 |         7.8 |  367.9 |
-| xcore.xm4   | pfet |       1.210 |       1.210 |     0.218 |        5.44 |   42.15 |         7.7 |  367.4 |
-| xcore.xm5   | pfet |       1.208 |       1.210 |     0.216 |        4.83 |   37.67 |         7.8 |  368.1 |
-| xcore.xm6   | pfet |       1.210 |       1.208 |     0.218 |        4.90 |   37.94 |         7.7 |  367.3 |
-| xcore.xm7   | nfet |       0.814 |       2.022 |     0.065 |       20.66 |  311.90 |        15.1 |   42.3 |
-| xcore.xm8   | nfet |       0.814 |       2.024 |     0.065 |       20.66 |  311.90 |        15.1 |   42.3 |
-| xcore.xm9   | nfet |       1.199 |       2.977 |     0.330 |       20.65 |   96.51 |         4.7 | 1931.0 |
-| xcore.xm10  | nfet |       1.199 |       2.975 |     0.330 |       20.65 |   96.51 |         4.7 | 1930.1 |
-| xcore.xm11  | nfet |       1.437 |       2.156 |     0.176 |       20.40 |  201.21 |         9.9 | 1478.9 |
-| xcore.xm12  | nfet |       1.438 |       1.824 |     0.177 |       20.70 |  202.62 |         9.8 | 1283.2 |
-| xcore.xm13  | pfet |       1.304 |       1.303 |     0.282 |       20.40 |  119.12 |         5.8 |  125.0 |
-| xcore.xm14  | pfet |       1.304 |       1.636 |     0.282 |       20.70 |  120.62 |         5.8 |  145.3 |
-| xcore.xm15  | nfet |       1.199 |       1.538 |     0.330 |       41.10 |  192.13 |         4.7 |  929.9 |
-| xout.xm18   | nfet |       0.856 |       2.492 |     0.082 |       41.06 |  535.21 |        13.0 |   46.8 |
-| xout.xm19   | pfet |       1.157 |       1.157 |     0.149 |       41.06 |  485.34 |        11.8 |  137.5 |
-| xout.xm20   | nfet |       1.199 |       1.349 |     0.330 |       41.06 |  191.91 |         4.7 |  758.3 |
-| xout.xm21   | nfet |       0.862 |       2.499 |     0.082 |      289.55 | 3790.00 |        13.1 |   47.7 |
-| xout.xm22   | pfet |       1.150 |       2.500 |     0.143 |      287.94 | 3505.48 |        12.2 |  251.0 |
-| xout.xm23   | nfet |       0.862 |       1.340 |     0.084 |        1.93 |   25.54 |        13.2 |   33.2 |
-| xout.xm24   | pfet |       1.159 |       1.159 |     0.195 |        1.93 |   17.70 |         9.1 |  109.5 |
-| xout.xm25   | pfet |       1.159 |       4.944 |     0.195 |        2.27 |   20.40 |         9.0 |  316.3 |
+| xbias.xms2a | pfet |       2.772 |       3.958 |     1.357 |        0.73 |    0.86 |         1.2 |  163.6 |
+| xbias.xms2b | pfet |       3.349 |       0.575 |     1.944 |        0.73 |    0.32 |         0.4 |    0.3 |
+| xbias.xms2c | pfet |       3.789 |       0.437 |     2.376 |        0.73 |    0.22 |         0.3 |    0.1 |
+| xbias.xms3  | nfet |       1.200 |       0.013 |     0.330 |        0.73 |    1.94 |         2.7 |    0.0 |
+| xbias.xmi1p | pfet |      -0.000 |       1.800 |     0.042 |        0.00 |    0.00 |        22.4 |   37.7 |
+| xbias.xmi1n | nfet |       1.800 |       0.000 |     0.512 |        0.00 |    0.00 |         0.8 |    0.0 |
+| xbias.xmi2p | pfet |       1.800 |       0.000 |     0.655 |        0.00 |    0.00 |         1.0 |    0.0 |
+| xbias.xmi2n | nfet |       0.000 |       1.800 |     0.042 |        0.00 |    0.00 |        16.2 |   35.3 |
+| xbias.xml1n | nfet |       1.800 |       0.000 |     0.495 |        0.00 |    0.00 |         0.8 |    0.0 |
+| xbias.xml2n | nfet |       0.000 |       5.000 |     0.042 |        0.00 |    0.00 |        17.6 |   81.8 |
+| xbias.xml1p | pfet |       0.000 |       5.000 |     0.041 |        0.00 |    0.00 |        22.4 |  294.1 |
+| xbias.xml2p | pfet |       5.000 |       0.000 |     3.078 |        0.00 |    0.00 |         0.2 |    0.0 |
+| xbias.xmld1 | nfet |       0.000 |       5.000 |     0.036 |        0.00 |    0.00 |        31.1 | 3833.6 |
+| xbias.xmld2 | nfet |       5.000 |       0.000 |     3.530 |        0.00 |    0.00 |         0.1 |    0.0 |
+| xbias.xmc1  | pfet |       5.000 |       0.000 |     3.348 |        0.00 |    0.00 |         0.2 |    0.0 |
+| xbias.xmc2  | nfet |       5.000 |       0.000 |     3.002 |        0.00 |    0.00 |           - |      - |
+| xbias.xmd1  | nfet |       0.000 |       1.200 |     0.042 |        0.00 |    0.00 |        16.2 |   27.0 |
+| xbias.xmd2  | pfet |       0.000 |       1.380 |     0.040 |        0.00 |    0.00 |        24.7 |  412.5 |
+| xbias.xmd3  | nfet |       3.800 |       0.010 |     1.040 |       10.25 |    1.87 |         0.2 |    0.0 |
+| xbias.xmd4  | pfet |       4.999 |       0.008 |     1.952 |        0.73 |    0.13 |         0.2 |    0.0 |
+| xbias.xmd5  | nfet |       0.000 |       0.013 |     0.041 |        0.00 |    0.00 |        16.2 |    0.3 |
+| xcore.xm1   | nfet |       1.074 |       2.365 |     0.239 |       10.26 |   68.08 |         6.6 | 2053.4 |
+| xcore.xm2   | nfet |       1.074 |       2.364 |     0.239 |       10.27 |   68.10 |         6.6 | 2051.7 |
+| xcore.xm16  | nfet |       1.199 |       1.426 |     0.330 |       20.53 |   95.98 |         4.7 |  829.2 |
+| xcore.xm3   | pfet |       1.208 |       1.208 |     0.216 |        5.37 |   41.85 |         7.8 |  368.0 |
+| xcore.xm4   | pfet |       1.210 |       1.210 |     0.217 |        5.44 |   42.14 |         7.7 |  367.4 |
+| xcore.xm5   | pfet |       1.208 |       1.210 |     0.216 |        4.83 |   37.66 |         7.8 |  368.1 |
+| xcore.xm6   | pfet |       1.210 |       1.208 |     0.217 |        4.89 |   37.92 |         7.7 |  367.3 |
+| xcore.xm7   | nfet |       0.814 |       2.022 |     0.065 |       20.65 |  311.76 |        15.1 |   42.3 |
+| xcore.xm8   | nfet |       0.814 |       2.024 |     0.065 |       20.65 |  311.76 |        15.1 |   42.3 |
+| xcore.xm9   | nfet |       1.199 |       2.977 |     0.330 |       20.64 |   96.48 |         4.7 | 1931.5 |
+| xcore.xm10  | nfet |       1.199 |       2.975 |     0.330 |       20.64 |   96.48 |         4.7 | 1930.5 |
+| xcore.xm11  | nfet |       1.437 |       2.156 |     0.176 |       20.39 |  201.15 |         9.9 | 1479.1 |
+| xcore.xm12  | nfet |       1.438 |       1.824 |     0.177 |       20.69 |  202.56 |         9.8 | 1283.3 |
+| xcore.xm13  | pfet |       1.304 |       1.303 |     0.282 |       20.39 |  119.09 |         5.8 |  125.0 |
+| xcore.xm14  | pfet |       1.304 |       1.636 |     0.282 |       20.69 |  120.59 |         5.8 |  145.3 |
+| xcore.xm15  | nfet |       1.199 |       1.538 |     0.330 |       41.08 |  192.08 |         4.7 |  930.3 |
+| xout.xm18   | nfet |       0.855 |       2.492 |     0.082 |       41.03 |  535.01 |        13.0 |   46.8 |
+| xout.xm19   | pfet |       1.157 |       1.156 |     0.149 |       41.04 |  485.17 |        11.8 |  137.5 |
+| xout.xm20   | nfet |       1.199 |       1.349 |     0.330 |       41.04 |  191.86 |         4.7 |  758.7 |
+| xout.xm21   | nfet |       0.862 |       2.499 |     0.082 |      289.39 | 3788.53 |        13.1 |   47.7 |
+| xout.xm22   | pfet |       1.150 |       2.500 |     0.143 |      287.78 | 3504.26 |        12.2 |  251.0 |
+| xout.xm23   | nfet |       0.862 |       1.340 |     0.084 |        1.93 |   25.53 |        13.2 |   33.2 |
+| xout.xm24   | pfet |       1.159 |       1.159 |     0.195 |        1.93 |   17.69 |         9.1 |  109.5 |
+| xout.xm25   | pfet |       1.159 |       4.944 |     0.195 |        2.27 |   20.39 |         9.0 |  316.4 |
 | xout.xm26   | nfet |       0.055 |       3.363 |     0.042 |        0.00 |    0.00 |        18.2 |   62.6 |
-| xout.xm27   | pfet |       1.150 |       1.536 |     0.162 |        3.43 |   37.71 |        11.0 |  163.6 |
-| xout.xm28   | nfet |       0.963 |       0.963 |     0.141 |        3.43 |   35.72 |        10.4 |  132.0 |
-| xout.xm29   | nfet |       0.963 |       4.897 |     0.141 |        3.92 |   40.09 |        10.2 |  527.1 |
-| xout.xm30   | pfet |       0.103 |       3.650 |     0.041 |        0.00 |    0.00 |        21.6 |   54.2 |
+| xout.xm27   | pfet |       1.150 |       1.536 |     0.162 |        3.43 |   37.70 |        11.0 |  163.7 |
+| xout.xm28   | nfet |       0.963 |       0.963 |     0.141 |        3.43 |   35.71 |        10.4 |  132.0 |
+| xout.xm29   | nfet |       0.963 |       4.897 |     0.141 |        3.92 |   40.08 |        10.2 |  527.2 |
+| xout.xm30   | pfet |       0.102 |       3.650 |     0.041 |        0.00 |    0.00 |        21.6 |   54.2 |
+| xout.xm31   | nfet |       1.637 |       0.000 |     0.259 |        0.00 |    0.00 |         3.2 |    0.0 |
+| xout.xm32   | pfet |       3.363 |      -0.000 |     1.135 |        0.00 |    0.00 |         0.3 |    0.0 |
+| xout.xm33   | nfet |       0.000 |       3.363 |     0.042 |        0.00 |    0.00 |        16.2 |   55.6 |
+| xout.xm34   | pfet |       0.000 |       3.650 |     0.044 |        0.00 |    0.00 |        22.4 |   36.8 |
+| xout.xm35   | pfet |       0.000 |       2.493 |     0.044 |        0.00 |    0.00 |        22.4 |   35.9 |
 
 Made with `python3 tools/optable.py --corner tt --netlist build/xschem/sb_bias.spice build/xschem/sb_core.spice build/xschem/sb_output.spice build/xschem/sb_comp.spice --top spice/slope_buffer.spice --out doc/runs/optable_tt.md`.
+Run on commit 1beca4a.
 
 ### 7.2 Slow and cold, ss_cold, 4.5 V, -40 C, high R and C
 
@@ -397,53 +469,76 @@ Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0
 
 | Device      | Type | Vgs/Vsg (V) | Vds/Vsd (V) | Vdsat (V) | Id/Isd (uA) | gm (uS) | gm/Id (1/V) |  gm*ro |
 | ----------- | ---- | ----------: | ----------: | --------: | ----------: | ------: | ----------: | -----: |
-| xbias.xmb1  | nfet |       1.152 |       1.152 |     0.207 |        5.78 |   43.94 |         7.6 | 1053.5 |
-| xbias.xmb2a | nfet |       1.055 |       2.997 |     0.111 |        1.39 |   20.26 |        14.5 | 3463.6 |
-| xbias.xmb2b | nfet |       1.055 |       2.997 |     0.111 |        1.39 |   20.26 |        14.5 | 3463.6 |
-| xbias.xmb2c | nfet |       1.055 |       2.997 |     0.111 |        1.39 |   20.26 |        14.5 | 3463.6 |
-| xbias.xmb2d | nfet |       1.055 |       2.997 |     0.111 |        1.39 |   20.26 |        14.5 | 3463.6 |
-| xbias.xmb3  | pfet |       1.406 |       3.348 |     0.207 |        5.77 |   46.10 |         8.0 |  456.8 |
-| xbias.xmb4  | pfet |       1.406 |       1.406 |     0.207 |        5.58 |   44.91 |         8.0 |  399.7 |
+| xbias.xmb1  | nfet |       1.152 |       1.152 |     0.207 |        5.77 |   43.94 |         7.6 | 1053.6 |
+| xbias.xmb2a | nfet |       1.055 |       2.997 |     0.111 |        1.39 |   20.26 |        14.5 | 3463.7 |
+| xbias.xmb2b | nfet |       1.055 |       2.997 |     0.111 |        1.39 |   20.26 |        14.5 | 3463.7 |
+| xbias.xmb2c | nfet |       1.055 |       2.997 |     0.111 |        1.39 |   20.26 |        14.5 | 3463.7 |
+| xbias.xmb2d | nfet |       1.055 |       2.997 |     0.111 |        1.39 |   20.26 |        14.5 | 3463.7 |
+| xbias.xmb3  | pfet |       1.406 |       3.342 |     0.207 |        5.77 |   46.09 |         8.0 |  456.9 |
+| xbias.xmb4  | pfet |       1.406 |       1.406 |     0.207 |        5.58 |   44.90 |         8.1 |  399.7 |
 | xbias.xms1  | nfet |       0.013 |       3.094 |     0.029 |        0.00 |    0.00 |        21.3 |  357.2 |
-| xbias.xms2a | pfet |       2.544 |       3.683 |     1.059 |        0.60 |    0.89 |         1.5 |  149.9 |
-| xbias.xms2b | pfet |       3.000 |       0.453 |     1.516 |        0.60 |    0.33 |         0.6 |    0.3 |
-| xbias.xms2c | pfet |       3.347 |       0.346 |     1.852 |        0.60 |    0.23 |         0.4 |    0.2 |
-| xbias.xms3  | nfet |       1.152 |       0.013 |     0.207 |        0.60 |    2.74 |         4.6 |    0.1 |
-| xcore.xm1   | nfet |       1.074 |       2.045 |     0.151 |        5.81 |   61.49 |        10.6 | 2507.0 |
-| xcore.xm2   | nfet |       1.074 |       2.045 |     0.151 |        5.81 |   61.48 |        10.6 | 2507.3 |
-| xcore.xm16  | nfet |       1.152 |       1.176 |     0.207 |       11.61 |   88.13 |         7.6 | 1082.9 |
+| xbias.xms2a | pfet |       2.540 |       3.678 |     1.054 |        0.59 |    0.88 |         1.5 |  149.9 |
+| xbias.xms2b | pfet |       2.993 |       0.451 |     1.509 |        0.59 |    0.33 |         0.6 |    0.3 |
+| xbias.xms2c | pfet |       3.339 |       0.344 |     1.845 |        0.59 |    0.23 |         0.4 |    0.2 |
+| xbias.xms3  | nfet |       1.152 |       0.013 |     0.207 |        0.59 |    2.72 |         4.6 |    0.1 |
+| xbias.xmi1p | pfet |      -0.000 |       1.620 |     0.033 |        0.00 |    0.00 |        28.8 |   42.1 |
+| xbias.xmi1n | nfet |       1.620 |       0.000 |     0.354 |        0.00 |    0.00 |         1.3 |    0.0 |
+| xbias.xmi2p | pfet |       1.620 |       0.000 |     0.405 |        0.00 |    0.00 |         1.7 |    0.0 |
+| xbias.xmi2n | nfet |       0.000 |       1.620 |     0.032 |        0.00 |    0.00 |        20.8 |   40.0 |
+| xbias.xml1n | nfet |       1.620 |       0.000 |     0.349 |        0.00 |    0.00 |         1.2 |    0.0 |
+| xbias.xml2n | nfet |       0.000 |       4.500 |     0.032 |        0.00 |    0.00 |        22.7 |   94.1 |
+| xbias.xml1p | pfet |       0.000 |       4.500 |     0.032 |        0.00 |    0.00 |        28.8 |  313.6 |
+| xbias.xml2p | pfet |       4.500 |       0.000 |     2.503 |        0.00 |    0.00 |         0.2 |    0.0 |
+| xbias.xmld1 | nfet |       0.000 |       4.500 |     0.027 |        0.00 |    0.00 |        39.5 | 3768.9 |
+| xbias.xmld2 | nfet |       4.500 |       0.000 |     2.882 |        0.00 |    0.00 |           - |      - |
+| xbias.xmc1  | pfet |       4.500 |       0.000 |     2.760 |        0.00 |    0.00 |         0.2 |    0.0 |
+| xbias.xmc2  | nfet |       4.500 |       0.000 |     2.440 |        0.00 |    0.00 |           - |      - |
+| xbias.xmd1  | nfet |       0.000 |       1.152 |     0.032 |        0.00 |    0.00 |        20.8 |   31.8 |
+| xbias.xmd2  | pfet |       0.000 |       1.406 |     0.031 |        0.00 |    0.00 |        32.8 |  444.8 |
+| xbias.xmd3  | nfet |       3.348 |       0.005 |     0.783 |        5.77 |    1.37 |         0.2 |    0.0 |
+| xbias.xmd4  | pfet |       4.499 |       0.006 |     1.584 |        0.59 |    0.12 |         0.2 |    0.0 |
+| xbias.xmd5  | nfet |       0.000 |       0.013 |     0.032 |        0.00 |    0.00 |        21.0 |    0.3 |
+| xcore.xm1   | nfet |       1.074 |       2.045 |     0.151 |        5.80 |   61.48 |        10.6 | 2507.2 |
+| xcore.xm2   | nfet |       1.074 |       2.045 |     0.151 |        5.80 |   61.47 |        10.6 | 2507.5 |
+| xcore.xm16  | nfet |       1.152 |       1.176 |     0.207 |       11.61 |   88.12 |         7.6 | 1083.1 |
 | xcore.xm3   | pfet |       1.279 |       1.279 |     0.142 |        3.06 |   34.36 |        11.2 |  380.8 |
 | xcore.xm4   | pfet |       1.279 |       1.279 |     0.142 |        3.05 |   34.30 |        11.2 |  380.8 |
-| xcore.xm5   | pfet |       1.279 |       1.279 |     0.142 |        2.75 |   30.93 |        11.2 |  380.8 |
-| xcore.xm6   | pfet |       1.279 |       1.279 |     0.142 |        2.75 |   30.88 |        11.2 |  380.8 |
-| xcore.xm7   | nfet |       0.915 |       2.194 |     0.042 |       11.67 |  238.67 |        20.4 |   53.7 |
-| xcore.xm8   | nfet |       0.915 |       2.193 |     0.042 |       11.67 |  238.67 |        20.4 |   53.7 |
-| xcore.xm9   | nfet |       1.152 |       2.306 |     0.207 |       11.67 |   88.56 |         7.6 | 2231.3 |
-| xcore.xm10  | nfet |       1.152 |       2.306 |     0.207 |       11.67 |   88.56 |         7.6 | 2231.5 |
-| xcore.xm11  | nfet |       1.328 |       2.161 |     0.108 |       11.64 |  177.86 |        15.3 | 2005.9 |
-| xcore.xm12  | nfet |       1.328 |       2.227 |     0.108 |       11.60 |  177.50 |        15.3 | 2046.7 |
-| xcore.xm13  | pfet |       1.360 |       1.360 |     0.185 |       11.64 |  102.58 |         8.8 |  168.9 |
-| xcore.xm14  | pfet |       1.360 |       1.293 |     0.185 |       11.60 |  102.29 |         8.8 |  164.5 |
-| xcore.xm15  | nfet |       1.152 |       0.978 |     0.207 |       23.25 |  176.19 |         7.6 |  805.6 |
-| xout.xm18   | nfet |       0.951 |       2.245 |     0.053 |       23.25 |  428.55 |        18.4 |   54.3 |
-| xout.xm19   | pfet |       1.270 |       1.269 |     0.097 |       23.25 |  385.55 |        16.6 |  193.1 |
-| xout.xm20   | nfet |       1.152 |       0.985 |     0.207 |       23.25 |  176.20 |         7.6 |  815.2 |
-| xout.xm21   | nfet |       0.956 |       2.250 |     0.053 |      162.33 | 3013.00 |        18.6 |   55.2 |
-| xout.xm22   | pfet |       1.265 |       2.250 |     0.093 |      160.99 | 2727.53 |        16.9 |  282.6 |
-| xout.xm23   | nfet |       0.956 |       1.021 |     0.051 |        0.74 |   14.07 |        19.1 |   33.3 |
+| xcore.xm5   | pfet |       1.279 |       1.279 |     0.142 |        2.75 |   30.92 |        11.2 |  380.8 |
+| xcore.xm6   | pfet |       1.279 |       1.279 |     0.142 |        2.75 |   30.87 |        11.2 |  380.8 |
+| xcore.xm7   | nfet |       0.915 |       2.194 |     0.042 |       11.67 |  238.61 |        20.4 |   53.7 |
+| xcore.xm8   | nfet |       0.915 |       2.193 |     0.042 |       11.67 |  238.61 |        20.4 |   53.7 |
+| xcore.xm9   | nfet |       1.152 |       2.306 |     0.207 |       11.67 |   88.54 |         7.6 | 2231.5 |
+| xcore.xm10  | nfet |       1.152 |       2.306 |     0.207 |       11.67 |   88.54 |         7.6 | 2231.7 |
+| xcore.xm11  | nfet |       1.328 |       2.161 |     0.108 |       11.64 |  177.83 |        15.3 | 2006.0 |
+| xcore.xm12  | nfet |       1.328 |       2.227 |     0.108 |       11.60 |  177.47 |        15.3 | 2046.7 |
+| xcore.xm13  | pfet |       1.360 |       1.360 |     0.185 |       11.64 |  102.57 |         8.8 |  168.9 |
+| xcore.xm14  | pfet |       1.360 |       1.293 |     0.185 |       11.60 |  102.28 |         8.8 |  164.5 |
+| xcore.xm15  | nfet |       1.152 |       0.978 |     0.207 |       23.24 |  176.16 |         7.6 |  805.8 |
+| xout.xm18   | nfet |       0.951 |       2.245 |     0.053 |       23.24 |  428.45 |        18.4 |   54.3 |
+| xout.xm19   | pfet |       1.270 |       1.269 |     0.097 |       23.24 |  385.47 |        16.6 |  193.1 |
+| xout.xm20   | nfet |       1.152 |       0.985 |     0.207 |       23.24 |  176.17 |         7.6 |  815.4 |
+| xout.xm21   | nfet |       0.956 |       2.250 |     0.053 |      162.28 | 3012.29 |        18.6 |   55.2 |
+| xout.xm22   | pfet |       1.265 |       2.250 |     0.093 |      160.94 | 2726.95 |        16.9 |  282.6 |
+| xout.xm23   | nfet |       0.956 |       1.021 |     0.051 |        0.74 |   14.06 |        19.1 |   33.3 |
 | xout.xm24   | pfet |       1.229 |       1.229 |     0.109 |        0.74 |   11.22 |        15.2 |  176.4 |
-| xout.xm25   | pfet |       1.229 |       4.477 |     0.109 |        0.88 |   12.94 |        14.8 |  374.3 |
+| xout.xm25   | pfet |       1.229 |       4.477 |     0.109 |        0.88 |   12.93 |        14.8 |  374.3 |
 | xout.xm26   | nfet |       0.023 |       3.206 |     0.032 |        0.00 |    0.00 |        23.3 |   74.9 |
-| xout.xm27   | pfet |       1.265 |       1.225 |     0.112 |        2.09 |   31.14 |        14.9 |  175.3 |
-| xout.xm28   | nfet |       1.024 |       1.024 |     0.093 |        2.09 |   32.28 |        15.4 |  202.4 |
+| xout.xm27   | pfet |       1.265 |       1.225 |     0.112 |        2.09 |   31.13 |        14.9 |  175.3 |
+| xout.xm28   | nfet |       1.024 |       1.024 |     0.093 |        2.09 |   32.28 |        15.5 |  202.4 |
 | xout.xm29   | nfet |       1.024 |       4.435 |     0.093 |        2.37 |   35.96 |        15.1 |  635.0 |
 | xout.xm30   | pfet |       0.065 |       3.515 |     0.032 |        0.00 |    0.00 |        27.9 |   63.2 |
+| xout.xm31   | nfet |       1.294 |       0.000 |     0.038 |        0.00 |    0.00 |        27.7 |    0.0 |
+| xout.xm32   | pfet |       3.206 |      -0.000 |     0.910 |        0.00 |    0.00 |         0.4 |    0.0 |
+| xout.xm33   | nfet |       0.000 |       3.206 |     0.032 |        0.00 |    0.00 |        20.8 |   66.3 |
+| xout.xm34   | pfet |       0.000 |       3.515 |     0.034 |        0.00 |    0.00 |        28.8 |   42.3 |
+| xout.xm35   | pfet |       0.000 |       2.245 |     0.034 |        0.00 |    0.00 |        28.8 |   40.7 |
 
 Made with `python3 tools/optable.py --corner ss_cold --netlist build/xschem/sb_bias.spice build/xschem/sb_core.spice build/xschem/sb_output.spice build/xschem/sb_comp.spice --top spice/slope_buffer.spice --out doc/runs/optable_ss_cold.md`.
+Run on commit 1beca4a.
 
 ## 8. Behavioural model
 
-veriloga/slope_buffer.va (ports VDD VSS INP INN OUT) follows the signal path block by block.
+veriloga/slope_buffer.va (ports VDD VSS DVDD EN INP INN OUT) follows the signal path block by block.
 The input pair is a tanh of the differential input with slope gm1 and limit itail. The Lee
 nodes see g1dm for differential and g1cm for common-mode voltages, with their capacitance to
 VDD. The followers have gain af, level shift vf and one pole. The second stage is a tanh of
@@ -453,8 +548,11 @@ the mirror and the pair run out. Cc and Rz run from X to N1A. The output is a so
 follower of square law about the rest current iqo, with the X - OUT offset vs0. The source
 side is bounded by M21 with X at its upper limit (k21, vt21) and the sink side by M22 with X at
 its lower limit (k22, vt22), each referred to its rail, and both are capped by the current
-limit (isc_source, isc_sink). The rest of the supply current makes up iq. The model is
-continuous in time and uses no event or delay functions.
+limit (isc_source, isc_sink). The rest of the supply current makes up iq. An enable state
+follows a target that is on where EN exceeds the share enshare of DVDD and DVDD exceeds 0.8 V,
+with the time constant tauen, and every current of the model scales with it. In power-down the
+supply current is ioff, OUT sees only a 1 nS conductance, and X rests where the output would be
+balanced. The model is continuous in time and uses no event or delay functions.
 
 The model bench (benches/model.py, a command bench of signoff/slope_buffer.toml) runs at the
 corner that signoff gives. It proves the transistors alive, takes their closed-loop operating
@@ -464,11 +562,18 @@ name) and X held, for gm1, the Lee conductances, the follower, gm2, the X node a
 currents by steering sweeps; sb_output driven at X with OUT held, for the follower
 transconductance, the output conductance and a square-law fit of the output current; sb_core
 and sb_output together with IN at each rail and OUT swept from rail to rail, for the X limits,
-the bounds of the followers and the short-circuit currents; and sb_comp alone, for Cc and Rz.
+the bounds of the followers and the short-circuit currents; sb_comp alone, for Cc and Rz; and
+sb_bias loaded by the other cells, with EN swept for enshare and stepped for tauen, which is set
+so that the model's enable state reaches a third of its final value when NB first does. The
+closed-loop operating point with EN low gives ioff.
 It writes parameters.inc into its run folder and runs the model and the transistors in the
 loop fixture and with IN swept from mid-supply to each rail. It prints gain_error_db, the
 difference of their open-loop DC gains, clip_error_mv, the larger difference of OUT's low and
-high limits, and the Lee cross-to-self conductance ratio lee_ratio. Nothing is cached. In the
+high limits, the Lee cross-to-self conductance ratio lee_ratio, and wake_error, the relative
+difference of the wake-up times of the model and the transistors in the same fixture (EN low
+for 20 us, IN at 0.55 VDD, timed as the enable bench times it). Nothing is cached. The model's
+shut-down follows the same time constant and takes about 0.8 us where the transistors take
+0.06 us, which no row compares. In the
 model bench runs of the distortion record (section 1) the gain difference was 0.058, 0.012 and
 0.95 dB at tt, ss_cold and ff_hot, against the 2 dB that the specification allows, the limits
 differed by 1.5, 1.4 and 9.5 mV against the project's 50 mV, and the Lee ratio was 0.894 to
@@ -499,6 +604,7 @@ design review table and the design notes are kept as the documents Design review
 notes in doc/.
 
 Every row and part that is not met or not built yet stands in signoff/pending, which CI
-prints. It now holds only the two crossing figures of section 2.3, which lie past limits that
-the specification does not apply there. Only sb_core is drawn, and the other three cells are
-simulated from their schematics with estimated wire loads.
+prints. It holds the two crossing figures of section 2.3, which lie past limits that the
+specification does not apply there, the gate-source stress of the power-down switches (section
+2.6), and the three cells and the whole amplifier that are not drawn yet. Only sb_core is drawn,
+and the other three cells are simulated from their schematics with estimated wire loads.
