@@ -705,9 +705,9 @@ def forced_current(time, vforce, vout, iout, stop, window, name):
 
 
 def power_down_figures(off, leak, window):
-    """Supply current of both pins and the larger current into OUT forced
-    near either rail, each averaged over the window at the end of its
-    level."""
+    """Supply current of both pins, and the largest current into OUT forced
+    at each level of a staircase from near VSS to near VDD, each averaged
+    over the window at the end of its level."""
     for table, name in ((off, "off.dat"), (leak, "leak.dat")):
         check_time(table["time"], name)
     span, (idd, idvdd) = last_window(off["time"], window, "off.dat",
@@ -715,16 +715,18 @@ def power_down_figures(off, leak, window):
     supply = time_mean(span, np.abs(idd)) + time_mean(span, np.abs(idvdd))
 
     time, vforce = leak["time"], leak["vforce"]
-    middle = 0.5 * (vforce.min() + vforce.max())
-    rises = np.flatnonzero((vforce[:-1] < middle) & (vforce[1:] >= middle))
-    if len(rises) != 1 or np.any(vforce[1:] < vforce[:-1]):
-        raise MeasureError("leak.dat: the forcing source must step once, upwards")
-    low = np.flatnonzero(vforce[:rises[0] + 1] == vforce[0])
-    stop = time[low[-1]]
-    if stop - time[0] < window or time[-1] - time[rises[0] + 1] < window:
+    if np.any(vforce[1:] < vforce[:-1]):
+        raise MeasureError("leak.dat: the forcing source must rise in steps")
+    moves = np.flatnonzero(vforce[1:] != vforce[:-1])
+    starts = np.concatenate(([0], moves + 1))
+    ends = np.concatenate((moves, [len(vforce) - 1]))
+    levels = [(start, end) for start, end in zip(starts, ends) if end > start]
+    if len(levels) < 2:
+        raise MeasureError("leak.dat: the forcing source must step at least once")
+    if any(time[end] - time[start] < window for start, end in levels):
         raise MeasureError(f"leak.dat: each forced level must last {window * 1e6:.4g} us")
-    currents = [forced_current(time, vforce, leak["vout"], leak["iout"], end, window,
-                               "leak.dat") for end in (stop, time[-1])]
+    currents = [forced_current(time, vforce, leak["vout"], leak["iout"], time[end], window,
+                               "leak.dat") for _, end in levels]
     return [("shutdown_ua", supply * 1e6), ("leakage_ua", max(currents) * 1e6)]
 
 

@@ -16,11 +16,19 @@ Vshift  INS   SIG   dc 0 pwl(0 0.3 20u 0.3 20.01u 0)
 Rsource INS   INP   50
 
 * OUT reaches the load and the forcing source through switches: the load
-* is removed and OUT forced inside VSS, then inside VDD, by inside, for
-* the leakage run alone
+* is removed for the leakage run alone, and OUT forced in nine steps of
+* 20 us from inside VSS to inside VDD, by inside
 .param  force  = 0
 .param  inside = 0.5
-Vforce  FORCE 0     dc 0 pwl(0 {inside} 80u {inside} 80.01u {vdd-inside})
+.param  rise   = {(vdd - 2*inside)/8}
+Vforce  FORCE 0     dc 0 pwl(0 {inside} 20u {inside} 20.01u {inside+rise}
++                                  40u {inside+rise} 40.01u {inside+2*rise}
++                                  60u {inside+2*rise} 60.01u {inside+3*rise}
++                                  80u {inside+3*rise} 80.01u {inside+4*rise}
++                                  100u {inside+4*rise} 100.01u {inside+5*rise}
++                                  120u {inside+5*rise} 120.01u {inside+6*rise}
++                                  140u {inside+6*rise} 140.01u {inside+7*rise}
++                                  160u {inside+7*rise} 160.01u {vdd-inside})
 Vprobe  FORCE FP    dc 0
 Sforce  FP    OUTL  SELECT 0  switch
 Sload   OUTL  OUT   SELECT 0  switchback
@@ -55,7 +63,7 @@ wrdata off.dat vdd idd idvdd
 * load removed, OUT forced inside each rail
 alterparam force = 1
 reset
-tran 20n 160u
+tran 20n 180u
 let iout  = i(vprobe)
 let vforce = v(force)
 let vout  = v(outl)

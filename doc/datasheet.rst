@@ -396,8 +396,8 @@ The three modes are given in the table.
 The figures below come from the CI run that the README names in section 2.1, on the extracted
 core. The wake-up runs from EN rising through half of DVDD until OUT stays within 10 mV of IN,
 with IN at 0.55 VDD and EN low for 1 us or 100 us before. The shut-down runs from EN falling
-until the VDD current stays under 10 uA. The leakage is the larger current into OUT with the
-load removed and OUT forced 0.5 V inside either rail. The thresholds come from a slow sweep of
+until the VDD current stays under 10 uA. The leakage is the largest current into OUT with the
+load removed and OUT forced in nine steps from 0.5 V inside VSS to 0.5 V inside VDD. The thresholds come from a slow sweep of
 EN, where the VDD current crosses half of its enabled value.
 
 .. list-table::
@@ -448,7 +448,7 @@ ss and -40 C and VDD 4.5 V with DVDD 1.98 V at ff and 85 C, {crossing_words}
    :width: 640px
 
    Wake-up after 100 us off at tt: EN, IN and OUT above the VDD current, enable bench
-   (``signoff sim signoff/slope_buffer.toml enable --corner tt`` on commit {plot_commit}).
+   (``signoff sim signoff/slope_buffer.toml enable --corner tt`` on commit 1bc896f, plotted by ``make plots``).
 
 About 80 ns after EN rises, as the bias starts, OUT overshoots IN by 0.45 to 0.51 V at tt (0.40
 to 0.59 V over the three corners) for about 20 ns, and the VDD current peaks near 3.4 mA, as

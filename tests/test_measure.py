@@ -726,16 +726,31 @@ def test_power_down_currents(bench, run, idd, idvdd, low, high):
     (FORCED, np.where(LEAK_LOW, 0.5, VDD - 0.3), "not held"),
     (FORCED, np.where(LEAK_LOW, 0.7, VDD - 0.5), "not held"),
     (FORCED, np.where(LEAK_LOW, np.where(LEAK_STEP > 750, 0.6, 0.5), VDD - 0.5), "not held"),
-    (np.where(LEAK_LOW | (LEAK_STEP % 200 < 100), 0.5, VDD - 0.5), FORCED, "step once"),
-    (FORCED[::-1], FORCED[::-1], "step once"),
+    (np.where(LEAK_LOW | (LEAK_STEP % 200 < 100), 0.5, VDD - 0.5), FORCED, "rise in steps"),
+    (FORCED[::-1], FORCED[::-1], "rise in steps"),
+    (np.full(LEAK_STEP.size, 0.5), np.full(LEAK_STEP.size, 0.5), "step at least once"),
     (np.where(LEAK_STEP <= 50, 0.5, VDD - 0.5), np.where(LEAK_STEP <= 50, 0.5, VDD - 0.5),
      "must last"),
-], ids=["high level missed", "low level missed", "low level lost at end", "three steps",
-        "step down", "low level too short"])
+], ids=["high level missed", "low level missed", "low level lost at end", "down and up",
+        "step down", "no step", "low level too short"])
 def test_power_down_out_not_forced(bench, run, vforce, vout, message):
     write_power_down(bench, vout=vout, vforce=vforce)
     code, figures, err = run(bench, "power_down")
     assert code == 2 and not figures and message in err
+
+
+@pytest.mark.parametrize("middle", [-80e-9, 80e-9])
+def test_power_down_staircase_takes_largest_level(bench, run, middle):
+    # four levels of 40 us; the third draws most, in either sign
+    steps = np.minimum(LEAK_STEP // 400, 3)
+    levels = 0.5 + steps * (VDD - 1.0) / 3
+    write_power_down(bench, vout=levels, vforce=levels)
+    leak = measure.read_table(bench, "leak.dat", ("time", "vforce", "vout", "iout"))
+    current = np.choose(steps, [-30e-9, 10e-9, middle, 20e-9])
+    write_table(bench, "leak.dat", {"time": leak["time"], "vforce": levels, "vout": levels,
+                                    "iout": current})
+    code, figures, _ = run(bench, "power_down")
+    assert code == 0 and figures["leakage_ua"] == pytest.approx(0.08, rel=1e-6)
 
 
 def test_power_down_window_longer_than_run(bench, run):

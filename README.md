@@ -236,7 +236,7 @@ and the shut-down from EN falling until the VDD current stays under 10 uA.
 | Figure | tt | ss_cold | ff_hot | Limit |
 |--------|---:|--------:|-------:|------:|
 | Supply current in power-down, VDD and DVDD (uA) | 0.0005 | 0.0003 | 0.0056 | 1 |
-| Current into OUT forced 0.5 V inside either rail (uA) | 0.0001 | 0.00001 | 0.0008 | 1 |
+| Current into OUT forced from 0.5 V inside VSS to 0.5 V inside VDD (uA) | 0.0001 | 0.00001 | 0.0008 | 1 |
 | Wake-up after 1 us off (us) | 0.211 | 0.235 | 0.190 | 10 |
 | Wake-up after 100 us off (us) | 0.218 | 0.242 | 0.199 | 10 |
 | Shut-down (us) | 0.063 | 0.065 | 0.060 | 10 |
@@ -355,7 +355,7 @@ least 0.2 mA at the end. Otherwise the bench prints no figure and its row fails.
 | track   | err_mv | largest OUT - IN over two periods of a 1 Vpp 10 kHz sine |
 | short   | short_source_ma, short_sink_ma, short_ma, excursion_v | OUT shorted through 0.5 Ohm to VSS for 20 us with IN 0.5 V above mid-supply, released, then to VDD with IN 0.5 V below; VDD or VSS pin current less the quiescent current over the last 10 us of each short, the larger side, and the largest excursion of X, GP, SM and OUT beyond a rail from the first short to the end; no figure if OUT is more than 0.2 V from the shorted rail |
 | enable  | shutdown_us, wake_up_us | EN from a 1.8 V gate through 1 kOhm falls at 40 us for off_us (1 and 100 us in the rows) and rises again, IN at 0.55 VDD; shut-down from EN falling until the VDD current stays under 10 uA, wake-up from EN rising until OUT stays within 10 mV of IN; no wake-up figure unless OUT left the band while off, and none if it ends outside it |
-| power_down | shutdown_ua, leakage_ua | a supply start with EN low, VDD and DVDD currents averaged over the last 10 us; then the load removed by a switch and OUT forced 0.5 V inside VSS and then inside VDD, the larger mean current into OUT over the last 10 us of each level |
+| power_down | shutdown_ua, leakage_ua | a supply start with EN low, VDD and DVDD currents averaged over the last 10 us; then the load removed by a switch and OUT forced in nine steps of 20 us from 0.5 V inside VSS to 0.5 V inside VDD, the largest mean current into OUT over the last 10 us of a step |
 | threshold | fall_share, rise_share | EN swept from DVDD to zero in 200 us and back, IN at mid-supply; EN as a share of DVDD where the VDD current crosses half of its enabled value, on the way down and up |
 | vdd_first | vdd_first_ua | VDD ramped in 1 us and 1 ms with DVDD and EN at zero, IN at 0.55 VDD; the VDD current over the last 10 us, printed only where EN_H and ENB_H are within 0.1 V of VSS and VDD, GP within 0.1 V of VDD and OUT carries under 1 uA |
 
