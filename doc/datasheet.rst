@@ -50,7 +50,7 @@ The design is split into four leaf cells, which the table lists.
      - Contents
    * - sb_bias
      - Beta multiplier (K = 4, 10 uA a branch, R_B of res_high_po) with its start-up circuit, the
-       EN level shifter (two inverters on DVDD, a latch on VDD) and the switches MD1 to MD5 that
+       EN level shifter (two inverters on DVDD, a latch on VDD) and the switches MD1 to MD6 that
        turn the bias off
    * - sb_core
      - Input pair M1/M2 and tail, Lee load M3 to M6, followers M7/M8 in their own p-wells in

@@ -621,3 +621,20 @@ so ``make netlist`` failed, and the netlist that it left behind made the next
 ``make`` see nothing to do. DVDD is now an inout pin in both, as the supplies
 are, and the Makefile deletes the target of a failed recipe
 (``.DELETE_ON_ERROR``).
+
+46. NaN noise of the branch cut
+-------------------------------
+
+The first cut of the MB3 branch was an NMOS (W 2 um, L 0.5 um) between MB3's
+drain and NB, with its gate on EN_H. Fully on, it carries the 10 uA of the
+branch at a few mV from drain to source, and the kit's noise model gave it a
+NaN noise density, so the noise bench of the datasheet refused the run. An
+NMOS of W 5 um and L 1 um gave a finite figure alone in a deck at all three
+corners but NaN again in the amplifier. The cut is now a PMOS (MD3, W 20 um,
+L 0.5 um) in MB3's source with its gate on ENB_H, and an equal PMOS (MD6)
+always on in MB4's source keeps the mirror ratio. They drop 1.4 to 5.0 mV
+over the three corners (2.8 and 2.7 mV at tt), and the noise bench at tt
+gave 254 nV/sqrt(Hz) at 1 kHz with every device's share finite. These
+figures come from a prototype deck of the amplifier netlists and from
+``signoff sim datasheet/datasheet.toml noise --corner tt`` on the schematics
+of this change.

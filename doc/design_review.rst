@@ -390,8 +390,9 @@ netlists with sb_core extracted unless a row says otherwise.
    * - E6
      - The power-down switches and the level shifter's latch hold the whole
        supply from gate to source in one of the two states (MD1, MD5 and
-       M33 with ENB_H at VDD, MD2, M34 and M35 with EN_H at VSS, MC1 and
-       MC2, MLD2 always), up to 5.5 V at ff_hot, above the 5 V that the
+       M33 with ENB_H at VDD, MD2, MD3, M34 and M35 with EN_H or ENB_H at
+       VSS, MC1, MC2, MD6 and MLD2 always), up to 5.5 V at ff_hot, above
+       the 5 V that the
        datasheet, section 3.1, gives as the device rating.
      - minor, open
      - None yet. The datasheet's rating is to be set beside the kit's own

@@ -88,10 +88,6 @@ N 520 450 520 480 {lab=VSS}
 N 520 480 520 560 {lab=VSS}
 N 540 420 540 480 {lab=VSS}
 N 520 480 540 480 {lab=VSS}
-N 760 0 760 70 {lab=VDD}
-N 760 70 760 100 {lab=VDD}
-N 1000 0 1000 70 {lab=VDD}
-N 1000 70 1000 100 {lab=VDD}
 N 800 100 820 100 {lab=PB}
 N 820 100 890 100 {lab=PB}
 N 890 100 960 100 {lab=PB}
@@ -235,14 +231,22 @@ C {lab_pin.sym} 2620 110 0 1 {name=l143 sig_type=std_logic lab=PB}
 N 2620 80 2620 50 {lab=VDD}
 T {MD2: pulls PB to VDD in power-down;
  weak, because on enable EN_H rises after ENB_H falls and MS1 must win} 2660 40 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 360 0 0 {name=MD3 W=2 L=0.5 nf=1 mult=1}
-C {lab_pin.sym} 2620 330 0 1 {name=l144 sig_type=std_logic lab=NC}
-C {lab_pin.sym} 2580 360 0 0 {name=l145 sig_type=std_logic lab=EN_H}
-C {lab_pin.sym} 2620 390 0 1 {name=l146 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 2620 360 0 1 {name=l147 sig_type=std_logic lab=VSS}
-T {MD3: cuts the MB3 branch in power-down; gate at
-VDD and source at NB, it drops 6 to 23 mV at 10 uA
-over the three corners} 2660 320 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 360 0 0 {name=MD3 W=20 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 2620 330 0 1 {name=l144 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2580 360 0 0 {name=l145 sig_type=std_logic lab=ENB_H}
+C {lab_pin.sym} 2620 390 0 1 {name=l146 sig_type=std_logic lab=NS3}
+N 2620 360 2620 330 {lab=VDD}
+T {MD3: cuts the MB3 branch at its source in power-down;
+W 20 um drops 1.4 to 5.0 mV at 10 uA over the corners.
+An NMOS in MB3's drain read NaN noise in the kit's
+model while fully on, so the cut is a PMOS} 2660 320 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 500 0 0 {name=MD6 W=20 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 2620 470 0 1 {name=l206 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2580 500 0 0 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2620 530 0 1 {name=l208 sig_type=std_logic lab=NS4}
+N 2620 500 2620 470 {lab=VDD}
+T {MD6: always on, drops in MB4's source what MD3 drops
+in MB3's, so that the mirror ratio holds} 2660 470 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2900 80 0 0 {name=MD4 W=0.42 L=0.5 nf=1 mult=1}
 C {lab_pin.sym} 2920 50 0 1 {name=l148 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2880 80 0 0 {name=l149 sig_type=std_logic lab=ENB_H}
@@ -264,5 +268,9 @@ C {lab_pin.sym} 3200 330 0 1 {name=l156 sig_type=std_logic lab=ENB_H}
 C {lab_pin.sym} 3200 390 0 1 {name=l157 sig_type=std_logic lab=VSS}
 T {CW_EN_H: estimated wire load, the line to sb_output} 3260 200 0 0 0.25 0.25 {layer=4}
 T {CW_ENB_H: estimated wire load, the line to sb_output} 3260 340 0 0 0.25 0.25 {layer=4}
-C {lab_pin.sym} 1000 130 0 1 {name=l200 sig_type=std_logic lab=NC}
+N 1000 130 1000 180 {lab=NB}
 C {lab_pin.sym} -300 70 0 1 {name=l201 sig_type=std_logic lab=P3}
+C {lab_pin.sym} 1000 70 0 1 {name=l202 sig_type=std_logic lab=NS3}
+C {lab_pin.sym} 1000 100 0 1 {name=l203 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 760 70 0 0 {name=l204 sig_type=std_logic lab=NS4}
+C {lab_pin.sym} 760 100 0 0 {name=l205 sig_type=std_logic lab=VDD}

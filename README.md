@@ -41,7 +41,7 @@ also drawn by the Magic script layout/sb_core.tcl (section 3).
 
 | Cell      | Ports                              | Contents |
 |-----------|------------------------------------|----------|
-| sb_bias   | VDD VSS DVDD EN NB PB EN_H ENB_H   | beta multiplier, 10 uA a branch, R_B of res_high_po, start-up; EN level shifter (two inverters on DVDD, latch on VDD) and the power-down switches MD1 to MD5 |
+| sb_bias   | VDD VSS DVDD EN NB PB EN_H ENB_H   | beta multiplier, 10 uA a branch, R_B of res_high_po, start-up; EN level shifter (two inverters on DVDD, latch on VDD) and the power-down switches MD1 to MD5, and MD6, which matches MD3 |
 | sb_core   | VDD VSS INP INN NB N1A X           | input pair and tail, Lee load, followers and sinks, second stage |
 | sb_output | VDD VSS X OUT NB EN_H ENB_H        | string follower M18, string diode M19, sink M20 (40 uA), bypass CF (2 pF), push-pull followers M21 and M22 at 7.14 times the string, output current limit M23 to M30 with RL1 and RL2, pass gate M31 and M32 from X to the follower gates XG, power-down switches M33 to M35 |
 | sb_comp   | X N1A VSS                          | Miller capacitor Cc (1.9 pF) in series with Rz (res_high_po, 1.7 kOhm at tt) |
