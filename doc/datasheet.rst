@@ -387,18 +387,19 @@ The three modes are given in the table.
    * - Power-down
      - DVDD 1.62 to 1.98 V, EN below 0.3 DVDD
      - off, OUT high-impedance
-     - 0.0003 to 0.006 uA, VDD and DVDD together
+     - 0.0003 to 0.0054 uA, VDD and DVDD together
    * - VDD up before DVDD
      - DVDD absent, EN low or high
      - off, OUT high-impedance
-     - 0.0004 to 0.006 uA from VDD
+     - 0.0004 to 0.0052 uA from VDD
 
 The figures below come from the CI run that the README names in section 2.1, on the extracted
 core. The wake-up runs from EN rising through half of DVDD until OUT stays within 10 mV of IN,
 with IN at 0.55 VDD and EN low for 1 us or 100 us before. The shut-down runs from EN falling
 until the VDD current stays under 10 uA. The leakage is the largest current into OUT with the
-load removed and OUT forced in nine steps from 0.5 V inside VSS to 0.5 V inside VDD. The thresholds come from a slow sweep of
-EN, where the VDD current crosses half of its enabled value.
+load removed and OUT forced in nine steps from 0.5 V inside VSS to 0.5 V inside VDD. The
+thresholds come from a slow sweep of EN, where the VDD current crosses half of its enabled
+value.
 
 .. list-table::
    :header-rows: 1
@@ -411,23 +412,23 @@ EN, where the VDD current crosses half of its enabled value.
    * - Supply current in power-down, VDD and DVDD (uA)
      - 0.0005
      - 0.0003
-     - 0.0056
+     - 0.0054
    * - Current into OUT in power-down (uA)
      - 0.0001
-     - 0.00001
-     - 0.0008
+     - 0.00002
+     - 0.0006
    * - Wake-up after 1 us off (us)
-     - 0.211
-     - 0.235
-     - 0.190
+     - 0.205
+     - 0.227
+     - 0.194
    * - Wake-up after 100 us off (us)
-     - 0.218
-     - 0.242
+     - 0.216
+     - 0.240
      - 0.199
    * - Shut-down (us)
      - 0.063
      - 0.065
-     - 0.060
+     - 0.061
    * - EN threshold rising, share of DVDD
      - 0.466
      - 0.457
@@ -439,7 +440,7 @@ EN, where the VDD current crosses half of its enabled value.
    * - VDD current, VDD up before DVDD, 1 us and 1 ms ramp (uA)
      - 0.0015, 0.0009
      - 0.0005, 0.0004
-     - 0.0054, 0.0042
+     - 0.0052, 0.0042
 
 At the level shifter's crossings of the Corner crossings record, VDD 5.5 V with DVDD 1.62 V at
 ss and -40 C and VDD 4.5 V with DVDD 1.98 V at ff and 85 C, {crossing_words}
@@ -450,9 +451,9 @@ ss and -40 C and VDD 4.5 V with DVDD 1.98 V at ff and 85 C, {crossing_words}
    Wake-up after 100 us off at tt: EN, IN and OUT above the VDD current, enable bench
    (``signoff sim signoff/slope_buffer.toml enable --corner tt`` on commit 1bc896f, plotted by ``make plots``).
 
-About 80 ns after EN rises, as the bias starts, OUT overshoots IN by 0.45 to 0.51 V at tt (0.40
-to 0.59 V over the three corners) for about 20 ns, and the VDD current peaks near 3.4 mA, as
-the figure shows. No row bounds the overshoot, and it stands as an open item.
+About 80 ns after EN rises, as the bias starts, OUT overshoots IN by 0.46 to 0.51 V at tt (0.40
+to 0.58 V over the three corners) for about 20 ns, and the VDD current peaks at 3.1 to 3.6 mA,
+as the figure shows. No row bounds the overshoot, and it stands as an open item.
 
 A pulse of 100 ns on EN shuts the amplifier down and wakes it again in the same times, and EN
 may change during a supply ramp. OUT may be shorted to either rail while disabled, and DVDD may

@@ -400,17 +400,18 @@ netlists with sb_core extracted unless a row says otherwise.
        in the open items.
      - Reading of the schematics; signoff/pending.
    * - E7
-     - Wake-up into the rated load: OUT overshoots IN by 0.45 to 0.51 V at
-       tt, 0.40 to 0.44 V at ss_cold and 0.52 to 0.59 V at ff_hot, about
+     - Wake-up into the rated load: OUT overshoots IN by 0.46 to 0.51 V at
+       tt, 0.40 to 0.44 V at ss_cold and 0.53 to 0.58 V at ff_hot, about
        80 ns after EN rises, for about 20 ns above 50 mV, and the VDD
-       current peaks at 3.1 to 3.5 mA. The peak comes as the bias starts,
+       current peaks at 3.1 to 3.6 mA. The peak comes as the bias starts,
        with X still near VDD, where it floated in power-down.
      - minor, open
      - None yet. The wake-up row is met, and the overshoot lies within the
        wake-up time. A start of the output stage held back until the bias
        runs would remove it. The figure stands in the open items.
-     - enable.dat of the enable bench in the CI run of commit 1bc896f, all
-       three corners, read for the largest OUT - IN after EN rises; the
+     - enable.dat of the enable bench in the CI runs of commits 1bc896f and
+       afeadf5 (figures from the latter), all three corners, read for the
+       largest OUT - IN after EN rises; the
        wake-up plot of the README, section 6.
 
 2. Open

@@ -87,8 +87,8 @@ has no logic bench, no gate-level netlist and no OpenROAD flow.
 ### 2.1 Amplifier sign-off
 
 The table below is spec/table.md of the `signoff run` of signoff/slope_buffer.toml that
-.ci/run made on a clean clone of commit 1bc896f on 2026-12-26, with an empty HOME (the whole
-of .ci/run took 17 min 20 s on 8 cores, 346 tests passed, and the lock check passed in both
+.ci/run made on a clean clone of commit afeadf5 on 2026-12-26, with an empty HOME (the whole
+of .ci/run took 18 min 34 s on 8 cores, 351 tests passed, and the lock check passed in both
 configurations).
 sb_core is simulated as extracted from its layout (capacitance only, `parasitics = "c"` on its
 [[cell]]), and sb_bias, sb_output and sb_comp from their schematics with estimated wire and
@@ -101,33 +101,33 @@ the project's own. The three model rows compare the Verilog-A model with the tra
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Open-loop DC gain at mid-supply, every corner | at least 60 | 65.281 | dB | ff_hot | 65.281 | 70.815 | met |
-| Phase margin of the unity-gain loop, every corner | at least 50 | 83.945 | deg | ff_hot | 83.945 | 90.452 | met |
-| DC CMRR at mid-supply common mode, worst mismatch seed | at least 75 | 108.08 | dB | tt sample 13 | 108.08 | 148.81 | met |
-| Input offset, mean plus and minus 3 sigma, before trim | at least -9, at most 9 | -5.7055 | mV | tt, 3sigma of 50 samples | -5.7055 | 5.5754 | met |
-| First stage up and down differential sweep, largest input-referred gap between the two curves, every seed | at most 100 | 2.8004 | uV | tt temp=-40 sample 36 | 1.2368 | 2.8004 | met |
-| Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner | at most 50 | 0.1269 | us | ss_cold ramp_us=1 | 0 | 0.1269 | met |
-| Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C | at least 50 | 67.183 | dB | ff_hot temp=-40 vdd=4.5 | 67.183 | 68.131 | met |
-| Quiescent supply current at typical | at most 0.75 | 0.46278 | mA | tt | 0.46278 | 0.46278 | met |
-| 1 V step, up and down, settling to within 10 mV, at typical | at most 2 | 0.21684 | us | tt | 0.21684 | 0.21684 | met |
-| Largest \|OUT - IN\| on a 1 Vpp 10 kHz sine about mid-supply, every corner | at most 10 | 1.3889 | mV | ss_cold | 1.1865 | 1.3889 | met |
-| \|model - transistors\| open-loop DC gain, every corner | at most 2 | 0.94624 | dB | ff_hot | 0.011855 | 0.94624 | met |
+| Open-loop DC gain at mid-supply, every corner | at least 60 | 65.285 | dB | ff_hot | 65.285 | 70.816 | met |
+| Phase margin of the unity-gain loop, every corner | at least 50 | 83.942 | deg | ff_hot | 83.942 | 90.449 | met |
+| DC CMRR at mid-supply common mode, worst mismatch seed | at least 75 | 111.25 | dB | tt sample 17 | 111.25 | 144.56 | met |
+| Input offset, mean plus and minus 3 sigma, before trim | at least -9, at most 9 | 6.9766 | mV | tt, 3sigma of 50 samples | -6.5796 | 6.9766 | met |
+| First stage up and down differential sweep, largest input-referred gap between the two curves, every seed | at most 100 | 2.6445 | uV | tt temp=-40 sample 36 | 1.1857 | 2.6445 | met |
+| Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner | at most 50 | 0.12663 | us | ss_cold ramp_us=1 | 0 | 0.12663 | met |
+| Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C | at least 50 | 67.188 | dB | ff_hot temp=-40 vdd=4.5 | 67.188 | 68.134 | met |
+| Quiescent supply current at typical | at most 0.75 | 0.46203 | mA | tt | 0.46203 | 0.46203 | met |
+| 1 V step, up and down, settling to within 10 mV, at typical | at most 2 | 0.2171 | us | tt | 0.2171 | 0.2171 | met |
+| Largest \|OUT - IN\| on a 1 Vpp 10 kHz sine about mid-supply, every corner | at most 10 | 1.39 | mV | ss_cold | 1.1874 | 1.39 | met |
+| \|model - transistors\| open-loop DC gain, every corner | at most 2 | 0.94398 | dB | ff_hot | 0.01182 | 0.94398 | met |
 | Share of seeds with CMRR of 90 dB or more; at least half puts the median seed at 90 dB | at least 0.5 | 1 |  | tt, mean of 50 samples | 1 | 1 | met (stretch) |
-| Gain-bandwidth, every corner | at least 4 | 4.2143 | MHz | ss_cold | 4.2143 | 6.9546 | met (stretch) |
-| Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner | at least 10 | 11.245 | dB | ss_cold | 11.245 | 11.68 | met |
-| Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner | at least 50 | 83.62 | deg | ff_hot | 83.62 | 89.514 | met |
-| Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner | at most 10 | 6.1109 | mA | ff_hot | 4.6791 | 6.1109 | met |
-| Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner | at most 0.3 | 0.074531 | V | tt | 0.055839 | 0.074531 | met |
+| Gain-bandwidth, every corner | at least 4 | 4.2107 | MHz | ss_cold | 4.2107 | 6.9463 | met (stretch) |
+| Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner | at least 10 | 11.245 | dB | ss_cold | 11.245 | 11.678 | met |
+| Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner | at least 50 | 83.617 | deg | ff_hot | 83.617 | 89.51 | met |
+| Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner | at most 10 | 6.1143 | mA | ff_hot | 4.6784 | 6.1143 | met |
+| Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner | at most 0.3 | 0.074053 | V | tt | 0.05584 | 0.074053 | met |
 | Lee cross to self conductance from the core block simulation, every corner; at 1 the first stage latches | at most 0.95 | 0.89485 |  | ss_cold | 0.89378 | 0.89485 | met |
-| Largest \|model - transistors\| of OUT's low and high limits with IN at each rail, every corner | at most 50 | 9.4365 | mV | ff_hot | 1.4251 | 9.4365 | met |
-| \|model - transistors\| / transistors of the wake-up time, IN at 0.55 VDD, every corner | at most 0.25 | 0.11107 |  | ss_cold | 0.010654 | 0.11107 | met |
-| VDD and DVDD current together in power-down, every corner | at most 1 | 0.0055674 | uA | ff_hot | 0.0002986 | 0.0055674 | met |
-| Current into OUT in power-down, load removed, OUT forced 0.5 V inside either rail, larger, every corner | at most 1 | 0.00078019 | uA | ff_hot | 8.4554e-06 | 0.00078019 | met |
-| EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner | at most 10 | 0.24174 | us | ss_cold off_us=100 | 0.18995 | 0.24174 | met |
-| EN falling until the VDD current is under 10 uA, every corner | at most 10 | 0.065065 | us | ss_cold off_us=1 | 0.060185 | 0.065065 | met |
-| VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner | at most 1 | 0.005377 | uA | ff_hot ramp_us=1 | 0.0003845 | 0.005377 | met |
+| Largest \|model - transistors\| of OUT's low and high limits with IN at each rail, every corner | at most 50 | 9.3217 | mV | ff_hot | 1.4251 | 9.3217 | met |
+| \|model - transistors\| / transistors of the wake-up time, IN at 0.55 VDD, every corner | at most 0.25 | 0.13999 |  | ss_cold | 0.04087 | 0.13999 | met |
+| VDD and DVDD current together in power-down, every corner | at most 1 | 0.0053641 | uA | ff_hot | 0.00029983 | 0.0053641 | met |
+| Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner | at most 1 | 0.00061625 | uA | ff_hot | 1.8266e-05 | 0.00061625 | met |
+| EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner | at most 10 | 0.23985 | us | ss_cold off_us=100 | 0.19396 | 0.23985 | met |
+| EN falling until the VDD current is under 10 uA, every corner | at most 10 | 0.065218 | us | ss_cold off_us=1 | 0.060507 | 0.065218 | met |
+| VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner | at most 1 | 0.0051666 | uA | ff_hot ramp_us=1 | 0.00038582 | 0.0051666 | met |
 | EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner | at least 0.3, at most 0.7 | 0.45727 |  | ss_cold | 0.45727 | 0.46723 | met |
-| EN level as a share of DVDD where the amplifier switches off in a slow sweep, every corner | at least 0.3, at most 0.7 | 0.43138 |  | ss_cold | 0.43138 | 0.4692 | met |
+| EN level as a share of DVDD where the amplifier switches off in a slow sweep, every corner | at least 0.3, at most 0.7 | 0.43132 |  | ss_cold | 0.43132 | 0.4692 | met |
 
 The run's verdict was `SIGNOFF PASS`: every row passed, and each of the four planted faults
 failed its row as it must: the start-up device's gate tied to its source (startup), the
@@ -139,17 +139,17 @@ extracted core. The gain and phase margins are the lowest of the three loop poin
 
 | Figure                    | tt     | ss_cold | ff_hot | Unit |
 |---------------------------|-------:|--------:|-------:|------|
-| Open-loop DC gain         | 68.36  |   70.81 |  65.28 | dB   |
-| Phase margin, mid-supply  | 87.4   |    90.5 |   83.9 | deg  |
+| Open-loop DC gain         | 68.36  |   70.82 |  65.29 | dB   |
+| Phase margin, mid-supply  | 87.4   |    90.4 |   83.9 | deg  |
 | Phase margin, range       | 86.7   |    89.5 |   83.6 | deg  |
 | Gain margin, range        | 11.47  |   11.24 |  11.68 | dB   |
 | Gain-bandwidth            | 5.31   |    4.21 |   6.95 | MHz  |
 | Tracking error            | 1.21   |    1.39 |   1.19 | mV   |
 | Short-circuit current     | 4.68   |    4.84 |   6.11 | mA   |
-| Excursion beyond a rail   | 0.075  |   0.062 |  0.056 | V    |
-| Model gain difference     | 0.058  |   0.012 |  0.946 | dB   |
-| Model limit difference    | 1.45   |    1.43 |   9.44 | mV   |
-| Model wake-up difference  | 0.011  |   0.111 |  0.106 |      |
+| Excursion beyond a rail   | 0.074  |   0.062 |  0.056 | V    |
+| Model gain difference     | 0.058  |   0.012 |  0.944 | dB   |
+| Model limit difference    | 1.45   |    1.43 |   9.32 | mV   |
+| Model wake-up difference  | 0.041  |   0.140 |  0.096 |      |
 | Lee cross to self ratio   | 0.8946 |  0.8949 | 0.8938 |      |
 
 The quiescent row binds at typical only. The supply bench at the other two corners comes from
@@ -157,7 +157,7 @@ the `make crossings` run of section 2.3: 0.260 mA at ss_cold, 0.463 mA at tt (CI
 0.807 mA at ff_hot, which lies above the typical limit of 0.75 mA that the specification does
 not apply there. The current limit and the doubled string added about 30 uA at tt. The
 power-down circuits add no measurable current while enabled (0.4630 mA at tt before them,
-0.4628 mA after).
+0.4620 mA after).
 
 ### 2.2 Drawn core sign-off
 
@@ -235,12 +235,12 @@ and the shut-down from EN falling until the VDD current stays under 10 uA.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |--------|---:|--------:|-------:|------:|
-| Supply current in power-down, VDD and DVDD (uA) | 0.0005 | 0.0003 | 0.0056 | 1 |
-| Current into OUT forced from 0.5 V inside VSS to 0.5 V inside VDD (uA) | 0.0001 | 0.00001 | 0.0008 | 1 |
-| Wake-up after 1 us off (us) | 0.211 | 0.235 | 0.190 | 10 |
-| Wake-up after 100 us off (us) | 0.218 | 0.242 | 0.199 | 10 |
-| Shut-down (us) | 0.063 | 0.065 | 0.060 | 10 |
-| VDD current with DVDD and EN at zero, 1 us ramp (uA) | 0.0015 | 0.0005 | 0.0054 | 1 |
+| Supply current in power-down, VDD and DVDD (uA) | 0.0005 | 0.0003 | 0.0054 | 1 |
+| Current into OUT forced from 0.5 V inside VSS to 0.5 V inside VDD (uA) | 0.0001 | 0.00002 | 0.0006 | 1 |
+| Wake-up after 1 us off (us) | 0.205 | 0.227 | 0.194 | 10 |
+| Wake-up after 100 us off (us) | 0.216 | 0.240 | 0.199 | 10 |
+| Shut-down (us) | 0.063 | 0.065 | 0.061 | 10 |
+| VDD current with DVDD and EN at zero, 1 us ramp (uA) | 0.0015 | 0.0005 | 0.0052 | 1 |
 | EN threshold rising, share of DVDD | 0.466 | 0.457 | 0.467 | 0.3 to 0.7 |
 | EN threshold falling, share of DVDD | 0.463 | 0.431 | 0.469 | 0.3 to 0.7 |
 
@@ -249,7 +249,7 @@ ramp, a 100 ns EN pulse, EN high with DVDD absent, DVDD above VDD, a short at OU
 disabled) are in the design review document, section 1 (E1 to E6), with their runs. The
 switches and the level shifter hold the whole supply from gate to source in one of their
 states, which stands open in signoff/pending (E6). On wake-up OUT overshoots IN by up to
-0.59 V for about 20 ns as the bias starts (E7, plot in section 6), which stands open too.
+0.58 V for about 20 ns as the bias starts (E7, plot in section 6), which stands open too.
 
 ## 3. Layout
 
