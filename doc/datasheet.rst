@@ -218,7 +218,7 @@ and 5).
 .. include:: datasheet_characteristics.rst
 
 The quiescent supply current over the 50 mismatch seeds at the other two corners comes from the
-run of the Corner crossings record (section 2 of the record), with typical taken as the mean of
+run of the Corner crossings record (section 2 of the record, run on commit afeadf5), with typical taken as the mean of
 the seeds and the run without mismatch given beside it. The ff_hot figures lie above the 0.75 mA
 that the specification sets at typical only.
 
@@ -232,15 +232,15 @@ that the specification sets at typical only.
      - Max (mA)
      - No mismatch (mA)
    * - ss_cold
-     - 0.215
+     - 0.208
      - 0.258
-     - 0.305
-     - 0.260
+     - 0.300
+     - 0.259
    * - ff_hot
-     - 0.743
+     - 0.731
+     - 0.803
+     - 0.863
      - 0.805
-     - 0.878
-     - 0.807
 
 4.2. Other characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -277,10 +277,12 @@ The short bench shorts OUT to VSS and then to VDD through 0.5 Ohm for 20 us each
 0.5 V from mid-supply towards the other rail, and releases it. The table gives the amplifier's
 own current, which is the VDD pin current (short to VSS) or the VSS pin current (short to VDD)
 less the quiescent current, averaged over the last 10 us of the short. The tt figures come from
-``signoff sim signoff/slope_buffer.toml short --corner tt`` on commit 9024b1d, and those at
+``signoff sim signoff/slope_buffer.toml short --corner tt`` on commit afeadf5, and those at
 ss_cold and ff_hot from the run of the Corner crossings record (section 5), all with the
 extracted core. The power is VDD times the pin current in the last 10 us, and the recovery time
-runs from the release until OUT stays within 10 mV of IN.
+runs from the release until OUT stays within 10 mV of IN. The currents and the excursion are
+the bench's own figures; the power, the gate voltages and the recovery times were read from the
+bench's short.dat of the same runs by a short script that is not committed.
 
 .. list-table::
    :header-rows: 1
@@ -297,27 +299,27 @@ runs from the release until OUT stays within 10 mV of IN.
    * - Current, short to VDD (mA)
      - 4.68
      - 4.84
-     - 4.81
+     - 4.80
    * - Power in the amplifier, larger side (mW)
      - 25.7
      - 22.9
-     - 38.0
+     - 38.1
    * - Largest excursion of X, GP, SM or OUT beyond a rail (V)
-     - 0.073
-     - 0.061
-     - 0.057
+     - 0.074
+     - 0.062
+     - 0.056
    * - Largest X - OUT, and OUT - X reversed (V)
-     - 2.57, 3.63
-     - 2.61, 3.63
-     - 2.54, 3.72
+     - 2.70, 3.63
+     - 2.76, 3.63
+     - 2.66, 3.72
    * - Largest OUT - GP (V)
      - 1.76
      - 1.83
      - 1.72
    * - Recovery after release from VSS, from VDD (us)
-     - 0.36, 0.44
+     - 0.36, 0.43
      - 0.60, 0.84
-     - 0.22, 0.26
+     - 0.21, 0.26
 
 Over the ten crossings of section 5 the current stays between 4.84 and 6.89 mA on the larger
 side. Every gate-source voltage stays within the 5 V rating of section 3.1 during a short and
@@ -333,7 +335,8 @@ transistors with the extracted core. The figures come from the model bench runs 
 Distortion record (section 1), each at the end of a DC sweep of IN from mid-supply to the rail.
 The output clips on the low side where M22's gate reaches its floor near VSS, and on the high
 side where X nears VDD. Every corner leaves a margin beyond the 0.5 V of section 3.2, least at
-ss_cold on the low side. The model's limits lie within 9.5 mV of these.
+ss_cold on the low side. The model's limits lie within 9.4 mV of these (``make distortion`` on
+commit afeadf5).
 
 .. list-table::
    :header-rows: 1
@@ -443,7 +446,12 @@ value.
      - 0.0052, 0.0042
 
 At the level shifter's crossings of the Corner crossings record, VDD 5.5 V with DVDD 1.62 V at
-ss and -40 C and VDD 4.5 V with DVDD 1.98 V at ff and 85 C, {crossing_words}
+ss and -40 C and VDD 4.5 V with DVDD 1.98 V at ff and 85 C, every power-down row was met in the
+run started on 2026-12-26 at 04:01 UTC on commit afeadf5, on the extracted core. The EN
+thresholds were 0.457 rising and 0.431 falling (ss, 5.5 V) and 0.467 and 0.469 (ff, 4.5 V) of
+DVDD, the wake-up took 0.215 to 0.227 us and 0.215 to 0.229 us, the shut-down 0.065 us and
+0.060 us, and the power-down current 0.0004 uA and 0.0040 uA. The VDD current with VDD up
+before DVDD was at most 0.0007 uA and 0.0038 uA.
 
 .. figure:: img/wake_tt.png
    :width: 640px
@@ -465,8 +473,9 @@ gives the runs.
 
 The shortest benches were also run once at every crossing of the specification's ranges that
 the three sign-off corners leave out, on the extracted core. The table gives the main figures
-from the Corner crossings record, section 3, whose run started on 2026-12-25 at 21:27 UTC on
-commit 9024b1d. The gain and phase margins are the lowest of the three loop points (OUT at
+from the Corner crossings record, section 3, whose run started on 2026-12-26 at 04:01 UTC on
+commit afeadf5. Each crossing runs with the DVDD of its process corner (1.62 V at ss, 1.98 V at
+ff, 1.8 V at sf and fs). The gain and phase margins are the lowest of the three loop points (OUT at
 mid-supply and 0.5 V either side), and the short-circuit current is the larger side.
 
 .. list-table::
@@ -481,81 +490,82 @@ mid-supply and 0.5 V either side), and the short-circuit current is the larger s
      - Iq (mA)
      - Short (mA)
    * - ss_cold (ss, 4.5 V, -40 C, R and C high)
-     - 70.81
-     - 91.0
-     - 11.41
+     - 70.82
+     - 89.5
+     - 11.24
      - 4.21
-     - 0.260
+     - 0.259
      - 4.84
-   * - ss, 5.5 V, -40 C, R and C high
+   * - ss, 5.5 V, -40 C, R and C high, DVDD 1.62 V
      - 71.58
-     - 92.0
-     - 11.29
-     - 4.57
-     - 0.291
-     - 6.34
+     - 90.6
+     - 11.14
+     - 4.56
+     - 0.290
+     - 6.35
    * - ss, 4.5 V, -40 C, R and C low
-     - 69.74
-     - 84.7
-     - 10.70
+     - 69.75
+     - 83.4
+     - 10.49
      - 7.62
      - 0.443
      - 6.89
    * - ff_hot (ff, 5.5 V, 85 C, R and C low)
-     - 65.28
-     - 84.7
-     - 11.88
-     - 6.96
-     - 0.807
+     - 65.29
+     - 83.6
+     - 11.68
+     - 6.95
+     - 0.805
      - 6.11
-   * - ff, 4.5 V, 85 C, R and C low
-     - 64.31
-     - 84.2
-     - 12.09
-     - 6.61
-     - 0.744
+   * - ff, 4.5 V, 85 C, R and C low, DVDD 1.98 V
+     - 64.32
+     - 83.3
+     - 11.86
+     - 6.60
+     - 0.743
      - 4.88
    * - ff, 5.5 V, 85 C, R and C high
-     - 66.06
-     - 90.0
-     - 12.85
+     - 66.07
+     - 89.0
+     - 12.68
      - 3.93
-     - 0.467
+     - 0.465
      - 5.71
    * - sf, 4.5 V, -40 C
      - 70.86
-     - 88.3
-     - 11.11
+     - 86.7
+     - 10.94
      - 5.48
-     - 0.310
-     - 5.65
+     - 0.309
+     - 5.64
    * - fs, 4.5 V, -40 C
      - 69.97
-     - 88.2
-     - 10.88
+     - 86.7
+     - 10.70
      - 5.50
      - 0.326
      - 5.24
    * - sf, 5.5 V, 85 C
-     - 65.72
-     - 87.9
-     - 12.31
-     - 5.17
-     - 0.595
+     - 65.73
+     - 86.8
+     - 12.12
+     - 5.16
+     - 0.593
      - 5.83
    * - fs, 5.5 V, 85 C
      - 66.09
-     - 87.8
-     - 12.39
+     - 86.7
+     - 12.19
      - 5.19
-     - 0.627
-     - 5.77
+     - 0.625
+     - 5.78
 
 Every binding row was met at every crossing, and so were the project's rows on the gain margin,
 the phase margin over the output range, the short-circuit current and the excursion beyond
-the rails (0.18 V at worst, sf, 4.5 V, -40 C). The offset and Lee rows were also met on their
-50 seeds at ss_cold and ff_hot (offset 3 sigma at worst -6.82 mV, Lee gap at most 3.97 uV). Two figures lie past a limit that the specification does not
-apply there. The supply current at ff_hot is 0.807 mA, above the 0.75 mA set at typical only,
+the rails (0.17 V at worst, sf, 4.5 V, -40 C), and every power-down row. The offset and Lee
+rows were also met on their 50 seeds at ss_cold and ff_hot (offset 3 sigma at worst 7.38 mV at
+ff_hot, Lee gap at most 3.71 uV). Two figures lie past a limit that the specification does not
+apply there. The supply current at ff_hot is 0.805 mA, above the 0.75 mA set at typical only,
 and the gain-bandwidth at ff with high R and C is 3.93 MHz, under the 4 MHz stretch goal. Both
 stand as open items with their figures.
 
@@ -717,8 +727,8 @@ the project allows 0.25. enshare and tauen come from a block simulation of sb_bi
 other cells, with EN swept and then stepped, and ioff from the operating point with EN low. The
 model's shut-down follows the same time constant and is slower than the transistors'. The
 Distortion record, section 1, lists the parameters and the
-bench figures at tt, ss_cold and ff_hot. There the gain difference is at most 0.95 dB (ff_hot)
-and the limits differ by at most 9.5 mV.
+bench figures at tt, ss_cold and ff_hot. In its run on commit afeadf5 the gain difference is at most
+0.94 dB (ff_hot) and the limits differ by at most 9.4 mV.
 
 The model carries the distortion curves of section 6. The Distortion record, section 2, sets it
 beside the transistors with the extracted core at 1, 2 and 2.5 Vpp at 10 kHz and 1 Vpp at

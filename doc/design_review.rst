@@ -331,8 +331,13 @@ netlists with sb_core extracted unless a row says otherwise.
      - minor
      - Both are crossings of crossings/crossings.toml (ss_cold_5v5 and
        ff_hot_4v5 carry those DVDD levels), and the enable, power_down,
-       threshold and vdd_first benches run at every crossing.
-     - ``make crossings`` (Corner crossings record).
+       threshold and vdd_first benches run at every crossing. In the run
+       on commit afeadf5 every power-down row was met at both: EN
+       thresholds 0.431 to 0.469 of DVDD, wake-up at most 0.229 us,
+       shut-down at most 0.065 us, power-down current at most 0.004 uA,
+       VDD current with VDD up first at most 0.004 uA.
+     - ``make crossings`` (Corner crossings record, run started
+       2026-12-26 04:01 UTC on commit afeadf5, sections 3.2 and 3.5).
    * - P7
      - The sense copies carry their share of the rest current, the output
        leakage figure would read the load with it in place, and on enable

@@ -6,7 +6,7 @@
 Datasheet runs
 ==============
 
-Written by tools/datasheet_plots.py (``make datasheet-plots``) from the runs that tools/datasheet_runs.py (``make datasheet-runs``) made with datasheet/datasheet.toml on commit 9024b1d, from 2026-12-25 22:24 to 2026-12-25 22:28 UTC. The tree had uncommitted changes in EADME.md, benches/loadcap.sp, signoff/pending. Every figure comes from the extracted core, that is sb_core simulated from its extracted layout (capacitance only) and sb_bias, sb_output and sb_comp from their schematics with estimated wire loads. Every run is at tt (5.0 V, 27 C) with two exceptions. The open-loop curves also ran at ss_cold and ff_hot, and the supply sweeps vary VDD at 27 C and the temperature at 5.0 V, at tt process. The load sweep, steps, supply rejection, noise and mismatch runs were not made at the other corners.
+Written by tools/datasheet_plots.py (``make datasheet-plots``) from the runs that tools/datasheet_runs.py (``make datasheet-runs``) made with datasheet/datasheet.toml on commit afeadf5, from 2026-12-26 04:01 to 2026-12-26 04:05 UTC. Every figure comes from the extracted core, that is sb_core simulated from its extracted layout (capacitance only) and sb_bias, sb_output and sb_comp from their schematics with estimated wire loads. Every run is at tt (5.0 V, 27 C) with two exceptions. The open-loop curves also ran at ss_cold and ff_hot, and the supply sweeps vary VDD at 27 C and the temperature at 5.0 V, at tt process. The load sweep, steps, supply rejection, noise and mismatch runs were not made at the other corners.
 
 1. Runs
 -------
@@ -28,31 +28,31 @@ Each run is one ``signoff sim`` command with its own folder.
    * - build/datasheet/loadcap
      - ``signoff sim datasheet/datasheet.toml loadcap --corner tt --at cload=1p,1.5p,2p,3p,5p,7p,10p,15p,20p,30p,50p,70p,100p,150p,200p,300p,500p,700p,1n -j 2 --out build/datasheet/loadcap``
      - 0
-     - 21
+     - 25
    * - build/datasheet/slew
      - ``signoff sim datasheet/datasheet.toml slew --corner tt -j 2 --out build/datasheet/slew``
      - 0
-     - 68
+     - 82
    * - build/datasheet/mismatch
      - ``signoff sim datasheet/datasheet.toml cmrr offset --corner tt --samples 50 -j 2 --out build/datasheet/mismatch``
      - 0
-     - 111
+     - 134
    * - build/datasheet/supply_vdd
      - ``signoff sim datasheet/datasheet.toml supply --corner tt --at vdd=4.5,4.75,5,5.25,5.5 -j 2 --out build/datasheet/supply_vdd``
      - 0
-     - 10
+     - 12
    * - build/datasheet/supply_temp
      - ``signoff sim datasheet/datasheet.toml supply --corner tt --at temp=-40,-20,0,27,50,85 -j 2 --out build/datasheet/supply_temp``
      - 0
-     - 10
+     - 15
    * - build/datasheet/psrr
      - ``signoff sim datasheet/datasheet.toml psrr --corner tt -j 2 --out build/datasheet/psrr``
      - 0
-     - 3
+     - 6
    * - build/datasheet/noise
      - ``signoff sim datasheet/datasheet.toml noise --corner tt -j 2 --out build/datasheet/noise``
      - 0
-     - 4
+     - 6
 
 2. Open-loop gain
 -----------------
@@ -69,19 +69,19 @@ The loop bench breaks the unity-gain loop for AC at INN, with the 1 kOhm || 20 p
      - GBW (MHz)
    * - tt
      - 68.36
-     - 88.1
-     - 11.65
+     - 87.4
+     - 11.47
      - 5.31
    * - ss_cold
-     - 70.81
-     - 91.0
-     - 11.41
+     - 70.82
+     - 90.4
+     - 11.24
      - 4.21
    * - ff_hot
-     - 65.28
-     - 84.7
-     - 11.88
-     - 6.96
+     - 65.29
+     - 83.9
+     - 11.68
+     - 6.95
 
 3. Phase margin against load capacitance
 ----------------------------------------
@@ -96,80 +96,80 @@ The loadcap bench is the loop bench with the load capacitance replaced, the 1 kO
      - Gain margin (dB)
      - GBW (MHz)
    * - 1
-     - 92.5
-     - 15.90
+     - 91.8
+     - 15.68
      - 5.3
    * - 1.5
-     - 92.3
-     - 15.67
+     - 91.7
+     - 15.46
      - 5.3
    * - 2
-     - 92.2
-     - 15.46
-     - 5.31
+     - 91.6
+     - 15.26
+     - 5.3
    * - 3
-     - 92.0
-     - 15.06
-     - 5.31
+     - 91.3
+     - 14.87
+     - 5.3
    * - 5
-     - 91.5
-     - 14.35
-     - 5.31
+     - 90.9
+     - 14.18
+     - 5.3
    * - 7
-     - 91.1
-     - 13.77
-     - 5.31
-   * - 10
      - 90.4
-     - 13.06
+     - 13.60
+     - 5.3
+   * - 10
+     - 89.7
+     - 12.90
      - 5.31
    * - 15
-     - 89.2
-     - 12.21
+     - 88.6
+     - 12.04
      - 5.31
    * - 20
-     - 88.1
-     - 11.65
+     - 87.4
+     - 11.47
      - 5.31
    * - 30
-     - 85.8
-     - 11.03
+     - 85.2
+     - 10.81
      - 5.3
    * - 50
-     - 81.4
-     - 10.69
-     - 5.25
+     - 80.8
+     - 10.43
+     - 5.24
    * - 70
-     - 77.3
-     - 10.82
+     - 76.7
+     - 10.53
      - 5.16
    * - 100
-     - 71.9
-     - 11.26
+     - 71.2
+     - 10.94
      - 4.99
    * - 150
-     - 64.5
-     - 12.11
+     - 63.9
+     - 11.75
      - 4.68
    * - 200
-     - 58.9
-     - 12.89
+     - 58.3
+     - 12.52
      - 4.37
    * - 300
-     - 50.9
-     - 14.21
+     - 50.4
+     - 13.80
      - 3.87
    * - 500
-     - 41.5
-     - 16.11
+     - 41.1
+     - 15.65
      - 3.2
    * - 700
-     - 35.9
-     - 17.47
-     - 2.79
+     - 35.5
+     - 16.97
+     - 2.78
    * - 1000
-     - 30.6
-     - 18.98
+     - 30.3
+     - 18.42
      - 2.38
 
 4. Step response
@@ -184,19 +184,19 @@ The slew bench steps IN through 50 Ohm with 10 ns edges in unity gain, into 1 kO
      - Value
      - Unit
    * - Small step rise time
-     - 69.4
+     - 68.9
      - ns
    * - Small step fall time
-     - 68.1
+     - 67.6
      - ns
    * - Small step overshoot, larger edge
-     - 0.26
+     - 0.23
      - %
    * - Slew rate up, large step
-     - 10.51
+     - 10.57
      - V/us
    * - Slew rate down, large step
-     - 7.93
+     - 7.91
      - V/us
 
 5. Supply rejection
@@ -215,7 +215,7 @@ The psrr bench puts an AC source in series with the amplifier's own VDD pin, the
      - 101.5
    * - 100 kHz
      - 34.6
-     - 69.0
+     - 68.9
 
 6. Noise
 --------
@@ -229,7 +229,7 @@ The noise bench runs ``.noise`` from the signal source to OUT in unity gain, KLU
      - Value
      - Unit
    * - Input noise density at 1 kHz
-     - 254.1
+     - 254.0
      - nV/sqrt(Hz)
    * - Input noise density at 100 kHz
      - 46.3
@@ -249,15 +249,15 @@ The supply bench averages the supply current over the last 5 us of a supply star
    * - VDD (V), at 27 C
      - Current (mA)
    * - 4.5
-     - 0.4451
+     - 0.4443
    * - 4.75
-     - 0.4533
+     - 0.4524
    * - 5
-     - 0.4630
+     - 0.4620
    * - 5.25
-     - 0.4753
+     - 0.4742
    * - 5.5
-     - 0.4911
+     - 0.4899
 
 The second table sweeps the temperature at 5.0 V.
 
@@ -267,17 +267,17 @@ The second table sweeps the temperature at 5.0 V.
    * - Temperature (C), at 5.0 V
      - Current (mA)
    * - -40
-     - 0.3328
+     - 0.3321
    * - -20
-     - 0.3708
+     - 0.3701
    * - 0
-     - 0.4097
+     - 0.4088
    * - 27
-     - 0.4630
+     - 0.4620
    * - 50
-     - 0.5089
+     - 0.5078
    * - 85
-     - 0.5789
+     - 0.5775
 
 8. Mismatch
 -----------
@@ -291,28 +291,28 @@ The cmrr and offset benches ran on 50 fixed mismatch seeds at tt. The 3-sigma bo
      - Value
      - Unit
    * - CMRR, least seed
-     - 111.8
+     - 111.2
      - dB
    * - CMRR, median seed
-     - 120.0
+     - 121.0
      - dB
    * - CMRR, greatest seed
-     - 148.9
+     - 144.6
      - dB
    * - Share of seeds at 90 dB or more
      - 1.00
      - 
    * - Offset, mean
-     - -0.226
+     - 0.199
      - mV
    * - Offset, standard deviation
-     - 2.205
+     - 2.259
      - mV
    * - Offset, least and greatest seed
-     - -5.241 and 5.848
+     - -5.839 and 5.518
      - mV
    * - Offset, mean less and plus 3 sigma
-     - -6.841 and 6.390
+     - -6.580 and 6.977
      - mV
 
 9. Figures

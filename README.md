@@ -153,8 +153,8 @@ extracted core. The gain and phase margins are the lowest of the three loop poin
 | Lee cross to self ratio   | 0.8946 |  0.8949 | 0.8938 |      |
 
 The quiescent row binds at typical only. The supply bench at the other two corners comes from
-the `make crossings` run of section 2.3: 0.260 mA at ss_cold, 0.463 mA at tt (CI run above) and
-0.807 mA at ff_hot, which lies above the typical limit of 0.75 mA that the specification does
+the `make crossings` run of section 2.3: 0.259 mA at ss_cold, 0.462 mA at tt (CI run above) and
+0.805 mA at ff_hot, which lies above the typical limit of 0.75 mA that the specification does
 not apply there. The current limit and the doubled string added about 30 uA at tt. The
 power-down circuits add no measurable current while enabled (0.4630 mA at tt before them,
 0.4620 mA after).
@@ -178,12 +178,17 @@ as schematics. The same CI run ended `SIGNOFF PASS` for it.
 `make crossings` runs the shortest benches once at every crossing of the specification's
 ranges: ss and ff at both supply ends, passives against transistors, and sf and fs, cold at
 4.5 V and hot at 5.5 V, with the offset, lee and supply benches on their 50 seeds at ss_cold and
-ff_hot. The crossings record in doc/runs holds every table. In the run started 2026-12-25
-21:27 UTC on commit 9024b1d, on the extracted core, every binding row and every project row was
-met at every crossing. The lowest gain margin over the output range was 10.70 dB (ss with low R
-and C), the lowest phase margin over the range 84.2 degrees, the short-circuit current 4.84 to
-6.89 mA and the largest excursion beyond a rail 0.18 V. Two figures lie past a limit that the
-specification does not apply there: the supply current at ff_hot (0.807 mA against the typical
+ff_hot. Each crossing runs with the DVDD of its process corner, so the level shifter's hardest
+pairings are among them: VDD 5.5 V with DVDD 1.62 V at ss and -40 C, and VDD 4.5 V with DVDD
+1.98 V at ff and 85 C. The crossings record in doc/runs holds every table. In the run started
+2026-12-26 04:01 UTC on commit afeadf5, on the extracted core, every binding row and every
+project row was met at every crossing, the power-down rows among them. The lowest gain margin
+over the output range was 10.49 dB (ss with low R and C), the lowest phase margin over the range
+83.3 degrees, the short-circuit current 4.84 to 6.89 mA and the largest excursion beyond a rail
+0.17 V. At the two level-shifter pairings the EN thresholds were 0.431 to 0.469 of DVDD, the
+wake-up at most 0.229 us, the shut-down at most 0.065 us and the power-down current at most
+0.004 uA. Two figures lie past a limit that the
+specification does not apply there: the supply current at ff_hot (0.805 mA against the typical
 limit of 0.75 mA) and the stretch GBW at ff with high R and C (3.93 MHz against 4 MHz). Both
 stand in signoff/pending with their figures.
 
@@ -192,28 +197,28 @@ mismatch as nominal.
 
 | Corner  | Nominal (mA) | Least (mA) | Mean (mA) | Greatest (mA) |
 |---------|-------------:|-----------:|----------:|--------------:|
-| ss_cold | 0.260 | 0.215 | 0.258 | 0.305 |
-| ff_hot  | 0.807 | 0.743 | 0.805 | 0.878 |
+| ss_cold | 0.259 | 0.208 | 0.258 | 0.300 |
+| ff_hot  | 0.805 | 0.731 | 0.803 | 0.863 |
 
 ### 2.4 Output short circuit
 
 A current limit in sb_output (sense copies of M21 and M22, whose mirrored current on a poly
 resistor turns on a clamp at X or at GP) holds the output current into a short near 5 mA. The
 short bench gave the figures below, the tt ones from `signoff sim signoff/slope_buffer.toml
-short --corner tt` on commit 9024b1d and the others from the crossings run above, all on the
+short --corner tt` on commit afeadf5 and the others from the crossings run above, all on the
 extracted core. The datasheet, section 4.3, gives the power, the gate voltages and the recovery.
 
 | Figure | tt | ss_cold | ff_hot |
 |--------|---:|--------:|-------:|
 | Own current, short to VSS (mA) | 4.59 | 4.46 | 6.11 |
-| Own current, short to VDD (mA) | 4.68 | 4.84 | 4.81 |
-| Largest excursion beyond a rail (V) | 0.073 | 0.061 | 0.057 |
+| Own current, short to VDD (mA) | 4.68 | 4.84 | 4.80 |
+| Largest excursion beyond a rail (V) | 0.074 | 0.062 | 0.056 |
 
 ### 2.5 Output range and gain margin over it
 
 OUT with IN driven to each rail, on the transistors with the extracted core, comes from the
 model bench runs of the distortion record (section 1 of the record, `make distortion` on commit
-59e3df9). The model's limits lie within 9.5 mV of these.
+afeadf5). The model's limits lie within 9.4 mV of these.
 
 | Figure | tt | ss_cold | ff_hot |
 |--------|---:|--------:|-------:|
@@ -224,7 +229,7 @@ The loop bench runs at OUT = mid-supply and 0.5 V below and above it. The gain m
 lowest of the three points and phase_margin_range the lowest phase margin. Before the string
 current was raised and CF added, the point 0.5 V below mid-supply gave 8.57 dB at ff, 4.5 V,
 -40 C and 9.99 dB at tt (design notes, section 35). Section 2.1 gives the figures of the CI run
-at the three corners and section 2.3 those of the crossings, 10.70 dB at worst.
+at the three corners and section 2.3 those of the crossings, 10.49 dB at worst.
 
 ### 2.6 Power-down
 
@@ -392,22 +397,22 @@ PMOS devices. Each table names its command line.
 
 ### 7.1 Typical, tt, 5.0 V, 27 C
 
-Corner tt: process tt, VDD = 5.0 V, 27 C, R nom, C nom, supply current 0.463 mA, V(OUT) = 2.5001 V.
+Corner tt: process tt, VDD = 5.0 V, 27 C, R nom, C nom, supply current 0.462 mA, V(OUT) = 2.5001 V.
 
 | Device      | Type | Vgs/Vsg (V) | Vds/Vsd (V) | Vdsat (V) | Id/Isd (uA) | gm (uS) | gm/Id (1/V) |  gm*ro |
 | ----------- | ---- | ----------: | ----------: | --------: | ----------: | ------: | ----------: | -----: |
-| xbias.xmb1  | nfet |       1.199 |       1.199 |     0.330 |       10.25 |   47.91 |         4.7 |  615.8 |
-| xbias.xmb2a | nfet |       1.043 |       3.463 |     0.174 |        2.46 |   23.27 |         9.4 | 3108.8 |
-| xbias.xmb2b | nfet |       1.043 |       3.463 |     0.174 |        2.46 |   23.27 |         9.4 | 3108.8 |
-| xbias.xmb2c | nfet |       1.043 |       3.463 |     0.174 |        2.46 |   23.27 |         9.4 | 3108.8 |
-| xbias.xmb2d | nfet |       1.043 |       3.463 |     0.174 |        2.46 |   23.27 |         9.4 | 3108.8 |
-| xbias.xmb3  | pfet |       1.379 |       3.788 |     0.322 |       10.24 |   52.77 |         5.2 |  356.0 |
-| xbias.xmb4  | pfet |       1.379 |       1.379 |     0.322 |        9.89 |   51.28 |         5.2 |  291.3 |
-| xbias.xms1  | nfet |       0.013 |       3.620 |     0.037 |        0.00 |    0.00 |        16.6 |  335.9 |
-| xbias.xms2a | pfet |       2.772 |       3.958 |     1.357 |        0.73 |    0.86 |         1.2 |  163.6 |
-| xbias.xms2b | pfet |       3.349 |       0.575 |     1.944 |        0.73 |    0.32 |         0.4 |    0.3 |
-| xbias.xms2c | pfet |       3.789 |       0.437 |     2.376 |        0.73 |    0.22 |         0.3 |    0.1 |
-| xbias.xms3  | nfet |       1.200 |       0.013 |     0.330 |        0.73 |    1.94 |         2.7 |    0.0 |
+| xbias.xmb1  | nfet |       1.199 |       1.199 |     0.330 |       10.23 |   47.87 |         4.7 |  616.2 |
+| xbias.xmb2a | nfet |       1.042 |       3.460 |     0.174 |        2.46 |   23.25 |         9.5 | 3108.0 |
+| xbias.xmb2b | nfet |       1.042 |       3.460 |     0.174 |        2.46 |   23.25 |         9.5 | 3108.0 |
+| xbias.xmb2c | nfet |       1.042 |       3.460 |     0.174 |        2.46 |   23.25 |         9.5 | 3108.0 |
+| xbias.xmb2d | nfet |       1.042 |       3.460 |     0.174 |        2.46 |   23.25 |         9.5 | 3108.0 |
+| xbias.xmb3  | pfet |       1.380 |       3.797 |     0.322 |       10.23 |   52.72 |         5.2 |  356.0 |
+| xbias.xmb4  | pfet |       1.380 |       1.380 |     0.322 |        9.88 |   51.25 |         5.2 |  291.6 |
+| xbias.xms1  | nfet |       0.013 |       3.617 |     0.037 |        0.00 |    0.00 |        16.6 |  335.8 |
+| xbias.xms2a | pfet |       2.773 |       3.957 |     1.357 |        0.73 |    0.86 |         1.2 |  163.6 |
+| xbias.xms2b | pfet |       3.350 |       0.575 |     1.944 |        0.73 |    0.32 |         0.4 |    0.3 |
+| xbias.xms2c | pfet |       3.790 |       0.437 |     2.377 |        0.73 |    0.22 |         0.3 |    0.1 |
+| xbias.xms3  | nfet |       1.199 |       0.013 |     0.330 |        0.73 |    1.94 |         2.7 |    0.0 |
 | xbias.xmi1p | pfet |      -0.000 |       1.800 |     0.042 |        0.00 |    0.00 |        22.4 |   37.7 |
 | xbias.xmi1n | nfet |       1.800 |       0.000 |     0.512 |        0.00 |    0.00 |         0.8 |    0.0 |
 | xbias.xmi2p | pfet |       1.800 |       0.000 |     0.655 |        0.00 |    0.00 |         1.0 |    0.0 |
@@ -420,39 +425,40 @@ Corner tt: process tt, VDD = 5.0 V, 27 C, R nom, C nom, supply current 0.463 mA,
 | xbias.xmld2 | nfet |       5.000 |       0.000 |     3.530 |        0.00 |    0.00 |         0.1 |    0.0 |
 | xbias.xmc1  | pfet |       5.000 |       0.000 |     3.348 |        0.00 |    0.00 |         0.2 |    0.0 |
 | xbias.xmc2  | nfet |       5.000 |       0.000 |     3.002 |        0.00 |    0.00 |           - |      - |
-| xbias.xmd1  | nfet |       0.000 |       1.200 |     0.042 |        0.00 |    0.00 |        16.2 |   27.0 |
-| xbias.xmd2  | pfet |       0.000 |       1.380 |     0.040 |        0.00 |    0.00 |        24.7 |  412.5 |
-| xbias.xmd3  | nfet |       3.800 |       0.010 |     1.040 |       10.25 |    1.87 |         0.2 |    0.0 |
+| xbias.xmd1  | nfet |       0.000 |       1.199 |     0.042 |        0.00 |    0.00 |        16.2 |   27.0 |
+| xbias.xmd2  | pfet |       0.000 |       1.383 |     0.040 |        0.00 |    0.00 |        24.7 |  412.7 |
+| xbias.xmd3  | pfet |       5.000 |       0.002 |     1.696 |       10.23 |    1.23 |         0.1 |    0.0 |
+| xbias.xmd6  | pfet |       5.000 |       0.002 |     1.696 |        9.88 |    1.19 |         0.1 |    0.0 |
 | xbias.xmd4  | pfet |       4.999 |       0.008 |     1.952 |        0.73 |    0.13 |         0.2 |    0.0 |
 | xbias.xmd5  | nfet |       0.000 |       0.013 |     0.041 |        0.00 |    0.00 |        16.2 |    0.3 |
-| xcore.xm1   | nfet |       1.074 |       2.365 |     0.239 |       10.26 |   68.08 |         6.6 | 2053.4 |
-| xcore.xm2   | nfet |       1.074 |       2.364 |     0.239 |       10.27 |   68.10 |         6.6 | 2051.7 |
-| xcore.xm16  | nfet |       1.199 |       1.426 |     0.330 |       20.53 |   95.98 |         4.7 |  829.2 |
-| xcore.xm3   | pfet |       1.208 |       1.208 |     0.216 |        5.37 |   41.85 |         7.8 |  368.0 |
-| xcore.xm4   | pfet |       1.210 |       1.210 |     0.217 |        5.44 |   42.14 |         7.7 |  367.4 |
-| xcore.xm5   | pfet |       1.208 |       1.210 |     0.216 |        4.83 |   37.66 |         7.8 |  368.1 |
-| xcore.xm6   | pfet |       1.210 |       1.208 |     0.217 |        4.89 |   37.92 |         7.7 |  367.3 |
-| xcore.xm7   | nfet |       0.814 |       2.022 |     0.065 |       20.65 |  311.76 |        15.1 |   42.3 |
-| xcore.xm8   | nfet |       0.814 |       2.024 |     0.065 |       20.65 |  311.76 |        15.1 |   42.3 |
-| xcore.xm9   | nfet |       1.199 |       2.977 |     0.330 |       20.64 |   96.48 |         4.7 | 1931.5 |
-| xcore.xm10  | nfet |       1.199 |       2.975 |     0.330 |       20.64 |   96.48 |         4.7 | 1930.5 |
-| xcore.xm11  | nfet |       1.437 |       2.156 |     0.176 |       20.39 |  201.15 |         9.9 | 1479.1 |
-| xcore.xm12  | nfet |       1.438 |       1.824 |     0.177 |       20.69 |  202.56 |         9.8 | 1283.3 |
-| xcore.xm13  | pfet |       1.304 |       1.303 |     0.282 |       20.39 |  119.09 |         5.8 |  125.0 |
-| xcore.xm14  | pfet |       1.304 |       1.636 |     0.282 |       20.69 |  120.59 |         5.8 |  145.3 |
-| xcore.xm15  | nfet |       1.199 |       1.538 |     0.330 |       41.08 |  192.08 |         4.7 |  930.3 |
-| xout.xm18   | nfet |       0.855 |       2.492 |     0.082 |       41.03 |  535.01 |        13.0 |   46.8 |
-| xout.xm19   | pfet |       1.157 |       1.156 |     0.149 |       41.04 |  485.17 |        11.8 |  137.5 |
-| xout.xm20   | nfet |       1.199 |       1.349 |     0.330 |       41.04 |  191.86 |         4.7 |  758.7 |
-| xout.xm21   | nfet |       0.862 |       2.499 |     0.082 |      289.39 | 3788.53 |        13.1 |   47.7 |
-| xout.xm22   | pfet |       1.150 |       2.500 |     0.143 |      287.78 | 3504.26 |        12.2 |  251.0 |
-| xout.xm23   | nfet |       0.862 |       1.340 |     0.084 |        1.93 |   25.53 |        13.2 |   33.2 |
-| xout.xm24   | pfet |       1.159 |       1.159 |     0.195 |        1.93 |   17.69 |         9.1 |  109.5 |
-| xout.xm25   | pfet |       1.159 |       4.944 |     0.195 |        2.27 |   20.39 |         9.0 |  316.4 |
+| xcore.xm1   | nfet |       1.073 |       2.365 |     0.238 |       10.24 |   68.02 |         6.6 | 2054.6 |
+| xcore.xm2   | nfet |       1.073 |       2.363 |     0.238 |       10.25 |   68.05 |         6.6 | 2052.8 |
+| xcore.xm16  | nfet |       1.199 |       1.426 |     0.330 |       20.49 |   95.90 |         4.7 |  830.3 |
+| xcore.xm3   | pfet |       1.208 |       1.208 |     0.216 |        5.36 |   41.81 |         7.8 |  368.0 |
+| xcore.xm4   | pfet |       1.210 |       1.210 |     0.217 |        5.43 |   42.10 |         7.8 |  367.5 |
+| xcore.xm5   | pfet |       1.208 |       1.210 |     0.216 |        4.82 |   37.63 |         7.8 |  368.1 |
+| xcore.xm6   | pfet |       1.210 |       1.208 |     0.217 |        4.89 |   37.89 |         7.8 |  367.4 |
+| xcore.xm7   | nfet |       0.814 |       2.022 |     0.065 |       20.61 |  311.33 |        15.1 |   42.3 |
+| xcore.xm8   | nfet |       0.814 |       2.024 |     0.065 |       20.61 |  311.33 |        15.1 |   42.3 |
+| xcore.xm9   | nfet |       1.199 |       2.977 |     0.330 |       20.60 |   96.41 |         4.7 | 1932.8 |
+| xcore.xm10  | nfet |       1.199 |       2.975 |     0.330 |       20.60 |   96.41 |         4.7 | 1931.9 |
+| xcore.xm11  | nfet |       1.437 |       2.156 |     0.175 |       20.36 |  200.98 |         9.9 | 1479.7 |
+| xcore.xm12  | nfet |       1.438 |       1.823 |     0.177 |       20.65 |  202.39 |         9.8 | 1283.7 |
+| xcore.xm13  | pfet |       1.304 |       1.303 |     0.282 |       20.36 |  119.00 |         5.8 |  125.1 |
+| xcore.xm14  | pfet |       1.304 |       1.636 |     0.282 |       20.65 |  120.50 |         5.8 |  145.4 |
+| xcore.xm15  | nfet |       1.199 |       1.539 |     0.330 |       41.01 |  191.93 |         4.7 |  931.6 |
+| xout.xm18   | nfet |       0.855 |       2.492 |     0.082 |       40.97 |  534.38 |        13.0 |   46.8 |
+| xout.xm19   | pfet |       1.157 |       1.156 |     0.149 |       40.97 |  484.68 |        11.8 |  137.6 |
+| xout.xm20   | nfet |       1.199 |       1.349 |     0.330 |       40.97 |  191.71 |         4.7 |  759.6 |
+| xout.xm21   | nfet |       0.862 |       2.499 |     0.082 |      288.92 | 3784.07 |        13.1 |   47.7 |
+| xout.xm22   | pfet |       1.150 |       2.500 |     0.142 |      287.31 | 3500.54 |        12.2 |  251.1 |
+| xout.xm23   | nfet |       0.862 |       1.340 |     0.084 |        1.93 |   25.50 |        13.2 |   33.2 |
+| xout.xm24   | pfet |       1.159 |       1.159 |     0.195 |        1.93 |   17.68 |         9.2 |  109.6 |
+| xout.xm25   | pfet |       1.159 |       4.944 |     0.195 |        2.27 |   20.37 |         9.0 |  316.5 |
 | xout.xm26   | nfet |       0.055 |       3.363 |     0.042 |        0.00 |    0.00 |        18.2 |   62.6 |
-| xout.xm27   | pfet |       1.150 |       1.536 |     0.162 |        3.43 |   37.70 |        11.0 |  163.7 |
-| xout.xm28   | nfet |       0.963 |       0.963 |     0.141 |        3.43 |   35.71 |        10.4 |  132.0 |
-| xout.xm29   | nfet |       0.963 |       4.897 |     0.141 |        3.92 |   40.08 |        10.2 |  527.2 |
+| xout.xm27   | pfet |       1.150 |       1.536 |     0.162 |        3.43 |   37.66 |        11.0 |  163.8 |
+| xout.xm28   | nfet |       0.963 |       0.963 |     0.141 |        3.43 |   35.68 |        10.4 |  132.1 |
+| xout.xm29   | nfet |       0.963 |       4.897 |     0.141 |        3.91 |   40.05 |        10.2 |  527.3 |
 | xout.xm30   | pfet |       0.102 |       3.650 |     0.041 |        0.00 |    0.00 |        21.6 |   54.2 |
 | xout.xm31   | nfet |       1.637 |       0.000 |     0.259 |        0.00 |    0.00 |         3.2 |    0.0 |
 | xout.xm32   | pfet |       3.363 |      -0.000 |     1.135 |        0.00 |    0.00 |         0.3 |    0.0 |
@@ -461,23 +467,23 @@ Corner tt: process tt, VDD = 5.0 V, 27 C, R nom, C nom, supply current 0.463 mA,
 | xout.xm35   | pfet |       0.000 |       2.493 |     0.044 |        0.00 |    0.00 |        22.4 |   35.9 |
 
 Made with `python3 tools/optable.py --corner tt --netlist build/xschem/sb_bias.spice build/xschem/sb_core.spice build/xschem/sb_output.spice build/xschem/sb_comp.spice --top spice/slope_buffer.spice --out doc/runs/optable_tt.md`.
-Run on commit 1beca4a.
+Run on commit afeadf5.
 
 ### 7.2 Slow and cold, ss_cold, 4.5 V, -40 C, high R and C
 
-Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0.260 mA, V(OUT) = 2.2500 V.
+Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0.259 mA, V(OUT) = 2.2500 V.
 
 | Device      | Type | Vgs/Vsg (V) | Vds/Vsd (V) | Vdsat (V) | Id/Isd (uA) | gm (uS) | gm/Id (1/V) |  gm*ro |
 | ----------- | ---- | ----------: | ----------: | --------: | ----------: | ------: | ----------: | -----: |
-| xbias.xmb1  | nfet |       1.152 |       1.152 |     0.207 |        5.77 |   43.94 |         7.6 | 1053.6 |
-| xbias.xmb2a | nfet |       1.055 |       2.997 |     0.111 |        1.39 |   20.26 |        14.5 | 3463.7 |
-| xbias.xmb2b | nfet |       1.055 |       2.997 |     0.111 |        1.39 |   20.26 |        14.5 | 3463.7 |
-| xbias.xmb2c | nfet |       1.055 |       2.997 |     0.111 |        1.39 |   20.26 |        14.5 | 3463.7 |
-| xbias.xmb2d | nfet |       1.055 |       2.997 |     0.111 |        1.39 |   20.26 |        14.5 | 3463.7 |
-| xbias.xmb3  | pfet |       1.406 |       3.342 |     0.207 |        5.77 |   46.09 |         8.0 |  456.9 |
-| xbias.xmb4  | pfet |       1.406 |       1.406 |     0.207 |        5.58 |   44.90 |         8.1 |  399.7 |
-| xbias.xms1  | nfet |       0.013 |       3.094 |     0.029 |        0.00 |    0.00 |        21.3 |  357.2 |
-| xbias.xms2a | pfet |       2.540 |       3.678 |     1.054 |        0.59 |    0.88 |         1.5 |  149.9 |
+| xbias.xmb1  | nfet |       1.152 |       1.152 |     0.207 |        5.77 |   43.91 |         7.6 | 1054.1 |
+| xbias.xmb2a | nfet |       1.054 |       2.995 |     0.111 |        1.39 |   20.25 |        14.6 | 3463.2 |
+| xbias.xmb2b | nfet |       1.054 |       2.995 |     0.111 |        1.39 |   20.25 |        14.6 | 3463.2 |
+| xbias.xmb2c | nfet |       1.054 |       2.995 |     0.111 |        1.39 |   20.25 |        14.6 | 3463.2 |
+| xbias.xmb2d | nfet |       1.054 |       2.995 |     0.111 |        1.39 |   20.25 |        14.6 | 3463.2 |
+| xbias.xmb3  | pfet |       1.406 |       3.346 |     0.207 |        5.77 |   46.06 |         8.0 |  457.0 |
+| xbias.xmb4  | pfet |       1.406 |       1.406 |     0.207 |        5.57 |   44.88 |         8.1 |  399.9 |
+| xbias.xms1  | nfet |       0.013 |       3.092 |     0.029 |        0.00 |    0.00 |        21.3 |  357.1 |
+| xbias.xms2a | pfet |       2.540 |       3.678 |     1.055 |        0.59 |    0.88 |         1.5 |  149.9 |
 | xbias.xms2b | pfet |       2.993 |       0.451 |     1.509 |        0.59 |    0.33 |         0.6 |    0.3 |
 | xbias.xms2c | pfet |       3.339 |       0.344 |     1.845 |        0.59 |    0.23 |         0.4 |    0.2 |
 | xbias.xms3  | nfet |       1.152 |       0.013 |     0.207 |        0.59 |    2.72 |         4.6 |    0.1 |
@@ -494,38 +500,39 @@ Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0
 | xbias.xmc1  | pfet |       4.500 |       0.000 |     2.760 |        0.00 |    0.00 |         0.2 |    0.0 |
 | xbias.xmc2  | nfet |       4.500 |       0.000 |     2.440 |        0.00 |    0.00 |           - |      - |
 | xbias.xmd1  | nfet |       0.000 |       1.152 |     0.032 |        0.00 |    0.00 |        20.8 |   31.8 |
-| xbias.xmd2  | pfet |       0.000 |       1.406 |     0.031 |        0.00 |    0.00 |        32.8 |  444.8 |
-| xbias.xmd3  | nfet |       3.348 |       0.005 |     0.783 |        5.77 |    1.37 |         0.2 |    0.0 |
+| xbias.xmd2  | pfet |       0.000 |       1.408 |     0.031 |        0.00 |    0.00 |        32.8 |  444.9 |
+| xbias.xmd3  | pfet |       4.500 |       0.001 |     1.301 |        5.77 |    0.86 |         0.1 |    0.0 |
+| xbias.xmd6  | pfet |       4.500 |       0.001 |     1.301 |        5.57 |    0.83 |         0.1 |    0.0 |
 | xbias.xmd4  | pfet |       4.499 |       0.006 |     1.584 |        0.59 |    0.12 |         0.2 |    0.0 |
 | xbias.xmd5  | nfet |       0.000 |       0.013 |     0.032 |        0.00 |    0.00 |        21.0 |    0.3 |
-| xcore.xm1   | nfet |       1.074 |       2.045 |     0.151 |        5.80 |   61.48 |        10.6 | 2507.2 |
-| xcore.xm2   | nfet |       1.074 |       2.045 |     0.151 |        5.80 |   61.47 |        10.6 | 2507.5 |
-| xcore.xm16  | nfet |       1.152 |       1.176 |     0.207 |       11.61 |   88.12 |         7.6 | 1083.1 |
-| xcore.xm3   | pfet |       1.279 |       1.279 |     0.142 |        3.06 |   34.36 |        11.2 |  380.8 |
-| xcore.xm4   | pfet |       1.279 |       1.279 |     0.142 |        3.05 |   34.30 |        11.2 |  380.8 |
-| xcore.xm5   | pfet |       1.279 |       1.279 |     0.142 |        2.75 |   30.92 |        11.2 |  380.8 |
-| xcore.xm6   | pfet |       1.279 |       1.279 |     0.142 |        2.75 |   30.87 |        11.2 |  380.8 |
-| xcore.xm7   | nfet |       0.915 |       2.194 |     0.042 |       11.67 |  238.61 |        20.4 |   53.7 |
-| xcore.xm8   | nfet |       0.915 |       2.193 |     0.042 |       11.67 |  238.61 |        20.4 |   53.7 |
-| xcore.xm9   | nfet |       1.152 |       2.306 |     0.207 |       11.67 |   88.54 |         7.6 | 2231.5 |
-| xcore.xm10  | nfet |       1.152 |       2.306 |     0.207 |       11.67 |   88.54 |         7.6 | 2231.7 |
-| xcore.xm11  | nfet |       1.328 |       2.161 |     0.108 |       11.64 |  177.83 |        15.3 | 2006.0 |
-| xcore.xm12  | nfet |       1.328 |       2.227 |     0.108 |       11.60 |  177.47 |        15.3 | 2046.7 |
-| xcore.xm13  | pfet |       1.360 |       1.360 |     0.185 |       11.64 |  102.57 |         8.8 |  168.9 |
-| xcore.xm14  | pfet |       1.360 |       1.293 |     0.185 |       11.60 |  102.28 |         8.8 |  164.5 |
-| xcore.xm15  | nfet |       1.152 |       0.978 |     0.207 |       23.24 |  176.16 |         7.6 |  805.8 |
-| xout.xm18   | nfet |       0.951 |       2.245 |     0.053 |       23.24 |  428.45 |        18.4 |   54.3 |
-| xout.xm19   | pfet |       1.270 |       1.269 |     0.097 |       23.24 |  385.47 |        16.6 |  193.1 |
-| xout.xm20   | nfet |       1.152 |       0.985 |     0.207 |       23.24 |  176.17 |         7.6 |  815.4 |
-| xout.xm21   | nfet |       0.956 |       2.250 |     0.053 |      162.28 | 3012.29 |        18.6 |   55.2 |
-| xout.xm22   | pfet |       1.265 |       2.250 |     0.093 |      160.94 | 2726.95 |        16.9 |  282.6 |
-| xout.xm23   | nfet |       0.956 |       1.021 |     0.051 |        0.74 |   14.06 |        19.1 |   33.3 |
-| xout.xm24   | pfet |       1.229 |       1.229 |     0.109 |        0.74 |   11.22 |        15.2 |  176.4 |
-| xout.xm25   | pfet |       1.229 |       4.477 |     0.109 |        0.88 |   12.93 |        14.8 |  374.3 |
+| xcore.xm1   | nfet |       1.074 |       2.045 |     0.151 |        5.80 |   61.44 |        10.6 | 2507.9 |
+| xcore.xm2   | nfet |       1.074 |       2.045 |     0.151 |        5.80 |   61.43 |        10.6 | 2508.3 |
+| xcore.xm16  | nfet |       1.152 |       1.176 |     0.207 |       11.59 |   88.06 |         7.6 | 1083.9 |
+| xcore.xm3   | pfet |       1.279 |       1.279 |     0.142 |        3.06 |   34.33 |        11.2 |  380.8 |
+| xcore.xm4   | pfet |       1.279 |       1.279 |     0.142 |        3.05 |   34.27 |        11.3 |  380.8 |
+| xcore.xm5   | pfet |       1.279 |       1.279 |     0.142 |        2.75 |   30.90 |        11.2 |  380.8 |
+| xcore.xm6   | pfet |       1.279 |       1.279 |     0.142 |        2.74 |   30.85 |        11.3 |  380.8 |
+| xcore.xm7   | nfet |       0.914 |       2.193 |     0.042 |       11.65 |  238.35 |        20.5 |   53.7 |
+| xcore.xm8   | nfet |       0.914 |       2.193 |     0.042 |       11.65 |  238.35 |        20.5 |   53.7 |
+| xcore.xm9   | nfet |       1.152 |       2.306 |     0.207 |       11.65 |   88.49 |         7.6 | 2232.5 |
+| xcore.xm10  | nfet |       1.152 |       2.306 |     0.207 |       11.65 |   88.49 |         7.6 | 2232.7 |
+| xcore.xm11  | nfet |       1.328 |       2.161 |     0.108 |       11.63 |  177.70 |        15.3 | 2006.4 |
+| xcore.xm12  | nfet |       1.328 |       2.227 |     0.108 |       11.58 |  177.35 |        15.3 | 2047.0 |
+| xcore.xm13  | pfet |       1.360 |       1.360 |     0.185 |       11.63 |  102.50 |         8.8 |  169.0 |
+| xcore.xm14  | pfet |       1.360 |       1.294 |     0.185 |       11.59 |  102.21 |         8.8 |  164.6 |
+| xcore.xm15  | nfet |       1.152 |       0.978 |     0.207 |       23.21 |  176.05 |         7.6 |  806.7 |
+| xout.xm18   | nfet |       0.951 |       2.245 |     0.053 |       23.21 |  428.04 |        18.4 |   54.3 |
+| xout.xm19   | pfet |       1.270 |       1.269 |     0.097 |       23.21 |  385.15 |        16.6 |  193.1 |
+| xout.xm20   | nfet |       1.152 |       0.985 |     0.207 |       23.21 |  176.07 |         7.6 |  816.1 |
+| xout.xm21   | nfet |       0.956 |       2.250 |     0.053 |      162.08 | 3009.35 |        18.6 |   55.2 |
+| xout.xm22   | pfet |       1.265 |       2.250 |     0.093 |      160.75 | 2724.57 |        16.9 |  282.7 |
+| xout.xm23   | nfet |       0.956 |       1.021 |     0.050 |        0.74 |   14.05 |        19.1 |   33.3 |
+| xout.xm24   | pfet |       1.229 |       1.229 |     0.109 |        0.74 |   11.21 |        15.2 |  176.4 |
+| xout.xm25   | pfet |       1.229 |       4.477 |     0.109 |        0.87 |   12.92 |        14.8 |  374.3 |
 | xout.xm26   | nfet |       0.023 |       3.206 |     0.032 |        0.00 |    0.00 |        23.3 |   74.9 |
-| xout.xm27   | pfet |       1.265 |       1.225 |     0.112 |        2.09 |   31.13 |        14.9 |  175.3 |
-| xout.xm28   | nfet |       1.024 |       1.024 |     0.093 |        2.09 |   32.28 |        15.5 |  202.4 |
-| xout.xm29   | nfet |       1.024 |       4.435 |     0.093 |        2.37 |   35.96 |        15.1 |  635.0 |
+| xout.xm27   | pfet |       1.265 |       1.226 |     0.112 |        2.09 |   31.11 |        14.9 |  175.4 |
+| xout.xm28   | nfet |       1.024 |       1.024 |     0.093 |        2.09 |   32.26 |        15.5 |  202.4 |
+| xout.xm29   | nfet |       1.024 |       4.435 |     0.093 |        2.37 |   35.93 |        15.2 |  635.1 |
 | xout.xm30   | pfet |       0.065 |       3.515 |     0.032 |        0.00 |    0.00 |        27.9 |   63.2 |
 | xout.xm31   | nfet |       1.294 |       0.000 |     0.038 |        0.00 |    0.00 |        27.7 |    0.0 |
 | xout.xm32   | pfet |       3.206 |      -0.000 |     0.910 |        0.00 |    0.00 |         0.4 |    0.0 |
@@ -534,7 +541,7 @@ Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0
 | xout.xm35   | pfet |       0.000 |       2.245 |     0.034 |        0.00 |    0.00 |        28.8 |   40.7 |
 
 Made with `python3 tools/optable.py --corner ss_cold --netlist build/xschem/sb_bias.spice build/xschem/sb_core.spice build/xschem/sb_output.spice build/xschem/sb_comp.spice --top spice/slope_buffer.spice --out doc/runs/optable_ss_cold.md`.
-Run on commit 1beca4a.
+Run on commit afeadf5.
 
 ## 8. Behavioural model
 
@@ -574,9 +581,9 @@ difference of the wake-up times of the model and the transistors in the same fix
 for 20 us, IN at 0.55 VDD, timed as the enable bench times it). Nothing is cached. The model's
 shut-down follows the same time constant and takes about 0.8 us where the transistors take
 0.06 us, which no row compares. In the
-model bench runs of the distortion record (section 1) the gain difference was 0.058, 0.012 and
-0.95 dB at tt, ss_cold and ff_hot, against the 2 dB that the specification allows, the limits
-differed by 1.5, 1.4 and 9.5 mV against the project's 50 mV, and the Lee ratio was 0.894 to
+model bench runs of the distortion record (section 1, `make distortion` on commit afeadf5) the gain difference was 0.058, 0.012 and
+0.94 dB at tt, ss_cold and ff_hot, against the 2 dB that the specification allows, the limits
+differed by 1.4, 1.4 and 9.3 mV against the project's 50 mV, and the Lee ratio was 0.894 to
 0.895.
 
 The planted fault tests/faults/lee_ratio_reversed.patch writes the Lee ratio the wrong way
@@ -590,7 +597,7 @@ into 1 kOhm || 20 pF, over 100 Hz to 1 MHz at 1 and 2 Vpp and over amplitude at 
 and ss_cold it also runs the transistors with the extracted core at 1, 2 and 2.5 Vpp at 10 kHz
 and 1 Vpp at 100 kHz. The distortion record in doc/runs holds the parameters, every point and
 the failures. Where OUT clips the model lies within 0.2 dB of the transistors. Inside the range
-it is optimistic: at 1 Vpp and 10 kHz at tt it gives -100.1 dB of THD and the transistors
+it is optimistic: at 1 Vpp and 10 kHz at tt it gives -100.0 dB of THD and the transistors
 -96.5 dB, and at 2 Vpp -91.4 dB against -79.6 dB, because near the low limit the string
 shortens, which the model leaves out (design notes, section 37).
 
