@@ -89,7 +89,7 @@ def tree(tmp_path):
                                        "inoise": 3e-8 * np.sqrt(1 + 1e4 / frequency)})
     write_post(folder, en_1khz_nv=99.5, en_100khz_nv=30.1, vn_rms_uv=30.2)
 
-    manifest = {"commit": "0123456789abcdef", "modified": [], "started": "2026-12-25 10:00",
+    manifest = {"commit": "0123456789abcdef", "started": "2026-12-25 10:00",
                 "finished": "2026-12-25 10:20", "config": runs.CONFIG,
                 "runs": [{"folder": folder, "command": ["signoff", "sim", runs.CONFIG], "exit": 0,
                           "seconds": 10} for folder, *_ in runs.RUNS]}

@@ -52,7 +52,7 @@ def read_manifest(work):
     try:
         manifest = json.loads(path.read_text(encoding="utf-8"))
         runs = {entry["folder"]: entry for entry in manifest["runs"]}
-        for key in ("commit", "modified", "started", "finished", "config"):
+        for key in ("commit", "started", "finished", "config"):
             manifest[key]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise PlotError(f"{path} cannot be read: {error}") from None
@@ -412,7 +412,6 @@ def write_record(path, manifest, runs, found, images):
     curves, points, (step_data, step), (cmrr, offset, bounds), by_supply, by_temperature, \
         (_, rejection), (_, density) = found
     commit = manifest["commit"][:7]
-    modified = manifest["modified"]
 
     text = ["..", "   " + "-" * 66, "   datasheet.rst   datasheet runs record", "   " + "-" * 66, ""]
     text += section("Datasheet runs", "=")
@@ -420,8 +419,7 @@ def write_record(path, manifest, runs, found, images):
              f"that tools/datasheet_runs.py (``make datasheet-runs``) made with "
              f"{CONFIG} on commit {commit}, from {manifest['started']} to "
              f"{manifest['finished']} UTC. "
-             + (f"The tree had uncommitted changes in {', '.join(modified)}. " if modified else "")
-             + "Every figure comes from the extracted core, that is sb_core simulated from its "
+             "Every figure comes from the extracted core, that is sb_core simulated from its "
              "extracted layout (capacitance only) and sb_bias, sb_output and sb_comp from their "
              "schematics with estimated wire loads. Every run is at tt (5.0 V, 27 C) with two "
              "exceptions. The open-loop curves also ran at ss_cold and ff_hot, and the supply "

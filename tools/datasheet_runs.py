@@ -6,7 +6,6 @@
 import argparse
 import datetime
 import json
-import subprocess
 import sys
 import time
 
@@ -34,11 +33,6 @@ RUNS = [
 ]
 
 
-def git(*args):
-    return subprocess.run(["git", *args], cwd=ROOT, check=True, capture_output=True,
-                          text=True).stdout.strip()
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the datasheet benches through signoff sim.")
     parser.add_argument("-j", "--jobs", type=int, default=2)
@@ -46,10 +40,8 @@ def main(argv=None):
 
     work = ROOT / WORK
     log = fresh_log(work / "runs.log")
-    committed_head()
     manifest = {
-        "commit":   git("rev-parse", "HEAD"),
-        "modified": [],
+        "commit":   committed_head(),
         "started":  datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M"),
         "config":   CONFIG,
         "runs":     [],

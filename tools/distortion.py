@@ -10,7 +10,6 @@ import argparse
 import datetime
 import math
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -265,10 +264,8 @@ def plot(results, corners, out_frequency, out_amplitude):
     plt.close(fig)
 
 
-def write_record(path, results, corners, commands, started, misses, parameters, figures,
-                 images):
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "unknown"
+def write_record(path, commit, results, corners, commands, started, misses, parameters,
+                 figures, images):
     harmonics_text = f"{HARMONICS.start} to {HARMONICS.stop - 1}"
     lines = [
         "Distortion record",
@@ -379,7 +376,7 @@ def main(argv=None):
         print(f"distortion: --folder {args.folder} lies outside the repository, "
               "whose relative path the recorded commands name", file=sys.stderr)
         return 2
-    committed_head()
+    commit = committed_head()
     folder.mkdir(parents=True, exist_ok=True)
     log = fresh_log(folder / "distortion.log")
     misses, commands, sources, parameters, figures = [], [], {}, {}, {}
@@ -424,8 +421,8 @@ def main(argv=None):
 
     out = ROOT / args.out
     out.parent.mkdir(parents=True, exist_ok=True)
-    write_record(out, results, list(sources), commands, started, misses, parameters, figures,
-                 args.images)
+    write_record(out, commit, results, list(sources), commands, started, misses, parameters,
+                 figures, args.images)
     images = ROOT / args.images
     images.mkdir(parents=True, exist_ok=True)
     plot(results, list(sources), images / "ds_thd_frequency.png", images / "ds_thd_amplitude.png")
