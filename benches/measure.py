@@ -664,9 +664,9 @@ def enable_figures(table, band):
     time = table["time"]
     check_time(time, "enable.dat")
     fall, rise = logic_edges(time, table["en"], table["dvdd"], "enable.dat")
+    distance = np.abs(table["vout"] - table["vin"])
 
-    span, (idd, error) = segment(time, fall, rise, table["idd"],
-                                 np.abs(table["vout"] - table["vin"]))
+    span, (idd, error) = segment(time, fall, rise, table["idd"], distance)
     if idd[0] < OFF_CURRENT_MAX:
         raise NoFigure(f"enable: the VDD current is {idd[0] * 1e6:.4g} uA as EN falls, "
                        f"so the amplifier was not running")
@@ -680,7 +680,7 @@ def enable_figures(table, band):
         raise NoFigure(f"enable: OUT stays within {band * 1e3:.4g} mV of IN in power-down, "
                        f"so the wake-up cannot be timed")
 
-    span, (error,) = segment(time, rise, time[-1], np.abs(table["vout"] - table["vin"]))
+    span, (error,) = segment(time, rise, time[-1], distance)
     if error[-1] > band:
         raise NoFigure(f"enable: OUT ends {error[-1] * 1e3:.4g} mV from IN, "
                        f"outside the {band * 1e3:.4g} mV band")
@@ -749,6 +749,7 @@ def threshold_figures(table):
     if start.size == 0:
         raise MeasureError("threshold.dat: EN does not start at DVDD")
     level = 0.5 * idd[start[-1]]
+    share = en / dvdd
 
     shares = []
     for first, last, crossed, label in ((start[-1], turn, idd < level, "off"),
@@ -758,7 +759,6 @@ def threshold_figures(table):
             raise NoFigure(f"threshold: the amplifier does not switch {label} "
                            f"in the EN sweep")
         k = first + found[0]
-        share = en / dvdd
         shares.append(cross_at(share[k - 1], share[k], idd[k - 1], idd[k], level))
     return [("fall_share", shares[0]), ("rise_share", shares[1])]
 
