@@ -325,7 +325,9 @@ planted cross devices now take the diodes' finger count, so their fingers
 differ in width by the planted ratio alone. Two runs of the 1.02 copy (seeds
 1 and 3 at -40 C) still do not latch: their servo-swept DC curve does not
 turn back, and their traced gap of 49 uV is the lag of a stage near its
-latch point.
+latch point. In the record made again on commit 1f9fa79, after the
+power-down devices joined the netlist, one run of that copy does not latch
+(seed 2 at -40 C, traced gap 46 uV) and the other eight do.
 
 
 27. Model X limits loading the high-gain node

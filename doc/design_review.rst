@@ -147,9 +147,10 @@ netlists with sb_core extracted unless a row says otherwise.
        so the row fails without relying on the solver's choice of branch.
      - lee_hysteresis row, 50 seeds at -40, 27 and 85 C (``signoff run``);
        ``make lee-latch`` (cross devices at 1.1 and 1.02 times the diodes,
-       three seeds at each temperature: every planted run that latches gave
-       no figure and two curves, and two runs of the 1.02 copy at -40 C do
-       not latch); lee tests in ``tests/test_measure.py``.
+       three seeds at each temperature, run on commit 1f9fa79: every
+       planted run that latches gave no figure and two curves, and one run
+       of the 1.02 copy at -40 C, seed 2, does not latch); lee tests in
+       ``tests/test_measure.py``.
    * - T3
      - Supply current 0.258 mA at ss_cold, 0.453 mA at tt and 0.810 mA at
        ff_hot, because M21 and M22 carried 16 times the string current
@@ -332,10 +333,11 @@ netlists with sb_core extracted unless a row says otherwise.
      - Both are crossings of crossings/crossings.toml (ss_cold_5v5 and
        ff_hot_4v5 carry those DVDD levels), and the enable, power_down,
        threshold and vdd_first benches run at every crossing. In the run
-       on commit afeadf5 every power-down row was met at both: EN
-       thresholds 0.431 to 0.469 of DVDD, wake-up at most 0.229 us,
-       shut-down at most 0.065 us, power-down current at most 0.004 uA,
-       VDD current with VDD up first at most 0.004 uA.
+       on commit afeadf5, on the extracted core (sb_core extracted, the
+       other cells from their schematics), every power-down row was met
+       at both: EN thresholds 0.431 to 0.469 of DVDD, wake-up at most
+       0.229 us, shut-down at most 0.065 us, power-down current at most
+       0.004 uA, VDD current with VDD up first at most 0.004 uA.
      - ``make crossings`` (Corner crossings record, run started
        2026-12-26 04:01 UTC on commit afeadf5, sections 3.2 and 3.5).
    * - P7
