@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
         crossings lee-latch optable plots distortion datasheet-runs datasheet-plots datasheet-table \
         clean
 
-BENCHES  := loop swing cmrr offset lee startup supply step track short \
+BENCHES  := loop swing cmrr offset lee startup supply step track short short_range \
             enable power_down threshold vdd_first model
 CONFIG   := signoff/slope_buffer.toml
 

@@ -31,7 +31,10 @@ let vin   = v(inp)
 let vout  = v(out)
 wrdata live.dat vdd isup iload vin vout
 
-* common mode stepped 100 mV about mid-supply; tight tolerances resolve microvolts
+* common mode stepped 100 mV about mid-supply, with tight tolerances. The
+* measurement takes a differential move under 1 nV as 1 nV, so for a live
+* amplifier with OUT held the CMRR it prints is then a lower bound, 160 dB
+* for this step, and cmrr_bound is 1
 option reltol=1e-6 vntol=1e-12
 dc vcm -0.05 0.05 0.1
 let vcm   = v(cm)

@@ -24,7 +24,7 @@ SWING_FOLLOW_MAX = 0.010     # V between OUT and IN at each swing end
 
 CMRR_FLAG_DB     = 90.0
 CMRR_VCM_MIN     = 1e-3      # V
-CMRR_VDIFF_MIN   = 1e-9      # V
+CMRR_VDIFF_MIN   = 1e-9      # V of differential move that the bench resolves
 CMRR_HOLD_MAX    = 1e-3      # V of OUT drift between rows
 
 LEE_LEVELS       = 501
@@ -42,6 +42,11 @@ SHORT_WINDOW     = 10e-6     # s at the end of each short that sets the current
 SHORT_QUIET_MIN  = 5e-6      # s of IN at mid-supply before the shorts, the end of which sets the rest current
 SHORT_QUIET_BAND = 0.010     # V between IN and mid-supply for the quiescent current
 SHORT_RAIL_MAX   = 0.2       # V between OUT and the shorted rail
+DRIVE_MIN        = 1e-3      # A that a live amplifier drives in IN's direction into OUT at the far rail
+RANGE_END_MAX    = 0.01      # V between each end of the OUT sweep and its rail
+RANGE_STEP_MAX   = 0.05      # V between samples of the OUT sweep
+POWER_UP_WINDOW  = 10e-6     # s over which the power-up current is averaged
+SUPPLY_FLAT      = 1e-3      # share of VDD that VDD may move by once settled
 
 OFF_CURRENT_MAX  = 10e-6     # A of VDD current that ends the shut-down
 LEAK_FORCE_BAND  = 0.010     # V between OUT and its forced level
@@ -328,14 +333,15 @@ def measure_cmrr(args):
     if drift > CMRR_HOLD_MAX:
         raise MeasureError(f"cmrr.dat: OUT moves {drift * 1e3:.4g} mV between rows, "
                            f"so the servo did not hold it")
-    if abs(vdiff_step) < CMRR_VDIFF_MIN:
-        raise NoFigure(f"cmrr: differential input moved {abs(vdiff_step):.3g} V "
-                       f"for a {abs(vcm_step):.4g} V common-mode step, "
-                       f"so the servo did not act")
-
-    cmrr_db = 20 * math.log10(abs(vcm_step) / abs(vdiff_step))
+    # The amplifier is alive and OUT held, so a differential move under the
+    # bench's resolution means a CMRR above what the bench resolves: the
+    # figure is then the lower bound at a move of CMRR_VDIFF_MIN, and
+    # cmrr_bound says so.
+    bound = abs(vdiff_step) < CMRR_VDIFF_MIN
+    cmrr_db = 20 * math.log10(abs(vcm_step) / max(abs(vdiff_step), CMRR_VDIFF_MIN))
     return [("cmrr_db", cmrr_db),
-            ("cmrr_over_90db", 1 if cmrr_db >= CMRR_FLAG_DB else 0)]
+            ("cmrr_over_90db", 1 if cmrr_db >= CMRR_FLAG_DB else 0),
+            ("cmrr_bound", 1 if bound else 0)]
 
 
 # ------------------------------------------------------------------
@@ -633,9 +639,105 @@ def short_figures(table):
             ("excursion_v",     max(excursion, 0.0))]
 
 
+def running_mean(time, values, window):
+    """Mean of a piecewise-linear signal over each window [t - window, t]
+    that fits in the run, for t at every sample from time[0] + window on."""
+    if time[-1] - time[0] < window * (1 - WINDOW_SLACK):
+        raise MeasureError(f"the run spans {(time[-1] - time[0]) * 1e6:.4g} us, "
+                           f"shorter than the {window * 1e6:.4g} us window")
+    step = np.diff(time)
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * step)))
+    last = np.flatnonzero(time >= time[0] + window * (1 - WINDOW_SLACK))
+    starts = np.maximum(time[last] - window, time[0])
+    k = np.clip(np.searchsorted(time, starts, side="right") - 1, 0, len(time) - 2)
+    into = starts - time[k]
+    slope = np.divide(values[k + 1] - values[k], step[k],
+                      out=np.zeros(len(k)), where=step[k] > 0)
+    before = charge[k] + values[k] * into + 0.5 * slope * into ** 2
+    return time[last], (charge[last] - before) / (time[last] - starts)
+
+
+POWER_UP_RUNS = (("up_1us_vss.dat", "VSS"), ("up_1us_vdd.dat", "VDD"),
+                 ("up_1ms_vss.dat", "VSS"), ("up_1ms_vdd.dat", "VDD"))
+
+
+def power_up_current(table, rail, name):
+    """Largest POWER_UP_WINDOW mean of the current that the amplifier drives
+    into a short to rail through a supply ramp: sourced into a short to VSS,
+    sunk from a short to VDD. OUT must sit at the rail throughout, and at the
+    end, with VDD settled, the amplifier must drive at least DRIVE_MIN."""
+    time = table["time"]
+    check_time(time, name)
+    level = table["vdd"] if rail == "VDD" else 0.0
+    miss = np.max(np.abs(table["vout"] - level))
+    if miss > SHORT_RAIL_MAX:
+        raise MeasureError(f"{name}: OUT is {miss:.4g} V from {rail}, so it was not shorted")
+    current = table["iout"] if rail == "VSS" else -table["iout"]
+    span, (vdd, tail) = last_window(time, POWER_UP_WINDOW, name, table["vdd"], current)
+    if vdd.max() - vdd.min() > SUPPLY_FLAT * vdd[-1]:
+        raise MeasureError(f"{name}: VDD is still ramping in the last "
+                           f"{POWER_UP_WINDOW * 1e6:.4g} us")
+    end = time_mean(span, tail)
+    if end < DRIVE_MIN:
+        raise NoFigure(f"short: the amplifier drives {end * 1e3:.4g} mA into the short "
+                       f"to {rail} at the end of {name}, under {DRIVE_MIN * 1e3:.4g} mA")
+    return float(np.max(running_mean(time, current, POWER_UP_WINDOW)[1]))
+
+
+def power_up_figures(tables):
+    """Largest power-up current into a short to each rail, over both ramps."""
+    worst = {"VSS": 0.0, "VDD": 0.0}
+    for (name, rail), table in zip(POWER_UP_RUNS, tables):
+        worst[rail] = max(worst[rail], power_up_current(table, rail, name))
+    return [("power_up_source_ma", worst["VSS"] * 1e3),
+            ("power_up_sink_ma",   worst["VDD"] * 1e3),
+            ("power_up_ma",        max(worst.values()) * 1e3)]
+
+
 def measure_short(args):
     require_alive(args.dir)
-    return short_figures(read_table(args.dir, "short.dat", SHORT_COLUMNS))
+    tables = [read_table(args.dir, name, ("time", "vdd", "vout", "iout"))
+              for name, _ in POWER_UP_RUNS]
+    return (short_figures(read_table(args.dir, "short.dat", SHORT_COLUMNS))
+            + power_up_figures(tables))
+
+
+def range_peak(table, far, name):
+    """Largest current that the amplifier drives in IN's direction while OUT
+    is swept from VSS to VDD, and the OUT level where it peaks. far is the
+    rail IN is away from: sourced current counts with IN at VDD (far VSS),
+    sunk current with IN at VSS (far VDD). At the far rail a live amplifier
+    drives at least DRIVE_MIN."""
+    vdd, vout = table["vdd"], table["vout"]
+    if np.any(np.diff(vout) < 0) or np.max(np.diff(vout)) > RANGE_STEP_MAX:
+        raise MeasureError(f"{name}: OUT must rise in steps of at most "
+                           f"{RANGE_STEP_MAX:.4g} V")
+    if abs(vout[0]) > RANGE_END_MAX or abs(vout[-1] - vdd[-1]) > RANGE_END_MAX:
+        raise MeasureError(f"{name}: OUT runs from {vout[0]:.4g} to {vout[-1]:.4g} V, "
+                           f"not from VSS to VDD {vdd[-1]:.4g} V")
+    current = table["iout"] if far == "VSS" else -table["iout"]
+    drive = current[0] if far == "VSS" else current[-1]
+    if drive < DRIVE_MIN:
+        raise NoFigure(f"short_range: the amplifier drives {drive * 1e3:.4g} mA with OUT "
+                       f"at {far}, under {DRIVE_MIN * 1e3:.4g} mA, so it is not alive")
+    k = int(np.argmax(current))
+    return float(current[k]), float(vout[k])
+
+
+def range_figures(source, sink):
+    peaks = {"source": range_peak(source, "VSS", "range_source.dat"),
+             "sink":   range_peak(sink, "VDD", "range_sink.dat")}
+    worst = max(peaks.values())
+    return [("range_source_ma", peaks["source"][0] * 1e3),
+            ("range_sink_ma",   peaks["sink"][0] * 1e3),
+            ("range_ma",        worst[0] * 1e3),
+            ("range_at_v",      worst[1])]
+
+
+def measure_short_range(args):
+    columns = ("vdd", "vout", "iout")
+    return range_figures(read_table(args.dir, "range_source.dat", columns),
+                         read_table(args.dir, "range_sink.dat", columns))
 
 
 # ------------------------------------------------------------------
@@ -814,6 +916,7 @@ MEASURES = {
     "step":    (measure_step,    None,   0.010),
     "track":   (measure_track,   200e-6, None),
     "short":   (measure_short,   None,   None),
+    "short_range": (measure_short_range, None, None),
     "enable":     (measure_enable,     None,   0.010),
     "power_down": (measure_power_down, 10e-6,  None),
     "threshold":  (measure_threshold,  None,   None),

@@ -106,41 +106,55 @@ The amplifier has seven pins, listed in the table.
 3.1. Absolute maximum ratings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-No absolute maximum rating of the amplifier itself is characterised. The only maxima that the
-kit states for the devices used are the ratings in the name of the g5v0d10v5 transistors, which
-the kit's document "XSCHEM Device symbols for the Google-Skywater SKY130 Process Design Kit
-(PDK)", section Device list, gives as below.
+No absolute maximum rating of the amplifier itself is characterised, and the kit states no
+reliability rating for the devices used. It states two figures for the g5v0d10v5 transistors,
+set side by side below: the class in the device's name, which the kit's document "XSCHEM Device
+symbols for the Google-Skywater SKY130 Process Design Kit (PDK)", section Device list, gives as
+10.5 V drain-source and 5 V gate-source, and the range in which the kit's SPICE models are
+valid, which the SkyWater SKY130 PDK documentation gives in its device details, pages
+"5.0V/10.5V NMOS FET" and "5.0V/10.5V PMOS FET", section "Operating Voltages where SPICE models
+are valid". Every figure of this datasheet comes from those models, so their range is the one
+the design is held to.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 20 30
+   :widths: 40 15 15 30
 
    * - Parameter
-     - Rating
+     - Device class
+     - Models valid
      - Source
-   * - Drain-source voltage, nfet_g5v0d10v5 and pfet_g5v0d10v5
+   * - Drain-source voltage, nfet_g5v0d10v5 and pfet_g5v0d10v5, magnitude
      - 10.5 V
-     - kit, Device list
-   * - Gate-source voltage, nfet_g5v0d10v5 and pfet_g5v0d10v5
+     - 0 to 11.0 V
+     - kit, Device list; SkyWater device details
+   * - Gate-source voltage, nfet_g5v0d10v5 and pfet_g5v0d10v5, magnitude
      - 5 V
-     - kit, Device list
+     - 0 to 5.5 V
+     - kit, Device list; SkyWater device details
+   * - Body-source voltage, nfet (negative) and pfet (positive), magnitude
+     - none stated
+     - 0 to 5.5 V
+     - SkyWater device details
    * - Supply voltage, pin voltages, ESD, junction temperature
      - none characterised
      -
+     -
    * - Output current
-     - limited near 5 mA by the amplifier (section 4.3); shorts of 20 us simulated
+     - limited near 5 mA by the amplifier at any OUT level and through power-up (section 4.3)
+     -
      - this design
 
 The gates of the start-up pull-ups in sb_bias sit on NB. Once the bias runs, NB is about 1.2 V,
 so the top pull-up holds at most VDD - 1.2 V from gate to source (3.80 V at tt, operating-point
 table of the README). Until the bias starts NB is at VSS, so during the first microseconds of a
-start-up at 5.5 V that pull-up holds the whole supply. No reliability figure is characterised
-for that.
+start-up at 5.5 V that pull-up holds the whole supply.
 
 The power-down switches and the latch of the EN level shifter are logic in the VDD domain, so in
-one of the two states each holds the whole supply from gate to source, up to 5.5 V at the top of
-the supply range. That is above the 5 V of the table. The rating's source and the kit's own
-rating for g5v0d10v5 are still to be set side by side, and the item stands open.
+one of the two states each holds the whole supply from gate to source: at most 5.5 V, at the top
+of the supply range. That is above the 5 V of the device class and at the top of the range in
+which the models are valid, with no margin left. A supply above 5.5 V takes these devices out of
+that range.
 
 3.2. Recommended operating conditions
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

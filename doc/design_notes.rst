@@ -640,3 +640,41 @@ gave 254 nV/sqrt(Hz) at 1 kHz with every device's share finite. These
 figures come from a prototype deck of the amplifier netlists and from
 ``signoff sim datasheet/datasheet.toml noise --corner tt`` on the schematics
 of this change.
+
+47. Current limit letting go with OUT part-way up
+-------------------------------------------------
+
+A review of the limit forced OUT with a DC source swept from VSS to VDD,
+IN at VDD and the load removed. The current that the amplifier sourced
+peaked at 11.08 mA with OUT at 3.10 V at tt, 13.18 mA at 2.48 V at ss_cold
+and 9.12 mA at 3.73 V at ff_hot, against 4.6 to 5.9 mA into a short to VSS.
+Cause: the sense diode M24 (W 2 um, L 1 um) held SD 1.97 V under VDD at tt
+(1.99 V at ss_cold, 2.06 V at ff_hot), far more than the 1 V that its note
+gave. M23 shares M21's gate and source, so once OUT rose to within about
+its overdrive of SD, M23 left saturation, its copy of M21's current fell,
+C fell and M26 let X go. The same drop left the sense path without
+headroom below VDD of about 2.2 V: with VDD ramped in 1 ms into a 0.5 Ohm
+short to VSS, M21 carried 12.55 mA (10 us mean) at VDD 2.04 V at tt. The
+sink side (M27 to M30) peaked at 5.6 mA and was sound.
+
+Fix: M24 and M25 at W 20 um (two 10 um fingers, L 1 um), so the diode drops
+little more than its threshold: SD 1.27 V under VDD at the trip at tt,
+1.18 to 1.40 V at ff_hot and ss_cold. M28 and M29 got the same width, so the
+sink side has the same headroom (SN 0.99 V over VSS at tt). The sweep then
+peaks at 4.77 mA at tt, 6.18 mA at ss_cold (OUT 2.94 V) and 5.34 mA at
+ff_hot, and the 1 ms power-up into a short at 4.34 mA at tt and 4.82 mA at
+ss_cold. A 1 V step into 1 nF drew 8.69 mA before and 4.46 mA after, at tt.
+The rest current is unchanged.
+
+The wider mirrors move the model's gain at ff_hot further from the
+transistors' (note 38): the core block simulation reads the X node
+conductance as 1.81 uS where it read 1.73 uS, and the model row's gain error
+grows from 0.94 to 1.31 dB, within its 2 dB. The transistors' open-loop gain
+there moved from 65.29 to 65.23 dB.
+
+These figures come from ngspice decks run outside the repository on the
+schematic netlists with sb_core extracted (the DC sweep, the power-up and
+the 1 nF step), and from ``signoff sim signoff/slope_buffer.toml model``
+at ff_hot on the schematics before and after the change. The benches
+short_range and short (power-up runs) now cover both cases at every
+corner.

@@ -189,10 +189,31 @@ def test_cmrr(bench, run, cmrr_db, flag):
     assert figures["cmrr_over_90db"] == flag
 
 
-def test_cmrr_without_differential_move(bench, run):
-    write_cmrr(bench, None)
+@pytest.mark.parametrize("cmrr_db, printed, bound", [
+    (None, 160.0, 1),           # no move at all: the bound at 1 nV for 0.1 V
+    (20 * math.log10(0.1 / 0.5e-9), 160.0, 1),
+    (20 * math.log10(0.1 / 2e-9), 20 * math.log10(0.1 / 2e-9), 0),
+])
+def test_cmrr_under_resolution_prints_lower_bound(bench, run, cmrr_db, printed, bound):
+    write_cmrr(bench, cmrr_db)
+    code, figures, _ = run(bench, "cmrr")
+    assert code == 0
+    assert figures["cmrr_db"] == pytest.approx(printed, abs=1e-3)
+    assert figures["cmrr_bound"] == bound
+
+
+def test_cmrr_dead_amplifier_without_move_prints_no_figure(tmp_path, run):
+    # a dead amplifier does not move the differential input either
+    write_live(tmp_path, vout=MID)
+    write_cmrr(tmp_path, None)
+    code, figures, err = run(tmp_path, "cmrr")
+    assert code == 0 and not figures and "dead" in err
+
+
+def test_cmrr_out_not_held_without_move_fails(bench, run):
+    write_cmrr(bench, None, vout_drift=2e-3)
     code, figures, err = run(bench, "cmrr")
-    assert code == 0 and not figures and "differential" in err
+    assert code == 2 and not figures and "servo" in err
 
 
 @pytest.mark.parametrize("drift, step", [(2e-3, 0.1), (0.0, 0.5e-3)])
@@ -517,6 +538,30 @@ def write_short(folder, source=6e-3, sink=4e-3, early=20e-3, kicks=(), rest_step
                 {"time": time, "vdd": vdd, "idd": idd, "iss": iss,
                  "short_low": short_low, "short_high": short_high,
                  "vin": vin, **nodes})
+    write_power_up(folder)
+
+
+UP_END = 4.5e-3        # current into the short once the supply has settled
+
+
+def write_power_up(folder, pulses=None, end=UP_END, rail_miss=0.002):
+    """The four power-up runs of the short bench: VDD ramped in 1 us (run
+    60 us) or 1 ms (run 1060 us), OUT at its rail. The current into the short
+    rises with VDD to end; pulses maps a file name to (height, start, width),
+    a current step added on top. Sourced current is positive in iout, so the
+    runs into VDD carry it negated."""
+    pulses = pulses or {}
+    for name, rail in measure.POWER_UP_RUNS:
+        ramp, stop, step = (1e-6, 60e-6, 20e-9) if "1us" in name else (1e-3, 1060e-6, 100e-9)
+        time = np.round(np.arange(0, stop + step / 2, step), 12)
+        vdd = VDD * np.minimum(time / ramp, 1)
+        current = end * np.minimum(time / ramp, 1)
+        if name in pulses:
+            height, start, width = pulses[name]
+            current = current + np.where((time >= start) & (time < start + width), height, 0.0)
+        vout = np.full(time.size, rail_miss) if rail == "VSS" else vdd - rail_miss
+        iout = current if rail == "VSS" else -current
+        write_table(folder, name, {"time": time, "vdd": vdd, "vout": vout, "iout": iout})
 
 
 def test_short_known_answer(bench, run):
@@ -593,6 +638,164 @@ def test_short_broken_data_fails(bench, run, damage, message):
             rows = [row[:-1] for row in rows]
         path.write_text("\n".join([" ".join(header)] + [" ".join(row) for row in rows]) + "\n")
     code, figures, err = run(bench, "short")
+    assert code == 2 and not figures and message in err
+
+
+def test_running_mean_known_answers():
+    time = np.array([0.0, 1.0, 3.0, 4.0, 10.0, 11.0, 20.0])
+    ends, means = measure.running_mean(time, 2.0 * time, 4.0)
+    # a ramp 2 t averages to 2 t - 4 over [t - 4, t]
+    assert list(ends) == [4.0, 10.0, 11.0, 20.0]
+    assert means == pytest.approx(2.0 * ends - 4.0)
+    ends, means = measure.running_mean(time, np.ones(time.size), 4.0)
+    assert means == pytest.approx(np.ones(ends.size))
+
+
+def test_running_mean_window_longer_than_run():
+    with pytest.raises(measure.MeasureError, match="shorter"):
+        measure.running_mean(np.array([0.0, 1.0, 2.0]), np.ones(3), 5.0)
+
+
+def test_power_up_known_answer(bench, run):
+    # 15 mA for 5 us over the 4.5 mA end current averages 12 mA over 10 us;
+    # 20 us of 9 mA extra in the sink run averages 13.5 mA
+    write_short(bench)
+    write_power_up(bench, {"up_1ms_vss.dat": (15e-3, 1020e-6, 5e-6),
+                           "up_1us_vdd.dat": (9e-3, 20e-6, 20e-6)})
+    code, figures, _ = run(bench, "short")
+    assert code == 0
+    assert figures["power_up_source_ma"] == pytest.approx(4.5 + 7.5, abs=0.05)
+    assert figures["power_up_sink_ma"] == pytest.approx(13.5, abs=0.05)
+    assert figures["power_up_ma"] == pytest.approx(13.5, abs=0.05)
+
+
+@pytest.mark.parametrize("source_run, sink_run", [
+    ("up_1us_vss.dat", "up_1ms_vdd.dat"), ("up_1ms_vss.dat", "up_1us_vdd.dat")])
+@pytest.mark.parametrize("source, sink", [(8e-3, 3e-3), (3e-3, 8e-3)])
+def test_power_up_takes_worst_run(bench, run, source_run, sink_run, source, sink):
+    write_short(bench)
+    write_power_up(bench, {source_run: (source, 1020e-6 if "1ms" in source_run else 20e-6, 20e-6),
+                           sink_run: (sink, 1020e-6 if "1ms" in sink_run else 20e-6, 20e-6)})
+    code, figures, _ = run(bench, "short")
+    assert code == 0
+    assert figures["power_up_source_ma"] == pytest.approx(4.5 + source * 1e3, abs=0.05)
+    assert figures["power_up_sink_ma"] == pytest.approx(4.5 + sink * 1e3, abs=0.05)
+    assert figures["power_up_ma"] == pytest.approx(12.5, abs=0.05)
+
+
+def test_power_up_wrong_direction_does_not_count(bench, run):
+    # current sunk from a short to VSS is not what IN asks for
+    write_short(bench)
+    write_power_up(bench, {"up_1ms_vss.dat": (-30e-3, 1020e-6, 20e-6)})
+    code, figures, _ = run(bench, "short")
+    assert code == 0 and figures["power_up_source_ma"] == pytest.approx(4.5, abs=0.05)
+
+
+@pytest.mark.parametrize("end", [0.2e-3, -4.5e-3])
+def test_power_up_amplifier_not_driving_prints_no_figure(bench, run, end):
+    write_short(bench)
+    write_power_up(bench, end=end)
+    code, figures, err = run(bench, "short")
+    assert code == 0 and not figures and "drives" in err
+
+
+@pytest.mark.parametrize("kind, message", [
+    ("not shorted", "not shorted"),
+    ("still ramping", "still ramping"),
+    ("missing file", "missing"),
+    ("missing column", "no column"),
+    ("garbled line", "not numeric"),
+])
+def test_power_up_broken_data_fails(bench, run, kind, message):
+    write_short(bench)
+    if kind == "not shorted":
+        write_power_up(bench, rail_miss=0.5)
+    elif kind == "still ramping":
+        # VDD still 0.6 V short of 5 V and rising when the run ends
+        time = np.linspace(0, 1060e-6, 1001)
+        write_table(bench, "up_1ms_vdd.dat", {
+            "time": time, "vdd": VDD * time / 1.2e-3, "vout": VDD * time / 1.2e-3,
+            "iout": np.full(1001, -UP_END)})
+    else:
+        damage(bench / "up_1us_vdd.dat", kind)
+    code, figures, err = run(bench, "short")
+    assert code == 2 and not figures and message in err
+
+
+# ------------------------------------------------------------------
+# Output current with OUT forced across its range
+# ------------------------------------------------------------------
+
+RANGE_END = 4.5e-3     # current with OUT at the far rail
+
+
+def write_range(folder, source=(0.0, 2.5), sink=(0.0, 2.5), far=RANGE_END, points=501):
+    """The two sweeps of the short-range bench, OUT from VSS to VDD. The
+    amplifier drives far in IN's direction, with a bump of height source[0]
+    (or sink[0]) centred at OUT = source[1] (or sink[1]). At the near rail
+    the current turns the other way, as the bench shows with OUT at IN."""
+    vout = np.linspace(0, VDD, points)
+    for name, (height, at), sign in (("range_source.dat", source, 1),
+                                     ("range_sink.dat", sink, -1)):
+        bump = height * np.exp(-((vout - at) / 0.2) ** 2)
+        near = vout if sign > 0 else VDD - vout
+        current = (far + bump) * np.clip((VDD - 0.05 - near) / 0.5, -1, 1)
+        write_table(folder, name, {"vdd": np.full(points, VDD), "vout": vout,
+                                   "iout": sign * current})
+
+
+def test_range_known_answer(tmp_path, run):
+    write_range(tmp_path, source=(6.5e-3, 3.1), sink=(1e-3, 1.8))
+    code, figures, _ = run(tmp_path, "short_range")
+    assert code == 0
+    assert figures["range_source_ma"] == pytest.approx(11.0, abs=0.01)
+    assert figures["range_sink_ma"] == pytest.approx(5.5, abs=0.01)
+    assert figures["range_ma"] == pytest.approx(11.0, abs=0.01)
+    assert figures["range_at_v"] == pytest.approx(3.1, abs=0.01)
+
+
+@pytest.mark.parametrize("source, sink, at", [
+    ((6.5e-3, 3.1), (2e-3, 1.8), 3.1), ((2e-3, 3.1), (6.5e-3, 1.8), 1.8)])
+def test_range_takes_larger_side(tmp_path, run, source, sink, at):
+    write_range(tmp_path, source=source, sink=sink)
+    code, figures, _ = run(tmp_path, "short_range")
+    assert code == 0
+    assert figures["range_ma"] == pytest.approx(11.0, abs=0.01)
+    assert figures["range_at_v"] == pytest.approx(at, abs=0.01)
+
+
+def test_range_current_against_in_does_not_count(tmp_path, run):
+    # near the rail IN sits at, the current turns; a large turned current
+    # there is not what IN asks for
+    write_range(tmp_path, source=(-20e-3, 4.9), sink=(-20e-3, 0.1))
+    code, figures, _ = run(tmp_path, "short_range")
+    assert code == 0 and figures["range_ma"] == pytest.approx(4.5, abs=0.01)
+
+
+@pytest.mark.parametrize("far", [0.5e-3, -4.5e-3])
+def test_range_dead_amplifier_prints_no_figure(tmp_path, run, far):
+    write_range(tmp_path, far=far)
+    code, figures, err = run(tmp_path, "short_range")
+    assert code == 0 and not figures and "not alive" in err
+
+
+@pytest.mark.parametrize("kind, message", [
+    ("short sweep", "not from VSS"),
+    ("coarse sweep", "steps"),
+    ("missing file", "missing"),
+    ("missing column", "no column"),
+    ("garbled line", "not numeric"),
+])
+def test_range_broken_data_fails(tmp_path, run, kind, message):
+    write_range(tmp_path, points=51 if kind == "coarse sweep" else 501)
+    path = tmp_path / "range_sink.dat"
+    if kind == "short sweep":
+        write_table(tmp_path, "range_sink.dat", {
+            "vdd": np.full(101, VDD), "vout": np.linspace(0, 4.0, 101),
+            "iout": np.full(101, -RANGE_END)})
+    elif kind != "coarse sweep":
+        damage(path, kind)
+    code, figures, err = run(tmp_path, "short_range")
     assert code == 2 and not figures and message in err
 
 
@@ -850,7 +1053,10 @@ def test_power_down_broken_files(bench, run, command, name, kind):
 # Liveness
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("command", [name for name in measure.MEASURES if name != "startup"])
+# the start-up bench judges its own supply start, and the short-range bench
+# shows a live amplifier by the current it drives at the far rail
+@pytest.mark.parametrize("command", [name for name in measure.MEASURES
+                                     if name not in ("startup", "short_range")])
 @pytest.mark.parametrize("fault", [{"isup": 0.05e-3},
                                    {"isup": 0.35e-3, "iload": 0.3e-3},
                                    {"vin": 1.5, "vout": 1.5 - 0.03},

@@ -22,11 +22,13 @@ from spec_table import SpecTableError, read_spec_table
 CONFIG = "crossings/crossings.toml"
 LIMITS = "signoff/slope_buffer.limits.toml"
 
-BLOCK_BENCHES = ["loop", "startup", "supply", "swing", "step", "track", "short",
+BLOCK_BENCHES = ["loop", "startup", "supply", "swing", "step", "track", "short", "short_range",
                  "enable", "power_down", "threshold", "vdd_first"]
 MISMATCH_BENCHES = ["offset", "lee", "supply"]
 MISMATCH_CORNERS = ["ss_cold", "ff_hot"]
 MISMATCH_SAMPLES = 50
+LIMIT_BENCHES = ["short", "short_range"]
+LIMIT_SAMPLES = 20    # seeds of the current-limit benches at typical
 
 CROSSINGS = ["ss_cold", "ss_cold_5v5", "ss_cold_rc_low",
              "ff_hot", "ff_hot_4v5", "ff_hot_rc_high",
@@ -128,8 +130,8 @@ def supply_summary(values):
 def simulate(benches, corner, out, jobs, samples, log):
     command = ["signoff", "sim", CONFIG, *benches, "--corner", corner,
                "-j", str(jobs), "--out", str(out)]
-    if samples is not None:
-        command += ["--samples", str(samples)]
+    # the crossings leave out the rows that have seeds; those run in their own runs
+    command += ["--samples", str(0 if samples is None else samples)]
     return command, run(command, ROOT, log)
 
 
@@ -151,6 +153,8 @@ def write_record(path, runs, corners, started, supply=()):
              f"Each block's shortest benches ({', '.join(BLOCK_BENCHES)}) ran once at "
              f"every crossing below, and the offset and lee rows ran on their "
              f"{MISMATCH_SAMPLES} seeds at {' and '.join(MISMATCH_CORNERS)}. "
+             f"The current-limit benches ({', '.join(LIMIT_BENCHES)}) ran on "
+             f"{LIMIT_SAMPLES} seeds at tt, for the sense ratio under mismatch. "
              f"Netlists as signoff reports them: {', '.join(kinds) or 'none reported'}, that "
              f"is as {CONFIG} takes them from the sign-off configuration, in which a cell "
              f"with a layout is simulated from its extraction. "
@@ -213,6 +217,8 @@ def main(argv=None):
                 for name in CROSSINGS]
         plan += [(f"{name} mismatch, {MISMATCH_SAMPLES} seeds ({corner_words(corners, name)})",
                   MISMATCH_BENCHES, name, MISMATCH_SAMPLES) for name in MISMATCH_CORNERS]
+        plan += [(f"tt mismatch, {LIMIT_SAMPLES} seeds ({corner_words(corners, 'tt')})",
+                  LIMIT_BENCHES, "tt", LIMIT_SAMPLES)]
 
         runs, supply = [], []
         for label, benches, corner, samples in plan:

@@ -6,6 +6,11 @@ S {}
 E {}
 T {sb_output} 40 -200 0 0 0.6 0.6 {}
 T {Class-AB output stage: level-shift string, push-pull followers and output current limit} 40 -140 0 0 0.3 0.3 {}
+T {Layout, not in the netlist: the deep n-well under the p-wells of M18, M21 and M23 is tied to VDD.
+The p-well of M21 and M23 (OUT) and that of M18 (SM) each form a junction to it, reverse-biased
+while OUT and SM stay below VDD and forward once they rise a diode drop above it. The n-well of
+M22 and M27 (OUT) forms a junction to the substrate (VSS), forward once OUT falls a diode drop
+below VSS. These junctions load OUT, which CW_OUT stands for until the stage is extracted.} 40 -560 0 0 0.25 0.25 {layer=4}
 T {M18: string follower, 1/7.14 of M21; drain at VDD
 like M21, so DIBL matches; own p-well in
 deep n-well} 420 70 0 0 0.25 0.25 {layer=4}
@@ -25,9 +30,11 @@ T {CW_OUT: estimated wire load, wire plus M21 p-well} 900 420 0 0 0.25 0.25 {lay
 T {Output current limit} 1440 -140 0 0 0.3 0.3 {}
 T {M23: source sense, 1/100 of M21 at its L, gate on XG;
 body at OUT like M21, in M21's p-well} 1690 -25 0 0 0.25 0.25 {layer=4}
-T {M24: sense load diode; its drop holds
-M23's drain about 1 V under M21's} 1690 95 0 0 0.25 0.25 {layer=4}
-T {M25: sense mirror, 1:1 into RL1} 1690 225 0 0 0.25 0.25 {layer=4}
+T {M24: sense load diode, W 20 so that it drops little
+more than its threshold: SD 1.27 V under VDD at the trip
+(tt; 1.18 to 1.40 V at ff_hot and ss_cold, schematic DC
+sweep), so M23 stays saturated nearer the top of OUT} 1690 95 0 0 0.25 0.25 {layer=4}
+T {M25: sense mirror, 1:1 with M24 into RL1} 1690 225 0 0 0.25 0.25 {layer=4}
 T {RL1: about 24 kOhm; the trip is M26's
 threshold over RL1, near 5 mA at OUT} 1690 335 0 0 0.25 0.25 {layer=4}
 T {M26: source clamp; 40 um sinks X's pull-up,
@@ -35,9 +42,10 @@ up to 1 mA at 5.5 V cold, with little gate
 drive past the trip} 1690 445 0 0 0.25 0.25 {layer=4}
 T {M27: sink sense, 1/100 of M22 at its L;
 body at OUT like M22, in M22's n-well} 2450 -25 0 0 0.25 0.25 {layer=4}
-T {M28: sense load diode; holds M27's
-drain about 1 V over M22's} 2450 95 0 0 0.25 0.25 {layer=4}
-T {M29: sense mirror, 1:1 into RL2} 2450 225 0 0 0.25 0.25 {layer=4}
+T {M28: sense load diode, W 20 as M24: SN 0.99 V over
+VSS at the trip (tt; 0.91 to 1.07 V at ff_hot and
+ss_cold, schematic DC sweep)} 2450 95 0 0 0.25 0.25 {layer=4}
+T {M29: sense mirror, 1:1 with M28 into RL2} 2450 225 0 0 0.25 0.25 {layer=4}
 T {RL2: as RL1; the trip is M30's
 threshold over RL2, near 5 mA at OUT} 2450 335 0 0 0.25 0.25 {layer=4}
 T {M30: sink clamp; lifts GP against
@@ -99,12 +107,12 @@ N 1580 0 1580 30 {lab=OUT}
 C {lab_pin.sym} 1580 -30 0 1 {name=l11 sig_type=std_logic lab=SD}
 C {lab_pin.sym} 1540 0 0 0 {name=l12 sig_type=std_logic lab=XG}
 C {lab_pin.sym} 1580 30 0 1 {name=l13 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 120 0 0 {name=M24 W=2 L=1 nf=1 mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 120 0 0 {name=M24 W=20 L=1 nf=2 mult=1}
 N 1580 90 1580 120 {lab=VDD}
 C {lab_pin.sym} 1580 150 0 1 {name=l14 sig_type=std_logic lab=SD}
 C {lab_pin.sym} 1540 120 0 0 {name=l15 sig_type=std_logic lab=SD}
 C {lab_pin.sym} 1580 90 0 1 {name=l16 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 240 0 0 {name=M25 W=2 L=1 nf=1 mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 240 0 0 {name=M25 W=20 L=1 nf=2 mult=1}
 N 1580 210 1580 240 {lab=VDD}
 C {lab_pin.sym} 1580 270 0 1 {name=l17 sig_type=std_logic lab=C}
 C {lab_pin.sym} 1540 240 0 0 {name=l18 sig_type=std_logic lab=SD}
@@ -123,12 +131,12 @@ N 2340 -30 2340 0 {lab=OUT}
 C {lab_pin.sym} 2340 30 0 1 {name=l26 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 2300 0 0 0 {name=l27 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 2340 -30 0 1 {name=l28 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2320 120 0 0 {name=M28 W=2 L=1 nf=1 mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2320 120 0 0 {name=M28 W=20 L=1 nf=2 mult=1}
 N 2340 120 2340 150 {lab=VSS}
 C {lab_pin.sym} 2340 90 0 1 {name=l29 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 2300 120 0 0 {name=l30 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 2340 150 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2320 240 0 0 {name=M29 W=2 L=1 nf=1 mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2320 240 0 0 {name=M29 W=20 L=1 nf=2 mult=1}
 N 2340 240 2340 270 {lab=VSS}
 C {lab_pin.sym} 2340 210 0 1 {name=l32 sig_type=std_logic lab=E}
 C {lab_pin.sym} 2300 240 0 0 {name=l33 sig_type=std_logic lab=SN}
