@@ -724,20 +724,29 @@ def range_peak(table, far, name):
     return float(current[k]), float(vout[k])
 
 
-def range_figures(source, sink):
-    peaks = {"source": range_peak(source, "VSS", "range_source.dat"),
-             "sink":   range_peak(sink, "VDD", "range_sink.dat")}
+RANGE_RUNS = (("range_source.dat", "VSS"), ("range_sink.dat", "VDD"),
+              ("range_source_2v.dat", "VSS"), ("range_sink_2v.dat", "VDD"))
+
+
+def range_figures(tables):
+    """Largest current in IN's direction over the sweeps at each supply, on
+    each side, and the OUT level and VDD where the larger side peaks."""
+    peaks = {"VSS": (-math.inf, 0.0, 0.0), "VDD": (-math.inf, 0.0, 0.0)}
+    for (name, far), table in zip(RANGE_RUNS, tables):
+        current, level = range_peak(table, far, name)
+        if current > peaks[far][0]:
+            peaks[far] = (current, level, float(table["vdd"][-1]))
     worst = max(peaks.values())
-    return [("range_source_ma", peaks["source"][0] * 1e3),
-            ("range_sink_ma",   peaks["sink"][0] * 1e3),
+    return [("range_source_ma", peaks["VSS"][0] * 1e3),
+            ("range_sink_ma",   peaks["VDD"][0] * 1e3),
             ("range_ma",        worst[0] * 1e3),
-            ("range_at_v",      worst[1])]
+            ("range_at_v",      worst[1]),
+            ("range_vdd_v",     worst[2])]
 
 
 def measure_short_range(args):
-    columns = ("vdd", "vout", "iout")
-    return range_figures(read_table(args.dir, "range_source.dat", columns),
-                         read_table(args.dir, "range_sink.dat", columns))
+    return range_figures([read_table(args.dir, name, ("vdd", "vout", "iout"))
+                          for name, _ in RANGE_RUNS])
 
 
 # ------------------------------------------------------------------

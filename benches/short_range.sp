@@ -1,6 +1,7 @@
 slope-buffer short-range bench
 * ------------------------------------------------------------------
-* short_range.sp   OUT forced from VSS to VDD, IN at VDD and then at VSS
+* short_range.sp   OUT forced from VSS to VDD, IN at VDD and then at VSS,
+*                  at the corner's supply and at 2 V
 * ------------------------------------------------------------------
 
 .include ../spice/slope_buffer.spice
@@ -38,6 +39,24 @@ tran 100n 220u 20u
 let iout = i(vforce) + i(vload)
 let vout = v(out)
 wrdata range_sink.dat vdd vout iout
+
+* the same two sweeps with VDD at 2 V, for OUT held at any level while the
+* supply ramps: at 2 V the sense path has least headroom while the bias still
+* runs at every sign-off corner. Schematic runs of these sweeps outside the
+* repository at VDD 1.5 to 4 V in 0.5 V steps peaked at 2 V (6.67 mA at
+* ss_cold), and at 1.5 V the bias did not run at ss_cold.
+alterparam vdd = 2
+reset
+tran 100n 220u 20u
+let iout = i(vforce) + i(vload)
+let vout = v(out)
+wrdata range_source_2v.dat vdd vout iout
+
+alter vsel dc = 0
+tran 100n 220u 20u
+let iout = i(vforce) + i(vload)
+let vout = v(out)
+wrdata range_sink_2v.dat vdd vout iout
 .endc
 
 .end

@@ -729,45 +729,55 @@ def test_power_up_broken_data_fails(bench, run, kind, message):
 RANGE_END = 4.5e-3     # current with OUT at the far rail
 
 
-def write_range(folder, source=(0.0, 2.5), sink=(0.0, 2.5), far=RANGE_END, points=501):
-    """The two sweeps of the short-range bench, OUT from VSS to VDD. The
-    amplifier drives far in IN's direction, with a bump of height source[0]
-    (or sink[0]) centred at OUT = source[1] (or sink[1]). At the near rail
-    the current turns the other way, as the bench shows with OUT at IN."""
-    vout = np.linspace(0, VDD, points)
-    for name, (height, at), sign in (("range_source.dat", source, 1),
-                                     ("range_sink.dat", sink, -1)):
-        bump = height * np.exp(-((vout - at) / 0.2) ** 2)
-        near = vout if sign > 0 else VDD - vout
-        current = (far + bump) * np.clip((VDD - 0.05 - near) / 0.5, -1, 1)
-        write_table(folder, name, {"vdd": np.full(points, VDD), "vout": vout,
+def write_range(folder, bumps=None, far=RANGE_END, points=501):
+    """The four sweeps of the short-range bench, OUT from VSS to VDD, at 5 V
+    and at 2 V. The amplifier drives far in IN's direction; bumps maps a
+    file name to (height, OUT level) of a bump added there. At the near
+    rail the current turns the other way, as the bench shows with OUT at IN."""
+    bumps = bumps or {}
+    for name, far_rail in measure.RANGE_RUNS:
+        vdd = 2.0 if "2v" in name else VDD
+        vout = np.linspace(0, vdd, points)
+        height, at = bumps.get(name, (0.0, 1.0))
+        bump = height * np.exp(-((vout - at) / 0.1) ** 2)
+        near = vout if far_rail == "VSS" else vdd - vout
+        sign = 1 if far_rail == "VSS" else -1
+        current = (far + bump) * np.clip((vdd - 0.05 - near) / 0.5, -1, 1)
+        write_table(folder, name, {"vdd": np.full(points, vdd), "vout": vout,
                                    "iout": sign * current})
 
 
 def test_range_known_answer(tmp_path, run):
-    write_range(tmp_path, source=(6.5e-3, 3.1), sink=(1e-3, 1.8))
+    write_range(tmp_path, {"range_source.dat": (6.5e-3, 3.1), "range_sink.dat": (1e-3, 1.8)})
     code, figures, _ = run(tmp_path, "short_range")
     assert code == 0
     assert figures["range_source_ma"] == pytest.approx(11.0, abs=0.01)
     assert figures["range_sink_ma"] == pytest.approx(5.5, abs=0.01)
     assert figures["range_ma"] == pytest.approx(11.0, abs=0.01)
     assert figures["range_at_v"] == pytest.approx(3.1, abs=0.01)
+    assert figures["range_vdd_v"] == pytest.approx(5.0)
 
 
-@pytest.mark.parametrize("source, sink, at", [
-    ((6.5e-3, 3.1), (2e-3, 1.8), 3.1), ((2e-3, 3.1), (6.5e-3, 1.8), 1.8)])
-def test_range_takes_larger_side(tmp_path, run, source, sink, at):
-    write_range(tmp_path, source=source, sink=sink)
+@pytest.mark.parametrize("bumps, at, vdd", [
+    ({"range_source.dat": (6.5e-3, 3.1), "range_sink.dat": (2e-3, 1.8)}, 3.1, 5.0),
+    ({"range_source.dat": (2e-3, 3.1), "range_sink.dat": (6.5e-3, 1.8)}, 1.8, 5.0),
+    ({"range_source.dat": (2e-3, 3.1), "range_source_2v.dat": (6.5e-3, 0.6)}, 0.6, 2.0),
+    ({"range_sink_2v.dat": (2e-3, 1.2), "range_sink.dat": (6.5e-3, 4.2)}, 4.2, 5.0),
+])
+def test_range_takes_worst_run(tmp_path, run, bumps, at, vdd):
+    write_range(tmp_path, bumps)
     code, figures, _ = run(tmp_path, "short_range")
     assert code == 0
     assert figures["range_ma"] == pytest.approx(11.0, abs=0.01)
     assert figures["range_at_v"] == pytest.approx(at, abs=0.01)
+    assert figures["range_vdd_v"] == pytest.approx(vdd)
 
 
 def test_range_current_against_in_does_not_count(tmp_path, run):
     # near the rail IN sits at, the current turns; a large turned current
     # there is not what IN asks for
-    write_range(tmp_path, source=(-20e-3, 4.9), sink=(-20e-3, 0.1))
+    write_range(tmp_path, {"range_source.dat": (-20e-3, 4.95),
+                           "range_sink_2v.dat": (-20e-3, 0.05)})
     code, figures, _ = run(tmp_path, "short_range")
     assert code == 0 and figures["range_ma"] == pytest.approx(4.5, abs=0.01)
 
@@ -788,10 +798,10 @@ def test_range_dead_amplifier_prints_no_figure(tmp_path, run, far):
 ])
 def test_range_broken_data_fails(tmp_path, run, kind, message):
     write_range(tmp_path, points=51 if kind == "coarse sweep" else 501)
-    path = tmp_path / "range_sink.dat"
+    path = tmp_path / "range_sink_2v.dat"
     if kind == "short sweep":
-        write_table(tmp_path, "range_sink.dat", {
-            "vdd": np.full(101, VDD), "vout": np.linspace(0, 4.0, 101),
+        write_table(tmp_path, "range_sink_2v.dat", {
+            "vdd": np.full(101, 2.0), "vout": np.linspace(0, 1.5, 101),
             "iout": np.full(101, -RANGE_END)})
     elif kind != "coarse sweep":
         damage(path, kind)
