@@ -6,16 +6,16 @@
 Corner crossings
 ================
 
-Written by tools/crossings.py (``make crossings``), started 2026-12-26 04:01 UTC on commit afeadf5. Each block's shortest benches (loop, startup, supply, swing, step, track, short, enable, power_down, threshold, vdd_first) ran once at every crossing below, and the offset and lee rows ran on their 50 seeds at ss_cold and ff_hot. Netlists as signoff reports them: configured, that is as crossings/crossings.toml takes them from the sign-off configuration, in which a cell with a layout is simulated from its extraction. Each table is the spec table of that run, with every row's limit and status. Rows that the specification binds at typical alone (quiescent current and settling) are judged here at every crossing against the same limit.
+Written by tools/crossings.py (``make crossings``), started 2026-12-26 06:52 UTC on commit f004acd. Each block's shortest benches (loop, startup, supply, swing, step, track, short, short_range, enable, power_down, threshold, vdd_first) ran once at every crossing below, and the offset and lee rows ran on their 50 seeds at ss_cold and ff_hot. The current-limit benches (short, short_range) ran on 20 seeds at tt, for the sense ratio under mismatch. Netlists as signoff reports them: configured, that is as crossings/crossings.toml takes them from the sign-off configuration, in which a cell with a layout is simulated from its extraction. Each table is the spec table of that run, with every row's limit and status. Rows that the specification binds at typical alone (quiescent current and settling) are judged here at every crossing against the same limit.
 
 1. Summary
 ----------
 
 The rows below were missed, and stand as they were measured.
 
-- ff_hot (ff, 5.5 V, 85 C, DVDD 1.98 V, R low, C low): Quiescent supply current at typical, 0.80469 mA (missed, limit at most 0.75)
+- ff_hot (ff, 5.5 V, 85 C, DVDD 1.98 V, R low, C low): Quiescent supply current at typical, 0.80587 mA (missed, limit at most 0.75)
 - ff_hot_rc_high (ff, 5.5 V, 85 C, DVDD 1.98 V, R high, C high): Gain-bandwidth, every corner, 3.9259 MHz (missed (stretch), limit at least 4)
-- ff_hot mismatch, 50 seeds (ff, 5.5 V, 85 C, DVDD 1.98 V, R low, C low): Quiescent supply current at typical, 0.80469 mA (missed, limit at most 0.75)
+- ff_hot mismatch, 50 seeds (ff, 5.5 V, 85 C, DVDD 1.98 V, R low, C low): Quiescent supply current at typical, 0.80587 mA (missed, limit at most 0.75)
 
 2. Supply current over the seeds
 --------------------------------
@@ -32,16 +32,16 @@ The supply bench ran on the 50 mismatch seeds with the offset and lee rows. The 
      - Greatest (mA)
      - Sigma (mA)
    * - ss_cold
-     - 0.2591
-     - 0.2083
-     - 0.2581
+     - 0.2594
+     - 0.2086
+     - 0.2583
      - 0.2998
      - 0.0221
    * - ff_hot
-     - 0.8047
-     - 0.7307
-     - 0.8031
-     - 0.8629
+     - 0.8059
+     - 0.7319
+     - 0.8043
+     - 0.8639
      - 0.0329
 
 3. Runs
@@ -50,7 +50,7 @@ The supply bench ran on the 50 mismatch seeds with the offset and lee rows. The 
 3.1. ss_cold (ss, 4.5 V, -40 C, DVDD 1.62 V, R high, C high)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short enable power_down threshold vdd_first --corner ss_cold -j 3 --out build/crossings/ss_cold`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner ss_cold -j 3 --out build/crossings/ss_cold --samples 0`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -62,87 +62,97 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - Status
    * - Open-loop DC gain at mid-supply, every corner
      - at least 60
-     - 70.816 dB
+     - 70.817 dB
      - ss_cold
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 90.449 deg
+     - 90.451 deg
      - ss_cold
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.12663 us
+     - 0.12664 us
      - ss_cold ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
      - at least 50
-     - 68.134 dB
+     - 68.135 dB
      - ss_cold temp=-40 vdd=4.5
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.25912 mA
+     - 0.25936 mA
      - ss_cold
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.34139 us
+     - 0.34138 us
      - ss_cold
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
      - at most 10
-     - 1.39 mV
+     - 1.3899 mV
      - ss_cold
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 4.2107 MHz
+     - 4.2109 MHz
      - ss_cold
      - met (stretch)
    * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 10
-     - 11.245 dB
+     - 11.242 dB
      - ss_cold
      - met
    * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 50
-     - 89.51 deg
+     - 89.511 deg
      - ss_cold
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
      - at most 10
-     - 4.8383 mA
+     - 4.708 mA
      - ss_cold
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
      - at most 0.3
-     - 0.062283 V
+     - 0.059722 V
+     - ss_cold
+     - met
+   * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
+     - at most 10
+     - 6.6718 mA
+     - ss_cold
+     - met
+   * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
+     - at most 10
+     - 5.4202 mA
      - ss_cold
      - met
    * - VDD and DVDD current together in power-down, every corner
      - at most 1
-     - 0.00029983 uA
+     - 0.00035452 uA
      - ss_cold
      - met
    * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
      - at most 1
-     - 1.8266e-05 uA
+     - 1.8561e-05 uA
      - ss_cold
      - met
    * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
      - at most 10
-     - 0.23985 us
+     - 0.23941 us
      - ss_cold off_us=100
      - met
    * - EN falling until the VDD current is under 10 uA, every corner
      - at most 10
-     - 0.065218 us
+     - 0.06558 us
      - ss_cold off_us=1
      - met
    * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
      - at most 1
-     - 0.00052739 uA
+     - 0.00059038 uA
      - ss_cold ramp_us=1
      - met
    * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
@@ -159,7 +169,7 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
 3.2. ss_cold_5v5 (ss, 5.5 V, -40 C, DVDD 1.62 V, R high, C high)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short enable power_down threshold vdd_first --corner ss_cold_5v5 -j 3 --out build/crossings/ss_cold_5v5`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner ss_cold_5v5 -j 3 --out build/crossings/ss_cold_5v5 --samples 0`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +186,7 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 91.462 deg
+     - 91.465 deg
      - ss_cold_5v5
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
@@ -186,12 +196,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
      - at least 50
-     - 68.134 dB
+     - 68.135 dB
      - ss_cold_5v5 temp=-40 vdd=4.5
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.29033 mA
+     - 0.29066 mA
      - ss_cold_5v5
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
@@ -206,57 +216,67 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 4.5633 MHz
+     - 4.5634 MHz
      - ss_cold_5v5
      - met (stretch)
    * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 10
-     - 11.137 dB
+     - 11.132 dB
      - ss_cold_5v5
      - met
    * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 50
-     - 90.612 deg
+     - 90.614 deg
      - ss_cold_5v5
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
      - at most 10
-     - 6.3451 mA
+     - 5.9301 mA
      - ss_cold_5v5
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
      - at most 0.3
-     - 0.063969 V
+     - 0.11462 V
+     - ss_cold_5v5
+     - met
+   * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
+     - at most 10
+     - 6.6718 mA
+     - ss_cold_5v5
+     - met
+   * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
+     - at most 10
+     - 5.64 mA
      - ss_cold_5v5
      - met
    * - VDD and DVDD current together in power-down, every corner
      - at most 1
-     - 0.00040586 uA
+     - 0.00049169 uA
      - ss_cold_5v5
      - met
    * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
      - at most 1
-     - 0.00068065 uA
+     - 0.00067848 uA
      - ss_cold_5v5
      - met
    * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
      - at most 10
-     - 0.22692 us
+     - 0.22366 us
      - ss_cold_5v5 off_us=100
      - met
    * - EN falling until the VDD current is under 10 uA, every corner
      - at most 10
-     - 0.064531 us
+     - 0.064913 us
      - ss_cold_5v5 off_us=1
      - met
    * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
      - at most 1
-     - 0.00073059 uA
+     - 0.00083306 uA
      - ss_cold_5v5 ramp_us=1
      - met
    * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
      - at least 0.3, at most 0.7
-     - 0.45712
+     - 0.45713
      - ss_cold_5v5
      - met
    * - EN level as a share of DVDD where the amplifier switches off in a slow sweep, every corner
@@ -268,7 +288,7 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
 3.3. ss_cold_rc_low (ss, 4.5 V, -40 C, DVDD 1.62 V, R low, C low)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short enable power_down threshold vdd_first --corner ss_cold_rc_low -j 3 --out build/crossings/ss_cold_rc_low`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner ss_cold_rc_low -j 3 --out build/crossings/ss_cold_rc_low --samples 0`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -285,12 +305,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 83.716 deg
+     - 83.72 deg
      - ss_cold_rc_low
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.064112 us
+     - 0.064119 us
      - ss_cold_rc_low ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
@@ -300,7 +320,7 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.44263 mA
+     - 0.44304 mA
      - ss_cold_rc_low
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
@@ -310,57 +330,67 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
      - at most 10
-     - 0.8412 mV
+     - 0.84118 mV
      - ss_cold_rc_low
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 7.6174 MHz
+     - 7.6175 MHz
      - ss_cold_rc_low
      - met (stretch)
    * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 10
-     - 10.488 dB
+     - 10.48 dB
      - ss_cold_rc_low
      - met
    * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 50
-     - 83.421 deg
+     - 83.423 deg
      - ss_cold_rc_low
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
      - at most 10
-     - 6.8921 mA
+     - 6.6757 mA
      - ss_cold_rc_low
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
      - at most 0.3
-     - 0.12877 V
+     - 0.12475 V
+     - ss_cold_rc_low
+     - met
+   * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
+     - at most 10
+     - 7.9575 mA
+     - ss_cold_rc_low
+     - met
+   * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
+     - at most 10
+     - 7.5671 mA
      - ss_cold_rc_low
      - met
    * - VDD and DVDD current together in power-down, every corner
      - at most 1
-     - 0.00030024 uA
+     - 0.00035494 uA
      - ss_cold_rc_low
      - met
    * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
      - at most 1
-     - 1.8274e-05 uA
+     - 1.8023e-05 uA
      - ss_cold_rc_low
      - met
    * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
      - at most 10
-     - 0.19813 us
+     - 0.19733 us
      - ss_cold_rc_low off_us=100
      - met
    * - EN falling until the VDD current is under 10 uA, every corner
      - at most 10
-     - 0.063714 us
+     - 0.064057 us
      - ss_cold_rc_low off_us=1
      - met
    * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
      - at most 1
-     - 0.00052795 uA
+     - 0.00059094 uA
      - ss_cold_rc_low ramp_us=1
      - met
    * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
@@ -377,7 +407,7 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
 3.4. ff_hot (ff, 5.5 V, 85 C, DVDD 1.98 V, R low, C low)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short enable power_down threshold vdd_first --corner ff_hot -j 3 --out build/crossings/ff_hot`` (exit 1; signoff sim exits 1 when a binding row is missed).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner ff_hot -j 3 --out build/crossings/ff_hot --samples 0`` (exit 1; signoff sim exits 1 when a binding row is missed).
 
 .. list-table::
    :header-rows: 1
@@ -389,27 +419,27 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - Status
    * - Open-loop DC gain at mid-supply, every corner
      - at least 60
-     - 65.285 dB
+     - 65.234 dB
      - ff_hot
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 83.942 deg
+     - 83.948 deg
      - ff_hot
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.072194 us
+     - 0.072159 us
      - ff_hot ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
      - at least 50
-     - 67.188 dB
+     - 67.189 dB
      - ff_hot temp=-40 vdd=4.5
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.80469 mA
+     - 0.80587 mA
      - ff_hot
      - missed
    * - 1 V step, up and down, settling to within 10 mV, at typical
@@ -419,57 +449,67 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
      - at most 10
-     - 1.1874 mV
+     - 1.1867 mV
      - ff_hot
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 6.9463 MHz
+     - 6.9459 MHz
      - ff_hot
      - met (stretch)
    * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 10
-     - 11.678 dB
+     - 11.669 dB
      - ff_hot
      - met
    * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 50
-     - 83.617 deg
+     - 83.622 deg
      - ff_hot
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
      - at most 10
-     - 6.1143 mA
+     - 5.596 mA
      - ff_hot
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
      - at most 0.3
-     - 0.05584 V
+     - 0.055593 V
+     - ff_hot
+     - met
+   * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
+     - at most 10
+     - 5.4961 mA
+     - ff_hot
+     - met
+   * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
+     - at most 10
+     - 5.5234 mA
      - ff_hot
      - met
    * - VDD and DVDD current together in power-down, every corner
      - at most 1
-     - 0.0053641 uA
+     - 0.005628 uA
      - ff_hot
      - met
    * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
      - at most 1
-     - 0.00061625 uA
+     - 0.00061448 uA
      - ff_hot
      - met
    * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
      - at most 10
-     - 0.19858 us
+     - 0.19641 us
      - ff_hot off_us=100
      - met
    * - EN falling until the VDD current is under 10 uA, every corner
      - at most 10
-     - 0.060507 us
+     - 0.061179 us
      - ff_hot off_us=1
      - met
    * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
      - at most 1
-     - 0.0051666 uA
+     - 0.0054637 uA
      - ff_hot ramp_us=1
      - met
    * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
@@ -486,7 +526,7 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
 3.5. ff_hot_4v5 (ff, 4.5 V, 85 C, DVDD 1.98 V, R low, C low)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short enable power_down threshold vdd_first --corner ff_hot_4v5 -j 3 --out build/crossings/ff_hot_4v5`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner ff_hot_4v5 -j 3 --out build/crossings/ff_hot_4v5 --samples 0`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -498,37 +538,37 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - Status
    * - Open-loop DC gain at mid-supply, every corner
      - at least 60
-     - 64.318 dB
+     - 64.292 dB
      - ff_hot_4v5
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 83.337 deg
+     - 83.343 deg
      - ff_hot_4v5
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.065344 us
+     - 0.065268 us
      - ff_hot_4v5 ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
      - at least 50
-     - 67.188 dB
+     - 67.189 dB
      - ff_hot_4v5 temp=-40 vdd=4.5
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.74267 mA
+     - 0.74361 mA
      - ff_hot_4v5
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.15019 us
+     - 0.15018 us
      - ff_hot_4v5
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
      - at most 10
-     - 0.99295 mV
+     - 0.99254 mV
      - ff_hot_4v5
      - met
    * - Gain-bandwidth, every corner
@@ -538,47 +578,57 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met (stretch)
    * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 10
-     - 11.863 dB
+     - 11.852 dB
      - ff_hot_4v5
      - met
    * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 50
-     - 83.337 deg
+     - 83.343 deg
      - ff_hot_4v5
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
      - at most 10
-     - 4.8789 mA
+     - 4.7111 mA
      - ff_hot_4v5
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
      - at most 0.3
-     - 0.12431 V
+     - 0.10654 V
+     - ff_hot_4v5
+     - met
+   * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
+     - at most 10
+     - 5.4961 mA
+     - ff_hot_4v5
+     - met
+   * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
+     - at most 10
+     - 5.5235 mA
      - ff_hot_4v5
      - met
    * - VDD and DVDD current together in power-down, every corner
      - at most 1
-     - 0.0039927 uA
+     - 0.0042051 uA
      - ff_hot_4v5
      - met
    * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
      - at most 1
-     - 0.00022547 uA
+     - 0.00022761 uA
      - ff_hot_4v5
      - met
    * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
      - at most 10
-     - 0.22856 us
+     - 0.22773 us
      - ff_hot_4v5 off_us=100
      - met
    * - EN falling until the VDD current is under 10 uA, every corner
      - at most 10
-     - 0.060403 us
+     - 0.060963 us
      - ff_hot_4v5 off_us=1
      - met
    * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
      - at most 1
-     - 0.0037535 uA
+     - 0.0039927 uA
      - ff_hot_4v5 ramp_us=1
      - met
    * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
@@ -595,7 +645,7 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
 3.6. ff_hot_rc_high (ff, 5.5 V, 85 C, DVDD 1.98 V, R high, C high)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short enable power_down threshold vdd_first --corner ff_hot_rc_high -j 3 --out build/crossings/ff_hot_rc_high`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner ff_hot_rc_high -j 3 --out build/crossings/ff_hot_rc_high --samples 0`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -607,37 +657,37 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - Status
    * - Open-loop DC gain at mid-supply, every corner
      - at least 60
-     - 66.066 dB
+     - 66.006 dB
      - ff_hot_rc_high
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 89.528 deg
+     - 89.532 deg
      - ff_hot_rc_high
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.14278 us
+     - 0.14276 us
      - ff_hot_rc_high ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
      - at least 50
-     - 68.843 dB
+     - 68.844 dB
      - ff_hot_rc_high temp=-40 vdd=4.5
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.46526 mA
+     - 0.46596 mA
      - ff_hot_rc_high
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.27003 us
+     - 0.27006 us
      - ff_hot_rc_high
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
      - at most 10
-     - 1.777 mV
+     - 1.7763 mV
      - ff_hot_rc_high
      - met
    * - Gain-bandwidth, every corner
@@ -647,47 +697,57 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - missed (stretch)
    * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 10
-     - 12.682 dB
+     - 12.668 dB
      - ff_hot_rc_high
      - met
    * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 50
-     - 88.971 deg
+     - 88.974 deg
      - ff_hot_rc_high
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
      - at most 10
-     - 5.714 mA
+     - 5.2558 mA
      - ff_hot_rc_high
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
      - at most 0.3
-     - 0.056437 V
+     - 0.056067 V
+     - ff_hot_rc_high
+     - met
+   * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
+     - at most 10
+     - 4.4176 mA
+     - ff_hot_rc_high
+     - met
+   * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
+     - at most 10
+     - 4.4115 mA
      - ff_hot_rc_high
      - met
    * - VDD and DVDD current together in power-down, every corner
      - at most 1
-     - 0.0054365 uA
+     - 0.0057005 uA
      - ff_hot_rc_high
      - met
    * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
      - at most 1
-     - 0.00061623 uA
+     - 0.00061446 uA
      - ff_hot_rc_high
      - met
    * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
      - at most 10
-     - 0.22961 us
+     - 0.22449 us
      - ff_hot_rc_high off_us=100
      - met
    * - EN falling until the VDD current is under 10 uA, every corner
      - at most 10
-     - 0.061009 us
+     - 0.061757 us
      - ff_hot_rc_high off_us=1
      - met
    * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
      - at most 1
-     - 0.0052454 uA
+     - 0.0055426 uA
      - ff_hot_rc_high ramp_us=1
      - met
    * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
@@ -704,7 +764,7 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
 3.7. sf_cold (sf, 4.5 V, -40 C, DVDD 1.8 V, R and C nominal)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short enable power_down threshold vdd_first --corner sf_cold -j 3 --out build/crossings/sf_cold`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner sf_cold -j 3 --out build/crossings/sf_cold --samples 0`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -721,27 +781,27 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 87.599 deg
+     - 87.603 deg
      - sf_cold
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.092081 us
+     - 0.092071 us
      - sf_cold ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
      - at least 50
-     - 68.771 dB
+     - 68.772 dB
      - sf_cold temp=-40 vdd=4.5
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.30943 mA
+     - 0.30985 mA
      - sf_cold
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.25325 us
+     - 0.25323 us
      - sf_cold
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
@@ -751,52 +811,62 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 5.4779 MHz
+     - 5.4781 MHz
      - sf_cold
      - met (stretch)
    * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 10
-     - 10.944 dB
+     - 10.936 dB
      - sf_cold
      - met
    * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 50
-     - 86.691 deg
+     - 86.693 deg
      - sf_cold
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
      - at most 10
-     - 5.6443 mA
+     - 5.4836 mA
      - sf_cold
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
      - at most 0.3
-     - 0.17192 V
+     - 0.12163 V
+     - sf_cold
+     - met
+   * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
+     - at most 10
+     - 8.7042 mA
+     - sf_cold
+     - met
+   * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
+     - at most 10
+     - 7.9883 mA
      - sf_cold
      - met
    * - VDD and DVDD current together in power-down, every corner
      - at most 1
-     - 0.000291 uA
+     - 0.0003629 uA
      - sf_cold
      - met
    * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
      - at most 1
-     - 3.0495e-05 uA
+     - 3.2902e-05 uA
      - sf_cold
      - met
    * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
      - at most 10
-     - 0.20292 us
+     - 0.2016 us
      - sf_cold off_us=100
      - met
    * - EN falling until the VDD current is under 10 uA, every corner
      - at most 10
-     - 0.063961 us
+     - 0.064323 us
      - sf_cold off_us=1
      - met
    * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
      - at most 1
-     - 0.021618 uA
+     - 0.021705 uA
      - sf_cold ramp_us=1
      - met
    * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
@@ -813,7 +883,7 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
 3.8. fs_cold (fs, 4.5 V, -40 C, DVDD 1.8 V, R and C nominal)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short enable power_down threshold vdd_first --corner fs_cold -j 3 --out build/crossings/fs_cold`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner fs_cold -j 3 --out build/crossings/fs_cold --samples 0`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -830,27 +900,27 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 87.535 deg
+     - 87.537 deg
      - fs_cold
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.091517 us
+     - 0.091507 us
      - fs_cold ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
      - at least 50
-     - 66.61 dB
+     - 66.611 dB
      - fs_cold temp=-40 vdd=4.5
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.32584 mA
+     - 0.32614 mA
      - fs_cold
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.25038 us
+     - 0.25037 us
      - fs_cold
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
@@ -860,52 +930,62 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 5.4974 MHz
+     - 5.4976 MHz
      - fs_cold
      - met (stretch)
    * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 10
-     - 10.7 dB
+     - 10.695 dB
      - fs_cold
      - met
    * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 50
-     - 86.669 deg
+     - 86.671 deg
      - fs_cold
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
      - at most 10
-     - 5.2431 mA
+     - 4.7928 mA
      - fs_cold
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
      - at most 0.3
-     - 0.069202 V
+     - 0.065498 V
+     - fs_cold
+     - met
+   * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
+     - at most 10
+     - 5.9274 mA
+     - fs_cold
+     - met
+   * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
+     - at most 10
+     - 5.483 mA
      - fs_cold
      - met
    * - VDD and DVDD current together in power-down, every corner
      - at most 1
-     - 0.00031603 uA
+     - 0.00035174 uA
      - fs_cold
      - met
    * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
      - at most 1
-     - 1.7439e-05 uA
+     - 1.7081e-05 uA
      - fs_cold
      - met
    * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
      - at most 10
-     - 0.20043 us
+     - 0.19941 us
      - fs_cold off_us=100
      - met
    * - EN falling until the VDD current is under 10 uA, every corner
      - at most 10
-     - 0.05882 us
+     - 0.059184 us
      - fs_cold off_us=1
      - met
    * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
      - at most 1
-     - 0.0003437 uA
+     - 0.00038282 uA
      - fs_cold ramp_us=1
      - met
    * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
@@ -922,7 +1002,7 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
 3.9. sf_hot (sf, 5.5 V, 85 C, DVDD 1.8 V, R and C nominal)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short enable power_down threshold vdd_first --corner sf_hot -j 3 --out build/crossings/sf_hot`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner sf_hot -j 3 --out build/crossings/sf_hot --samples 0`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -934,87 +1014,97 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - Status
    * - Open-loop DC gain at mid-supply, every corner
      - at least 60
-     - 65.725 dB
+     - 65.601 dB
      - sf_hot
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 87.262 deg
+     - 87.266 deg
      - sf_hot
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.10188 us
+     - 0.10193 us
      - sf_hot ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
      - at least 50
-     - 68.771 dB
+     - 68.772 dB
      - sf_hot temp=-40 vdd=4.5
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.59303 mA
+     - 0.59388 mA
      - sf_hot
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.20233 us
+     - 0.20235 us
      - sf_hot
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
      - at most 10
-     - 1.4022 mV
+     - 1.4008 mV
      - sf_hot
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 5.1562 MHz
+     - 5.1557 MHz
      - sf_hot
      - met (stretch)
    * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 10
-     - 12.117 dB
+     - 12.105 dB
      - sf_hot
      - met
    * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 50
-     - 86.784 deg
+     - 86.788 deg
      - sf_hot
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
      - at most 10
-     - 5.8292 mA
+     - 5.3868 mA
      - sf_hot
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
      - at most 0.3
-     - 0.056139 V
+     - 0.055911 V
+     - sf_hot
+     - met
+   * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
+     - at most 10
+     - 5.1492 mA
+     - sf_hot
+     - met
+   * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
+     - at most 10
+     - 5.2349 mA
      - sf_hot
      - met
    * - VDD and DVDD current together in power-down, every corner
      - at most 1
-     - 0.010955 uA
+     - 0.011275 uA
      - sf_hot
      - met
    * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
      - at most 1
-     - 0.00060704 uA
+     - 0.00060466 uA
      - sf_hot
      - met
    * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
      - at most 10
-     - 0.24516 us
+     - 0.24008 us
      - sf_hot off_us=100
      - met
    * - EN falling until the VDD current is under 10 uA, every corner
      - at most 10
-     - 0.065854 us
+     - 0.06648 us
      - sf_hot off_us=1
      - met
    * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
      - at most 1
-     - 0.010669 uA
+     - 0.011003 uA
      - sf_hot ramp_us=1
      - met
    * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
@@ -1031,7 +1121,7 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
 3.10. fs_hot (fs, 5.5 V, 85 C, DVDD 1.8 V, R and C nominal)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short enable power_down threshold vdd_first --corner fs_hot -j 3 --out build/crossings/fs_hot`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner fs_hot -j 3 --out build/crossings/fs_hot --samples 0`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -1043,32 +1133,32 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - Status
    * - Open-loop DC gain at mid-supply, every corner
      - at least 60
-     - 66.094 dB
+     - 66.093 dB
      - fs_hot
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 87.141 deg
+     - 87.144 deg
      - fs_hot
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.099401 us
+     - 0.099402 us
      - fs_hot ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
      - at least 50
-     - 66.61 dB
+     - 66.611 dB
      - fs_hot temp=-40 vdd=4.5
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.62494 mA
+     - 0.62564 mA
      - fs_hot
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.19784 us
+     - 0.19783 us
      - fs_hot
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
@@ -1078,52 +1168,62 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 5.1855 MHz
+     - 5.1856 MHz
      - fs_hot
      - met (stretch)
    * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 10
-     - 12.191 dB
+     - 12.179 dB
      - fs_hot
      - met
    * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 50
-     - 86.723 deg
+     - 86.726 deg
      - fs_hot
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
      - at most 10
-     - 5.7767 mA
+     - 5.2875 mA
      - fs_hot
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
      - at most 0.3
-     - 0.056205 V
+     - 0.055907 V
+     - fs_hot
+     - met
+   * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
+     - at most 10
+     - 5.3009 mA
+     - fs_hot
+     - met
+   * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
+     - at most 10
+     - 5.2946 mA
      - fs_hot
      - met
    * - VDD and DVDD current together in power-down, every corner
      - at most 1
-     - 0.001019 uA
+     - 0.0012339 uA
      - fs_hot
      - met
    * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
      - at most 1
-     - 0.00060624 uA
+     - 0.00060495 uA
      - fs_hot
      - met
    * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
      - at most 10
-     - 0.2236 us
+     - 0.22352 us
      - fs_hot off_us=100
      - met
    * - EN falling until the VDD current is under 10 uA, every corner
      - at most 10
-     - 0.061108 us
+     - 0.061812 us
      - fs_hot off_us=1
      - met
    * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
      - at most 1
-     - 0.0010499 uA
+     - 0.001304 uA
      - fs_hot ramp_us=1
      - met
    * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
@@ -1157,12 +1257,12 @@ Command: ``signoff sim crossings/crossings.toml offset lee supply --corner ss_co
      - met
    * - First stage up and down differential sweep, largest input-referred gap between the two curves, every seed
      - at most 100
-     - 3.7147 uV
+     - 3.7158 uV
      - ss_cold temp=-40 sample 8
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.25912 mA
+     - 0.25936 mA
      - ss_cold
      - met
 
@@ -1181,16 +1281,65 @@ Command: ``signoff sim crossings/crossings.toml offset lee supply --corner ff_ho
      - Status
    * - Input offset, mean plus and minus 3 sigma, before trim
      - at least -9, at most 9
-     - 7.384 mV
+     - 7.3829 mV
      - ff_hot, 3sigma of 50 samples
      - met
    * - First stage up and down differential sweep, largest input-referred gap between the two curves, every seed
      - at most 100
-     - 1.8009 uV
-     - ff_hot temp=-40 sample 36
+     - 1.933 uV
+     - ff_hot temp=-40 sample 28
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.80469 mA
+     - 0.80587 mA
      - ff_hot
      - missed
+
+3.13. tt mismatch, 20 seeds (tt, 5 V, 27 C, DVDD 1.8 V, R and C nominal)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Command: ``signoff sim crossings/crossings.toml short short_range --corner tt -j 3 --out build/crossings/tt_mismatch --samples 20`` (exit 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Status
+   * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
+     - at most 10
+     - 4.5326 mA
+     - tt
+     - met
+   * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
+     - at most 0.3
+     - 0.077227 V
+     - tt
+     - met
+   * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
+     - at most 10
+     - 5.4114 mA
+     - tt
+     - met
+   * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
+     - at most 10
+     - 5.3132 mA
+     - tt
+     - met
+   * - Own output current into a 0.5 Ohm short to either rail, larger side, on 20 mismatch seeds at typical
+     - at most 10
+     - 4.647 mA
+     - tt sample 1
+     - met
+   * - Largest 10 us mean of the output current into a short through a VDD ramp, on 20 mismatch seeds at typical
+     - at most 10
+     - 5.419 mA
+     - tt sample 1
+     - met
+   * - Largest current into a source forcing OUT from VSS to VDD, on 20 mismatch seeds at typical
+     - at most 10
+     - 5.4905 mA
+     - tt sample 9
+     - met

@@ -6,7 +6,7 @@
 Datasheet runs
 ==============
 
-Written by tools/datasheet_plots.py (``make datasheet-plots``) from the runs that tools/datasheet_runs.py (``make datasheet-runs``) made with datasheet/datasheet.toml on commit afeadf5, from 2026-12-26 04:01 to 2026-12-26 04:05 UTC. Every figure comes from the extracted core, that is sb_core simulated from its extracted layout (capacitance only) and sb_bias, sb_output and sb_comp from their schematics with estimated wire loads. Every run is at tt (5.0 V, 27 C) with two exceptions. The open-loop curves also ran at ss_cold and ff_hot, and the supply sweeps vary VDD at 27 C and the temperature at 5.0 V, at tt process. The load sweep, steps, supply rejection, noise and mismatch runs were not made at the other corners.
+Written by tools/datasheet_plots.py (``make datasheet-plots``) from the runs that tools/datasheet_runs.py (``make datasheet-runs``) made with datasheet/datasheet.toml on commit f004acd, from 2026-12-26 06:52 to 2026-12-26 06:56 UTC. Every figure comes from the extracted core, that is sb_core simulated from its extracted layout (capacitance only) and sb_bias, sb_output and sb_comp from their schematics with estimated wire loads. Every run is at tt (5.0 V, 27 C) with two exceptions. The open-loop curves also ran at ss_cold and ff_hot, and the supply sweeps vary VDD at 27 C and the temperature at 5.0 V, at tt process. The load sweep, steps, supply rejection, noise and mismatch runs were not made at the other corners.
 
 1. Runs
 -------
@@ -24,35 +24,35 @@ Each run is one ``signoff sim`` command with its own folder.
    * - build/datasheet/loop
      - ``signoff sim datasheet/datasheet.toml loop --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/loop``
      - 0
-     - 7
+     - 5
    * - build/datasheet/loadcap
      - ``signoff sim datasheet/datasheet.toml loadcap --corner tt --at cload=1p,1.5p,2p,3p,5p,7p,10p,15p,20p,30p,50p,70p,100p,150p,200p,300p,500p,700p,1n -j 2 --out build/datasheet/loadcap``
      - 0
-     - 25
+     - 18
    * - build/datasheet/slew
      - ``signoff sim datasheet/datasheet.toml slew --corner tt -j 2 --out build/datasheet/slew``
      - 0
-     - 82
+     - 59
    * - build/datasheet/mismatch
      - ``signoff sim datasheet/datasheet.toml cmrr offset --corner tt --samples 50 -j 2 --out build/datasheet/mismatch``
      - 0
-     - 134
+     - 107
    * - build/datasheet/supply_vdd
      - ``signoff sim datasheet/datasheet.toml supply --corner tt --at vdd=4.5,4.75,5,5.25,5.5 -j 2 --out build/datasheet/supply_vdd``
      - 0
-     - 12
+     - 10
    * - build/datasheet/supply_temp
      - ``signoff sim datasheet/datasheet.toml supply --corner tt --at temp=-40,-20,0,27,50,85 -j 2 --out build/datasheet/supply_temp``
      - 0
-     - 15
+     - 10
    * - build/datasheet/psrr
      - ``signoff sim datasheet/datasheet.toml psrr --corner tt -j 2 --out build/datasheet/psrr``
      - 0
-     - 6
+     - 3
    * - build/datasheet/noise
      - ``signoff sim datasheet/datasheet.toml noise --corner tt -j 2 --out build/datasheet/noise``
      - 0
-     - 6
+     - 3
 
 2. Open-loop gain
 -----------------
@@ -70,17 +70,17 @@ The loop bench breaks the unity-gain loop for AC at INN, with the 1 kOhm || 20 p
    * - tt
      - 68.36
      - 87.4
-     - 11.47
+     - 11.46
      - 5.31
    * - ss_cold
      - 70.82
-     - 90.4
+     - 90.5
      - 11.24
      - 4.21
    * - ff_hot
-     - 65.29
+     - 65.23
      - 83.9
-     - 11.68
+     - 11.67
      - 6.95
 
 3. Phase margin against load capacitance
@@ -97,55 +97,55 @@ The loadcap bench is the loop bench with the load capacitance replaced, the 1 kO
      - GBW (MHz)
    * - 1
      - 91.8
-     - 15.68
+     - 15.67
      - 5.3
    * - 1.5
      - 91.7
-     - 15.46
+     - 15.45
      - 5.3
    * - 2
      - 91.6
-     - 15.26
+     - 15.25
      - 5.3
    * - 3
      - 91.3
-     - 14.87
+     - 14.86
      - 5.3
    * - 5
      - 90.9
-     - 14.18
+     - 14.17
      - 5.3
    * - 7
      - 90.4
-     - 13.60
+     - 13.59
      - 5.3
    * - 10
      - 89.7
-     - 12.90
+     - 12.89
      - 5.31
    * - 15
      - 88.6
-     - 12.04
+     - 12.03
      - 5.31
    * - 20
      - 87.4
-     - 11.47
+     - 11.46
      - 5.31
    * - 30
      - 85.2
-     - 10.81
+     - 10.80
      - 5.3
    * - 50
      - 80.8
-     - 10.43
+     - 10.42
      - 5.24
    * - 70
      - 76.7
-     - 10.53
+     - 10.52
      - 5.16
    * - 100
      - 71.2
-     - 10.94
+     - 10.93
      - 4.99
    * - 150
      - 63.9
@@ -153,7 +153,7 @@ The loadcap bench is the loop bench with the load capacitance replaced, the 1 kO
      - 4.68
    * - 200
      - 58.3
-     - 12.52
+     - 12.51
      - 4.37
    * - 300
      - 50.4
@@ -249,15 +249,15 @@ The supply bench averages the supply current over the last 5 us of a supply star
    * - VDD (V), at 27 C
      - Current (mA)
    * - 4.5
-     - 0.4443
+     - 0.4448
    * - 4.75
-     - 0.4524
+     - 0.4529
    * - 5
-     - 0.4620
+     - 0.4626
    * - 5.25
-     - 0.4742
+     - 0.4747
    * - 5.5
-     - 0.4899
+     - 0.4905
 
 The second table sweeps the temperature at 5.0 V.
 
@@ -267,17 +267,17 @@ The second table sweeps the temperature at 5.0 V.
    * - Temperature (C), at 5.0 V
      - Current (mA)
    * - -40
-     - 0.3321
+     - 0.3325
    * - -20
-     - 0.3701
+     - 0.3705
    * - 0
-     - 0.4088
+     - 0.4093
    * - 27
-     - 0.4620
+     - 0.4626
    * - 50
-     - 0.5078
+     - 0.5084
    * - 85
-     - 0.5775
+     - 0.5782
 
 8. Mismatch
 -----------

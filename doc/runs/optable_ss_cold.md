@@ -1,4 +1,4 @@
-Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0.259 mA, V(OUT) = 2.2500 V.
+Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0.260 mA, V(OUT) = 2.2500 V.
 
 | Device      | Type | Vgs/Vsg (V) | Vds/Vsd (V) | Vdsat (V) | Id/Isd (uA) | gm (uS) | gm/Id (1/V) |  gm*ro |
 | ----------- | ---- | ----------: | ----------: | --------: | ----------: | ------: | ----------: | -----: |
@@ -51,16 +51,16 @@ Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0
 | xout.xm18   | nfet |       0.951 |       2.245 |     0.053 |       23.21 |  428.04 |        18.4 |   54.3 |
 | xout.xm19   | pfet |       1.270 |       1.269 |     0.097 |       23.21 |  385.15 |        16.6 |  193.1 |
 | xout.xm20   | nfet |       1.152 |       0.985 |     0.207 |       23.21 |  176.07 |         7.6 |  816.1 |
-| xout.xm21   | nfet |       0.956 |       2.250 |     0.053 |      162.08 | 3009.35 |        18.6 |   55.2 |
-| xout.xm22   | pfet |       1.265 |       2.250 |     0.093 |      160.75 | 2724.57 |        16.9 |  282.7 |
-| xout.xm23   | nfet |       0.956 |       1.021 |     0.050 |        0.74 |   14.05 |        19.1 |   33.3 |
-| xout.xm24   | pfet |       1.229 |       1.229 |     0.109 |        0.74 |   11.21 |        15.2 |  176.4 |
-| xout.xm25   | pfet |       1.229 |       4.477 |     0.109 |        0.87 |   12.92 |        14.8 |  374.3 |
-| xout.xm26   | nfet |       0.023 |       3.206 |     0.032 |        0.00 |    0.00 |        23.3 |   74.9 |
-| xout.xm27   | pfet |       1.265 |       1.226 |     0.112 |        2.09 |   31.11 |        14.9 |  175.4 |
-| xout.xm28   | nfet |       1.024 |       1.024 |     0.093 |        2.09 |   32.26 |        15.5 |  202.4 |
-| xout.xm29   | nfet |       1.024 |       4.435 |     0.093 |        2.37 |   35.93 |        15.2 |  635.1 |
-| xout.xm30   | pfet |       0.065 |       3.515 |     0.032 |        0.00 |    0.00 |        27.9 |   63.2 |
+| xout.xm21   | nfet |       0.956 |       2.250 |     0.053 |      162.07 | 3009.29 |        18.6 |   55.2 |
+| xout.xm22   | pfet |       1.265 |       2.250 |     0.093 |      160.75 | 2724.62 |        16.9 |  282.7 |
+| xout.xm23   | nfet |       0.956 |       1.092 |     0.051 |        0.77 |   14.52 |        19.0 |   34.4 |
+| xout.xm24   | pfet |       1.158 |       1.158 |     0.048 |        0.77 |   18.19 |        23.7 |  202.0 |
+| xout.xm25   | pfet |       1.158 |       4.474 |     0.048 |        1.00 |   22.85 |        22.9 |  362.1 |
+| xout.xm26   | nfet |       0.026 |       3.206 |     0.032 |        0.00 |    0.00 |        23.3 |   74.9 |
+| xout.xm27   | pfet |       1.265 |       1.349 |     0.112 |        2.11 |   31.40 |        14.9 |  188.2 |
+| xout.xm28   | nfet |       0.900 |       0.900 |     0.044 |        2.11 |   50.58 |        24.0 |  326.0 |
+| xout.xm29   | nfet |       0.900 |       4.433 |     0.044 |        2.45 |   57.50 |        23.5 |  728.5 |
+| xout.xm30   | pfet |       0.067 |       3.515 |     0.032 |        0.00 |    0.00 |        27.9 |   63.2 |
 | xout.xm31   | nfet |       1.294 |       0.000 |     0.038 |        0.00 |    0.00 |        27.7 |    0.0 |
 | xout.xm32   | pfet |       3.206 |      -0.000 |     0.910 |        0.00 |    0.00 |         0.4 |    0.0 |
 | xout.xm33   | nfet |       0.000 |       3.206 |     0.032 |        0.00 |    0.00 |        20.8 |   66.3 |
@@ -68,4 +68,4 @@ Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0
 | xout.xm35   | pfet |       0.000 |       2.245 |     0.034 |        0.00 |    0.00 |        28.8 |   40.7 |
 
 Made with `python3 tools/optable.py --corner ss_cold --netlist build/xschem/sb_bias.spice build/xschem/sb_core.spice build/xschem/sb_output.spice build/xschem/sb_comp.spice --top spice/slope_buffer.spice --out doc/runs/optable_ss_cold.md`.
-Run on commit afeadf5.
+Run on commit f004acd.
