@@ -22,7 +22,7 @@ Vss     VSSP  0     dc 0
 xdut    VDD   VSSP  DVDD  DVDD  INP OUT OUT   slope_buffer
 
 * 0.5 Ohm shorts, both after the liveness run's 30 us: to VSS from 35 to
-* 55 us, to VDD from 75 to 95 us; in the power-up runs (UP at 1) UPLOW or
+* 55 us, to VDD from 75 to 95 us. In the power-up runs (UP at 1) UPLOW or
 * UPHIGH closes its short from time zero instead. The sense sources carry
 * the current that flows from OUT into each short.
 Vlow    TLOW  0     dc 0 pwl(0 0 35u 0 35.01u 1 55u 1 55.01u 0)
@@ -63,9 +63,9 @@ let vgp   = v(xdut.xout.gp)
 let vsm   = v(xdut.xout.sm)
 wrdata short.dat vdd idd iss short_low short_high vin vout vx vgp vsm
 
-* power-up into a short: VDD ramped in 1 us and then in 1 ms, OUT shorted to
-* VSS and then to VDD from time zero, IN at 0.55 VDD; iout is the current
-* that the amplifier drives out of OUT, into the short and into the load
+* power-up into a short, VDD ramped in 1 us and then in 1 ms, OUT shorted
+* to VSS and then to VDD from time zero, IN at 0.55 VDD. iout is the current
+* that the amplifier drives out of OUT, into the short and into the load.
 save v(vdd) v(out) i(vslow) i(vshigh) i(vload)
 alter vup dc = 1
 alter vuplow dc = 1
@@ -80,7 +80,7 @@ let iout = i(vslow) + i(vshigh) + i(vload)
 let vout = v(out)
 wrdata up_1us_vdd.dat vdd vout iout
 
-* the 1 ms ramp; reset takes up the new ramp and undoes the alters above
+* 1 ms ramp, after a reset that also undoes the alters above
 alterparam ramp_us = 1000
 reset
 alter vup dc = 1

@@ -8,7 +8,7 @@ slope-buffer short-range bench
 .include fixture.spice
 
 * IN at VDD (SEL at 1), so the amplifier sources into the forcing source at
-* any OUT level below VDD; then at VSS (SEL at 0), so it sinks
+* any OUT level below VDD, then at VSS (SEL at 0), so it sinks
 Vsel    SEL   0     dc 1
 Bsignal INS   0     V = V(VDD)*V(SEL)
 Rsource INS   INP   50
@@ -16,10 +16,9 @@ Rsource INS   INP   50
 xdut    VDD   0     DVDD  DVDD  INP OUT OUT   slope_buffer
 
 * forcing source, its current flowing from OUT into it: OUT held at VSS for
-* 20 us while the supply and bias start, then swept to VDD in 200 us. The
-* sweep moves 4 mV in the 150 ns that the limit loop takes to settle; at tt
-* on the schematic its peak was within 1 uA and 4 mV of that of a DC sweep
-* in 10 mV steps, which takes ten times as long
+* 20 us while the supply and bias start, then swept to VDD in 200 us. At tt
+* on the schematic the peak of this sweep was within 1 uA and 4 mV of that
+* of a DC sweep in 10 mV steps, which took ten times as long.
 Vforce  OUT   0     dc 0 pwl(0 0 20u 0 220u {vdd})
 
 .control
@@ -28,7 +27,7 @@ set wr_vecnames
 save v(vdd) v(out) i(vforce) i(vload)
 
 * iout is what the amplifier drives out of OUT, into the forcing source and
-* into the load; the data start with the sweep
+* into the load, from the start of the sweep
 tran 100n 220u 20u
 let iout = i(vforce) + i(vload)
 let vout = v(out)
