@@ -223,16 +223,17 @@ The table below holds every row of the specification, with the amplifier in unit
 ss_cold (ss, 4.5 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 85 C, low R and C), and the
 rows over mismatch seeds run at tt. A row whose specification names tt alone (quiescent current
 and settling) is run at tt only. Section 5 and the supply current curve of section 6 give the
-quiescent current at the other corners. The table comes from the CI run that its header names,
-whose verdict was SIGNOFF PASS with every row met. The three model rows and the Lee ratio row
-are the behavioural model's, section 8, and the rows on the gain margin, the phase margin over
-the output range, the short circuit and the power-down are the project's own (sections 4.3, 4.5
-and 5).
+quiescent current at the other corners. The table comes from the sign-off run that its header
+names (``signoff run signoff/slope_buffer.toml`` on a clean clone of commit f004acd), whose
+verdict was SIGNOFF PASS with every row met. The three model rows and the Lee ratio row are the
+behavioural model's, section 8, and the rows on the gain margin, the phase margin over the
+output range, the short circuit, the output current over the output range and through power-up,
+and the power-down are the project's own (sections 4.3, 4.5 and 5).
 
 .. include:: datasheet_characteristics.rst
 
 The quiescent supply current over the 50 mismatch seeds at the other two corners comes from the
-run of the Corner crossings record (section 2 of the record, run on commit afeadf5), with typical taken as the mean of
+run of the Corner crossings record (section 2 of the record, run on commit f004acd), with typical taken as the mean of
 the seeds and the run without mismatch given beside it. The ff_hot figures lie above the 0.75 mA
 that the specification sets at typical only.
 
@@ -246,15 +247,15 @@ that the specification sets at typical only.
      - Max (mA)
      - No mismatch (mA)
    * - ss_cold
-     - 0.208
+     - 0.209
      - 0.258
      - 0.300
      - 0.259
    * - ff_hot
-     - 0.731
-     - 0.803
-     - 0.863
-     - 0.805
+     - 0.732
+     - 0.804
+     - 0.864
+     - 0.806
 
 4.2. Other characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -277,26 +278,33 @@ committed.
 4.3. Output short circuit
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A current limit in sb_output holds the output current into a short near 5 mA. Sense copies of
-M21 and M22 at 1/100 of their width feed mirrors into res_high_po resistors, and once the voltage
-on a resistor passes the threshold of its clamp transistor, the clamp pulls X down (source side)
-or lifts GP (sink side). The threshold is a transistor threshold over a poly resistor, so it
-moves less over the corners than the bias current does. The limit draws about 10 uA of the rest
-current at tt. The lowest limited current over the corners run while it was designed was
-3.2 mA (design notes, sections 31 to 35), four times what the rated load draws at the edge of the
-range of section 3.2 while slewing, and the loop, swing, step and tracking figures at tt,
-ss_cold and ff_hot were the same with and without it within 0.5 %.
+A current limit in sb_output holds the output current near 5 mA into a short to either rail,
+into a source that forces OUT anywhere between the rails, and while the supply ramps up into a
+short. Sense copies of M21 and M22 at 1/100 of their width feed mirrors into res_high_po
+resistors, and once the voltage on a resistor passes the threshold of its clamp transistor, the
+clamp pulls X down (source side) or lifts GP (sink side). The threshold is a transistor threshold
+over a poly resistor, so it moves less over the corners than the bias current does. The sense
+diodes M24 and M28 are 20 um wide, so that they drop little more than their threshold (SD
+1.27 V under VDD at the trip at tt). The source sense copy M23 then stays saturated with OUT up
+to the top of its range, and the sense path works from a low supply. With 2 um diodes the limit
+let go with OUT part-way up and during power-up (design notes, section 47). The limit draws
+about 10 uA of the rest current at tt. The lowest limited current over the corners run while it
+was designed was 3.2 mA (design notes, sections 31 to 35), four times what the rated load draws
+at the edge of the range of section 3.2 while slewing.
 
-The short bench shorts OUT to VSS and then to VDD through 0.5 Ohm for 20 us each, with IN
-0.5 V from mid-supply towards the other rail, and releases it. The table gives the amplifier's
-own current, which is the VDD pin current (short to VSS) or the VSS pin current (short to VDD)
-less the quiescent current, averaged over the last 10 us of the short. The tt figures come from
-``signoff sim signoff/slope_buffer.toml short --corner tt`` on commit afeadf5, and those at
-ss_cold and ff_hot from the run of the Corner crossings record (section 5), all with the
-extracted core. The power is VDD times the pin current in the last 10 us, and the recovery time
-runs from the release until OUT stays within 10 mV of IN. The currents and the excursion are
-the bench's own figures; the power, the gate voltages and the recovery times were read from the
-bench's short.dat of the same runs by a short script that is not committed.
+Two benches measure it. The short bench shorts OUT to VSS and then to VDD through 0.5 Ohm for
+20 us each, with IN 0.5 V from mid-supply towards the other rail, and releases it. Its current
+is the VDD pin current (short to VSS) or the VSS pin current (short to VDD) less the quiescent
+current, averaged over the last 10 us of the short. The same bench then ramps VDD from zero in
+1 us and in 1 ms with OUT shorted to VSS or to VDD from the start and IN at 0.55 VDD, and gives
+the largest 10 us mean of the current that the amplifier drives into the short. The
+short_range bench forces OUT with a source swept from VSS to VDD in 200 us, with IN at VDD and
+then at VSS, at the corner's supply and again at 2 V, the supply at which the sense path has
+least headroom while the bias runs. It gives the largest current that the amplifier drives in
+the direction IN asks for. The tt figures come from the run of the limit benches at tt in the
+Corner crossings record (section 3.13), and those at ss_cold and ff_hot from its runs at those
+corners, all on commit f004acd with the extracted core. The power is VDD times the short
+current plus the quiescent current at that corner (section 4.1), for the larger side.
 
 .. list-table::
    :header-rows: 1
@@ -307,39 +315,54 @@ bench's short.dat of the same runs by a short script that is not committed.
      - ss_cold
      - ff_hot
    * - Current, short to VSS (mA)
-     - 4.59
-     - 4.46
-     - 6.11
+     - 4.23
+     - 4.09
+     - 5.60
    * - Current, short to VDD (mA)
-     - 4.68
-     - 4.84
-     - 4.80
+     - 4.53
+     - 4.71
+     - 4.59
    * - Power in the amplifier, larger side (mW)
-     - 25.7
-     - 22.9
-     - 38.1
+     - 25.0
+     - 22.4
+     - 35.2
    * - Largest excursion of X, GP, SM or OUT beyond a rail (V)
-     - 0.074
-     - 0.062
+     - 0.077
+     - 0.060
      - 0.056
-   * - Largest X - OUT, and OUT - X reversed (V)
-     - 2.70, 3.63
-     - 2.76, 3.63
-     - 2.66, 3.72
-   * - Largest OUT - GP (V)
-     - 1.76
-     - 1.83
-     - 1.72
-   * - Recovery after release from VSS, from VDD (us)
-     - 0.36, 0.43
-     - 0.60, 0.84
-     - 0.21, 0.26
+   * - OUT forced over its range, largest sourced current (mA)
+     - 5.41
+     - 6.67
+     - 5.34
+   * - OUT forced over its range, largest sunk current (mA)
+     - 5.31
+     - 5.42
+     - 5.50
+   * - OUT level and supply of the larger peak (V)
+     - 0.52 at 2 V
+     - 0.41 at 2 V
+     - 2.00 at 2 V
+   * - Power-up into a short to VSS, largest 10 us mean (mA)
+     - 4.34
+     - 4.81
+     - 5.33
+   * - Power-up into a short to VDD, largest 10 us mean (mA)
+     - 5.31
+     - 5.42
+     - 5.52
 
-Over the ten crossings of section 5 the current stays between 4.84 and 6.89 mA on the larger
-side. Every gate-source voltage stays within the 5 V rating of section 3.1 during a short and
-after it. On release from a short to VDD the output falls past IN before the loop recovers from
-saturation, by 0.72 V at tt, and is back within 10 mV of IN in the time the table gives. A short
-longer than the 20 us of the bench was not simulated, and no thermal figure is characterised.
+Over the ten crossings of section 5 the short-circuit current stays between 4.71 and 6.68 mA on
+the larger side, the current into OUT forced over its range at most 8.70 mA, and the power-up
+current at most 7.99 mA (both sf, 4.5 V, -40 C). On 20 mismatch seeds at tt the worst seed gave
+4.65 mA into a short, 5.49 mA into OUT forced and 5.42 mA through power-up, against 4.53, 5.41
+and 5.31 mA without mismatch (Corner crossings record, section 3.13). The sense copies are single
+fingers against the ten fingers of M21 and M22. sb_output is not drawn yet, and its layout is to
+build them from fingers matched to those of the followers.
+
+The gate voltages of the output stage during a short and the recovery after a release were read
+on commit afeadf5, with the 2 um sense diodes, from the short bench's waveforms by a script that
+was not committed. They were not measured again after the change and are not given here. A short longer than the 20 us of the bench and a power-up ramp slower
+than 1 ms were not simulated, and no thermal figure is characterised.
 
 4.4. Output range
 ~~~~~~~~~~~~~~~~~
@@ -349,8 +372,8 @@ transistors with the extracted core. The figures come from the model bench runs 
 Distortion record (section 1), each at the end of a DC sweep of IN from mid-supply to the rail.
 The output clips on the low side where M22's gate reaches its floor near VSS, and on the high
 side where X nears VDD. Every corner leaves a margin beyond the 0.5 V of section 3.2, least at
-ss_cold on the low side. The model's limits lie within 9.4 mV of these (``make distortion`` on
-commit afeadf5).
+ss_cold on the low side. The model's limits lie within 10.8 mV of these (``make distortion`` on
+commit f004acd).
 
 .. list-table::
    :header-rows: 1
@@ -404,14 +427,14 @@ The three modes are given in the table.
    * - Power-down
      - DVDD 1.62 to 1.98 V, EN below 0.3 DVDD
      - off, OUT high-impedance
-     - 0.0003 to 0.0054 uA, VDD and DVDD together
+     - 0.0004 to 0.0056 uA, VDD and DVDD together
    * - VDD up before DVDD
      - DVDD absent, EN low or high
      - off, OUT high-impedance
-     - 0.0004 to 0.0052 uA from VDD
+     - 0.0004 to 0.0055 uA from VDD
 
-The figures below come from the CI run that the README names in section 2.1, on the extracted
-core. The wake-up runs from EN rising through half of DVDD until OUT stays within 10 mV of IN,
+The figures below come from the sign-off run that the README names in section 2.1 (commit
+f004acd), on the extracted core. The wake-up runs from EN rising through half of DVDD until OUT stays within 10 mV of IN,
 with IN at 0.55 VDD and EN low for 1 us or 100 us before. The shut-down runs from EN falling
 until the VDD current stays under 10 uA. The leakage is the largest current into OUT with the
 load removed and OUT forced in nine steps from 0.5 V inside VSS to 0.5 V inside VDD. The
@@ -427,24 +450,24 @@ value.
      - ss_cold
      - ff_hot
    * - Supply current in power-down, VDD and DVDD (uA)
-     - 0.0005
-     - 0.0003
-     - 0.0054
+     - 0.0006
+     - 0.0004
+     - 0.0056
    * - Current into OUT in power-down (uA)
      - 0.0001
      - 0.00002
      - 0.0006
    * - Wake-up after 1 us off (us)
-     - 0.205
-     - 0.227
-     - 0.194
+     - 0.204
+     - 0.233
+     - 0.193
    * - Wake-up after 100 us off (us)
-     - 0.216
-     - 0.240
-     - 0.199
+     - 0.214
+     - 0.239
+     - 0.196
    * - Shut-down (us)
      - 0.063
-     - 0.065
+     - 0.066
      - 0.061
    * - EN threshold rising, share of DVDD
      - 0.466
@@ -455,17 +478,17 @@ value.
      - 0.431
      - 0.469
    * - VDD current, VDD up before DVDD, 1 us and 1 ms ramp (uA)
-     - 0.0015, 0.0009
-     - 0.0005, 0.0004
-     - 0.0052, 0.0042
+     - 0.0016, 0.0009
+     - 0.0006, 0.0004
+     - 0.0055, 0.0044
 
 At the level shifter's crossings of the Corner crossings record, VDD 5.5 V with DVDD 1.62 V at
 ss and -40 C and VDD 4.5 V with DVDD 1.98 V at ff and 85 C, every power-down row was met in the
-run started on 2026-12-26 at 04:01 UTC on commit afeadf5, on the extracted core. The EN
-thresholds were 0.457 rising and 0.431 falling (ss, 5.5 V) and 0.467 and 0.469 (ff, 4.5 V) of
-DVDD, the wake-up took 0.215 to 0.227 us and 0.215 to 0.229 us, the shut-down 0.065 us and
-0.060 us, and the power-down current 0.0004 uA and 0.0040 uA. The VDD current with VDD up
-before DVDD was at most 0.0007 uA and 0.0038 uA.
+run on commit f004acd, on the extracted core. The EN thresholds were 0.457 rising and 0.431
+falling (ss, 5.5 V) and 0.467 and 0.469 (ff, 4.5 V) of DVDD, the wake-up took 0.213 to 0.224 us
+and 0.214 to 0.228 us, the shut-down 0.065 us and 0.061 us, and the power-down current
+0.0005 uA and 0.0042 uA. The VDD current with VDD up before DVDD was at most 0.0008 uA and
+0.0040 uA.
 
 .. figure:: img/wake_tt.png
    :width: 640px
@@ -487,14 +510,16 @@ gives the runs.
 
 The shortest benches were also run once at every crossing of the specification's ranges that
 the three sign-off corners leave out, on the extracted core. The table gives the main figures
-from the Corner crossings record, section 3, whose run started on 2026-12-26 at 04:01 UTC on
-commit afeadf5. Each crossing runs with the DVDD of its process corner (1.62 V at ss, 1.98 V at
-ff, 1.8 V at sf and fs). The gain and phase margins are the lowest of the three loop points (OUT at
-mid-supply and 0.5 V either side), and the short-circuit current is the larger side.
+from the Corner crossings record, section 3, whose run was made on commit f004acd. Each crossing
+runs with the DVDD of its process corner (1.62 V at ss, 1.98 V at ff, 1.8 V at sf and fs). The
+gain and phase margins are the lowest of the three loop points (OUT at mid-supply and 0.5 V
+either side). Short is the larger side of the short-circuit current, Range the largest current
+into OUT forced over its range at the crossing's supply and at 2 V, and Power-up the largest
+10 us mean into a short through a supply ramp.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 10 10 10 10 10 16
+   :widths: 28 9 9 9 9 9 9 9 9
 
    * - Crossing
      - Gain (dB)
@@ -503,85 +528,107 @@ mid-supply and 0.5 V either side), and the short-circuit current is the larger s
      - GBW (MHz)
      - Iq (mA)
      - Short (mA)
+     - Range (mA)
+     - Power-up (mA)
    * - ss_cold (ss, 4.5 V, -40 C, R and C high)
      - 70.82
      - 89.5
      - 11.24
      - 4.21
      - 0.259
-     - 4.84
+     - 4.71
+     - 6.67
+     - 5.42
    * - ss, 5.5 V, -40 C, R and C high, DVDD 1.62 V
      - 71.58
      - 90.6
-     - 11.14
+     - 11.13
      - 4.56
-     - 0.290
-     - 6.35
+     - 0.291
+     - 5.93
+     - 6.67
+     - 5.64
    * - ss, 4.5 V, -40 C, R and C low
      - 69.75
      - 83.4
-     - 10.49
+     - 10.48
      - 7.62
      - 0.443
-     - 6.89
+     - 6.68
+     - 7.96
+     - 7.57
    * - ff_hot (ff, 5.5 V, 85 C, R and C low)
-     - 65.29
+     - 65.23
      - 83.6
-     - 11.68
+     - 11.67
      - 6.95
-     - 0.805
-     - 6.11
+     - 0.806
+     - 5.60
+     - 5.50
+     - 5.52
    * - ff, 4.5 V, 85 C, R and C low, DVDD 1.98 V
-     - 64.32
+     - 64.29
      - 83.3
-     - 11.86
+     - 11.85
      - 6.60
-     - 0.743
-     - 4.88
+     - 0.744
+     - 4.71
+     - 5.50
+     - 5.52
    * - ff, 5.5 V, 85 C, R and C high
-     - 66.07
+     - 66.01
      - 89.0
-     - 12.68
+     - 12.67
      - 3.93
-     - 0.465
-     - 5.71
+     - 0.466
+     - 5.26
+     - 4.42
+     - 4.41
    * - sf, 4.5 V, -40 C
      - 70.86
      - 86.7
      - 10.94
      - 5.48
-     - 0.309
-     - 5.64
+     - 0.310
+     - 5.48
+     - 8.70
+     - 7.99
    * - fs, 4.5 V, -40 C
      - 69.97
      - 86.7
      - 10.70
      - 5.50
      - 0.326
-     - 5.24
+     - 4.79
+     - 5.93
+     - 5.48
    * - sf, 5.5 V, 85 C
-     - 65.73
+     - 65.60
      - 86.8
-     - 12.12
+     - 12.11
      - 5.16
-     - 0.593
-     - 5.83
+     - 0.594
+     - 5.39
+     - 5.15
+     - 5.24
    * - fs, 5.5 V, 85 C
      - 66.09
      - 86.7
-     - 12.19
+     - 12.18
      - 5.19
-     - 0.625
-     - 5.78
+     - 0.626
+     - 5.29
+     - 5.30
+     - 5.30
 
 Every binding row was met at every crossing, and so were the project's rows on the gain margin,
-the phase margin over the output range, the short-circuit current and the excursion beyond
-the rails (0.17 V at worst, sf, 4.5 V, -40 C), and every power-down row. The offset and Lee
+the phase margin over the output range, the output current and the excursion beyond the rails
+(0.125 V at worst, ss, 4.5 V, -40 C, R and C low), and every power-down row. The offset and Lee
 rows were also met on their 50 seeds at ss_cold and ff_hot (offset 3 sigma at worst 7.38 mV at
-ff_hot, Lee gap at most 3.71 uV). Two figures lie past a limit that the specification does not
-apply there. The supply current at ff_hot is 0.805 mA, above the 0.75 mA set at typical only,
-and the gain-bandwidth at ff with high R and C is 3.93 MHz, under the 4 MHz stretch goal. Both
-stand as open items with their figures.
+ff_hot, Lee gap at most 3.72 uV), and the limit rows on 20 seeds at tt (section 4.3). Two figures
+lie past a limit that the specification does not apply there. The supply current at ff_hot is
+0.806 mA, above the 0.75 mA set at typical only, and the gain-bandwidth at ff with high R and C is
+3.93 MHz, under the 4 MHz stretch goal. Both stand as open items with their figures.
 
 6. Typical curves
 -----------------
@@ -667,7 +714,8 @@ The core sb_core is drawn by a Magic script from the kit's device generators, wi
 pair as a common-centroid cross-quad, the four Lee devices in one common-centroid array in which
 each gate-sharing pair is interdigitated, and dummies at the end of every matched row. The
 other three cells are not drawn. The table gives the figures of the drawn core from its own
-sign-off in the CI run that the README cites in section 2.2.
+sign-off, ``signoff run signoff/sb_core.toml`` on a clean clone of commit f004acd, which the
+README cites in section 2.2.
 
 .. list-table::
    :header-rows: 1
@@ -741,8 +789,8 @@ the project allows 0.25. enshare and tauen come from a block simulation of sb_bi
 other cells, with EN swept and then stepped, and ioff from the operating point with EN low. The
 model's shut-down follows the same time constant and is slower than the transistors'. The
 Distortion record, section 1, lists the parameters and the
-bench figures at tt, ss_cold and ff_hot. In its run on commit afeadf5 the gain difference is at most
-0.94 dB (ff_hot) and the limits differ by at most 9.4 mV.
+bench figures at tt, ss_cold and ff_hot. In its run on commit f004acd the gain difference is at most
+1.31 dB (ff_hot) and the limits differ by at most 10.8 mV.
 
 The model carries the distortion curves of section 6. The Distortion record, section 2, sets it
 beside the transistors with the extracted core at 1, 2 and 2.5 Vpp at 10 kHz and 1 Vpp at

@@ -662,8 +662,8 @@ little more than its threshold: SD 1.27 V under VDD at the trip at tt,
 1.18 to 1.40 V at ff_hot and ss_cold. M28 and M29 got the same width, so the
 sink side has the same headroom (SN 0.99 V over VSS at tt). The sweep then
 peaks at 4.77 mA at tt, 6.18 mA at ss_cold (OUT 2.94 V) and 5.34 mA at
-ff_hot, and the 1 ms power-up into a short at 4.34 mA at tt and 4.82 mA at
-ss_cold. A 1 V step into 1 nF drew 8.69 mA before and 4.46 mA after, at tt.
+ff_hot, and the 1 ms power-up into a short at 4.34 mA at tt and 4.81 mA at
+ss_cold. A 1 V step into 1 nF drew 8.69 mA before and 4.42 mA after, at tt.
 The rest current is unchanged.
 
 The wider mirrors move the model's gain at ff_hot further from the

@@ -25,7 +25,11 @@ before they were built, and E1 to E6 from a review of the power-down mode as
 built, which worked mode changes through the circuit by reading and by short
 runs of the enable, startup, power_down and vdd_first benches with their
 parameters moved (``signoff sim ... --at``), with E7 read from the wake-up
-waveforms of the CI run. Figures are from the schematic
+waveforms of the CI run. T14 to T19 come from a review of the signed-off
+amplifier with its current limit (commit 914f51b), which simulated the limit
+where the short bench did not look: OUT forced anywhere in its range,
+power-up into a short, steps into 1 nF, clamp leakage and device voltages,
+with T19 from a run of the cmrr bench outside CI. Figures are from the schematic
 netlists with sb_core extracted unless a row says otherwise.
 
 .. list-table::
@@ -401,11 +405,15 @@ netlists with sb_core extracted unless a row says otherwise.
        VSS, MC1, MC2, MD6 and MLD2 always), up to 5.5 V at ff_hot, above
        the 5 V that the
        datasheet, section 3.1, gives as the device rating.
-     - minor, open
-     - None yet. The datasheet's rating is to be set beside the kit's own
-       rating for g5v0d10v5 with its source. Until then the figure stands
-       in the open items.
-     - Reading of the schematics; signoff/pending.
+     - minor, closed at the edge of the models' range
+     - The datasheet, section 3.1, now sets the 5 V of the device class
+       (the kit's device list) beside the range in which the kit's models
+       are valid, 0 to 5.5 V from gate to source (SkyWater SKY130 PDK
+       documentation, device details of the 5.0V/10.5V NMOS and PMOS FET).
+       These devices hold at most VDD, 5.5 V at the top of the supply
+       range: inside that range, at its top, with no margin, and above the
+       5 V class. The datasheet says so. No device was changed.
+     - Reading of the schematics and of the two documents named.
    * - E7
      - Wake-up into the rated load: OUT overshoots IN by 0.46 to 0.51 V at
        tt, 0.40 to 0.44 V at ss_cold and 0.53 to 0.58 V at ff_hot, about
@@ -420,12 +428,108 @@ netlists with sb_core extracted unless a row says otherwise.
        afeadf5 (figures from the latter), all three corners, read for the
        largest OUT - IN after EN rises; the
        wake-up plot of the README, section 6.
+   * - T14
+     - IN at VDD, load removed, OUT forced by a source swept from VSS to
+       VDD: the amplifier sourced up to 11.08 mA with OUT at 3.10 V at tt,
+       13.18 mA at 2.48 V at ss_cold and 9.12 mA at 3.73 V at ff_hot,
+       against 4.6 to 5.9 mA into a short, and 8.69 mA into 1 nF on a 1 V
+       step at tt. The sense diode M24 (W 2 um) held SD 1.97 V under VDD,
+       so M23 left saturation as OUT neared SD and the clamp let go. The
+       sink side peaked at 5.6 mA.
+     - serious
+     - M24, M25, M28 and M29 at W 20 um, so SD sits 1.27 V under VDD at
+       the trip at tt (design notes, section 47). The short_range bench
+       sweeps OUT from VSS to VDD with IN at each rail, at the corner's
+       supply and at 2 V, and row short_range holds the largest current
+       to 10 mA at every corner. In the sign-off run on commit f004acd it
+       gave 5.41, 6.67 and 5.50 mA at tt, ss_cold and ff_hot, and at most
+       8.70 mA over the crossings (sf, 4.5 V, -40 C). The 1 nF step drew
+       4.42 mA at tt.
+     - short_range row at every corner and the planted fault
+       tests/faults/sense_mirror_narrow.patch, which returns the four
+       devices to W 2 um and failed the row at all three corners (10.9 to
+       13.4 mA) in that run (``signoff run``); the Corner crossings record
+       on commit f004acd; unit tests of the range measurement in
+       ``tests/test_measure.py``. The failing case and the 1 nF steps come
+       from decks run outside the repository on the schematic netlists.
+   * - T15
+     - VDD ramped from zero in 1 ms into a 0.5 Ohm short to VSS, IN at
+       0.55 VDD: M21 carried 12.55 mA (10 us mean) at VDD 2.04 V at tt,
+       14.31 mA at ss_cold and 10.91 mA at ff_hot, because the sense path
+       had no headroom below about 2.2 V of supply.
+     - serious
+     - The repair of T14. The short bench ramps VDD in 1 us and in 1 ms
+       with OUT shorted to VSS and to VDD from the start, and row
+       short_power_up holds the largest 10 us mean to 10 mA at every
+       corner. The sign-off run on commit f004acd gave 5.31, 5.42 and
+       5.52 mA, and the crossings at most 7.99 mA (sf, 4.5 V, -40 C). The
+       short_range sweep at 2 V stands in for OUT held at any level while
+       the supply ramps. Sweeps at 1.5 to 4 V of supply, run outside the
+       repository, peaked at 2 V (6.67 mA at ss_cold).
+     - short_power_up and short_range rows at every corner (``signoff
+       run``); the Corner crossings record; unit tests of the power-up
+       measurement. With the old sizes the 1 ms run gave 12.55 mA at tt in
+       a deck outside the repository; the planted fault is judged on
+       short_range alone.
+   * - T16
+     - The datasheet rated gate-source at 5 V without setting it beside the
+       kit's own figures.
+     - minor
+     - The datasheet, section 3.1, gives the device class of g5v0d10v5
+       (10.5 V drain-source, 5 V gate-source, the kit's device list) beside
+       the range in which the kit's models are valid (0 to 11.0 V
+       drain-source, 0 to 5.5 V gate-source and body-source, SkyWater
+       SKY130 PDK documentation, device details of the 5.0V/10.5V NMOS and
+       PMOS FET). E6 is set against the latter.
+     - Reading of the two documents.
+   * - T17
+     - The sense ratio under mismatch was not run. M23 is one 1 um finger
+       against M21's ten 10 um fingers, and M27 one finger against M22's
+       ten.
+     - minor
+     - The short and short_range benches run on 20 fixed seeds at tt in
+       the crossings record. The worst seed gave 4.65 mA into a short,
+       5.42 mA through power-up and 5.49 mA into OUT forced, against 4.53,
+       5.31 and 5.41 mA without mismatch. The layout of sb_output is to
+       draw the sense devices from fingers matched to the followers', and
+       stands in the open items.
+     - Corner crossings record, section 3.13, on commit f004acd
+       (``make crossings``).
+   * - T18
+     - The netlist holds neither the deep n-well tie nor the junction from
+       the p-well on OUT to the deep n-well.
+     - minor
+     - sb_output's schematic carries a layout note: the deep n-well under
+       the p-wells of M18, M21 and M23 is tied to VDD, the p-wells on OUT
+       and SM each form a junction to it, and the n-well of M22 and M27 on
+       OUT one to the substrate. CW_OUT stands for their load until the
+       stage is extracted.
+     - Reading of xschem/sb_output.sch; the layout of sb_output, in the
+       open items.
+   * - T19
+     - A run of the cmrr bench outside CI gave a seed whose differential
+       input moved 0.28 nV for the 0.1 V common-mode step, under the
+       bench's 1 nV floor, so a live amplifier printed no figure and the
+       row failed as not measured.
+     - minor, but it can fail the sign-off of a better design
+     - With the amplifier shown alive and OUT held within 1 mV, a move
+       under 1 nV is taken as 1 nV. The bench then prints the lower bound,
+       160 dB for the 0.1 V step, with cmrr_bound at 1. A dead amplifier
+       still prints no figure, and OUT moved by the step still fails the
+       run.
+     - ``tests/test_measure.py``: test_cmrr_under_resolution_prints_lower_bound,
+       test_cmrr_dead_amplifier_without_move_prints_no_figure and
+       test_cmrr_out_not_held_without_move_fails; cmrr rows at tt in
+       ``signoff run``. The review's seed was not run again here, because
+       its corner and seed were not given.
 
 2. Open
 -------
 
-E6 and E7 are open, with their figures in signoff/pending. P3 (the plate order of Cc in
-sb_comp) and P8 (the class-AB ratios in unit fingers) ask for the layout of
+E7 is open, with its figure in signoff/pending. E6 is closed at the top of the range in which
+the kit's models are valid, with no margin (T16). P3 (the plate order of Cc in
+sb_comp), P8 (the class-AB ratios in unit fingers), T17 (sense fingers matched
+to the followers') and T18 (the wells of sb_output) ask for the layout of
 the cells that are not drawn yet, and stand with those cells in the open
 items. The parts that the reviews ask of the drawn core (the
 cross-quad input pair, the interdigitated gate-sharing Lee pairs in one

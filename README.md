@@ -86,75 +86,79 @@ has no logic bench, no gate-level netlist and no OpenROAD flow.
 
 ### 2.1 Amplifier sign-off
 
-The table below is spec/table.md of the `signoff run` of signoff/slope_buffer.toml that
-.ci/run made on a clean clone of commit afeadf5 on 2026-12-26, with an empty HOME (the whole
-of .ci/run took 18 min 34 s on 8 cores, 351 tests passed, and the lock check passed in both
-configurations).
+The table below is spec/table.md of `signoff run signoff/slope_buffer.toml -j 2`, run on a
+clean clone of commit f004acd on 2026-12-26 beside the crossings record of section 2.3. The
+lock check passed.
 sb_core is simulated as extracted from its layout (capacitance only, `parasitics = "c"` on its
 [[cell]]), and sb_bias, sb_output and sb_comp from their schematics with estimated wire and
 well loads. The corners are tt (5.0 V, 27 C, DVDD 1.8 V), ss_cold (ss, 4.5 V, -40 C, high R and
 C, DVDD 1.62 V) and ff_hot (ff, 5.5 V, 85 C, low R and C, DVDD 1.98 V), and rows with samples
 use 50 fixed mismatch seeds at tt. The rows on the gain margin, the phase margin over the output
-range, the short circuit, the Lee ratio, the model's limits and wake-up, and the power-down are
-the project's own. The three model rows compare the Verilog-A model with the transistors
+range, the short circuit, the output current over the output range and through power-up, the
+Lee ratio, the model's limits and wake-up, and the power-down are the project's own. The three model rows compare the Verilog-A model with the transistors
 (section 8).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Open-loop DC gain at mid-supply, every corner | at least 60 | 65.285 | dB | ff_hot | 65.285 | 70.816 | met |
-| Phase margin of the unity-gain loop, every corner | at least 50 | 83.942 | deg | ff_hot | 83.942 | 90.449 | met |
+| Open-loop DC gain at mid-supply, every corner | at least 60 | 65.234 | dB | ff_hot | 65.234 | 70.817 | met |
+| Phase margin of the unity-gain loop, every corner | at least 50 | 83.948 | deg | ff_hot | 83.948 | 90.451 | met |
 | DC CMRR at mid-supply common mode, worst mismatch seed | at least 75 | 111.25 | dB | tt sample 17 | 111.25 | 144.56 | met |
 | Input offset, mean plus and minus 3 sigma, before trim | at least -9, at most 9 | 6.9766 | mV | tt, 3sigma of 50 samples | -6.5796 | 6.9766 | met |
-| First stage up and down differential sweep, largest input-referred gap between the two curves, every seed | at most 100 | 2.6445 | uV | tt temp=-40 sample 36 | 1.1857 | 2.6445 | met |
-| Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner | at most 50 | 0.12663 | us | ss_cold ramp_us=1 | 0 | 0.12663 | met |
-| Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C | at least 50 | 67.188 | dB | ff_hot temp=-40 vdd=4.5 | 67.188 | 68.134 | met |
-| Quiescent supply current at typical | at most 0.75 | 0.46203 | mA | tt | 0.46203 | 0.46203 | met |
-| 1 V step, up and down, settling to within 10 mV, at typical | at most 2 | 0.2171 | us | tt | 0.2171 | 0.2171 | met |
-| Largest \|OUT - IN\| on a 1 Vpp 10 kHz sine about mid-supply, every corner | at most 10 | 1.39 | mV | ss_cold | 1.1874 | 1.39 | met |
-| \|model - transistors\| open-loop DC gain, every corner | at most 2 | 0.94398 | dB | ff_hot | 0.01182 | 0.94398 | met |
+| First stage up and down differential sweep, largest input-referred gap between the two curves, every seed | at most 100 | 2.6446 | uV | tt temp=-40 sample 36 | 1.183 | 2.6446 | met |
+| Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner | at most 50 | 0.12664 | us | ss_cold ramp_us=1 | 0 | 0.12664 | met |
+| Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C | at least 50 | 67.189 | dB | ff_hot temp=-40 vdd=4.5 | 67.189 | 68.135 | met |
+| Quiescent supply current at typical | at most 0.75 | 0.46257 | mA | tt | 0.46257 | 0.46257 | met |
+| 1 V step, up and down, settling to within 10 mV, at typical | at most 2 | 0.21709 | us | tt | 0.21709 | 0.21709 | met |
+| Largest \|OUT - IN\| on a 1 Vpp 10 kHz sine about mid-supply, every corner | at most 10 | 1.3899 | mV | ss_cold | 1.1867 | 1.3899 | met |
+| \|model - transistors\| open-loop DC gain, every corner | at most 2 | 1.3148 | dB | ff_hot | 0.011819 | 1.3148 | met |
 | Share of seeds with CMRR of 90 dB or more; at least half puts the median seed at 90 dB | at least 0.5 | 1 |  | tt, mean of 50 samples | 1 | 1 | met (stretch) |
-| Gain-bandwidth, every corner | at least 4 | 4.2107 | MHz | ss_cold | 4.2107 | 6.9463 | met (stretch) |
-| Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner | at least 10 | 11.245 | dB | ss_cold | 11.245 | 11.678 | met |
-| Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner | at least 50 | 83.617 | deg | ff_hot | 83.617 | 89.51 | met |
-| Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner | at most 10 | 6.1143 | mA | ff_hot | 4.6784 | 6.1143 | met |
-| Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner | at most 0.3 | 0.074053 | V | tt | 0.05584 | 0.074053 | met |
+| Gain-bandwidth, every corner | at least 4 | 4.2109 | MHz | ss_cold | 4.2109 | 6.9459 | met (stretch) |
+| Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner | at least 10 | 11.242 | dB | ss_cold | 11.242 | 11.669 | met |
+| Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner | at least 50 | 83.622 | deg | ff_hot | 83.622 | 89.511 | met |
+| Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner | at most 10 | 5.596 | mA | ff_hot | 4.5326 | 5.596 | met |
+| Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner | at most 0.3 | 0.077227 | V | tt | 0.055593 | 0.077227 | met |
+| Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner | at most 10 | 6.6718 | mA | ss_cold | 5.4114 | 6.6718 | met |
+| Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner | at most 10 | 5.5234 | mA | ff_hot | 5.3132 | 5.5234 | met |
 | Lee cross to self conductance from the core block simulation, every corner; at 1 the first stage latches | at most 0.95 | 0.89485 |  | ss_cold | 0.89378 | 0.89485 | met |
-| Largest \|model - transistors\| of OUT's low and high limits with IN at each rail, every corner | at most 50 | 9.3217 | mV | ff_hot | 1.4251 | 9.3217 | met |
-| \|model - transistors\| / transistors of the wake-up time, IN at 0.55 VDD, every corner | at most 0.25 | 0.13999 |  | ss_cold | 0.04087 | 0.13999 | met |
-| VDD and DVDD current together in power-down, every corner | at most 1 | 0.0053641 | uA | ff_hot | 0.00029983 | 0.0053641 | met |
-| Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner | at most 1 | 0.00061625 | uA | ff_hot | 1.8266e-05 | 0.00061625 | met |
-| EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner | at most 10 | 0.23985 | us | ss_cold off_us=100 | 0.19396 | 0.23985 | met |
-| EN falling until the VDD current is under 10 uA, every corner | at most 10 | 0.065218 | us | ss_cold off_us=1 | 0.060507 | 0.065218 | met |
-| VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner | at most 1 | 0.0051666 | uA | ff_hot ramp_us=1 | 0.00038582 | 0.0051666 | met |
+| Largest \|model - transistors\| of OUT's low and high limits with IN at each rail, every corner | at most 50 | 10.723 | mV | ff_hot | 1.2812 | 10.723 | met |
+| \|model - transistors\| / transistors of the wake-up time, IN at 0.55 VDD, every corner | at most 0.25 | 0.11681 |  | ss_cold | 0.045499 | 0.11681 | met |
+| VDD and DVDD current together in power-down, every corner | at most 1 | 0.005628 | uA | ff_hot | 0.00035452 | 0.005628 | met |
+| Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner | at most 1 | 0.00061448 | uA | ff_hot | 1.8561e-05 | 0.00061448 | met |
+| EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner | at most 10 | 0.23941 | us | ss_cold off_us=100 | 0.19271 | 0.23941 | met |
+| EN falling until the VDD current is under 10 uA, every corner | at most 10 | 0.06558 | us | ss_cold off_us=1 | 0.061179 | 0.06558 | met |
+| VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner | at most 1 | 0.0054637 | uA | ff_hot ramp_us=1 | 0.00040762 | 0.0054637 | met |
 | EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner | at least 0.3, at most 0.7 | 0.45727 |  | ss_cold | 0.45727 | 0.46723 | met |
 | EN level as a share of DVDD where the amplifier switches off in a slow sweep, every corner | at least 0.3, at most 0.7 | 0.43132 |  | ss_cold | 0.43132 | 0.4692 | met |
 
-The run's verdict was `SIGNOFF PASS`: every row passed, and each of the four planted faults
+The run's verdict was `SIGNOFF PASS`: every row passed, and each of the five planted faults
 failed its row as it must: the start-up device's gate tied to its source (startup), the
-start-up held off while enabled (wake_up), and the Lee ratio written the wrong way round
-(model_clip and lee_ratio).
+start-up held off while enabled (wake_up), the Lee ratio written the wrong way round
+(model_clip and lee_ratio), and the current limit's sense diodes and mirrors at their old
+width of 2 um (short_range, 10.9 to 13.4 mA over the three corners).
 
 The loop, short and model figures at each corner come from the same run (values.csv), on the
 extracted core. The gain and phase margins are the lowest of the three loop points.
 
 | Figure                    | tt     | ss_cold | ff_hot | Unit |
 |---------------------------|-------:|--------:|-------:|------|
-| Open-loop DC gain         | 68.36  |   70.82 |  65.29 | dB   |
-| Phase margin, mid-supply  | 87.4   |    90.4 |   83.9 | deg  |
+| Open-loop DC gain         | 68.36  |   70.82 |  65.23 | dB   |
+| Phase margin, mid-supply  | 87.4   |    90.5 |   83.9 | deg  |
 | Phase margin, range       | 86.7   |    89.5 |   83.6 | deg  |
-| Gain margin, range        | 11.47  |   11.24 |  11.68 | dB   |
+| Gain margin, range        | 11.46  |   11.24 |  11.67 | dB   |
 | Gain-bandwidth            | 5.31   |    4.21 |   6.95 | MHz  |
 | Tracking error            | 1.21   |    1.39 |   1.19 | mV   |
-| Short-circuit current     | 4.68   |    4.84 |   6.11 | mA   |
-| Excursion beyond a rail   | 0.074  |   0.062 |  0.056 | V    |
-| Model gain difference     | 0.058  |   0.012 |  0.944 | dB   |
-| Model limit difference    | 1.45   |    1.43 |   9.32 | mV   |
-| Model wake-up difference  | 0.041  |   0.140 |  0.096 |      |
+| Short-circuit current     | 4.53   |    4.71 |   5.60 | mA   |
+| Current, OUT forced       | 5.41   |    6.67 |   5.50 | mA   |
+| Current, power-up shorted | 5.31   |    5.42 |   5.52 | mA   |
+| Excursion beyond a rail   | 0.077  |   0.060 |  0.056 | V    |
+| Model gain difference     | 0.061  |   0.012 |  1.315 | dB   |
+| Model limit difference    | 1.68   |    1.28 |  10.72 | mV   |
+| Model wake-up difference  | 0.045  |   0.117 |  0.085 |      |
 | Lee cross to self ratio   | 0.8946 |  0.8949 | 0.8938 |      |
 
 The quiescent row binds at typical only. The supply bench at the other two corners comes from
-the `make crossings` run of section 2.3: 0.259 mA at ss_cold, 0.462 mA at tt (CI run above) and
-0.805 mA at ff_hot, which lies above the typical limit of 0.75 mA that the specification does
+the `make crossings` run of section 2.3: 0.259 mA at ss_cold, 0.463 mA at tt (run above) and
+0.806 mA at ff_hot, which lies above the typical limit of 0.75 mA that the specification does
 not apply there. The current limit and the doubled string added about 30 uA at tt. The
 power-down circuits add no measurable current while enabled (0.4630 mA at tt before them,
 0.4620 mA after).
@@ -162,13 +166,14 @@ power-down circuits add no measurable current while enabled (0.4630 mA at tt bef
 ### 2.2 Drawn core sign-off
 
 signoff/sb_core.toml judges the drawn core alone, in the whole amplifier with the other cells
-as schematics. The same CI run ended `SIGNOFF PASS` for it.
+as schematics. `signoff run signoff/sb_core.toml` on the same clean clone of commit f004acd
+ended `SIGNOFF PASS`.
 
 | Check | Result |
 |-------|--------|
 | DRC   | zero errors in the KLayout deck and in Magic's full rules (antenna and density rules are not run) |
 | LVS   | match, 16 devices and 7 ports |
-| Open-loop DC gain, extracted core | 68.36 dB at tt, 70.81 dB at ss_cold, 65.28 dB at ff_hot (at least 60) |
+| Open-loop DC gain, extracted core | 68.36 dB at tt, 70.82 dB at ss_cold, 65.23 dB at ff_hot (at least 60) |
 | Layout fault (Lee cross gate straps swapped) | caught by LVS |
 | Area | 11297 um2 (sb_core.area_um2) |
 | Extracted wiring capacitance | 1415 fF in all (sb_core.wiring_fF) |
@@ -178,47 +183,58 @@ as schematics. The same CI run ended `SIGNOFF PASS` for it.
 `make crossings` runs the shortest benches once at every crossing of the specification's
 ranges: ss and ff at both supply ends, passives against transistors, and sf and fs, cold at
 4.5 V and hot at 5.5 V, with the offset, lee and supply benches on their 50 seeds at ss_cold and
-ff_hot. Each crossing runs with the DVDD of its process corner, so the level shifter's hardest
-pairings are among them: VDD 5.5 V with DVDD 1.62 V at ss and -40 C, and VDD 4.5 V with DVDD
-1.98 V at ff and 85 C. The crossings record in doc/runs holds every table. In the run started
-2026-12-26 04:01 UTC on commit afeadf5, on the extracted core, every binding row and every
-project row was met at every crossing, the power-down rows among them. The lowest gain margin
-over the output range was 10.49 dB (ss with low R and C), the lowest phase margin over the range
-83.3 degrees, the short-circuit current 4.84 to 6.89 mA and the largest excursion beyond a rail
-0.17 V. At the two level-shifter pairings the EN thresholds were 0.431 to 0.469 of DVDD, the
-wake-up at most 0.229 us, the shut-down at most 0.065 us and the power-down current at most
-0.004 uA. Two figures lie past a limit that the
-specification does not apply there: the supply current at ff_hot (0.805 mA against the typical
-limit of 0.75 mA) and the stretch GBW at ff with high R and C (3.93 MHz against 4 MHz). Both
-stand in signoff/pending with their figures.
+ff_hot, and the two current-limit benches (short and short_range) on 20 seeds at tt. Each
+crossing runs with the DVDD of its process corner, so the level shifter's hardest pairings are
+among them: VDD 5.5 V with DVDD 1.62 V at ss and -40 C, and VDD 4.5 V with DVDD 1.98 V at ff and
+85 C. The crossings record in doc/runs holds every table. In the run on commit f004acd, on the
+extracted core, every binding row and every project row was met at every crossing, the
+power-down rows among them. The lowest gain margin over the output range was 10.48 dB (ss with
+low R and C), the lowest phase margin over the range 83.3 degrees, the short-circuit current
+4.71 to 6.68 mA, the current into OUT forced over its range at most 8.70 mA and through power-up
+into a short at most 7.99 mA (both sf, 4.5 V, -40 C), and the largest excursion beyond a rail
+0.125 V. At the two level-shifter pairings the EN thresholds were 0.431 to 0.469 of DVDD, the
+wake-up at most 0.228 us, the shut-down at most 0.065 us and the power-down current at most
+0.004 uA. On the 20 seeds at tt the worst seed gave 4.65 mA into a short, 5.49 mA into OUT forced
+and 5.42 mA through power-up, against 4.53, 5.41 and 5.31 mA without mismatch. Two figures lie
+past a limit that the specification does not apply there: the supply current at ff_hot
+(0.806 mA against the typical limit of 0.75 mA) and the stretch GBW at ff with high R and C
+(3.93 MHz against 4 MHz). Both stand in signoff/pending with their figures.
 
 The supply current over the 50 seeds in the same run is given below, with the run without
 mismatch as nominal.
 
 | Corner  | Nominal (mA) | Least (mA) | Mean (mA) | Greatest (mA) |
 |---------|-------------:|-----------:|----------:|--------------:|
-| ss_cold | 0.259 | 0.208 | 0.258 | 0.300 |
-| ff_hot  | 0.805 | 0.731 | 0.803 | 0.863 |
+| ss_cold | 0.259 | 0.209 | 0.258 | 0.300 |
+| ff_hot  | 0.806 | 0.732 | 0.804 | 0.864 |
 
 ### 2.4 Output short circuit
 
 A current limit in sb_output (sense copies of M21 and M22, whose mirrored current on a poly
-resistor turns on a clamp at X or at GP) holds the output current into a short near 5 mA. The
-short bench gave the figures below, the tt ones from `signoff sim signoff/slope_buffer.toml
-short --corner tt` on commit afeadf5 and the others from the crossings run above, all on the
-extracted core. The datasheet, section 4.3, gives the power, the gate voltages and the recovery.
+resistor turns on a clamp at X or at GP) holds the output current near 5 mA into a short to
+either rail, with OUT forced anywhere between the rails, and while the supply ramps up into a
+short. The sense diodes M24 and M28 are 20 um wide, so their drop stays near a threshold and the
+sense copies stay saturated up to the top of the range (design notes, section 47). The figures
+below come from the short and short_range benches in the crossings run above (the tt ones from
+its run of the limit benches at tt), on commit f004acd with the extracted core. The range
+figure is the largest of the sweeps at the corner's supply and at 2 V, and the power-up figure
+the largest 10 us mean over ramps of 1 us and 1 ms. The datasheet, section 4.3, gives more.
 
 | Figure | tt | ss_cold | ff_hot |
 |--------|---:|--------:|-------:|
-| Own current, short to VSS (mA) | 4.59 | 4.46 | 6.11 |
-| Own current, short to VDD (mA) | 4.68 | 4.84 | 4.80 |
-| Largest excursion beyond a rail (V) | 0.074 | 0.062 | 0.056 |
+| Own current, short to VSS (mA) | 4.23 | 4.09 | 5.60 |
+| Own current, short to VDD (mA) | 4.53 | 4.71 | 4.59 |
+| OUT forced over its range, sourced (mA) | 5.41 | 6.67 | 5.34 |
+| OUT forced over its range, sunk (mA) | 5.31 | 5.42 | 5.50 |
+| Power-up into a short to VSS (mA) | 4.34 | 4.81 | 5.33 |
+| Power-up into a short to VDD (mA) | 5.31 | 5.42 | 5.52 |
+| Largest excursion beyond a rail (V) | 0.077 | 0.060 | 0.056 |
 
 ### 2.5 Output range and gain margin over it
 
 OUT with IN driven to each rail, on the transistors with the extracted core, comes from the
 model bench runs of the distortion record (section 1 of the record, `make distortion` on commit
-afeadf5). The model's limits lie within 9.4 mV of these.
+f004acd). The model's limits lie within 10.8 mV of these.
 
 | Figure | tt | ss_cold | ff_hot |
 |--------|---:|--------:|-------:|
@@ -228,24 +244,24 @@ afeadf5). The model's limits lie within 9.4 mV of these.
 The loop bench runs at OUT = mid-supply and 0.5 V below and above it. The gain margin row is the
 lowest of the three points and phase_margin_range the lowest phase margin. Before the string
 current was raised and CF added, the point 0.5 V below mid-supply gave 8.57 dB at ff, 4.5 V,
--40 C and 9.99 dB at tt (design notes, section 35). Section 2.1 gives the figures of the CI run
-at the three corners and section 2.3 those of the crossings, 10.49 dB at worst.
+-40 C and 9.99 dB at tt (design notes, section 35). Section 2.1 gives the figures of the sign-off
+run at the three corners and section 2.3 those of the crossings, 10.48 dB at worst.
 
 ### 2.6 Power-down
 
 EN low turns the bias off through the switches in sb_bias and holds the follower gates of
-sb_output off, so OUT is high-impedance. The figures come from the CI run of section 2.1, on the
-extracted core. The wake-up runs from EN rising until OUT stays within 10 mV of IN at 0.55 VDD,
+sb_output off, so OUT is high-impedance. The figures come from the sign-off run of section 2.1,
+on the extracted core. The wake-up runs from EN rising until OUT stays within 10 mV of IN at 0.55 VDD,
 and the shut-down from EN falling until the VDD current stays under 10 uA.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |--------|---:|--------:|-------:|------:|
-| Supply current in power-down, VDD and DVDD (uA) | 0.0005 | 0.0003 | 0.0054 | 1 |
+| Supply current in power-down, VDD and DVDD (uA) | 0.0006 | 0.0004 | 0.0056 | 1 |
 | Current into OUT forced from 0.5 V inside VSS to 0.5 V inside VDD (uA) | 0.0001 | 0.00002 | 0.0006 | 1 |
-| Wake-up after 1 us off (us) | 0.205 | 0.227 | 0.194 | 10 |
-| Wake-up after 100 us off (us) | 0.216 | 0.240 | 0.199 | 10 |
-| Shut-down (us) | 0.063 | 0.065 | 0.061 | 10 |
-| VDD current with DVDD and EN at zero, 1 us ramp (uA) | 0.0015 | 0.0005 | 0.0052 | 1 |
+| Wake-up after 1 us off (us) | 0.204 | 0.233 | 0.193 | 10 |
+| Wake-up after 100 us off (us) | 0.214 | 0.239 | 0.196 | 10 |
+| Shut-down (us) | 0.063 | 0.066 | 0.061 | 10 |
+| VDD current with DVDD and EN at zero, 1 us ramp (uA) | 0.0016 | 0.0006 | 0.0055 | 1 |
 | EN threshold rising, share of DVDD | 0.466 | 0.457 | 0.467 | 0.3 to 0.7 |
 | EN threshold falling, share of DVDD | 0.463 | 0.431 | 0.469 | 0.3 to 0.7 |
 
@@ -253,8 +269,10 @@ The mode changes that the review of the power-down worked through (EN toggled du
 ramp, a 100 ns EN pulse, EN high with DVDD absent, DVDD above VDD, a short at OUT while
 disabled) are in the design review document, section 1 (E1 to E6), with their runs. The
 switches and the level shifter hold the whole supply from gate to source in one of their
-states, which stands open in signoff/pending (E6). On wake-up OUT overshoots IN by up to
-0.58 V for about 20 ns as the bias starts (E7, plot in section 6), which stands open too.
+states, at most 5.5 V. That is the top of the range in which the kit's models are valid, with no
+margin, and above the 5 V of the device class (datasheet, section 3.1, and E6). On wake-up OUT
+overshoots IN by up to 0.58 V for about 20 ns as the bias starts (E7, plot in section 6), which
+stands open in signoff/pending.
 
 ## 3. Layout
 
@@ -341,7 +359,7 @@ benches/fixture.spice (supply ramped from zero in every transient, load of 1 kOh
 mid-supply). IN is fed through 50 Ohm with 10 ns edges. The figures are computed by
 benches/measure.py from the data each deck writes.
 
-Every bench first proves the amplifier alive in the same run, with EN tied to DVDD, which
+Every bench but short_range first proves the amplifier alive in the same run, with EN tied to DVDD, which
 benches/fixture.spice holds at the corner's level from the start of each transient. A transient starts the supply
 from zero with IN 0.3 V above mid-supply for 20 us and at mid-supply for 10 us more. OUT must
 be within 20 mV of the raised IN, and the supply current less the load current must be at
@@ -351,14 +369,15 @@ least 0.2 mA at the end. Otherwise the bench prints no figure and its row fails.
 |---------|---------|--------|
 | loop    | gain_db, pm_deg, gm_db, gbw_mhz, pm_range_deg | unity-gain loop broken for AC by a series source between OUT and INN, at OUT = mid-supply and 0.5 V below and above it; gain, GBW and pm_deg at mid-supply, gm_db the lowest gain margin and pm_range_deg the lowest phase margin of the three points |
 | swing   | gain_min_db | loop gain at IN = mid-supply -0.5 V and +0.5 V, only if OUT is within 10 mV of IN at both ends |
-| cmrr    | cmrr_db, cmrr_over_90db | a unity servo on the differential input holds OUT at mid-supply while the common mode steps by 100 mV; no figure if the differential input did not move |
+| cmrr    | cmrr_db, cmrr_over_90db, cmrr_bound | a unity servo on the differential input holds OUT at mid-supply while the common mode steps by 100 mV; a differential move under 1 nV is taken as 1 nV, so the figure is then a lower bound (160 dB) and cmrr_bound is 1; an error if OUT moves more than 1 mV |
 | offset  | vos_mv | OUT - IN in unity gain at mid-supply, after a supply start |
 | lee     | hysteresis_uv | open loop, a slow transient triangle of the differential input from -0.3 V to 0.3 V and back (8 s a way, about 10 mV/s near balance); largest input-referred gap between the traced up and down curves of N1A - N1B. A DC curve swept in N1A - N1B by a servo on the input gives no figure when its input turns back by more than 5 uV, which marks a latch |
 | startup | t_start_us | supply ramp of 1 us or 1 ms with IN at 0.55 VDD; time from VDD at 99 % to the last exit of OUT from the 10 mV band; no figure if OUT ends out of the band |
 | supply  | iq_ma | supply current averaged over the last 5 us of a supply start with IN at mid-supply |
 | step    | settle_us | 1 V step up and down, the slower settling to 10 mV |
 | track   | err_mv | largest OUT - IN over two periods of a 1 Vpp 10 kHz sine |
-| short   | short_source_ma, short_sink_ma, short_ma, excursion_v | OUT shorted through 0.5 Ohm to VSS for 20 us with IN 0.5 V above mid-supply, released, then to VDD with IN 0.5 V below; VDD or VSS pin current less the quiescent current over the last 10 us of each short, the larger side, and the largest excursion of X, GP, SM and OUT beyond a rail from the first short to the end; no figure if OUT is more than 0.2 V from the shorted rail |
+| short   | short_source_ma, short_sink_ma, short_ma, excursion_v, power_up_source_ma, power_up_sink_ma, power_up_ma | OUT shorted through 0.5 Ohm to VSS for 20 us with IN 0.5 V above mid-supply, released, then to VDD with IN 0.5 V below; VDD or VSS pin current less the quiescent current over the last 10 us of each short, the larger side, and the largest excursion of X, GP, SM and OUT beyond a rail from the first short to the end; no figure if OUT is more than 0.2 V from the shorted rail. Then four power-up runs, VDD ramped in 1 us and in 1 ms with OUT shorted to VSS and to VDD from time zero and IN at 0.55 VDD: the largest 10 us mean of the current that the amplifier drives into the short (the current in the short plus the load's share), sourced into VSS or sunk from VDD; no figure unless it still drives 1 mA at the end |
+| short_range | range_source_ma, range_sink_ma, range_ma, range_at_v, range_vdd_v | OUT forced by a source held at VSS for 20 us and then swept to VDD in 200 us, with IN at VDD and then at VSS, at the corner's supply and again at 2 V; the largest current that the amplifier drives in IN's direction (into the source plus the load's share), the OUT level and VDD where the larger side peaks; no figure unless it drives 1 mA with OUT at the far rail. No supply start of its own: the current at the far rail shows the amplifier alive |
 | enable  | shutdown_us, wake_up_us | EN from a 1.8 V gate through 1 kOhm falls at 40 us for off_us (1 and 100 us in the rows) and rises again, IN at 0.55 VDD; shut-down from EN falling until the VDD current stays under 10 uA, wake-up from EN rising until OUT stays within 10 mV of IN; no wake-up figure unless OUT left the band while off, and none if it ends outside it |
 | power_down | shutdown_ua, leakage_ua | a supply start with EN low, VDD and DVDD currents averaged over the last 10 us; then the load removed by a switch and OUT forced in nine steps of 20 us from 0.5 V inside VSS to 0.5 V inside VDD, the largest mean current into OUT over the last 10 us of a step |
 | threshold | fall_share, rise_share | EN swept from DVDD to zero in 200 us and back, IN at mid-supply; EN as a share of DVDD where the VDD current crosses half of its enabled value, on the way down and up |
@@ -450,16 +469,16 @@ Corner tt: process tt, VDD = 5.0 V, 27 C, R nom, C nom, supply current 0.462 mA,
 | xout.xm18   | nfet |       0.855 |       2.492 |     0.082 |       40.97 |  534.38 |        13.0 |   46.8 |
 | xout.xm19   | pfet |       1.157 |       1.156 |     0.149 |       40.97 |  484.68 |        11.8 |  137.6 |
 | xout.xm20   | nfet |       1.199 |       1.349 |     0.330 |       40.97 |  191.71 |         4.7 |  759.6 |
-| xout.xm21   | nfet |       0.862 |       2.499 |     0.082 |      288.92 | 3784.07 |        13.1 |   47.7 |
-| xout.xm22   | pfet |       1.150 |       2.500 |     0.142 |      287.31 | 3500.54 |        12.2 |  251.1 |
-| xout.xm23   | nfet |       0.862 |       1.340 |     0.084 |        1.93 |   25.50 |        13.2 |   33.2 |
-| xout.xm24   | pfet |       1.159 |       1.159 |     0.195 |        1.93 |   17.68 |         9.2 |  109.6 |
-| xout.xm25   | pfet |       1.159 |       4.944 |     0.195 |        2.27 |   20.37 |         9.0 |  316.5 |
-| xout.xm26   | nfet |       0.055 |       3.363 |     0.042 |        0.00 |    0.00 |        18.2 |   62.6 |
-| xout.xm27   | pfet |       1.150 |       1.536 |     0.162 |        3.43 |   37.66 |        11.0 |  163.8 |
-| xout.xm28   | nfet |       0.963 |       0.963 |     0.141 |        3.43 |   35.68 |        10.4 |  132.1 |
-| xout.xm29   | nfet |       0.963 |       4.897 |     0.141 |        3.91 |   40.05 |        10.2 |  527.3 |
-| xout.xm30   | pfet |       0.102 |       3.650 |     0.041 |        0.00 |    0.00 |        21.6 |   54.2 |
+| xout.xm21   | nfet |       0.862 |       2.499 |     0.082 |      288.88 | 3783.77 |        13.1 |   47.7 |
+| xout.xm22   | pfet |       1.150 |       2.500 |     0.142 |      287.34 | 3500.76 |        12.2 |  251.1 |
+| xout.xm23   | nfet |       0.862 |       1.466 |     0.084 |        2.03 |   26.48 |        13.1 |   34.6 |
+| xout.xm24   | pfet |       1.033 |       1.033 |     0.078 |        2.03 |   35.97 |        17.7 |  165.7 |
+| xout.xm25   | pfet |       1.033 |       4.937 |     0.078 |        2.59 |   44.21 |        17.1 |  365.9 |
+| xout.xm26   | nfet |       0.063 |       3.363 |     0.042 |        0.00 |    0.00 |        18.2 |   62.6 |
+| xout.xm27   | pfet |       1.150 |       1.699 |     0.162 |        3.46 |   38.03 |        11.0 |  177.2 |
+| xout.xm28   | nfet |       0.800 |       0.800 |     0.063 |        3.46 |   63.50 |        18.3 |  249.3 |
+| xout.xm29   | nfet |       0.800 |       4.894 |     0.063 |        4.02 |   71.97 |        17.9 |  702.5 |
+| xout.xm30   | pfet |       0.106 |       3.650 |     0.041 |        0.00 |    0.00 |        21.6 |   54.2 |
 | xout.xm31   | nfet |       1.637 |       0.000 |     0.259 |        0.00 |    0.00 |         3.2 |    0.0 |
 | xout.xm32   | pfet |       3.363 |      -0.000 |     1.135 |        0.00 |    0.00 |         0.3 |    0.0 |
 | xout.xm33   | nfet |       0.000 |       3.363 |     0.042 |        0.00 |    0.00 |        16.2 |   55.6 |
@@ -467,11 +486,11 @@ Corner tt: process tt, VDD = 5.0 V, 27 C, R nom, C nom, supply current 0.462 mA,
 | xout.xm35   | pfet |       0.000 |       2.493 |     0.044 |        0.00 |    0.00 |        22.4 |   35.9 |
 
 Made with `python3 tools/optable.py --corner tt --netlist build/xschem/sb_bias.spice build/xschem/sb_core.spice build/xschem/sb_output.spice build/xschem/sb_comp.spice --top spice/slope_buffer.spice --out doc/runs/optable_tt.md`.
-Run on commit afeadf5.
+Run on commit f004acd.
 
 ### 7.2 Slow and cold, ss_cold, 4.5 V, -40 C, high R and C
 
-Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0.259 mA, V(OUT) = 2.2500 V.
+Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0.260 mA, V(OUT) = 2.2500 V.
 
 | Device      | Type | Vgs/Vsg (V) | Vds/Vsd (V) | Vdsat (V) | Id/Isd (uA) | gm (uS) | gm/Id (1/V) |  gm*ro |
 | ----------- | ---- | ----------: | ----------: | --------: | ----------: | ------: | ----------: | -----: |
@@ -524,16 +543,16 @@ Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0
 | xout.xm18   | nfet |       0.951 |       2.245 |     0.053 |       23.21 |  428.04 |        18.4 |   54.3 |
 | xout.xm19   | pfet |       1.270 |       1.269 |     0.097 |       23.21 |  385.15 |        16.6 |  193.1 |
 | xout.xm20   | nfet |       1.152 |       0.985 |     0.207 |       23.21 |  176.07 |         7.6 |  816.1 |
-| xout.xm21   | nfet |       0.956 |       2.250 |     0.053 |      162.08 | 3009.35 |        18.6 |   55.2 |
-| xout.xm22   | pfet |       1.265 |       2.250 |     0.093 |      160.75 | 2724.57 |        16.9 |  282.7 |
-| xout.xm23   | nfet |       0.956 |       1.021 |     0.050 |        0.74 |   14.05 |        19.1 |   33.3 |
-| xout.xm24   | pfet |       1.229 |       1.229 |     0.109 |        0.74 |   11.21 |        15.2 |  176.4 |
-| xout.xm25   | pfet |       1.229 |       4.477 |     0.109 |        0.87 |   12.92 |        14.8 |  374.3 |
-| xout.xm26   | nfet |       0.023 |       3.206 |     0.032 |        0.00 |    0.00 |        23.3 |   74.9 |
-| xout.xm27   | pfet |       1.265 |       1.226 |     0.112 |        2.09 |   31.11 |        14.9 |  175.4 |
-| xout.xm28   | nfet |       1.024 |       1.024 |     0.093 |        2.09 |   32.26 |        15.5 |  202.4 |
-| xout.xm29   | nfet |       1.024 |       4.435 |     0.093 |        2.37 |   35.93 |        15.2 |  635.1 |
-| xout.xm30   | pfet |       0.065 |       3.515 |     0.032 |        0.00 |    0.00 |        27.9 |   63.2 |
+| xout.xm21   | nfet |       0.956 |       2.250 |     0.053 |      162.07 | 3009.29 |        18.6 |   55.2 |
+| xout.xm22   | pfet |       1.265 |       2.250 |     0.093 |      160.75 | 2724.62 |        16.9 |  282.7 |
+| xout.xm23   | nfet |       0.956 |       1.092 |     0.051 |        0.77 |   14.52 |        19.0 |   34.4 |
+| xout.xm24   | pfet |       1.158 |       1.158 |     0.048 |        0.77 |   18.19 |        23.7 |  202.0 |
+| xout.xm25   | pfet |       1.158 |       4.474 |     0.048 |        1.00 |   22.85 |        22.9 |  362.1 |
+| xout.xm26   | nfet |       0.026 |       3.206 |     0.032 |        0.00 |    0.00 |        23.3 |   74.9 |
+| xout.xm27   | pfet |       1.265 |       1.349 |     0.112 |        2.11 |   31.40 |        14.9 |  188.2 |
+| xout.xm28   | nfet |       0.900 |       0.900 |     0.044 |        2.11 |   50.58 |        24.0 |  326.0 |
+| xout.xm29   | nfet |       0.900 |       4.433 |     0.044 |        2.45 |   57.50 |        23.5 |  728.5 |
+| xout.xm30   | pfet |       0.067 |       3.515 |     0.032 |        0.00 |    0.00 |        27.9 |   63.2 |
 | xout.xm31   | nfet |       1.294 |       0.000 |     0.038 |        0.00 |    0.00 |        27.7 |    0.0 |
 | xout.xm32   | pfet |       3.206 |      -0.000 |     0.910 |        0.00 |    0.00 |         0.4 |    0.0 |
 | xout.xm33   | nfet |       0.000 |       3.206 |     0.032 |        0.00 |    0.00 |        20.8 |   66.3 |
@@ -541,7 +560,7 @@ Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0
 | xout.xm35   | pfet |       0.000 |       2.245 |     0.034 |        0.00 |    0.00 |        28.8 |   40.7 |
 
 Made with `python3 tools/optable.py --corner ss_cold --netlist build/xschem/sb_bias.spice build/xschem/sb_core.spice build/xschem/sb_output.spice build/xschem/sb_comp.spice --top spice/slope_buffer.spice --out doc/runs/optable_ss_cold.md`.
-Run on commit afeadf5.
+Run on commit f004acd.
 
 ## 8. Behavioural model
 
@@ -581,10 +600,11 @@ difference of the wake-up times of the model and the transistors in the same fix
 for 20 us, IN at 0.55 VDD, timed as the enable bench times it). Nothing is cached. The model's
 shut-down follows the same time constant and takes about 0.8 us where the transistors take
 0.06 us, which no row compares. In the
-model bench runs of the distortion record (section 1, `make distortion` on commit afeadf5) the gain difference was 0.058, 0.012 and
-0.94 dB at tt, ss_cold and ff_hot, against the 2 dB that the specification allows, the limits
-differed by 1.4, 1.4 and 9.3 mV against the project's 50 mV, and the Lee ratio was 0.894 to
-0.895.
+model bench runs of the distortion record (section 1, `make distortion` on commit f004acd) the gain difference was 0.061, 0.012 and
+1.31 dB at tt, ss_cold and ff_hot, against the 2 dB that the specification allows, the limits
+differed by 1.7, 1.3 and 10.7 mV against the project's 50 mV, and the Lee ratio was 0.894 to
+0.895. The wider sense mirrors of the current limit moved the gain difference at ff_hot from
+0.94 to 1.31 dB (design notes, section 47).
 
 The planted fault tests/faults/lee_ratio_reversed.patch writes the Lee ratio the wrong way
 round in the schematic and the layout. LVS still matches. The model bench prints a lee_ratio
@@ -612,6 +632,6 @@ notes in doc/.
 
 Every row and part that is not met or not built yet stands in signoff/pending, which CI
 prints. It holds the two crossing figures of section 2.3, which lie past limits that the
-specification does not apply there, the gate-source stress of the power-down switches (section
-2.6), and the three cells and the whole amplifier that are not drawn yet. Only sb_core is drawn,
+specification does not apply there, the overshoot on wake-up (section 2.6), and the three cells
+and the whole amplifier that are not drawn yet. Only sb_core is drawn,
 and the other three cells are simulated from their schematics with estimated wire loads.
