@@ -606,6 +606,14 @@ def short_quiet(time, vin, vdd, first):
                        f"{SHORT_QUIET_MIN * 1e6:.4g} us before the shorts")
 
 
+def check_shorted(vout, vdd, rail, name):
+    """OUT must sit within SHORT_RAIL_MAX of the rail it is shorted to."""
+    miss = np.max(np.abs(vout - (vdd if rail == "VDD" else 0.0)))
+    if miss > SHORT_RAIL_MAX:
+        raise MeasureError(f"{name}: OUT is {miss:.4g} V from {rail} during the short to it, "
+                           f"so it was not shorted")
+
+
 def short_figures(table):
     """Own output current of each short, pin current less its quiescent
     current, and the largest excursion of the output nodes beyond a rail."""
@@ -621,10 +629,7 @@ def short_figures(table):
                                           ("sink", high, "iss", "VDD")):
         span, (current, vout, vdd) = segment(time, end - SHORT_WINDOW, end,
                                              table[pin], table["vout"], table["vdd"])
-        miss = np.max(np.abs(vout - (vdd if rail == "VDD" else 0.0)))
-        if miss > SHORT_RAIL_MAX:
-            raise MeasureError(f"short.dat: OUT is {miss:.4g} V from {rail} during "
-                               f"the short to it, so it was not shorted")
+        check_shorted(vout, vdd, rail, "short.dat")
         quiet_span, (quiet_current,) = segment(time, *quiet, table[pin])
         rest = time_mean(quiet_span, quiet_current)
         currents[name] = time_mean(span, current) - rest
@@ -668,20 +673,17 @@ def power_up_current(table, rail, name):
     end, with VDD settled, the amplifier must drive at least DRIVE_MIN."""
     time = table["time"]
     check_time(time, name)
-    level = table["vdd"] if rail == "VDD" else 0.0
-    miss = np.max(np.abs(table["vout"] - level))
-    if miss > SHORT_RAIL_MAX:
-        raise MeasureError(f"{name}: OUT is {miss:.4g} V from {rail}, so it was not shorted")
+    check_shorted(table["vout"], table["vdd"], rail, name)
     current = table["iout"] if rail == "VSS" else -table["iout"]
-    span, (vdd, tail) = last_window(time, POWER_UP_WINDOW, name, table["vdd"], current)
+    _, (vdd,) = last_window(time, POWER_UP_WINDOW, name, table["vdd"])
     if vdd.max() - vdd.min() > SUPPLY_FLAT * vdd[-1]:
         raise MeasureError(f"{name}: VDD is still ramping in the last "
                            f"{POWER_UP_WINDOW * 1e6:.4g} us")
-    end = time_mean(span, tail)
-    if end < DRIVE_MIN:
-        raise NoFigure(f"short: the amplifier drives {end * 1e3:.4g} mA into the short "
+    means = running_mean(time, current, POWER_UP_WINDOW)[1]
+    if means[-1] < DRIVE_MIN:
+        raise NoFigure(f"short: the amplifier drives {means[-1] * 1e3:.4g} mA into the short "
                        f"to {rail} at the end of {name}, under {DRIVE_MIN * 1e3:.4g} mA")
-    return float(np.max(running_mean(time, current, POWER_UP_WINDOW)[1]))
+    return float(np.max(means))
 
 
 def power_up_figures(tables):
