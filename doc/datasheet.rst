@@ -146,7 +146,7 @@ the design is held to.
      - this design
 
 The gates of the start-up pull-ups in sb_bias sit on NB. Once the bias runs, NB is about 1.2 V,
-so the top pull-up holds at most VDD - 1.2 V from gate to source (3.80 V at tt, operating-point
+so the top pull-up holds at most VDD - 1.2 V from gate to source (3.79 V at tt, operating-point
 table of the README). Until the bias starts NB is at VSS, so during the first microseconds of a
 start-up at 5.5 V that pull-up holds the whole supply.
 

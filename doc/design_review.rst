@@ -194,8 +194,9 @@ netlists with sb_core extracted unless a row says otherwise.
      - minor
      - The pull-up gates moved to NB, which is 0 V until the bias starts, so
        the pull-ups still turn the start-up device on, and 1.2 V once biased. MS2C's source-gate
-       voltage is 3.80 V at tt and the pull-up current 0.74 uA in place of
-       1.37 uA, still far below what MS3 sinks.
+       voltage is 3.79 V at tt and the pull-up current 0.73 uA in place of
+       1.37 uA (operating-point table on commit f004acd), still far below
+       what MS3 sinks.
      - Operating-point tables (``make optable``); startup row at every corner
        on both ramps and the planted start-up fault (``signoff run``), which
        now fails the row at ss_cold alone, because the pull-up gates couple a
