@@ -30,7 +30,7 @@ MISMATCH_SAMPLES = 50
 LIMIT_BENCHES = ["short", "short_range"]
 LIMIT_SAMPLES = 20    # seeds of the current-limit benches at typical
 
-CROSSINGS = ["ss_cold", "ss_cold_5v5", "ss_cold_rc_low",
+CROSSINGS = ["ss_cold", "ss_cold_5v5", "ss_cold_rc_low", "ss_hot_4v5", "ss_hot_5v5",
              "ff_hot", "ff_hot_4v5", "ff_hot_rc_high",
              "sf_cold", "fs_cold", "sf_hot", "fs_hot"]
 
