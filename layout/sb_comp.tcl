@@ -14,26 +14,29 @@ source [file join [file dirname [info script]] draw.tcl]
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# The generator's 2 x 2 array spans 35.76 x 32.84 um of metal 3 about its
-# centre, and each column's top plates come out 0.6 um beyond it on metal 4.
-set capX     17.88
-set capY     18.82
-set plateW   35.76
-set plateH   32.84
-set columnL  -9.97
-set columnR   8.51
-set resX     39.15
-set resY      8.0
-set strap    42.85
-set top      35.84
+# The generator's 2 x 2 array of square units spans 2 unit + 4.92 by
+# 2 unit + 2.0 um of metal 3 about its centre, and each column's top plates
+# come out 0.6 um beyond it on metal 4, at the offsets below from the centre.
+set unit     14.4
+set plateW   [expr {2 * $unit + 4.92}]
+set plateH   [expr {2 * $unit + 2.0}]
+set columnL  [expr {-($unit / 2.0 + 2.26)}]
+set columnR  [expr {$unit / 2.0 + 0.80}]
+set capX     [expr {$plateW / 2.0}]
+set capY     [expr {2.4 + $plateH / 2.0}]
+set resX     [expr {$plateW + 3.39}]
+set rzLength 8
+set resY     [expr {$rzLength / 2.0 + 5.0}]
+set strap    [expr {$resX + 3.7}]
+set top      [expr {2.4 + $plateH + 0.6}]
 
 set plateB   [expr {$capY - $plateH / 2.0}]
 set plateR   [expr {$capX + $plateW / 2.0}]
 set xN1A     [expr {$capX + $columnL}]
 set xBar     [expr {$capX + $columnR + 0.26}]
 set xX       $resX
-set yRZ      [expr {$resY + 4.0}]
-set yX       [expr {$resY - 4.0}]
+set yRZ      [expr {$resY + $rzLength / 2.0 + 1.0}]
+set yX       [expr {$resY - $rzLength / 2.0 - 1.0}]
 
 # ------------------------------------------------------------------------------
 # Devices
@@ -50,14 +53,14 @@ proc generate {device name values} {
     return $def
 }
 
-# CC as four units of 15.42 um
+# CC as four units
 set cap [generate sky130_fd_pr__cap_mim_m3_1 proto_cap \
-    {w 15.42 l 15.42 nx 2 ny 2 bconnect 0 tconnect 1}]
+    [list w $unit l $unit nx 2 ny 2 bconnect 0 tconnect 1]]
 place $cap CC $capX $capY
 
 # RZ as the middle strip, a dummy strip on each side, in a substrate ring
 set res [generate sky130_fd_pr__res_high_po_1p41 proto_res \
-    {w 1.41 l 6 nx 3 hv_guard 1}]
+    [list w 1.41 l $rzLength nx 3 hv_guard 1]]
 place $res RZ $resX $resY
 
 # ------------------------------------------------------------------------------

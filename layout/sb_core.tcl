@@ -85,7 +85,7 @@ foreach {name own other} $leeRows {
 # ------------------------------------------------------------------------------
 
 set units [members VDD VDD {- XM X X XM XM X X XM -} {- XM XM XM XM XM XM XM XM -}]
-row mirror pfet 3.75 1.5 $mirror 2.9 $units \
+row mirror pfet 3.0 1.2 $mirror 2.9 $units \
     {XM 1.0 X 0.0 VDD -1.0} XM
 
 # ------------------------------------------------------------------------------

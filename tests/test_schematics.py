@@ -81,8 +81,8 @@ DEVICES = {
         ("M10",  "nfet",         "FB NB VSS VSS",     10,   4,   2),
         ("M11",  "nfet",         "XM FB T2 VSS",      20,   2,   2),
         ("M12",  "nfet",         "X FA T2 VSS",       20,   2,   2),
-        ("M13",  "pfet",         "XM XM VDD VDD",     15,   1.5, 4),
-        ("M14",  "pfet",         "X XM VDD VDD",      15,   1.5, 4),
+        ("M13",  "pfet",         "XM XM VDD VDD",     12,   1.2, 4),
+        ("M14",  "pfet",         "X XM VDD VDD",      12,   1.2, 4),
         ("M15",  "nfet",         "T2 NB VSS VSS",     20,   4,   4),
     ],
     "sb_output": [
@@ -109,11 +109,11 @@ DEVICES = {
         ("M35",  "pfet",         "SM EN_H VDD VDD",   1,    0.5, 1),
     ],
     "sb_comp": [
-        ("CC1",  "cap_mim_m3_1", "N1A RZ",            15.42, 15.42, None),
-        ("CC2",  "cap_mim_m3_1", "N1A RZ",            15.42, 15.42, None),
-        ("CC3",  "cap_mim_m3_1", "N1A RZ",            15.42, 15.42, None),
-        ("CC4",  "cap_mim_m3_1", "N1A RZ",            15.42, 15.42, None),
-        ("RZ",   "res_high_po",  "RZ X VSS",          1.41, 6,   None),
+        ("CC1",  "cap_mim_m3_1", "N1A RZ",            14.4,  14.4,  None),
+        ("CC2",  "cap_mim_m3_1", "N1A RZ",            14.4,  14.4,  None),
+        ("CC3",  "cap_mim_m3_1", "N1A RZ",            14.4,  14.4,  None),
+        ("CC4",  "cap_mim_m3_1", "N1A RZ",            14.4,  14.4,  None),
+        ("RZ",   "res_high_po",  "RZ X VSS",          1.41, 8,   None),
     ],
 }
 

@@ -384,7 +384,7 @@ def plot_block_diagram(path):
     block(36, 30, 13, 16, ["Followers", "M7/M8", "sinks", "M9/M10"])
     block(54, 30, 14, 16, ["Stage 2", "M11/M12", "mirror", "M13/M14"])
     block(77, 30, 18, 16, ["sb_output", "string", "M18 to M20", "push-pull", "M21/M22"])
-    block(44, 6, 18, 9, ["sb_comp", "Cc 1.9 pF, Rz"])
+    block(44, 6, 18, 9, ["sb_comp", "Cc 1.7 pF, Rz"])
     block(2, 4, 22, 11, ["sb_bias", "beta multiplier", "with start-up,", "NB to every current source"])
 
     arrow((1, 42), (15, 42), "INP", (-5, 1.5))

@@ -9,14 +9,14 @@ T {Miller compensation from X back to the N1A Lee node} 40 -160 0 0 0.3 0.3 {}
 T {CC1: Miller capacitor, one unit of a
 2 x 2 array, because the kit draws
 MIM plates of at most 30 um a side.
-Four units of 15.42 um give 1.94 pF,
-as one 31 um plate did within 0.1 %
-(kit model at tt, ngspice .ac).
+Four units of 14.4 um give 1.69 pF
+(kit model at tt, ngspice .ac), for
+4 MHz with slow transistors at 85 C.
 Metal 3 plate (c1) on the driven side} 40 -125 0 0 0.25 0.25 {layer=4}
 T {CC2: Miller capacitor unit, as CC1} 40 360 0 0 0.25 0.25 {layer=4}
 T {CC3: Miller capacitor unit, as CC1} 40 390 0 0 0.25 0.25 {layer=4}
 T {CC4: Miller capacitor unit, as CC1} 40 420 0 0 0.25 0.25 {layer=4}
-T {RZ: series resistor, about 1.7 kOhm;
+T {RZ: series resistor, 2.12 kOhm at tt;
 tracks R_B, so Rz times gm
 holds over corners} 470 -70 0 0 0.25 0.25 {layer=4}
 N 60 40 140 40 {lab=N1A}
@@ -43,9 +43,9 @@ N 560 40 720 40 {lab=X}
 C {iopin.sym} 720 40 0 0 {name=p1 lab=X}
 C {iopin.sym} 60 40 0 1 {name=p2 lab=N1A}
 C {iopin.sym} 60 280 0 1 {name=p3 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 140 100 0 0 {name=CC1 W=15.42 L=15.42 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=CC2 W=15.42 L=15.42 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 100 0 0 {name=CC3 W=15.42 L=15.42 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 100 0 0 {name=CC4 W=15.42 L=15.42 MF=1}
-C {sky130_fd_pr/res_high_po.sym} 560 140 0 1 {name=RZ W=1.41 L=6 mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 100 0 0 {name=CC1 W=14.4 L=14.4 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=CC2 W=14.4 L=14.4 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 100 0 0 {name=CC3 W=14.4 L=14.4 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 100 0 0 {name=CC4 W=14.4 L=14.4 MF=1}
+C {sky130_fd_pr/res_high_po.sym} 560 140 0 1 {name=RZ W=1.41 L=8 mult=1}
 C {lab_wire.sym} 440 170 0 0 {name=l1 sig_type=std_logic lab=RZ}

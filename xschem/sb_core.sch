@@ -146,8 +146,8 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 230 0 1 {name=M9 W=10 L=4 nf=2 mult=1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 230 0 0 {name=M10 W=10 L=4 nf=2 mult=1}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1460 200 0 0 {name=M11 W=20 L=2 nf=2 mult=1 body=VSS}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1740 200 0 1 {name=M12 W=20 L=2 nf=2 mult=1 body=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 0 0 1 {name=M13 W=15 L=1.5 nf=4 mult=1}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 0 0 0 {name=M14 W=15 L=1.5 nf=4 mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 0 0 1 {name=M13 W=12 L=1.2 nf=4 mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 0 0 0 {name=M14 W=12 L=1.2 nf=4 mult=1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 330 0 0 {name=M15 W=20 L=4 nf=4 mult=1}
 C {lab_pin.sym} 520 200 0 0 {name=l1 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 880 200 0 1 {name=l2 sig_type=std_logic lab=INN}
