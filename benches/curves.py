@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from measure import (MeasureError, check_time, cross_at, find_edges,
-                     read_table, report, require_alive, segment, time_mean)
+                     read_table, report, require_alive, response_ends, segment,
+                     time_mean)
 
 # ------------------------------------------------------------------
 # Limits
@@ -80,6 +81,7 @@ def step_edges(folder, name):
 
     edges = find_edges(time, vin)
     bounds = [time[0]] + [edge for edge, _ in edges] + [time[-1]]
+    ends = response_ends(time, vin, edges, name)
     found = []
     for number, (edge, direction) in enumerate(edges):
         start, stop = bounds[number], bounds[number + 2]
@@ -91,7 +93,7 @@ def step_edges(folder, name):
         if ripple > STEP_SETTLE_MAX * abs(after - before):
             raise MeasureError(f"{name}: OUT still moves {ripple * 1e3:.4g} mV at the end "
                                f"of the step at {edge * 1e6:.4g} us")
-        t_low, t_high, overshoot = transition(time, vout, edge, stop, before, after)
+        t_low, t_high, overshoot = transition(time, vout, edge, ends[number], before, after)
         found.append({"direction": direction, "height": abs(after - before),
                       "t_low": t_low, "t_high": t_high, "overshoot": overshoot})
     return found

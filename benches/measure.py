@@ -520,14 +520,31 @@ def find_edges(time, vin):
     return sorted(edges)
 
 
-def edge_start(time, vin, after, before, plateau, tolerance):
+def edge_start(time, vin, after, before, plateau, tolerance, name="step.dat"):
     """Time vin leaves its plateau ahead of the edge at `before`."""
     distance = np.abs(vin - plateau)
     near = np.flatnonzero((time > after) & (time < before) & (distance <= tolerance))
     if near.size == 0:
-        raise MeasureError("step.dat: vin does not rest between the edges")
+        raise MeasureError(f"{name}: vin does not rest between the edges")
     k = near[-1]
     return cross_at(time[k], time[k + 1], distance[k], distance[k + 1], tolerance)
+
+
+def response_ends(time, vin, edges, name="step.dat"):
+    """End of OUT's response to each input edge: where vin begins the next
+    edge, or the end of the run after the last one. OUT follows the next
+    edge from its very start, so a window to that edge's mid-point would
+    take in the start of the next response."""
+    height = vin.max() - vin.min()
+    ends = []
+    for (edge, direction), following in zip(edges, edges[1:] + [None]):
+        if following is None:
+            ends.append(time[-1])
+        else:
+            plateau = vin.max() if direction > 0 else vin.min()
+            ends.append(edge_start(time, vin, edge, following[0], plateau,
+                                   STEP_LEAVE_SHARE * height, name))
+    return ends
 
 
 def settle_after(time, vout, edge, stop, band, label):
@@ -550,15 +567,8 @@ def measure_step(args):
     check_time(time, "step.dat")
 
     edges = find_edges(time, vin)
-    height = vin.max() - vin.min()
     settles = []
-    for (edge, direction), following in zip(edges, edges[1:] + [None]):
-        if following is None:
-            stop = time[-1]
-        else:
-            plateau = vin.max() if direction > 0 else vin.min()
-            stop = edge_start(time, vin, edge, following[0], plateau,
-                              STEP_LEAVE_SHARE * height)
+    for (edge, direction), stop in zip(edges, response_ends(time, vin, edges)):
         label = "up" if direction > 0 else "down"
         settles.append(settle_after(time, vout, edge, stop, args.band, label))
 

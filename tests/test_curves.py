@@ -101,6 +101,25 @@ def test_small_step_overshoot(bench, run):
     assert figures["overshoot_pct"] == pytest.approx(peak * 100, rel=1e-2)
 
 
+@pytest.mark.parametrize("up_first", [True, False])
+def test_wrong_way_move_at_next_edge_is_no_overshoot(bench, run, up_first):
+    # OUT first moves 0.5 mV against the next input edge, from 1 ns after
+    # that edge begins until its mid-point, as a fed-through edge does
+    write_steps(bench, "small.dat", MID - 0.05, MID + 0.05, exponential(30e-9), up_first)
+    write_steps(bench, "large.dat", MID - 1, MID + 1, ramp(8e6, 8e6), up_first)
+    path = bench / "small.dat"
+    lines = path.read_text().splitlines()
+    rows = np.array([[float(value) for value in line.split()] for line in lines[1:]])
+    time, vout = rows[:, 0], rows[:, 2].copy()
+    kick = np.interp(time, [6e-6 - 4e-9, 6e-6 - 1e-9, 6e-6], [0, 0.5e-3, 0])
+    vout += kick if up_first else -kick
+    write_table(bench, "small.dat", {"time": time, "vin": rows[:, 1], "vout": vout})
+    code, figures, _ = run(bench, "slew")
+    assert code == 0
+    assert figures["overshoot_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["rise_ns"] == pytest.approx(30 * math.log(9), rel=2e-3)
+
+
 def test_step_against_edge_fails(bench, run):
     write_steps(bench, "small.dat", MID - 0.05, MID + 0.05, exponential(30e-9))
     write_steps(bench, "large.dat", MID - 1, MID + 1, ramp(8e6, 8e6))
