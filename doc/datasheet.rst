@@ -62,7 +62,7 @@ The design is split into four leaf cells, which the table lists.
        string, the output current limit (sense copies M23 and M27, clamps M26 and M30), the pass
        gate M31 and M32 from X to the follower gates and the power-down switches M33 to M35
    * - sb_comp
-     - Cc of 1.9 pF (cap_mim_m3_1) in series with Rz of 1.7 kOhm at tt (res_high_po)
+     - Cc of 1.69 pF (cap_mim_m3_1) in series with Rz of 2.12 kOhm (res_high_po), both at tt
 
 2. Pins
 -------
@@ -88,8 +88,8 @@ The amplifier has seven pins, listed in the table.
        before VDD, after it or not at all
    * - EN
      - input
-     - Enable, active high. The amplifier switches on at 0.457 to 0.467 of DVDD and off at
-       0.431 to 0.469 of DVDD over the three corners (section 4.5). With DVDD absent the amplifier
+     - Enable, active high. The amplifier switches on at 0.464 to 0.467 of DVDD and off at
+       0.425 to 0.469 of DVDD over the three corners (section 4.5). With DVDD absent the amplifier
        stays off whatever EN is
    * - INP
      - input
@@ -224,9 +224,10 @@ The table below holds every row of the specification, with the amplifier in unit
 ss_cold (ss, 4.5 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 85 C, low R and C), and the
 rows over mismatch seeds run at tt. A row whose specification names tt alone (quiescent current
 and settling) is run at tt only. Section 5 and the supply current curve of section 6 give the
-quiescent current at the other corners. The table comes from the sign-off run that its header
-names (``signoff run signoff/slope_buffer.toml`` in CI on a clean clone of commit f9b625c), whose
-verdict was SIGNOFF PASS with every row met. The three model rows and the Lee ratio row are the
+quiescent current at the other corners, and the gain-bandwidth, lowest with slow transistors at
+85 C. The table comes from the sign-off run that its header names (``signoff run
+signoff/slope_buffer.toml`` on a clean clone of commit 85b74f5, as CI runs it), in which every
+row was met. The three model rows and the Lee ratio row are the
 behavioural model's, section 8, and the rows on the gain margin, the phase margin over the
 output range, the short circuit, the output current over the output range and through power-up,
 and the power-down are the project's own (sections 4.3, 4.5 and 5).
@@ -267,7 +268,7 @@ runs record holds every point of each sweep and the command that made each run.
 
 .. include:: datasheet_figures.rst
 
-The slew rate is 10.0 V/us rising and 7.5 V/us falling at tt (2 V step, run ``slew``). Both
+The slew rate is 11.8 V/us rising and 8.6 V/us falling at tt (2 V step, run ``slew``). Both
 edges are set by the current that the input pair can put into the Miller capacitor, about
 21 uA rising, when the whole tail current pulls N1A down, and about 18 uA falling, when the Lee
 load must pull N1A up. On the falling edge OUT also lags X, because M21 turns off and M22 must
@@ -303,7 +304,7 @@ short_range bench forces OUT with a source swept from VSS to VDD in 200 us, with
 then at VSS, at the corner's supply and again at 2 V, the supply at which the sense path has
 least headroom while the bias runs. It gives the largest current that the amplifier drives in
 the direction IN asks for. The figures come from the sign-off run that the README names in
-section 2.1 (commit f9b625c), with the four cells extracted. The power is VDD times the short
+section 2.1 (commit 85b74f5), with the four cells extracted. The power is VDD times the short
 current plus the quiescent current at that corner (section 4.1), for the larger side.
 
 .. list-table::
@@ -315,9 +316,9 @@ current plus the quiescent current at that corner (section 4.1), for the larger 
      - ss_cold
      - ff_hot
    * - Current, short to VSS (mA)
-     - 4.27
-     - 4.10
-     - 5.66
+     - 4.23
+     - 4.08
+     - 5.60
    * - Current, short to VDD (mA)
      - 4.42
      - 4.60
@@ -325,15 +326,15 @@ current plus the quiescent current at that corner (section 4.1), for the larger 
    * - Power in the amplifier, larger side (mW)
      - 24.5
      - 21.9
-     - 35.6
+     - 35.4
    * - Largest excursion of X, GP, SM or OUT beyond a rail (V)
-     - 0.066
-     - 0.047
+     - 0.062
+     - 0.058
      - 0.056
    * - OUT forced over its range, largest sourced current (mA)
-     - 5.42
-     - 6.65
      - 5.41
+     - 6.64
+     - 5.37
    * - OUT forced over its range, largest sunk current (mA)
      - 5.21
      - 5.31
@@ -341,11 +342,11 @@ current plus the quiescent current at that corner (section 4.1), for the larger 
    * - OUT level and supply of the larger peak (V)
      - 0.53 at 2 V
      - 0.42 at 2 V
-     - 0.00 at 5.5 V
+     - 2.00 at 2 V
    * - Power-up into a short to VSS, largest 10 us mean (mA)
-     - 4.39
+     - 4.36
      - 4.81
-     - 5.40
+     - 5.37
    * - Power-up into a short to VDD, largest 10 us mean (mA)
      - 5.21
      - 5.31
@@ -373,7 +374,7 @@ Distortion record (section 1), each at the end of a DC sweep of IN from mid-supp
 The output clips on the low side where M22's gate reaches its floor near VSS, and on the high
 side where X nears VDD. Every corner leaves a margin beyond the 0.5 V of section 3.2, least at
 ss_cold on the low side. The model's limits lie within 12.2 mV of these (``make distortion`` on
-commit 4d69bc4).
+commit 30256ac).
 
 .. list-table::
    :header-rows: 1
@@ -386,7 +387,7 @@ commit 4d69bc4).
    * - OUT with IN at VSS (V)
      - 1.324
      - 1.408
-     - 1.412
+     - 1.408
    * - OUT with IN at VDD (V)
      - 3.924
      - 3.369
@@ -427,14 +428,14 @@ The three modes are given in the table.
    * - Power-down
      - DVDD 1.62 to 1.98 V, EN below 0.3 DVDD
      - off, OUT high-impedance
-     - 0.0005 to 0.0059 uA, VDD and DVDD together
+     - 0.0005 to 0.0058 uA, VDD and DVDD together
    * - VDD up before DVDD
      - DVDD absent, EN low or high
      - off, OUT high-impedance
      - 0.0010 to 0.0059 uA from VDD
 
 The figures below come from the sign-off run that the README names in section 2.1 (commit
-f9b625c), with the four cells extracted. The wake-up runs from EN rising through half of DVDD until OUT stays within 10 mV of IN,
+85b74f5), with the four cells extracted. The wake-up runs from EN rising through half of DVDD until OUT stays within 10 mV of IN,
 with IN at 0.55 VDD and EN low for 1 us or 100 us before. The shut-down runs from EN falling
 until the VDD current stays under 10 uA. The leakage is the largest current into OUT with the
 load removed and OUT forced in nine steps from 0.5 V inside VSS to 0.5 V inside VDD. The
@@ -452,19 +453,19 @@ value.
    * - Supply current in power-down, VDD and DVDD (uA)
      - 0.0009
      - 0.0005
-     - 0.0059
+     - 0.0058
    * - Current into OUT in power-down (uA)
      - 0.0002
      - 0.00007
      - 0.0007
    * - Wake-up after 1 us off (us)
-     - 0.268
-     - 0.292
-     - 0.237
+     - 0.258
+     - 0.285
+     - 0.229
    * - Wake-up after 100 us off (us)
-     - 0.272
-     - 0.303
-     - 0.250
+     - 0.262
+     - 0.293
+     - 0.238
    * - Shut-down (us)
      - 0.065
      - 0.067
@@ -494,11 +495,11 @@ run on commit f9b625c, with the four cells extracted. The EN thresholds were 0.4
    :width: 640px
 
    Wake-up after 100 us off at tt: EN, IN and OUT above the VDD current, enable bench
-   (``signoff sim signoff/slope_buffer.toml enable --corner tt`` on commit f9b625c, plotted by ``make plots``).
+   (``signoff sim signoff/slope_buffer.toml enable --corner tt`` on commit 30256ac, plotted by ``make plots``).
 
 About 100 ns after EN rises, as the bias starts, OUT overshoots IN by 0.51 to 0.55 V at tt
-(0.44 to 0.57 V over the three corners) for about 25 ns, and the VDD current peaks at 2.8 to
-3.1 mA. These figures were read from the enable bench's waveforms of the same run, outside the
+(0.44 to 0.57 V over the three corners) for about 25 ns, and the VDD current peaks at 2.9 to
+3.1 mA at tt (2.9 to 3.2 mA over the three corners). These figures were read from the enable bench's waveforms of the same run, outside the
 repository, and the figure above shows the overshoot at tt. No row bounds it, and it stands as
 an open item.
 
@@ -728,9 +729,8 @@ the kit. The SkyWater SKY130 PDK documentation gives no DC current-density rule,
 estimate names no temperature, so the wiring is not checked against a rule at 85 C.
 
 The table gives the figures of each drawn cell and of the whole amplifier from their own
-sign-off configurations, for the four cells in the CI run on a clean clone of commit f9b625c and
-for the whole amplifier in ``signoff run signoff/slope_buffer_drawn.toml`` on a clean clone of
-commit 4fb0396, after guard lines were added beside the Miller path. DRC covers the
+sign-off configurations, run on a clean clone of commit 85b74f5 beside the sign-off run that
+the README names in section 2.1. DRC covers the
 kit's KLayout deck and Magic's full rules (antenna and density rules are not run), and LVS
 matches each layout to its schematic netlist. Every row and planted fault of these
 configurations passed.
@@ -746,39 +746,39 @@ configurations passed.
      - Signed-off row on the extraction
    * - sb_core
      - 11297
-     - 1415
+     - 1413
      - 16 devices, 7 ports
-     - open-loop gain 65.25 dB at worst (ff_hot), at least 60
+     - open-loop gain 64.00 dB at worst (ff_hot), at least 60
    * - sb_bias
      - 3480
      - 384
      - 31 devices, 8 ports
-     - start-up 0.130 us at worst (ss_cold, 1 us ramp), at most 50
+     - start-up 0.112 us at worst (ss_cold, 1 us ramp), at most 50
    * - sb_output
      - 8548
      - 1122
      - 21 devices, 7 ports
-     - swing gain 67.30 dB at worst (ff_hot at 4.5 V, -40 C), at least 50
+     - swing gain 65.15 dB at worst (ff_hot at 4.5 V, -40 C), at least 50
    * - sb_comp
-     - 1607
-     - 121
+     - 1447
+     - 108
      - 5 devices, 3 ports
-     - phase margin 91.2 degrees at worst (ff_hot), at least 50
+     - phase margin 90.1 degrees at worst (ff_hot), at least 50
    * - slope_buffer
-     - 33187
-     - 3237
+     - 32586
+     - 3220
      - 73 devices, 7 ports
-     - phase margin 84.6 degrees and gain margin 11.24 dB at worst (ff_hot and ss_cold), with
+     - phase margin 82.3 degrees and gain margin 11.09 dB at worst (ff_hot and ss_cold), with
        the whole amplifier extracted as one
 
 The cells are simulated from their extractions in every other figure of this datasheet, each
 cell extracted on its own. Only the phase and gain margins of the last row include the
-top-level wiring, which adds 195 fF to the 3042 fF of the cells.
+top-level wiring, which adds 193 fF to the 3027 fF of the cells.
 
 .. figure:: img/slope_buffer_layout.png
    :width: 640px
 
-   Layout of the whole amplifier, 294.5 um by 112.7 um. sb_comp is above the core, sb_output
+   Layout of the whole amplifier, 294.5 um by 110.7 um. sb_comp is above the core, sb_output
    to its right and sb_bias below sb_output.
 
 8. Behavioural model
@@ -833,15 +833,17 @@ the project allows 0.25. enshare and tauen come from a block simulation of sb_bi
 other cells, with EN swept and then stepped, and ioff from the operating point with EN low. The
 model's shut-down follows the same time constant and is slower than the transistors'. The
 Distortion record, section 1, lists the parameters and the
-bench figures at tt, ss_cold and ff_hot. In its run on commit 4d69bc4, with the four cells
-extracted, the gain difference is at most 1.22 dB (ff_hot) and the limits differ by at most
+bench figures at tt, ss_cold and ff_hot. In its run on commit 30256ac, with the four cells
+extracted, the gain difference is at most 1.12 dB (ff_hot) and the limits differ by at most
 12.2 mV.
 
 The model carries the distortion curves of section 6. The Distortion record, section 2, sets it
 beside the transistors with the four cells extracted at 1, 2 and 2.5 Vpp at 10 kHz and 1 Vpp at
 100 kHz, at tt and ss_cold. Where OUT clips, the model's THD lies within 0.2 dB of the
-transistors'. Inside the output range it is optimistic. At 1 Vpp it lies within 4 dB of the
-transistors, but at 2 Vpp and 10 kHz at tt it gives -91.5 dB against -79.2 dB, because near
+transistors'. Inside the output range it is optimistic. At 1 Vpp it lies within 2 dB of the
+transistors at ss_cold and at 100 kHz, but at 10 kHz at tt it gives -101.4 dB against -91.9 dB,
+where the transistors' second harmonic is -92.1 dBc against the model's -106.0 dBc, and at 2 Vpp
+-92.7 dB against -80.0 dB, because near
 the low limit GP approaches VSS and the string shortens, which lowers the loop gain of the
 transistors and which the model leaves out. Short-circuit currents of the model lie within
 3 % of the transistors at tt and ss_cold and 13 % low on the source side at ff_hot (a copy of

@@ -819,3 +819,62 @@ short-circuit path. The pin now sits on the VSS strap between sb_output and sb_b
 sb_output's own strap, as the VDD pin sits on the VDD strap over sb_output. Only the label
 moved, so the extraction is unchanged (3236.6 fF of wiring, ``signoff extract
 signoff/slope_buffer_drawn.toml slope_buffer``), and DRC and LVS of the top still pass.
+
+57. Gain-bandwidth under 4 MHz with slow transistors hot
+--------------------------------------------------------
+
+The sign-off corners and the crossings ran slow transistors only at -40 C.
+At ss, 85 C, with high R and C, the gain-bandwidth was 3.58 MHz at 4.5 V
+and 3.80 MHz at 5.5 V, under the 4 MHz stretch goal. The constant-gm bias
+sets gm1 against R_B, and res_high_po rises by about 6 % from -40 to 85 C,
+so gm1 fell from 61.4 to 57.2 uS at ss, 4.5 V. Every resistor of the kit
+has a positive temperature coefficient, so the bias cannot cancel it.
+
+A larger gm1/Cc also raises the crossover where R and C are low, and there
+the gain margin is thinnest (10.52 dB at ss, 4.5 V, -40 C, low R and C), so
+each attempt was judged on both ends. The table gives the three, each run
+with the four cells extracted (``signoff sim crossings/crossings.toml``
+with the loop, supply and enable benches). The overshoot is the largest
+OUT - IN after EN rises in the enable bench at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - GBW at ss, 4.5 V, 85 C (MHz)
+     - Lowest gain margin (dB)
+     - Wake-up overshoot (V)
+   * - None
+     - 3.58
+     - 10.52
+     - 0.57
+   * - Cc of four 14.4 um units
+     - 4.11
+     - 9.85
+     - 0.56 (tt and ff_hot only)
+   * - Cc of four 14.4 um units, M15 at six units
+     - 4.18
+     - 10.29
+     - 0.63
+   * - Cc of four 14.4 um units, M13 and M14 at 12 um by 1.2 um, Rz 8 um long
+     - 4.13
+     - 10.33
+     - 0.57
+
+Cc alone lost the gain margin row at the fast passives. The faster second
+stage of the second attempt held it, but its larger current pulled X up
+harder at wake-up and raised the overshoot by a tenth. The third keeps the
+second stage's current and shortens its mirror, whose gate area falls from
+22.5 to 14.4 um2 a device, and lengthens Rz from 1.66 to 2.12 kOhm at tt.
+It costs about 2 dB of open-loop gain, 62.39 dB at worst (ff, 4.5 V,
+85 C). The gain-bandwidth at ff, 5.5 V, 85 C with high R and C rose from
+3.75 to 4.34 MHz with it.
+
+With the third change the two planted start-up faults no longer hold the
+bias off in every run of the wake_up row. At ff_hot after 100 us off it
+starts late through leakage, and the amplifier woke in 5.4 us (gate on
+source) and 6.2 us (start-up held off), under the row's 10 us, while the
+five other runs printed no wake-up, so both faults still fail the row
+(``signoff run`` on a clean clone of commit 85b74f5). The gate-on-source
+copy of the commit before printed no wake-up at ff_hot after either time
+off (``signoff sim`` of the enable bench on the patched copy).

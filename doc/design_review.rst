@@ -29,7 +29,8 @@ waveforms of the CI run. T14 to T19 come from a review of the signed-off
 amplifier with its current limit (commit 914f51b), which simulated the limit
 where the short bench did not look: OUT forced anywhere in its range,
 power-up into a short, steps into 1 nF, clamp leakage and device voltages,
-with T19 from a run of the cmrr bench outside CI. Figures are from the schematic
+with T19 from a run of the cmrr bench outside CI. T20 came from the
+crossings at 85 C with slow transistors. Figures are from the schematic
 netlists with sb_core extracted unless a row says otherwise.
 
 .. list-table::
@@ -137,6 +138,8 @@ netlists with sb_core extracted unless a row says otherwise.
        Rz of about 1.7 kOhm was put in series with a 1.9 pF Cc. Shunt
        capacitors on the Lee nodes, a buffered Cc, a lower plateau and a
        lower crossover were measured and rejected (design notes, section 16).
+       T20 later took the mirror to 12 um by 1.2 um, Cc to 1.69 pF and Rz
+       to 2.12 kOhm.
      - gain_margin row (at least 10 dB, every corner) in the sign-off
        configuration (``signoff run``); the gain_margin row at every crossing
        (``make crossings``, crossings record in doc/runs).
@@ -564,6 +567,13 @@ netlists with sb_core extracted unless a row says otherwise.
        test_cmrr_out_not_held_without_move_fails; cmrr rows at tt in
        ``signoff run``. The review's seed was not run again here, because
        its corner and seed were not given.
+   * - T20
+     - GBW 3.58 MHz at ss, 4.5 V, 85 C, high R and C, four cells
+       extracted.
+     - minor, stretch
+     - Cc 1.69 pF, M13 and M14 at 12/1.2, Rz 2.12 kOhm (design notes,
+       section 57).
+     - gbw row at the ss_hot crossings, Corner crossings record.
 
 2. Open
 -------

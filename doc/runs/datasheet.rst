@@ -6,7 +6,7 @@
 Datasheet runs
 ==============
 
-Written by tools/datasheet_plots.py (``make datasheet-plots``) from the runs that tools/datasheet_runs.py (``make datasheet-runs``) made with datasheet/datasheet.toml on commit f9b625c, from 2026-12-26 11:14 to 2026-12-26 11:22 UTC. Every figure comes from the four cells simulated from their extracted layouts (capacitance only), each cell extracted on its own. Every run is at tt (5.0 V, 27 C) with two exceptions. The open-loop curves also ran at ss_cold and ff_hot, and the supply sweeps vary VDD at 27 C and the temperature at 5.0 V, at tt process. The load sweep, steps, supply rejection, noise and mismatch runs were not made at the other corners.
+Written by tools/datasheet_plots.py (``make datasheet-plots``) from the runs that tools/datasheet_runs.py (``make datasheet-runs``) made with datasheet/datasheet.toml on commit 30256ac, from 2026-12-26 22:57 to 2026-12-26 23:24 UTC. Every figure comes from the four cells simulated from their extracted layouts (capacitance only), each cell extracted on its own. Every run is at tt (5.0 V, 27 C) with two exceptions. The open-loop curves also ran at ss_cold and ff_hot, and the supply sweeps vary VDD at 27 C and the temperature at 5.0 V, at tt process. The load sweep, steps, supply rejection, noise and mismatch runs were not made at the other corners.
 
 1. Runs
 -------
@@ -24,35 +24,35 @@ Each run is one ``signoff sim`` command with its own folder.
    * - build/datasheet/loop
      - ``signoff sim datasheet/datasheet.toml loop --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/loop``
      - 0
-     - 13
+     - 36
    * - build/datasheet/loadcap
      - ``signoff sim datasheet/datasheet.toml loadcap --corner tt --at cload=1p,1.5p,2p,3p,5p,7p,10p,15p,20p,30p,50p,70p,100p,150p,200p,300p,500p,700p,1n -j 2 --out build/datasheet/loadcap``
      - 0
-     - 39
+     - 152
    * - build/datasheet/slew
      - ``signoff sim datasheet/datasheet.toml slew --corner tt -j 2 --out build/datasheet/slew``
      - 0
-     - 126
+     - 476
    * - build/datasheet/mismatch
      - ``signoff sim datasheet/datasheet.toml cmrr offset --corner tt --samples 50 -j 2 --out build/datasheet/mismatch``
      - 0
-     - 210
+     - 667
    * - build/datasheet/supply_vdd
      - ``signoff sim datasheet/datasheet.toml supply --corner tt --at vdd=4.5,4.75,5,5.25,5.5 -j 2 --out build/datasheet/supply_vdd``
      - 0
-     - 21
+     - 63
    * - build/datasheet/supply_temp
      - ``signoff sim datasheet/datasheet.toml supply --corner tt --at temp=-40,-20,0,27,50,85 -j 2 --out build/datasheet/supply_temp``
      - 0
-     - 28
+     - 103
    * - build/datasheet/psrr
      - ``signoff sim datasheet/datasheet.toml psrr --corner tt -j 2 --out build/datasheet/psrr``
      - 0
-     - 9
+     - 39
    * - build/datasheet/noise
      - ``signoff sim datasheet/datasheet.toml noise --corner tt -j 2 --out build/datasheet/noise``
      - 0
-     - 10
+     - 38
 
 2. Open-loop gain
 -----------------
@@ -68,20 +68,20 @@ The loop bench breaks the unity-gain loop for AC at INN, with the 1 kOhm || 20 p
      - Gain margin (dB)
      - GBW (MHz)
    * - tt
-     - 68.39
-     - 88.2
-     - 11.52
-     - 5.06
+     - 67.04
+     - 86.3
+     - 11.38
+     - 5.87
    * - ss_cold
-     - 70.85
-     - 91.1
-     - 11.26
-     - 4.01
+     - 69.64
+     - 89.4
+     - 11.12
+     - 4.66
    * - ff_hot
-     - 65.26
-     - 84.8
-     - 11.74
-     - 6.62
+     - 64.01
+     - 82.6
+     - 11.60
+     - 7.66
 
 3. Phase margin against load capacitance
 ----------------------------------------
@@ -96,81 +96,81 @@ The loadcap bench is the loop bench with the load capacitance replaced, the 1 kO
      - Gain margin (dB)
      - GBW (MHz)
    * - 1
-     - 92.3
-     - 15.51
-     - 5.05
+     - 91.1
+     - 16.06
+     - 5.85
    * - 1.5
-     - 92.2
-     - 15.30
-     - 5.05
+     - 90.9
+     - 15.82
+     - 5.85
    * - 2
-     - 92.0
-     - 15.11
-     - 5.05
+     - 90.8
+     - 15.59
+     - 5.86
    * - 3
-     - 91.8
-     - 14.75
-     - 5.05
+     - 90.6
+     - 15.15
+     - 5.86
    * - 5
-     - 91.4
-     - 14.11
-     - 5.05
+     - 90.1
+     - 14.39
+     - 5.86
    * - 7
-     - 91.0
-     - 13.56
-     - 5.06
+     - 89.6
+     - 13.75
+     - 5.86
    * - 10
-     - 90.3
-     - 12.89
-     - 5.06
+     - 88.8
+     - 12.97
+     - 5.87
    * - 15
-     - 89.2
-     - 12.07
-     - 5.06
+     - 87.6
+     - 12.02
+     - 5.87
    * - 20
-     - 88.2
-     - 11.52
-     - 5.06
+     - 86.3
+     - 11.38
+     - 5.87
    * - 30
-     - 86.0
-     - 10.88
-     - 5.05
+     - 83.8
+     - 10.63
+     - 5.85
    * - 50
-     - 81.9
-     - 10.50
-     - 5.01
+     - 79.1
+     - 10.13
+     - 5.79
    * - 70
-     - 78.0
-     - 10.60
-     - 4.94
+     - 74.8
+     - 10.15
+     - 5.68
    * - 100
-     - 72.8
-     - 11.01
-     - 4.79
+     - 69.1
+     - 10.49
+     - 5.47
    * - 150
-     - 65.6
-     - 11.83
-     - 4.51
+     - 61.7
+     - 11.23
+     - 5.08
    * - 200
-     - 60.0
-     - 12.60
-     - 4.24
+     - 56.1
+     - 11.94
+     - 4.73
    * - 300
-     - 52.0
-     - 13.91
-     - 3.77
+     - 48.4
+     - 13.15
+     - 4.15
    * - 500
-     - 42.5
-     - 15.80
-     - 3.13
+     - 39.4
+     - 14.92
+     - 3.41
    * - 700
-     - 36.8
-     - 17.15
-     - 2.73
+     - 34.1
+     - 16.17
+     - 2.96
    * - 1000
-     - 31.4
-     - 18.64
-     - 2.34
+     - 29.0
+     - 17.55
+     - 2.52
 
 4. Step response
 ----------------
@@ -184,19 +184,19 @@ The slew bench steps IN through 50 Ohm with 10 ns edges in unity gain, into 1 kO
      - Value
      - Unit
    * - Small step rise time
-     - 72.6
+     - 63.1
      - ns
    * - Small step fall time
-     - 71.2
+     - 61.9
      - ns
    * - Small step overshoot, larger edge
-     - 0.22
+     - 0.00
      - %
    * - Slew rate up, large step
-     - 10.03
+     - 11.84
      - V/us
    * - Slew rate down, large step
-     - 7.53
+     - 8.55
      - V/us
 
 5. Supply rejection
@@ -211,11 +211,11 @@ The psrr bench puts an AC source in series with the amplifier's own VDD pin, the
      - From VDD (dB)
      - From VSS (dB)
    * - 1 kHz
-     - 68.4
-     - 101.6
+     - 67.5
+     - 101.3
    * - 100 kHz
-     - 34.2
-     - 69.0
+     - 35.4
+     - 70.3
 
 6. Noise
 --------
@@ -235,7 +235,7 @@ The noise bench runs ``.noise`` from the signal source to OUT in unity gain, KLU
      - 46.3
      - nV/sqrt(Hz)
    * - Integrated input noise, 10 Hz to 1 MHz
-     - 46.1
+     - 45.7
      - uV rms
 
 7. Quiescent supply current
@@ -253,9 +253,9 @@ The supply bench averages the supply current over the last 5 us of a supply star
    * - 4.75
      - 0.4636
    * - 5
-     - 0.4735
+     - 0.4736
    * - 5.25
-     - 0.4860
+     - 0.4861
    * - 5.5
      - 0.5022
 
@@ -273,11 +273,11 @@ The second table sweeps the temperature at 5.0 V.
    * - 0
      - 0.4206
    * - 27
-     - 0.4735
+     - 0.4736
    * - 50
-     - 0.5190
+     - 0.5191
    * - 85
-     - 0.5883
+     - 0.5884
 
 8. Mismatch
 -----------
@@ -291,28 +291,28 @@ The cmrr and offset benches ran on 50 fixed mismatch seeds at tt. The 3-sigma bo
      - Value
      - Unit
    * - CMRR, least seed
-     - 108.3
+     - 110.0
      - dB
    * - CMRR, median seed
-     - 123.0
+     - 119.6
      - dB
    * - CMRR, greatest seed
-     - 143.7
+     - 156.4
      - dB
    * - Share of seeds at 90 dB or more
      - 1.00
      - 
    * - Offset, mean
-     - -0.253
+     - -0.300
      - mV
    * - Offset, standard deviation
-     - 1.948
+     - 2.078
      - mV
    * - Offset, least and greatest seed
-     - -5.617 and 4.501
+     - -3.960 and 4.813
      - mV
    * - Offset, mean less and plus 3 sigma
-     - -6.096 and 5.590
+     - -6.535 and 5.935
      - mV
 
 9. Figures

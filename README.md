@@ -44,7 +44,7 @@ a Magic script in layout/, and layout/slope_buffer.tcl assembles the four (secti
 | sb_bias   | VDD VSS DVDD EN NB PB EN_H ENB_H   | beta multiplier, 10 uA a branch, R_B of res_high_po, start-up; EN level shifter (two inverters on DVDD, latch on VDD) and the power-down switches MD1 to MD5, and MD6, which matches MD3 |
 | sb_core   | VDD VSS INP INN NB N1A X           | input pair and tail, Lee load, followers and sinks, second stage |
 | sb_output | VDD VSS X OUT NB EN_H ENB_H        | string follower M18, string diode M19, sink M20 (40 uA), bypass CF (2 pF), push-pull followers M21 and M22 at 7 times the string (fourteen fingers against two of the same unit), output current limit M23 to M30 with RL1 and RL2, pass gate M31 and M32 from X to the follower gates XG, power-down switches M33 to M35 |
-| sb_comp   | X N1A VSS                          | Miller capacitor Cc (1.9 pF) in series with Rz (res_high_po, 1.7 kOhm at tt) |
+| sb_comp   | X N1A VSS                          | Miller capacitor Cc (1.69 pF at tt) in series with Rz (res_high_po, 2.12 kOhm at tt) |
 
 | Port | Function |
 |------|----------|
@@ -87,9 +87,9 @@ has no logic bench, no gate-level netlist and no OpenROAD flow.
 
 ### 2.1 Amplifier sign-off
 
-The table below is spec/table.md of `signoff run signoff/slope_buffer.toml`, run by CI
-(`bash .ci/run`, 25 min 17 s on 8 cores) on a clean clone of commit f9b625c with an empty HOME.
-The lock check passed. All four cells are simulated as extracted from their layouts
+The table below is spec/table.md of `signoff run signoff/slope_buffer.toml` on a clean clone
+of commit 85b74f5, run as CI runs it, beside the five drawn-cell configurations. The clone had
+no lock beside it, so the lock check was not applicable there. All four cells are simulated as extracted from their layouts
 (capacitance only, `parasitics = "c"` on each [[cell]]), each cell extracted on its own, so
 the wiring between the cells is left out here. The whole amplifier extracted as one, with that
 wiring, is signed off in section 2.2. The corners are tt (5.0 V, 27 C, DVDD 1.8 V), ss_cold (ss,
@@ -102,70 +102,69 @@ project's own. The three model rows compare the Verilog-A model with the transis
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Open-loop DC gain at mid-supply, every corner | at least 60 | 65.263 | dB | ff_hot | 65.263 | 70.854 | met |
-| Phase margin of the unity-gain loop, every corner | at least 50 | 84.799 | deg | ff_hot | 84.799 | 91.13 | met |
-| DC CMRR at mid-supply common mode, worst mismatch seed | at least 75 | 108.34 | dB | tt sample 17 | 108.34 | 143.74 | met |
-| Input offset, mean plus and minus 3 sigma, before trim | at least -9, at most 9 | -6.0959 | mV | tt, 3sigma of 50 samples | -6.0959 | 5.5896 | met |
-| First stage up and down differential sweep, largest input-referred gap between the two curves, every seed | at most 100 | 3.0619 | uV | tt temp=-40 sample 6 | 1.3029 | 3.0619 | met |
-| Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner | at most 50 | 0.12915 | us | ss_cold ramp_us=1 | 0 | 0.12915 | met |
-| Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C | at least 50 | 67.277 | dB | ff_hot temp=-40 vdd=4.5 | 67.277 | 68.176 | met |
-| Quiescent supply current at typical | at most 0.75 | 0.47354 | mA | tt | 0.47354 | 0.47354 | met |
-| 1 V step, up and down, settling to within 10 mV, at typical | at most 2 | 0.22678 | us | tt | 0.22678 | 0.22678 | met |
-| Largest \|OUT - IN\| on a 1 Vpp 10 kHz sine about mid-supply, every corner | at most 10 | 1.4521 | mV | ss_cold | 1.225 | 1.4521 | met |
-| \|model - transistors\| open-loop DC gain, every corner | at most 2 | 1.2232 | dB | ff_hot | 0.011352 | 1.2232 | met |
+| Open-loop DC gain at mid-supply, every corner | at least 60 | 64.013 | dB | ff_hot | 64.013 | 69.64 | met |
+| Phase margin of the unity-gain loop, every corner | at least 50 | 82.6 | deg | ff_hot | 82.6 | 89.415 | met |
+| DC CMRR at mid-supply common mode, worst mismatch seed | at least 75 | 110 | dB | tt sample 39 | 110 | 156.38 | met |
+| Input offset, mean plus and minus 3 sigma, before trim | at least -9, at most 9 | -6.5347 | mV | tt, 3sigma of 50 samples | -6.5347 | 5.9354 | met |
+| First stage up and down differential sweep, largest input-referred gap between the two curves, every seed | at most 100 | 2.6376 | uV | tt temp=-40 sample 3 | 1.0491 | 2.6376 | met |
+| Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner | at most 50 | 0.11106 | us | ss_cold ramp_us=1 | 0 | 0.11106 | met |
+| Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C | at least 50 | 65.121 | dB | ff_hot temp=-40 vdd=4.5 | 65.121 | 66.197 | met |
+| Quiescent supply current at typical | at most 0.75 | 0.47356 | mA | tt | 0.47356 | 0.47356 | met |
+| 1 V step, up and down, settling to within 10 mV, at typical | at most 2 | 0.19897 | us | tt | 0.19897 | 0.19897 | met |
+| Largest \|OUT - IN\| on a 1 Vpp 10 kHz sine about mid-supply, every corner | at most 10 | 1.274 | mV | ss_cold | 1.1557 | 1.274 | met |
+| \|model - transistors\| open-loop DC gain, every corner | at most 2 | 1.1157 | dB | ff_hot | 0.010798 | 1.1157 | met |
 | Share of seeds with CMRR of 90 dB or more; at least half puts the median seed at 90 dB | at least 0.5 | 1 |  | tt, mean of 50 samples | 1 | 1 | met (stretch) |
-| Gain-bandwidth, every corner | at least 4 | 4.0105 | MHz | ss_cold | 4.0105 | 6.6193 | met (stretch) |
-| Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner | at least 10 | 11.258 | dB | ss_cold | 11.258 | 11.742 | met |
-| Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner | at least 50 | 84.439 | deg | ff_hot | 84.439 | 90.031 | met |
-| Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner | at most 10 | 5.6552 | mA | ff_hot | 4.4171 | 5.6552 | met |
-| Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner | at most 0.3 | 0.065566 | V | tt | 0.047246 | 0.065566 | met |
-| Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner | at most 10 | 6.6494 | mA | ss_cold | 5.408 | 6.6494 | met |
+| Gain-bandwidth, every corner | at least 4 | 4.6608 | MHz | ss_cold | 4.6608 | 7.6598 | met (stretch) |
+| Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner | at least 10 | 11.119 | dB | ss_cold | 11.119 | 11.6 | met |
+| Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner | at least 50 | 82.152 | deg | ff_hot | 82.152 | 88.41 | met |
+| Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner | at most 10 | 5.6024 | mA | ff_hot | 4.4171 | 5.6024 | met |
+| Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner | at most 0.3 | 0.062179 | V | tt | 0.056257 | 0.062179 | met |
+| Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner | at most 10 | 6.6419 | mA | ss_cold | 5.3889 | 6.6419 | met |
 | Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner | at most 10 | 5.4121 | mA | ff_hot | 5.2057 | 5.4121 | met |
 | Lee cross to self conductance from the core block simulation, every corner; at 1 the first stage latches | at most 0.95 | 0.89485 |  | ss_cold | 0.89378 | 0.89485 | met |
-| Largest \|model - transistors\| of OUT's low and high limits with IN at each rail, every corner | at most 50 | 12.152 | mV | ff_hot | 1.2389 | 12.152 | met |
-| \|model - transistors\| / transistors of the wake-up time, IN at 0.55 VDD, every corner | at most 0.25 | 0.15511 |  | ff_hot | 0.030974 | 0.15511 | met |
-| VDD and DVDD current together in power-down, every corner | at most 1 | 0.0058579 | uA | ff_hot | 0.00050762 | 0.0058579 | met |
-| Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner | at most 1 | 0.00066023 | uA | ff_hot | 6.6371e-05 | 0.00066023 | met |
-| EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner | at most 10 | 0.30277 | us | ss_cold off_us=100 | 0.23659 | 0.30277 | met |
-| EN falling until the VDD current is under 10 uA, every corner | at most 10 | 0.067055 | us | ss_cold off_us=1 | 0.062489 | 0.067055 | met |
-| VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner | at most 1 | 0.0059414 | uA | ff_hot ramp_us=1 | 0.0010376 | 0.0059414 | met |
+| Largest \|model - transistors\| of OUT's low and high limits with IN at each rail, every corner | at most 50 | 12.216 | mV | ff_hot | 1.2389 | 12.216 | met |
+| \|model - transistors\| / transistors of the wake-up time, IN at 0.55 VDD, every corner | at most 0.25 | 0.19978 |  | ff_hot | 0.020484 | 0.19978 | met |
+| VDD and DVDD current together in power-down, every corner | at most 1 | 0.0058178 | uA | ff_hot | 0.00050456 | 0.0058178 | met |
+| Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner | at most 1 | 0.00066029 | uA | ff_hot | 6.6532e-05 | 0.00066029 | met |
+| EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner | at most 10 | 0.29266 | us | ss_cold off_us=100 | 0.22878 | 0.29266 | met |
+| EN falling until the VDD current is under 10 uA, every corner | at most 10 | 0.067041 | us | ss_cold off_us=1 | 0.062454 | 0.067041 | met |
+| VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner | at most 1 | 0.0058874 | uA | ff_hot ramp_us=1 | 0.001037 | 0.0058874 | met |
 | EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner | at least 0.3, at most 0.7 | 0.46396 |  | ss_cold | 0.46396 | 0.46744 | met |
 | EN level as a share of DVDD where the amplifier switches off in a slow sweep, every corner | at least 0.3, at most 0.7 | 0.42537 |  | ss_cold | 0.42537 | 0.46921 | met |
 
 The run's verdict was `SIGNOFF PASS`: every row passed, and each of the five planted faults
 failed its row as it must: the start-up device's gate tied to its source and the start-up held
-off while enabled (wake_up, no wake-up at any corner), the Lee ratio written the wrong way round
-(lee_ratio, 1.10; model_clip), and the current limit's sense diodes and mirrors at their old
-width of 2 um (short_range, 10.9 to 13.4 mA over the three corners). The first of these failed
-the startup row while the bias was simulated from its schematic. The drawn bias starts without
-its start-up device through its wiring on a supply ramp, but not after a power-down (design
-notes, section 53).
+off while enabled (wake_up, no wake-up in five of the six runs), the Lee ratio written the wrong
+way round (lee_ratio, 1.10; model_clip, 1.96 to 3.07 V), and the current limit's sense diodes
+and mirrors at their old width of 2 um (short_range, 10.9 to 13.4 mA over the three corners).
+The first of these failed the startup row while the bias was simulated from its schematic. The
+drawn bias starts without its start-up device through its wiring on a supply ramp, but not
+after a power-down (design notes, section 53). At ff_hot after 100 us off, both start-up faults
+let the bias start late through leakage, and the amplifier woke in 5.4 and 6.2 us.
 
 The loop, short and model figures at each corner come from the same run (values.csv). The gain
 and phase margins are the lowest of the three loop points.
 
 | Figure                    | tt     | ss_cold | ff_hot | Unit |
 |---------------------------|-------:|--------:|-------:|------|
-| Open-loop DC gain         | 68.39  |   70.85 |  65.26 | dB   |
-| Phase margin, mid-supply  | 88.2   |    91.1 |   84.8 | deg  |
-| Phase margin, range       | 87.4   |    90.0 |   84.4 | deg  |
-| Gain margin, range        | 11.52  |   11.26 |  11.74 | dB   |
-| Gain-bandwidth            | 5.06   |    4.01 |   6.62 | MHz  |
-| Tracking error            | 1.26   |    1.45 |   1.23 | mV   |
-| Short-circuit current     | 4.42   |    4.60 |   5.66 | mA   |
-| Current, OUT forced       | 5.42   |    6.65 |   5.41 | mA   |
+| Open-loop DC gain         | 67.04  |   69.64 |  64.01 | dB   |
+| Phase margin, mid-supply  | 86.3   |    89.4 |   82.6 | deg  |
+| Phase margin, range       | 85.4   |    88.4 |   82.2 | deg  |
+| Gain margin, range        | 11.38  |   11.12 |  11.60 | dB   |
+| Gain-bandwidth            | 5.87   |    4.66 |   7.66 | MHz  |
+| Tracking error            | 1.16   |    1.27 |   1.23 | mV   |
+| Short-circuit current     | 4.42   |    4.60 |   5.60 | mA   |
+| Current, OUT forced       | 5.41   |    6.64 |   5.39 | mA   |
 | Current, power-up shorted | 5.21   |    5.31 |   5.41 | mA   |
-| Excursion beyond a rail   | 0.066  |   0.047 |  0.056 | V    |
-| Model gain difference     | 0.060  |   0.011 |  1.223 | dB   |
-| Model limit difference    | 1.69   |    1.24 |  12.15 | mV   |
-| Model wake-up difference  | 0.031  |   0.039 |  0.155 |      |
+| Excursion beyond a rail   | 0.062  |   0.058 |  0.056 | V    |
+| Model gain difference     | 0.082  |   0.011 |  1.116 | dB   |
+| Model limit difference    | 1.70   |    1.24 |  12.22 | mV   |
+| Model wake-up difference  | 0.088  |   0.020 |  0.200 |      |
 | Lee cross to self ratio   | 0.8946 |  0.8949 | 0.8938 |      |
 
-The gain-bandwidth at ss_cold, 4.01 MHz, meets its 4 MHz stretch goal by a small margin. With
-the cells from their schematics it was 4.21 MHz (commit f004acd). The drawn Cc carries 92 fF
-more than the kit model holds (design notes, section 49), and sb_comp's own sign-off gives
-3.96 MHz at ss_cold with the other cells from their schematics. With the whole amplifier
-extracted as one it is 4.01 MHz (section 2.2). The quiescent row binds at
+The gain-bandwidth is lowest with slow transistors at 85 C and high R and C, 4.13 MHz at
+4.5 V, a crossing of section 2.3 that the sign-off corners leave out. The Miller capacitor
+was made smaller and the second-stage mirror faster for it (design notes, section 57). The quiescent row binds at
 typical only, 0.474 mA at tt. It rose by about 11 uA when the output stage was re-sized to whole
 unit fingers (design notes, section 48). The crossings record of section 2.3 gives the supply
 current at the other corners.
@@ -174,25 +173,23 @@ current at the other corners.
 
 Each drawn cell has its own configuration of kind analog, with its locked row run on its
 extraction while the other cells come from their schematics, and slope_buffer_drawn.toml
-judges the whole amplifier as one layout, top-level wiring included. In the same CI run every
-one ended `SIGNOFF PASS`, with zero DRC errors in the KLayout deck and in Magic's full rules
+judges the whole amplifier as one layout, top-level wiring included. Run beside the main
+configuration on the clean clone of commit 85b74f5 (section 2.1), every one ended `SIGNOFF PASS`, with zero DRC errors in the KLayout deck and in Magic's full rules
 (antenna and density rules are not run), an LVS match and its planted layout fault caught by
 LVS. The areas and wiring are in section 3.
 
 | Configuration | LVS | Row on the extraction | tt | ss_cold | ff_hot | Layout fault |
 |---------------|-----|-----------------------|---:|--------:|-------:|--------------|
-| sb_core.toml | 16 devices, 7 ports | open-loop gain, at least 60 dB | 68.38 | 70.86 | 65.25 | Lee cross gate straps swapped |
-| sb_bias.toml | 31 devices, 8 ports | start-up after a 1 us ramp, at most 50 us | 0.106 | 0.130 | 0.075 | MB2 sources on VSS, RB bypassed |
-| sb_output.toml | 21 devices, 7 ports | swing gain at 4.5 V and -40 C, at least 50 dB | 67.89 | 68.16 | 67.30 | M21's p-well on VSS |
-| sb_comp.toml | 5 devices, 3 ports | phase margin, at least 50 deg | 93.9 | 96.6 | 91.2 | Cc's plates swapped |
-| slope_buffer_drawn.toml | 73 devices, 7 ports | phase margin, at least 50 deg | 88.0 | 91.0 | 84.6 | INP and INN swapped at the pins |
-| slope_buffer_drawn.toml | | gain margin over the range, at least 10 dB (project row) | 11.50 | 11.24 | 11.72 | |
+| sb_core.toml | 16 devices, 7 ports | open-loop gain, at least 60 dB | 67.03 | 69.65 | 64.00 | Lee cross gate straps swapped |
+| sb_bias.toml | 31 devices, 8 ports | start-up after a 1 us ramp, at most 50 us | 0.087 | 0.112 | 0.066 | MB2 sources on VSS, RB bypassed |
+| sb_output.toml | 21 devices, 7 ports | swing gain at 4.5 V and -40 C, at least 50 dB | 65.84 | 66.18 | 65.15 | M21's p-well on VSS |
+| sb_comp.toml | 5 devices, 3 ports | phase margin, at least 50 deg | 93.1 | 95.9 | 90.1 | Cc's plates swapped |
+| slope_buffer_drawn.toml | 73 devices, 7 ports | phase margin, at least 50 deg | 86.1 | 89.2 | 82.3 | INP and INN swapped at the pins |
+| slope_buffer_drawn.toml | | gain margin over the range, at least 10 dB (project row) | 11.35 | 11.09 | 11.57 | |
 
 The start-up after a 1 ms ramp is 0 us at every corner. With the whole amplifier extracted as
-one, the phase margin and the gain margin lie within 0.2 degrees and 0.03 dB of the figures of
-section 2.1, so the top-level wiring moves neither. After guard lines were added beside the
-Miller path (commit 4fb0396), `signoff run signoff/slope_buffer_drawn.toml` on a clean clone
-ended `SIGNOFF PASS` with the same figures to the digits of the table.
+one, the phase margin and the gain margin lie within 0.4 degrees and 0.03 dB of the figures of
+section 2.1, so the top-level wiring moves neither.
 
 ### 2.3 Crossings
 
@@ -233,29 +230,29 @@ either rail, with OUT forced anywhere between the rails, and while the supply ra
 short. The sense diodes M24 and M28 are 20 um wide, so their drop stays near a threshold and the
 sense copies stay saturated up to the top of the range (design notes, section 47). The figures
 below come from the short and short_range benches in the sign-off run of section 2.1 (commit
-f9b625c, the four cells extracted). The range
+85b74f5, the four cells extracted). The range
 figure is the largest of the sweeps at the corner's supply and at 2 V, and the power-up figure
 the largest 10 us mean over ramps of 1 us and 1 ms. The datasheet, section 4.3, gives more.
 
 | Figure | tt | ss_cold | ff_hot |
 |--------|---:|--------:|-------:|
-| Own current, short to VSS (mA) | 4.27 | 4.10 | 5.66 |
+| Own current, short to VSS (mA) | 4.23 | 4.08 | 5.60 |
 | Own current, short to VDD (mA) | 4.42 | 4.60 | 4.46 |
-| OUT forced over its range, sourced (mA) | 5.42 | 6.65 | 5.41 |
+| OUT forced over its range, sourced (mA) | 5.41 | 6.64 | 5.37 |
 | OUT forced over its range, sunk (mA) | 5.21 | 5.31 | 5.39 |
-| Power-up into a short to VSS (mA) | 4.39 | 4.81 | 5.40 |
+| Power-up into a short to VSS (mA) | 4.36 | 4.81 | 5.37 |
 | Power-up into a short to VDD (mA) | 5.21 | 5.31 | 5.41 |
-| Largest excursion beyond a rail (V) | 0.066 | 0.047 | 0.056 |
+| Largest excursion beyond a rail (V) | 0.062 | 0.058 | 0.056 |
 
 ### 2.5 Output range and gain margin over it
 
 OUT with IN driven to each rail, on the transistors with the four cells extracted, comes from
 the model bench runs of the distortion record (section 1 of the record, `make distortion` on
-commit 4d69bc4). The model's limits lie within 12.2 mV of these.
+commit 30256ac). The model's limits lie within 12.2 mV of these.
 
 | Figure | tt | ss_cold | ff_hot |
 |--------|---:|--------:|-------:|
-| OUT with IN at VSS (V) | 1.324 | 1.408 | 1.412 |
+| OUT with IN at VSS (V) | 1.324 | 1.408 | 1.408 |
 | OUT with IN at VDD (V) | 3.924 | 3.369 | 4.466 |
 
 The loop bench runs at OUT = mid-supply and 0.5 V below and above it. The gain margin row is the
@@ -273,10 +270,10 @@ and the shut-down from EN falling until the VDD current stays under 10 uA.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |--------|---:|--------:|-------:|------:|
-| Supply current in power-down, VDD and DVDD (uA) | 0.0009 | 0.0005 | 0.0059 | 1 |
+| Supply current in power-down, VDD and DVDD (uA) | 0.0009 | 0.0005 | 0.0058 | 1 |
 | Current into OUT forced from 0.5 V inside VSS to 0.5 V inside VDD (uA) | 0.0002 | 0.00007 | 0.0007 | 1 |
-| Wake-up after 1 us off (us) | 0.268 | 0.292 | 0.237 | 10 |
-| Wake-up after 100 us off (us) | 0.272 | 0.303 | 0.250 | 10 |
+| Wake-up after 1 us off (us) | 0.258 | 0.285 | 0.229 | 10 |
+| Wake-up after 100 us off (us) | 0.262 | 0.293 | 0.238 | 10 |
 | Shut-down (us) | 0.065 | 0.067 | 0.062 | 10 |
 | VDD current with DVDD and EN at zero, 1 us ramp (uA) | 0.0053 | 0.0018 | 0.0059 | 1 |
 | EN threshold rising, share of DVDD | 0.466 | 0.464 | 0.467 | 0.3 to 0.7 |
@@ -303,7 +300,7 @@ for each cell and build/layout/slope_buffer.gds for the whole amplifier. The pic
 ![Whole amplifier](doc/img/slope_buffer_layout.png)
 
 The core sets the frame. sb_comp sits above it, with its N1A landing over the core's N1A line,
-so that N1A rises 6.6 um on metal 4 to Cc and X rises from the core's X line and turns 13 um to
+so that N1A rises 6.6 um on metal 4 to Cc and X rises from the core's X line and turns 14 um to
 Rz. The Miller path stays over the core, more than 100 um from OUT, which leaves sb_output at its
 right edge, and metal 4 guard lines tied up to the VDD strap run beside both rising lines. sb_output stands to the right of the core with its top in line with sb_comp's, and
 sb_bias lies under sb_output, so EN_H and ENB_H run straight up the 5 um gap beside the core to
@@ -316,40 +313,38 @@ leave on the left edge, DVDD and EN on the bottom edge, and every port is labell
 the top cell.
 
 The table gives the contents and size of each cell. The areas and wiring capacitances are the
-figures CELL.area_um2 and CELL.wiring_fF of `signoff run` on each configuration: for the four
-cells in the CI run of section 2.2 on commit f9b625c, and for the whole amplifier in `signoff
-run signoff/slope_buffer_drawn.toml` on a clean clone of commit 4fb0396, after the guard
-lines were added.
+figures CELL.area_um2 and CELL.wiring_fF of `signoff run` on each configuration, in the runs of
+section 2.2 on the clean clone of commit 85b74f5.
 
 | Cell | Contents | Size (um) | Area (um2) | Wiring (fF) |
 |------|----------|-----------|-----------:|------------:|
-| sb_core | see section 3.1 | 155.5 x 72.7 | 11297 | 1415 |
+| sb_core | see section 3.1 | 155.5 x 72.7 | 11297 | 1413 |
 | sb_bias | MB1 at the centroid of the four MB2 units in one row D 2A 2B 1 2C 2D MS3 D; MB3 and MB4 as D 4 3 3 4 4 3 3 4 D, and their source switches MD3 and MD6 alike; RB as one 68 um strip between two dummy strips in a substrate ring; the level shifter's DVDD inverters in their own n-well and substrate ring, apart from the VDD well | 113.0 x 30.8 | 3480 | 384 |
 | sb_output | M21 as fourteen 7 um fingers with the sense finger M23 beside the last one, in a p-well on OUT; M18 as two such fingers in its own p-well on SM, both in one deep n-well on VDD; M22 as fourteen 35 um fingers with M27 beside the last, in an n-well on OUT; M19 as two such fingers in an n-well on SM; the sense mirrors as D A B B A D; CF of 31 x 31 um; RL1 and RL2 | 125.7 x 68.0 | 8548 | 1122 |
-| sb_comp | Cc as four MIM units of 15.42 um on one metal 3 plate (RZ), top plates on N1A; Rz between two dummy strips in a substrate ring | 44.9 x 35.8 | 1607 | 121 |
-| slope_buffer | the four cells, metal 4 signal wiring and metal 5 supplies | 294.5 x 112.7 | 33187 | 3237 |
+| sb_comp | Cc as four MIM units of 14.4 um on one metal 3 plate (RZ), top plates on N1A; Rz between two dummy strips in a substrate ring | 42.8 x 33.8 | 1447 | 108 |
+| slope_buffer | the four cells, metal 4 signal wiring and metal 5 supplies | 294.5 x 110.7 | 32586 | 3220 |
 
 The extracted capacitance of the main nets of the whole amplifier is given below, summed over
 every capacitor on the net in build/extracted/slope_buffer.spice of `signoff extract
-signoff/slope_buffer_drawn.toml slope_buffer` on commit 4fb0396. The cells' own wiring sums to
-3042 fF, so the top-level wiring and the coupling between cells add 195 fF.
+signoff/slope_buffer_drawn.toml slope_buffer` on commit 85b74f5. The cells' own wiring sums to
+3027 fF, so the top-level wiring and the coupling between cells add 193 fF.
 
 | Net | Total (fF) | Of it to VDD (fF) | Of it to VSS (fF) |
 |-----|-----------:|------------------:|------------------:|
-| N1A | 398.3 | 206.9 | 16.8 |
+| N1A | 386.4 | 206.9 | 16.0 |
 | N1B | 281.3 | 199.9 | 0.0 |
-| X   |  54.9 |  16.4 | 20.9 |
-| RZ  | 117.4 |   0.5 | 24.4 |
+| X   |  54.1 |  15.8 | 21.5 |
+| RZ  | 104.3 |   0.5 | 22.4 |
 | OUT | 543.2 | 110.2 | 357.9 |
 | GP  | 210.4 |   2.7 | 57.3 |
 | SM  | 193.7 |  19.3 | 68.0 |
-| NB  | 146.9 |  36.6 | 69.7 |
-| EN_H  |  62.8 |  8.0 | 29.9 |
-| ENB_H |  79.2 | 14.8 | 32.3 |
+| NB  | 146.8 |  36.5 | 70.3 |
+| EN_H  |  62.6 |  7.8 | 29.9 |
+| ENB_H |  79.0 | 14.6 | 32.3 |
 | INP |  16.2 |   1.1 |  5.1 |
 | INN |  17.0 |   0.6 |  5.7 |
 
-Of N1A's total, 92 fF lies across Cc to RZ. It is the metal 4 over each Cc unit's plate contact,
+Of N1A's total, 81 fF lies across Cc to RZ. It is the metal 4 over each Cc unit's plate contact,
 which Magic counts as metal 4 over metal 3 while the kit's capacitor model already holds it
 (design notes, section 49).
 
@@ -368,17 +363,17 @@ track a net over each row and the gate straps, and metal 3 the verticals, which 
 mirror images. The FA and FB routes to the second-stage pair are mirror images too, so both
 verticals run down to the lower gate track and both straps reach the far outer unit. The table
 gives the extracted capacitance of the main nets, summed from build/extracted/sb_core.spice of
-`signoff extract signoff/sb_core.toml sb_core` on commit b55707e.
+`signoff extract signoff/sb_core.toml sb_core` on commit 85b74f5.
 
 | Net | Total (fF) | Of it to VDD (fF) |
 |-----|-----------:|------------------:|
-| N1A | 284.9 | 200.3 |
+| N1A | 284.8 | 200.3 |
 | N1B | 278.5 | 197.4 |
 | FA  |  47.6 |  29.4 |
 | FB  |  47.7 |  29.4 |
 | TAIL|  73.9 |  53.8 |
-| XM  |  29.1 |  14.8 |
-| X   |  19.5 |   7.0 |
+| XM  |  26.7 |  12.8 |
+| X   |  18.7 |   6.5 |
 
 N1A and N1B couple to each other by 73.1 fF and FA and FB by 0.65 fF, and 688 fF of the total
 lies between VDD and VSS (well junctions).
@@ -472,7 +467,7 @@ amplifier alive first like the others.
 ## 6. Plots
 
 The plots come from `signoff sim signoff/slope_buffer.toml BENCH --corner tt` of the loop,
-step, startup and enable benches and `make plots`, on a clean clone of commit f9b625c with the
+step, startup and enable benches and `make plots`, on a clean clone of commit 30256ac with the
 four cells extracted. The datasheet holds the other curves.
 
 ![Loop gain at tt](doc/img/bode_tt.png)
@@ -526,33 +521,33 @@ Corner tt: process tt, VDD = 5.0 V, 27 C, R nom, C nom, supply current 0.474 mA,
 | xbias.xmd6  | pfet |       5.000 |       0.002 |     1.696 |        9.88 |    1.19 |         0.1 |    0.0 |
 | xbias.xmd4  | pfet |       4.999 |       0.008 |     1.952 |        0.73 |    0.13 |         0.2 |    0.0 |
 | xbias.xmd5  | nfet |       0.000 |       0.013 |     0.041 |        0.00 |    0.00 |        16.2 |    0.3 |
-| xcore.xm1   | nfet |       1.073 |       2.365 |     0.238 |       10.24 |   68.02 |         6.6 | 2054.6 |
-| xcore.xm2   | nfet |       1.073 |       2.363 |     0.238 |       10.25 |   68.05 |         6.6 | 2052.8 |
+| xcore.xm1   | nfet |       1.073 |       2.365 |     0.238 |       10.24 |   68.02 |         6.6 | 2054.8 |
+| xcore.xm2   | nfet |       1.074 |       2.363 |     0.238 |       10.25 |   68.05 |         6.6 | 2052.5 |
 | xcore.xm16  | nfet |       1.199 |       1.426 |     0.330 |       20.49 |   95.90 |         4.7 |  830.3 |
-| xcore.xm3   | pfet |       1.208 |       1.208 |     0.216 |        5.36 |   41.81 |         7.8 |  368.0 |
-| xcore.xm4   | pfet |       1.210 |       1.210 |     0.217 |        5.43 |   42.11 |         7.8 |  367.5 |
-| xcore.xm5   | pfet |       1.208 |       1.210 |     0.216 |        4.82 |   37.63 |         7.8 |  368.2 |
-| xcore.xm6   | pfet |       1.210 |       1.208 |     0.217 |        4.89 |   37.89 |         7.8 |  367.4 |
+| xcore.xm3   | pfet |       1.208 |       1.208 |     0.216 |        5.35 |   41.77 |         7.8 |  368.1 |
+| xcore.xm4   | pfet |       1.210 |       1.210 |     0.218 |        5.44 |   42.15 |         7.7 |  367.4 |
+| xcore.xm5   | pfet |       1.208 |       1.210 |     0.216 |        4.81 |   37.59 |         7.8 |  368.3 |
+| xcore.xm6   | pfet |       1.210 |       1.208 |     0.218 |        4.90 |   37.93 |         7.7 |  367.2 |
 | xcore.xm7   | nfet |       0.814 |       2.022 |     0.065 |       20.61 |  311.33 |        15.1 |   42.3 |
 | xcore.xm8   | nfet |       0.814 |       2.024 |     0.065 |       20.61 |  311.33 |        15.1 |   42.3 |
-| xcore.xm9   | nfet |       1.199 |       2.977 |     0.330 |       20.60 |   96.41 |         4.7 | 1932.8 |
-| xcore.xm10  | nfet |       1.199 |       2.975 |     0.330 |       20.60 |   96.41 |         4.7 | 1931.9 |
-| xcore.xm11  | nfet |       1.437 |       2.156 |     0.175 |       20.36 |  200.97 |         9.9 | 1479.7 |
-| xcore.xm12  | nfet |       1.438 |       1.820 |     0.177 |       20.65 |  202.40 |         9.8 | 1281.6 |
-| xcore.xm13  | pfet |       1.304 |       1.303 |     0.282 |       20.36 |  119.00 |         5.8 |  125.1 |
-| xcore.xm14  | pfet |       1.304 |       1.639 |     0.282 |       20.65 |  120.51 |         5.8 |  145.6 |
+| xcore.xm9   | nfet |       1.199 |       2.977 |     0.330 |       20.60 |   96.41 |         4.7 | 1932.9 |
+| xcore.xm10  | nfet |       1.199 |       2.975 |     0.330 |       20.60 |   96.41 |         4.7 | 1931.7 |
+| xcore.xm11  | nfet |       1.436 |       2.178 |     0.175 |       20.31 |  200.73 |         9.9 | 1492.1 |
+| xcore.xm12  | nfet |       1.439 |       1.820 |     0.177 |       20.70 |  202.64 |         9.8 | 1280.7 |
+| xcore.xm13  | pfet |       1.282 |       1.281 |     0.281 |       20.31 |  121.76 |         6.0 |  100.8 |
+| xcore.xm14  | pfet |       1.282 |       1.639 |     0.281 |       20.70 |  123.99 |         6.0 |  123.4 |
 | xcore.xm15  | nfet |       1.199 |       1.539 |     0.330 |       41.01 |  191.93 |         4.7 |  931.6 |
 | xout.xm18   | nfet |       0.855 |       2.496 |     0.082 |       40.97 |  534.40 |        13.0 |   46.9 |
 | xout.xm19   | pfet |       1.158 |       1.158 |     0.149 |       40.97 |  485.33 |        11.8 |  137.9 |
-| xout.xm20   | nfet |       1.199 |       1.345 |     0.330 |       40.97 |  191.70 |         4.7 |  755.1 |
-| xout.xm21   | nfet |       0.859 |       2.499 |     0.083 |      300.53 | 3868.81 |        12.9 |   46.8 |
-| xout.xm22   | pfet |       1.155 |       2.500 |     0.146 |      298.72 | 3563.14 |        11.9 |  248.1 |
+| xout.xm20   | nfet |       1.199 |       1.345 |     0.330 |       40.97 |  191.70 |         4.7 |  755.2 |
+| xout.xm21   | nfet |       0.859 |       2.499 |     0.083 |      300.55 | 3868.97 |        12.9 |   46.8 |
+| xout.xm22   | pfet |       1.155 |       2.500 |     0.146 |      298.70 | 3563.03 |        11.9 |  248.1 |
 | xout.xm23   | nfet |       0.859 |       1.468 |     0.083 |        1.94 |   25.61 |        13.2 |   34.6 |
 | xout.xm24   | pfet |       1.031 |       1.031 |     0.077 |        1.94 |   34.67 |        17.8 |  165.6 |
 | xout.xm25   | pfet |       1.031 |       4.939 |     0.077 |        2.49 |   42.69 |        17.2 |  364.9 |
 | xout.xm26   | nfet |       0.061 |       3.359 |     0.042 |        0.00 |    0.00 |        18.2 |   62.6 |
 | xout.xm27   | pfet |       1.155 |       1.696 |     0.166 |        3.65 |   39.21 |        10.8 |  174.2 |
-| xout.xm28   | nfet |       0.803 |       0.803 |     0.064 |        3.65 |   66.59 |        18.3 |  250.1 |
+| xout.xm28   | nfet |       0.803 |       0.803 |     0.064 |        3.65 |   66.58 |        18.3 |  250.1 |
 | xout.xm29   | nfet |       0.803 |       4.889 |     0.064 |        4.22 |   75.34 |        17.8 |  706.7 |
 | xout.xm30   | pfet |       0.111 |       3.655 |     0.041 |        0.00 |    0.00 |        21.6 |   54.3 |
 | xout.xm31   | nfet |       1.641 |       0.000 |     0.261 |        0.00 |    0.00 |         3.2 |    0.0 |
@@ -562,7 +557,7 @@ Corner tt: process tt, VDD = 5.0 V, 27 C, R nom, C nom, supply current 0.474 mA,
 | xout.xm35   | pfet |       0.000 |       2.496 |     0.044 |        0.00 |    0.00 |        22.4 |   35.9 |
 
 Made with `python3 tools/optable.py --corner tt --netlist build/xschem/sb_bias.spice build/xschem/sb_core.spice build/xschem/sb_output.spice build/xschem/sb_comp.spice --top spice/slope_buffer.spice --out doc/runs/optable_tt.md`.
-Run on commit f9b625c.
+Run on commit 30256ac.
 
 ### 7.2 Slow and cold, ss_cold, 4.5 V, -40 C, high R and C
 
@@ -600,27 +595,27 @@ Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0
 | xbias.xmd6  | pfet |       4.500 |       0.001 |     1.301 |        5.57 |    0.83 |         0.1 |    0.0 |
 | xbias.xmd4  | pfet |       4.499 |       0.006 |     1.584 |        0.59 |    0.12 |         0.2 |    0.0 |
 | xbias.xmd5  | nfet |       0.000 |       0.013 |     0.032 |        0.00 |    0.00 |        21.0 |    0.3 |
-| xcore.xm1   | nfet |       1.074 |       2.045 |     0.151 |        5.80 |   61.44 |        10.6 | 2507.9 |
-| xcore.xm2   | nfet |       1.074 |       2.045 |     0.151 |        5.80 |   61.43 |        10.6 | 2508.3 |
+| xcore.xm1   | nfet |       1.074 |       2.045 |     0.151 |        5.80 |   61.44 |        10.6 | 2508.0 |
+| xcore.xm2   | nfet |       1.074 |       2.045 |     0.151 |        5.80 |   61.43 |        10.6 | 2508.2 |
 | xcore.xm16  | nfet |       1.152 |       1.176 |     0.207 |       11.59 |   88.06 |         7.6 | 1083.9 |
-| xcore.xm3   | pfet |       1.279 |       1.279 |     0.142 |        3.06 |   34.33 |        11.2 |  380.8 |
-| xcore.xm4   | pfet |       1.279 |       1.279 |     0.142 |        3.05 |   34.27 |        11.3 |  380.8 |
+| xcore.xm3   | pfet |       1.279 |       1.279 |     0.142 |        3.05 |   34.33 |        11.2 |  380.8 |
+| xcore.xm4   | pfet |       1.279 |       1.279 |     0.142 |        3.05 |   34.28 |        11.2 |  380.8 |
 | xcore.xm5   | pfet |       1.279 |       1.279 |     0.142 |        2.75 |   30.90 |        11.2 |  380.8 |
-| xcore.xm6   | pfet |       1.279 |       1.279 |     0.142 |        2.74 |   30.85 |        11.3 |  380.8 |
+| xcore.xm6   | pfet |       1.279 |       1.279 |     0.142 |        2.74 |   30.85 |        11.2 |  380.8 |
 | xcore.xm7   | nfet |       0.914 |       2.193 |     0.042 |       11.65 |  238.35 |        20.5 |   53.7 |
 | xcore.xm8   | nfet |       0.914 |       2.193 |     0.042 |       11.65 |  238.35 |        20.5 |   53.7 |
 | xcore.xm9   | nfet |       1.152 |       2.306 |     0.207 |       11.65 |   88.49 |         7.6 | 2232.5 |
 | xcore.xm10  | nfet |       1.152 |       2.306 |     0.207 |       11.65 |   88.49 |         7.6 | 2232.7 |
-| xcore.xm11  | nfet |       1.328 |       2.161 |     0.108 |       11.62 |  177.69 |        15.3 | 2006.4 |
-| xcore.xm12  | nfet |       1.328 |       2.224 |     0.108 |       11.59 |  177.35 |        15.3 | 2045.4 |
-| xcore.xm13  | pfet |       1.360 |       1.360 |     0.185 |       11.62 |  102.50 |         8.8 |  169.0 |
-| xcore.xm14  | pfet |       1.360 |       1.296 |     0.185 |       11.59 |  102.22 |         8.8 |  164.8 |
+| xcore.xm11  | nfet |       1.328 |       2.178 |     0.108 |       11.62 |  177.67 |        15.3 | 2016.6 |
+| xcore.xm12  | nfet |       1.328 |       2.224 |     0.108 |       11.59 |  177.38 |        15.3 | 2045.3 |
+| xcore.xm13  | pfet |       1.343 |       1.343 |     0.184 |       11.62 |  104.92 |         9.0 |  147.4 |
+| xcore.xm14  | pfet |       1.343 |       1.296 |     0.184 |       11.59 |  104.65 |         9.0 |  143.8 |
 | xcore.xm15  | nfet |       1.152 |       0.978 |     0.207 |       23.21 |  176.05 |         7.6 |  806.7 |
 | xout.xm18   | nfet |       0.951 |       2.248 |     0.053 |       23.21 |  428.04 |        18.4 |   54.3 |
 | xout.xm19   | pfet |       1.271 |       1.271 |     0.097 |       23.21 |  385.81 |        16.6 |  193.4 |
 | xout.xm20   | nfet |       1.152 |       0.981 |     0.207 |       23.21 |  176.06 |         7.6 |  810.4 |
-| xout.xm21   | nfet |       0.953 |       2.250 |     0.054 |      170.13 | 3107.83 |        18.3 |   54.3 |
-| xout.xm22   | pfet |       1.269 |       2.250 |     0.096 |      168.64 | 2801.35 |        16.6 |  280.4 |
+| xout.xm21   | nfet |       0.953 |       2.250 |     0.054 |      170.13 | 3107.85 |        18.3 |   54.3 |
+| xout.xm22   | pfet |       1.269 |       2.250 |     0.096 |      168.64 | 2801.34 |        16.6 |  280.4 |
 | xout.xm23   | nfet |       0.953 |       1.094 |     0.050 |        0.73 |   13.87 |        19.1 |   34.4 |
 | xout.xm24   | pfet |       1.156 |       1.156 |     0.047 |        0.73 |   17.35 |        23.8 |  201.4 |
 | xout.xm25   | pfet |       1.156 |       4.475 |     0.047 |        0.95 |   21.84 |        23.0 |  360.8 |
@@ -636,7 +631,7 @@ Corner ss_cold: process ss, VDD = 4.5 V, -40 C, R high, C high, supply current 0
 | xout.xm35   | pfet |       0.000 |       2.248 |     0.034 |        0.00 |    0.00 |        28.8 |   40.7 |
 
 Made with `python3 tools/optable.py --corner ss_cold --netlist build/xschem/sb_bias.spice build/xschem/sb_core.spice build/xschem/sb_output.spice build/xschem/sb_comp.spice --top spice/slope_buffer.spice --out doc/runs/optable_ss_cold.md`.
-Run on commit f9b625c.
+Run on commit 30256ac.
 
 ## 8. Behavioural model
 
@@ -676,8 +671,8 @@ difference of the wake-up times of the model and the transistors in the same fix
 for 20 us, IN at 0.55 VDD, timed as the enable bench times it). Nothing is cached. The model's
 shut-down follows the same time constant and takes about 0.8 us where the transistors take
 0.06 us, which no row compares. In the
-model bench runs of the distortion record (section 1, `make distortion` on commit 4d69bc4, the
-four cells extracted) the gain difference was 0.060, 0.011 and 1.22 dB at tt, ss_cold and
+model bench runs of the distortion record (section 1, `make distortion` on commit 30256ac, the
+four cells extracted) the gain difference was 0.082, 0.011 and 1.12 dB at tt, ss_cold and
 ff_hot, against the 2 dB that the specification allows, the limits differed by 1.7, 1.2 and
 12.2 mV against the project's 50 mV, and the Lee ratio was 0.894 to 0.895. The wider sense
 mirrors of the current limit had moved the gain difference at ff_hot from 0.94 to 1.31 dB
@@ -694,8 +689,8 @@ into 1 kOhm || 20 pF, over 100 Hz to 1 MHz at 1 and 2 Vpp and over amplitude at 
 and ss_cold it also runs the transistors with the four cells extracted at 1, 2 and 2.5 Vpp at 10 kHz
 and 1 Vpp at 100 kHz. The distortion record in doc/runs holds the parameters, every point and
 the failures. Where OUT clips the model lies within 0.2 dB of the transistors. Inside the range
-it is optimistic: at 1 Vpp and 10 kHz at tt it gives -100.2 dB of THD and the transistors
--96.4 dB, and at 2 Vpp -91.5 dB against -79.2 dB, because near the low limit the string
+it is optimistic: at 1 Vpp and 10 kHz at tt it gives -101.4 dB of THD and the transistors
+-91.9 dB, and at 2 Vpp -92.7 dB against -80.0 dB, because near the low limit the string
 shortens, which the model leaves out (design notes, section 37).
 
 ## 9. Records and open items
