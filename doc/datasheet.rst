@@ -23,8 +23,8 @@ its series resistor Rz runs from X back to the Lee node N1A.
 
 An enable pin EN, driven by 1.8 V logic on the supply DVDD, switches the amplifier off. In
 power-down the supply current falls under a nanoampere at typical, OUT is high-impedance, and
-the load takes OUT to its return level. The amplifier wakes within a quarter of a microsecond
-(section 4.5).
+the load takes OUT to its return level. The amplifier wakes in 0.23 to 0.29 us at the three
+sign-off corners (section 4.5).
 
 Every device is a g5v0d10v5 transistor, a res_high_po resistor or a cap_mim_m3_1 capacitor of
 the kit. Every cell is drawn in Magic and the four are assembled into one
@@ -114,8 +114,8 @@ symbols for the Google-Skywater SKY130 Process Design Kit (PDK)", section Device
 10.5 V drain-source and 5 V gate-source, and the range in which the kit's SPICE models are
 valid, which the SkyWater SKY130 PDK documentation gives in its device details, pages
 "5.0V/10.5V NMOS FET" and "5.0V/10.5V PMOS FET", section "Operating Voltages where SPICE models
-are valid". Every figure of this datasheet comes from those models, so their range is the one
-the design is held to.
+are valid". Every figure of this datasheet comes from those models, so the design is held to
+their range in steady operation.
 
 .. list-table::
    :header-rows: 1
@@ -154,8 +154,13 @@ start-up at 5.5 V that pull-up holds the whole supply.
 The power-down switches and the latch of the EN level shifter are logic in the VDD domain, so in
 one of the two states each holds the whole supply from gate to source: at most 5.5 V, at the top
 of the supply range. That is above the 5 V of the device class and at the top of the range in
-which the models are valid, with no margin left. A supply above 5.5 V takes these devices out of
-that range.
+which the models are valid, with no margin left. At each rising edge of EN, EN_H is coupled below
+VSS for a few nanoseconds, and M34, M35, MD2 and ML1P then hold more than 5.5 V from gate to
+source, outside the range in which the models are valid. With the four cells extracted and EN
+from a 1 kOhm source with 1 ns edges, EN_H fell to -0.62 V at tt and -0.57 V at ff_hot, 5.62 V
+and 6.07 V under VDD (enable bench of the sign-off run on commit 85b74f5, run again outside the
+repository with EN_H saved). A supply above 5.5 V takes these devices out of that range in
+steady operation too.
 
 3.2. Recommended operating conditions
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -436,15 +436,21 @@ netlists with sb_core extracted unless a row says otherwise.
        VSS, MC1, MC2, MD6 and MLD2 always), up to 5.5 V at ff_hot, above
        the 5 V that the
        datasheet, section 3.1, gives as the device rating.
-     - minor, closed at the edge of the models' range
+     - minor, closed at the edge of the models' range in steady operation
      - The datasheet, section 3.1, now sets the 5 V of the device class
        (the kit's device list) beside the range in which the kit's models
        are valid, 0 to 5.5 V from gate to source (SkyWater SKY130 PDK
        documentation, device details of the 5.0V/10.5V NMOS and PMOS FET).
-       These devices hold at most VDD, 5.5 V at the top of the supply
-       range: inside that range, at its top, with no margin, and above the
-       5 V class. The datasheet says so. No device was changed.
-     - Reading of the schematics and of the two documents named.
+       In steady operation these devices hold at most VDD, 5.5 V at the
+       top of the supply range: inside that range, at its top, with no
+       margin, and above the 5 V class. At each rising edge of EN, EN_H is
+       coupled below VSS for a few nanoseconds, and M34, M35, MD2 and ML1P
+       then hold more than 5.5 V from gate to source, outside the range in
+       which the models are valid. The datasheet says so. No device was
+       changed.
+     - Reading of the schematics and of the two documents named; EN_H
+       saved in a copy of the enable bench of the sign-off run on commit
+       85b74f5 at tt and ff_hot (datasheet, section 3.1).
    * - E7
      - Wake-up into the rated load: OUT overshoots IN by 0.46 to 0.51 V at
        tt, 0.40 to 0.44 V at ss_cold and 0.53 to 0.58 V at ff_hot, about
@@ -579,7 +585,8 @@ netlists with sb_core extracted unless a row says otherwise.
 -------
 
 E7 is open, with its figure in signoff/pending. E6 is closed at the top of the range in which
-the kit's models are valid, with no margin (T16). P3, P8, T17 and T18, which asked for the
+the kit's models are valid, with no margin (T16), in steady operation. At each rising edge of EN
+four devices pass that range for a few nanoseconds, which no row bounds. P3, P8, T17 and T18, which asked for the
 layout of sb_comp and sb_output, are answered in the drawn cells, T17 with sense fingers as
 narrow as the schematic's beside the followers' wider units. Every cell is drawn and the whole
 amplifier is assembled as one layout, checked by DRC and LVS, and its phase and gain margins

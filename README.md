@@ -284,7 +284,9 @@ ramp, a 100 ns EN pulse, EN high with DVDD absent, DVDD above VDD, a short at OU
 disabled) are in the design review document, section 1 (E1 to E6), with their runs. The
 switches and the level shifter hold the whole supply from gate to source in one of their
 states, at most 5.5 V. That is the top of the range in which the kit's models are valid, with no
-margin, and above the 5 V of the device class (datasheet, section 3.1, and E6). On wake-up OUT
+margin, and above the 5 V of the device class (datasheet, section 3.1, and E6). At each rising
+edge of EN, EN_H is coupled below VSS for a few nanoseconds, and M34, M35, MD2 and ML1P then
+hold more than 5.5 V from gate to source, outside the range in which the models are valid. On wake-up OUT
 overshoots IN by up to 0.57 V for about 25 ns as the bias starts (E7, plot in section 6, figures
 read from the enable bench's waveforms of the same run), which stands open in signoff/pending.
 
@@ -460,7 +462,7 @@ amplifier alive first like the others.
 | Bench   | Figures | Method |
 |---------|---------|--------|
 | loadcap | as loop | the loop bench, three points included, with the load capacitance set by `--at cload=...`, 1 kOhm kept |
-| slew    | rise_ns, fall_ns, overshoot_pct, slew_up_v_us, slew_down_v_us | 100 mV and 2 V steps up and down in unity gain, 10 % to 90 % of the settled OUT step |
+| slew    | rise_ns, fall_ns, overshoot_pct, slew_up_v_us, slew_down_v_us | 100 mV and 2 V steps up and down in unity gain, 10 % to 90 % of the settled OUT step; each response, overshoot included, is read from its input edge to where the next input edge begins |
 | psrr    | vdd_1khz_db, vdd_100khz_db, vss_1khz_db, vss_100khz_db | AC source in series with the amplifier's own VDD, then VSS pin, load returned to a quiet mid-supply |
 | noise   | en_1khz_nv, en_100khz_nv, vn_rms_uv | `.noise` from the signal source to OUT (KLU off); the run fails on a negative or NaN device share, a 50 Ohm source off its 4kTR, or an integral off ngspice's total by more than 2 % |
 
