@@ -327,7 +327,9 @@ differ in width by the planted ratio alone. Two runs of the 1.02 copy (seeds
 turn back, and their traced gap of 49 uV is the lag of a stage near its
 latch point. In the record made again on commit 1f9fa79, after the
 power-down devices joined the netlist, one run of that copy does not latch
-(seed 2 at -40 C, traced gap 46 uV) and the other eight do.
+(seed 2 at -40 C, traced gap 46 uV) and the other eight do. The record
+made on commit 30256ac, with the faster second-stage mirror, gives the same
+with a gap of 45 uV.
 
 
 27. Model X limits loading the high-gain node

@@ -158,7 +158,7 @@ netlists with sb_core extracted unless a row says otherwise.
        so the row fails without relying on the solver's choice of branch.
      - lee_hysteresis row, 50 seeds at -40, 27 and 85 C (``signoff run``);
        ``make lee-latch`` (cross devices at 1.1 and 1.02 times the diodes,
-       three seeds at each temperature, run on commit 1f9fa79: every
+       three seeds at each temperature, run on commit 30256ac: every
        planted run that latches gave no figure and two curves, and one run
        of the 1.02 copy at -40 C, seed 2, does not latch); lee tests in
        ``tests/test_measure.py``.
