@@ -880,3 +880,15 @@ five other runs printed no wake-up, so both faults still fail the row
 (``signoff run`` on a clean clone of commit 85b74f5). The gate-on-source
 copy of the commit before printed no wake-up at ff_hot after either time
 off (``signoff sim`` of the enable bench on the patched copy).
+
+58. Start-up figure taken for a missing unit prefix
+---------------------------------------------------
+
+With the third change of note 57, the first crossings run printed no
+start-up figure at ss, 4.5 V, 85 C and at ff, 4.5 V, 85 C, where OUT settled
+0.038 us and 0.049 us after VDD reached 99 % of its 1 us ramp. The sign-off
+reads a figure this far under its 50 us limit as one printed without its
+unit prefix and marks the row not measured. The bench prints microseconds,
+so the startup bench of signoff/slope_buffer.toml and signoff/sb_bias.toml
+now names t_start_us as printed. The figure at ff_hot in the sign-off run
+was 0.070 us, close to the same line.
