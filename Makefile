@@ -153,7 +153,7 @@ signoff: deps netlist layout model
 dead-bias: deps netlist model
 	$(PYTHON) tools/dead_bias.py
 
-# Shortest benches at every crossing of the specification's ranges, and the
+# Shortest benches at the crossings of crossings/crossings.toml, and the
 # mismatch rows at the slow and fast corners; the record keeps every miss.
 crossings: deps netlist layout model
 	$(PYTHON) tools/crossings.py --out doc/runs/crossings.rst

@@ -240,7 +240,7 @@ and the power-down are the project's own (sections 4.3, 4.5 and 5).
 .. include:: datasheet_characteristics.rst
 
 The quiescent supply current over the 50 mismatch seeds at the other two corners comes from the
-run of the Corner crossings record (section 2 of the record, run on commit f9b625c), with typical taken as the mean of
+run of the Corner crossings record (section 2 of the record, run on commit 3d60585), with typical taken as the mean of
 the seeds and the run without mismatch given beside it. The ff_hot figures lie above the 0.75 mA
 that the specification sets at typical only.
 
@@ -256,10 +256,10 @@ that the specification sets at typical only.
    * - ss_cold
      - 0.227
      - 0.260
-     - 0.302
+     - 0.301
      - 0.265
    * - ff_hot
-     - 0.765
+     - 0.766
      - 0.817
      - 0.875
      - 0.825
@@ -357,11 +357,11 @@ current plus the quiescent current at that corner (section 4.1), for the larger 
      - 5.31
      - 5.41
 
-Over the ten crossings of section 5 the short-circuit current stays between 4.58 and 6.51 mA on
-the larger side, the current into OUT forced over its range at most 8.77 mA, and the power-up
-current at most 7.57 mA (both sf, 4.5 V, -40 C). On 20 mismatch seeds at tt the worst seed gave
-4.69 mA into a short, 5.70 mA into OUT forced and 5.46 mA through power-up, against 4.42, 5.42
-and 5.21 mA without mismatch (Corner crossings record, section 3.13). The sense copies are single
+Over the twelve crossings of section 5 the short-circuit current stays between 3.78 and 6.51 mA
+on the larger side, the current into OUT forced over its range at most 8.77 mA, and the power-up
+current at most 7.72 mA (both sf, 4.5 V, -40 C). On 20 mismatch seeds at tt the worst seed gave
+4.69 mA into a short, 5.69 mA into OUT forced and 5.46 mA through power-up, against 4.42, 5.41
+and 5.21 mA without mismatch (Corner crossings record, section 3.15). The sense copies are single
 fingers against the fourteen fingers of M21 and M22, drawn beside the last finger of their
 follower with the same length and orientation (section 7).
 
@@ -490,9 +490,9 @@ value.
 
 At the level shifter's crossings of the Corner crossings record, VDD 5.5 V with DVDD 1.62 V at
 ss and -40 C and VDD 4.5 V with DVDD 1.98 V at ff and 85 C, every power-down row was met in the
-run on commit f9b625c, with the four cells extracted. The EN thresholds were 0.464 rising and
-0.426 falling (ss, 5.5 V) and 0.467 and 0.469 (ff, 4.5 V) of DVDD, the wake-up took 0.271 to
-0.281 us and 0.277 to 0.296 us, the shut-down 0.066 us and 0.063 us, and the power-down current
+run on commit 3d60585, with the four cells extracted. The EN thresholds were 0.464 rising and
+0.426 falling (ss, 5.5 V) and 0.467 and 0.469 (ff, 4.5 V) of DVDD, the wake-up took 0.260 to
+0.270 us and 0.267 to 0.282 us, the shut-down 0.066 us and 0.063 us, and the power-down current
 0.0007 uA and 0.0044 uA. The VDD current with VDD up before DVDD was at most 0.0032 uA and
 0.0044 uA.
 
@@ -516,9 +516,15 @@ gives the runs.
 5. Corner crossings
 -------------------
 
-The shortest benches were also run once at every crossing of the specification's ranges that
-the three sign-off corners leave out, with the four cells extracted. The table gives the main
-figures from the Corner crossings record, section 3, whose run was made on commit f9b625c. Each crossing
+The shortest benches were also run once at twelve crossings of the specification's ranges, ten
+that the three sign-off corners leave out and ss_cold and ff_hot again, with the four cells
+extracted. The twelve are slow transistors at -40 C
+(4.5 V and 5.5 V with R and C high, 4.5 V with R and C low) and at 85 C (4.5 V and 5.5 V with R
+and C high), fast transistors at 85 C (5.5 V and 4.5 V with R and C low, 5.5 V with R and C
+high), and sf and fs at 4.5 V, -40 C and at 5.5 V, 85 C. Fast transistors at -40 C, slow
+transistors at 85 C with R and C low, and typical transistors away from 5.0 V and 27 C were not
+run. The table gives the main figures from the Corner crossings record, section 3, whose run
+was made on commit 3d60585. Each crossing
 runs with the DVDD of its process corner (1.62 V at ss, 1.98 V at ff, 1.8 V at sf and fs). The
 gain and phase margins are the lowest of the three loop points (OUT at mid-supply and 0.5 V
 either side). Short is the larger side of the short-circuit current, Range the largest current
@@ -539,104 +545,122 @@ into OUT forced over its range at the crossing's supply and at 2 V, and Power-up
      - Range (mA)
      - Power-up (mA)
    * - ss_cold (ss, 4.5 V, -40 C, R and C high)
-     - 70.85
-     - 90.0
-     - 11.26
-     - 4.01
+     - 69.64
+     - 88.4
+     - 11.12
+     - 4.66
      - 0.265
      - 4.60
-     - 6.65
+     - 6.64
      - 5.31
    * - ss, 5.5 V, -40 C, R and C high, DVDD 1.62 V
-     - 71.60
-     - 91.2
-     - 11.16
-     - 4.35
+     - 71.24
+     - 89.4
+     - 11.01
+     - 5.06
      - 0.297
-     - 5.90
-     - 6.65
-     - 5.61
+     - 5.79
+     - 6.64
+     - 5.55
    * - ss, 4.5 V, -40 C, R and C low
-     - 69.78
-     - 84.2
-     - 10.52
-     - 7.25
+     - 68.20
+     - 81.4
+     - 10.33
+     - 8.40
      - 0.450
      - 6.51
-     - 7.91
+     - 7.90
      - 7.41
+   * - ss, 4.5 V, 85 C, R and C high
+     - 64.26
+     - 87.9
+     - 12.56
+     - 4.13
+     - 0.452
+     - 3.78
+     - 4.41
+     - 4.41
+   * - ss, 5.5 V, 85 C, R and C high
+     - 65.89
+     - 88.5
+     - 12.46
+     - 4.40
+     - 0.495
+     - 4.97
+     - 4.79
+     - 4.78
    * - ff_hot (ff, 5.5 V, 85 C, R and C low)
-     - 65.26
-     - 84.4
-     - 11.74
-     - 6.62
+     - 64.01
+     - 82.2
+     - 11.60
+     - 7.66
      - 0.825
-     - 5.66
-     - 5.41
+     - 5.60
+     - 5.39
      - 5.41
    * - ff, 4.5 V, 85 C, R and C low, DVDD 1.98 V
-     - 64.34
-     - 84.2
-     - 11.92
-     - 6.29
+     - 62.39
+     - 81.9
+     - 11.80
+     - 7.26
      - 0.761
      - 4.58
      - 5.39
      - 5.41
    * - ff, 5.5 V, 85 C, R and C high
-     - 66.05
-     - 89.5
-     - 12.73
-     - 3.75
+     - 65.50
+     - 88.4
+     - 12.60
+     - 4.34
      - 0.481
-     - 5.32
-     - 4.49
-     - 4.48
+     - 5.29
+     - 4.47
+     - 4.47
    * - sf, 4.5 V, -40 C
-     - 70.94
-     - 87.5
-     - 11.02
-     - 5.25
+     - 69.76
+     - 85.5
+     - 10.85
+     - 6.11
      - 0.327
      - 5.35
      - 8.77
-     - 7.57
+     - 7.72
    * - fs, 4.5 V, -40 C
-     - 70.00
-     - 87.3
-     - 10.73
-     - 5.23
+     - 68.58
+     - 85.0
+     - 10.55
+     - 6.08
      - 0.331
-     - 4.81
+     - 4.80
      - 5.91
-     - 5.44
-   * - sf, 5.5 V, 85 C
-     - 65.64
-     - 87.5
-     - 12.17
-     - 4.92
-     - 0.611
      - 5.43
-     - 5.08
+   * - sf, 5.5 V, 85 C
+     - 65.09
+     - 85.7
+     - 12.02
+     - 5.70
+     - 0.611
+     - 5.39
+     - 5.06
      - 5.13
    * - fs, 5.5 V, 85 C
-     - 66.10
-     - 87.3
-     - 12.21
-     - 4.93
+     - 64.73
+     - 85.6
+     - 12.09
+     - 5.71
      - 0.630
-     - 5.27
-     - 5.28
-     - 5.28
+     - 5.20
+     - 5.25
+     - 5.24
 
-Every binding row was met at every crossing, and so were the project's rows on the gain margin,
-the phase margin over the output range, the output current and the excursion beyond the rails
-(0.110 V at worst, ff, 4.5 V, 85 C), and every power-down row. The offset and Lee
-rows were also met on their 50 seeds at ss_cold and ff_hot (offset 3 sigma at worst 6.11 mV at
-ff_hot, Lee gap at most 4.37 uV), and the limit rows on 20 seeds at tt (section 4.3). Two figures
-lie past a limit that the specification does not apply there. The supply current at ff_hot is
-0.825 mA, and 0.761 mA at ff, 4.5 V, 85 C, above the 0.75 mA set at typical only, and the gain-bandwidth at ff with high R and C is
-3.75 MHz, under the 4 MHz stretch goal. Both stand as open items with their figures.
+Every binding row was met at each of these crossings, and so were the project's rows on the
+gain margin, the phase margin over the output range, the output current and the excursion beyond
+the rails (0.112 V at worst, ff, 4.5 V, 85 C), every power-down row and the stretch
+gain-bandwidth, lowest at ss, 4.5 V, 85 C with high R and C. The offset and Lee
+rows were also met on their 50 seeds at ss_cold and ff_hot (offset 3 sigma at worst 6.54 mV at ss_cold, Lee gap at most 3.80 uV), and the limit rows on 20
+seeds at tt (section 4.3). One figure lies past a limit that the specification does not apply
+there. The supply current at ff_hot is 0.825 mA, and 0.761 mA at ff, 4.5 V, 85 C, above the
+0.75 mA set at typical only. It stands as an open item with its figures.
 
 6. Typical curves
 -----------------

@@ -829,8 +829,10 @@ The sign-off corners and the crossings ran slow transistors only at -40 C.
 At ss, 85 C, with high R and C, the gain-bandwidth was 3.58 MHz at 4.5 V
 and 3.80 MHz at 5.5 V, under the 4 MHz stretch goal. The constant-gm bias
 sets gm1 against R_B, and res_high_po rises by about 6 % from -40 to 85 C,
-so gm1 fell from 61.4 to 57.2 uS at ss, 4.5 V. Every resistor of the kit
-has a positive temperature coefficient, so the bias cannot cancel it.
+so gm1 falls from 61.2 to 57.1 uS at ss, 4.5 V, high R and C (the model
+bench's block simulation of the extracted core, ``signoff sim
+crossings/crossings.toml model`` on commit 3d60585). Every resistor of the
+kit has a positive temperature coefficient, so the bias cannot cancel it.
 
 A larger gm1/Cc also raises the crossover where R and C are low, and there
 the gain margin is thinnest (10.52 dB at ss, 4.5 V, -40 C, low R and C), so

@@ -480,10 +480,10 @@ netlists with sb_core extracted unless a row says otherwise.
        supply and at 2 V, and row short_range holds the largest current
        to 10 mA at every corner. In the sign-off run on commit f004acd it
        gave 5.41, 6.67 and 5.50 mA at tt, ss_cold and ff_hot, and at most
-       8.70 mA over the crossings (sf, 4.5 V, -40 C). On commit f9b625c,
-       with the four cells extracted, it gave 5.42, 6.65 and 5.41 mA, and
-       at most 8.77 mA over the crossings. The 1 nF step drew 4.42 mA at
-       tt.
+       8.70 mA over the crossings (sf, 4.5 V, -40 C). On commit 85b74f5,
+       with the four cells extracted, it gave 5.41, 6.64 and 5.39 mA, and
+       at most 8.77 mA over the crossings (commit 3d60585). The 1 nF step
+       drew 4.42 mA at tt.
      - short_range row at every corner and the planted fault
        tests/faults/sense_mirror_narrow.patch, which returns the four
        devices to W 2 um and failed the row at all three corners (10.9 to
@@ -502,8 +502,8 @@ netlists with sb_core extracted unless a row says otherwise.
        short_power_up holds the largest 10 us mean to 10 mA at every
        corner. The sign-off run on commit f004acd gave 5.31, 5.42 and
        5.52 mA, and the crossings at most 7.99 mA (sf, 4.5 V, -40 C). On
-       commit f9b625c, with the four cells extracted, it gave 5.21, 5.31
-       and 5.41 mA, and the crossings at most 7.57 mA. The
+       commit 85b74f5, with the four cells extracted, it gave 5.21, 5.31
+       and 5.41 mA, and the crossings at most 7.72 mA (commit 3d60585). The
        short_range sweep at 2 V stands in for OUT held at any level while
        the supply ramps. Sweeps at 1.5 to 4 V of supply, run outside the
        repository, peaked at 2 V (6.67 mA at ss_cold).
@@ -532,17 +532,17 @@ netlists with sb_core extracted unless a row says otherwise.
        the crossings record. On commit f004acd, with the cells other than
        the core from their schematics, the worst seed gave 4.65 mA into a
        short, 5.42 mA through power-up and 5.49 mA into OUT forced, against
-       4.53, 5.31 and 5.41 mA without mismatch. On commit f9b625c, with the
-       four cells extracted, it gave 4.69, 5.46 and 5.70 mA against 4.42,
-       5.21 and 5.42 mA. In the drawn sb_output M23, one
+       4.53, 5.31 and 5.41 mA without mismatch. On commit 3d60585, with the
+       four cells extracted, it gave 4.69, 5.46 and 5.69 mA against 4.42,
+       5.21 and 5.41 mA. In the drawn sb_output M23, one
        1 um finger of L 0.5 um, stands at the end of M21's row beside its
        last finger, with the same length and orientation and a dummy
        beyond, and M27, one 5 um finger of L 1 um, likewise beside M22's
        last finger. The sense fingers are narrower than the followers' 7 um
        and 35 um units, as in the schematic, so the ratio of 1/98 rests on
        the model of the narrow finger and on the 20 seeds above.
-     - Corner crossings record, section 3.13, on commits f004acd and
-       f9b625c (``make crossings``); LVS of sb_output and the short and short_range
+     - Corner crossings record, section 3.13 on commit f004acd and section
+       3.15 on commit 3d60585 (``make crossings``); LVS of sb_output and the short and short_range
        rows with sb_output extracted (``signoff run``).
    * - T18
      - The netlist holds neither the deep n-well tie nor the junction from

@@ -2,9 +2,10 @@
 # ------------------------------------------------------------------
 # crossings.py   shortest benches at the corner crossings
 # ------------------------------------------------------------------
-"""Run the shortest benches once at every crossing of the specification's
-ranges, and the mismatch rows at the slow and fast corners, then write the
-record with every row's status, misses included."""
+"""Run the shortest benches once at each crossing of the specification's
+ranges that crossings/crossings.toml lists, and the mismatch rows at the slow
+and fast corners, then write the record with every row's status, misses
+included."""
 
 import argparse
 import datetime

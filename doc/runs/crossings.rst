@@ -6,17 +6,16 @@
 Corner crossings
 ================
 
-Written by tools/crossings.py (``make crossings``), started 2026-12-26 11:14 UTC on commit f9b625c. Each block's shortest benches (loop, startup, supply, swing, step, track, short, short_range, enable, power_down, threshold, vdd_first) ran once at every crossing below, and the offset and lee rows ran on their 50 seeds at ss_cold and ff_hot. The current-limit benches (short, short_range) ran on 20 seeds at tt, for the sense ratio under mismatch. Netlists as signoff reports them: configured, that is as crossings/crossings.toml takes them from the sign-off configuration, in which a cell with a layout is simulated from its extraction. Each table is the spec table of that run, with every row's limit and status. Rows that the specification binds at typical alone (quiescent current and settling) are judged here at every crossing against the same limit.
+Written by tools/crossings.py (``make crossings``), started 2026-12-26 23:57 UTC on commit 3d60585. Each block's shortest benches (loop, startup, supply, swing, step, track, short, short_range, enable, power_down, threshold, vdd_first) ran once at every crossing below, and the offset and lee rows ran on their 50 seeds at ss_cold and ff_hot. The current-limit benches (short, short_range) ran on 20 seeds at tt, for the sense ratio under mismatch. Netlists as signoff reports them: configured, that is as crossings/crossings.toml takes them from the sign-off configuration, in which a cell with a layout is simulated from its extraction. Each table is the spec table of that run, with every row's limit and status. Rows that the specification binds at typical alone (quiescent current and settling) are judged here at every crossing against the same limit.
 
 1. Summary
 ----------
 
 The rows below were missed, and stand as they were measured.
 
-- ff_hot (ff, 5.5 V, 85 C, DVDD 1.98 V, R low, C low): Quiescent supply current at typical, 0.82498 mA (missed, limit at most 0.75)
-- ff_hot_4v5 (ff, 4.5 V, 85 C, DVDD 1.98 V, R low, C low): Quiescent supply current at typical, 0.76086 mA (missed, limit at most 0.75)
-- ff_hot_rc_high (ff, 5.5 V, 85 C, DVDD 1.98 V, R high, C high): Gain-bandwidth, every corner, 3.7493 MHz (missed (stretch), limit at least 4)
-- ff_hot mismatch, 50 seeds (ff, 5.5 V, 85 C, DVDD 1.98 V, R low, C low): Quiescent supply current at typical, 0.82498 mA (missed, limit at most 0.75)
+- ff_hot (ff, 5.5 V, 85 C, DVDD 1.98 V, R low, C low): Quiescent supply current at typical, 0.82503 mA (missed, limit at most 0.75)
+- ff_hot_4v5 (ff, 4.5 V, 85 C, DVDD 1.98 V, R low, C low): Quiescent supply current at typical, 0.76089 mA (missed, limit at most 0.75)
+- ff_hot mismatch, 50 seeds (ff, 5.5 V, 85 C, DVDD 1.98 V, R low, C low): Quiescent supply current at typical, 0.82503 mA (missed, limit at most 0.75)
 
 2. Supply current over the seeds
 --------------------------------
@@ -34,16 +33,16 @@ The supply bench ran on the 50 mismatch seeds with the offset and lee rows. The 
      - Sigma (mA)
    * - ss_cold
      - 0.2647
-     - 0.2274
+     - 0.2266
      - 0.2595
-     - 0.3015
-     - 0.0168
+     - 0.3014
+     - 0.0172
    * - ff_hot
      - 0.825
-     - 0.7652
+     - 0.7661
      - 0.8173
      - 0.8752
-     - 0.0253
+     - 0.0257
 
 3. Runs
 -------
@@ -51,7 +50,7 @@ The supply bench ran on the 50 mismatch seeds with the offset and lee rows. The 
 3.1. ss_cold (ss, 4.5 V, -40 C, DVDD 1.62 V, R high, C high)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner ss_cold -j 5 --out build/crossings/ss_cold --samples 0`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner ss_cold -j 8 --out build/crossings/ss_cold --samples 0`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -63,22 +62,22 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - Status
    * - Open-loop DC gain at mid-supply, every corner
      - at least 60
-     - 70.854 dB
+     - 69.64 dB
      - ss_cold
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 91.13 deg
+     - 89.415 deg
      - ss_cold
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.12915 us
+     - 0.11106 us
      - ss_cold ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
      - at least 50
-     - 68.176 dB
+     - 66.197 dB
      - ss_cold temp=-40 vdd=4.5
      - met
    * - Quiescent supply current at typical
@@ -88,27 +87,27 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.35678 us
+     - 0.3128 us
      - ss_cold
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
      - at most 10
-     - 1.4521 mV
+     - 1.274 mV
      - ss_cold
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 4.0105 MHz
+     - 4.6608 MHz
      - ss_cold
      - met (stretch)
    * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 10
-     - 11.258 dB
+     - 11.119 dB
      - ss_cold
      - met
    * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 50
-     - 90.031 deg
+     - 88.41 deg
      - ss_cold
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
@@ -118,12 +117,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
      - at most 0.3
-     - 0.047246 V
+     - 0.058392 V
      - ss_cold
      - met
    * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
      - at most 10
-     - 6.6494 mA
+     - 6.6419 mA
      - ss_cold
      - met
    * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
@@ -133,27 +132,27 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - VDD and DVDD current together in power-down, every corner
      - at most 1
-     - 0.00050762 uA
+     - 0.00050456 uA
      - ss_cold
      - met
    * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
      - at most 1
-     - 6.6371e-05 uA
+     - 6.6532e-05 uA
      - ss_cold
      - met
    * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
      - at most 10
-     - 0.30277 us
+     - 0.29266 us
      - ss_cold off_us=100
      - met
    * - EN falling until the VDD current is under 10 uA, every corner
      - at most 10
-     - 0.067055 us
+     - 0.067041 us
      - ss_cold off_us=1
      - met
    * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
      - at most 1
-     - 0.0018 uA
+     - 0.0017981 uA
      - ss_cold ramp_us=1
      - met
    * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
@@ -170,7 +169,7 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
 3.2. ss_cold_5v5 (ss, 5.5 V, -40 C, DVDD 1.62 V, R high, C high)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner ss_cold_5v5 -j 5 --out build/crossings/ss_cold_5v5 --samples 0`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner ss_cold_5v5 -j 8 --out build/crossings/ss_cold_5v5 --samples 0`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -182,97 +181,97 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - Status
    * - Open-loop DC gain at mid-supply, every corner
      - at least 60
-     - 71.605 dB
+     - 71.237 dB
      - ss_cold_5v5
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 92.154 deg
+     - 90.562 deg
      - ss_cold_5v5
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.14269 us
+     - 0.12167 us
      - ss_cold_5v5 ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
      - at least 50
-     - 68.176 dB
+     - 66.197 dB
      - ss_cold_5v5 temp=-40 vdd=4.5
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.29672 mA
+     - 0.29673 mA
      - ss_cold_5v5
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.32835 us
+     - 0.28802 us
      - ss_cold_5v5
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
      - at most 10
-     - 1.4436 mV
+     - 1.292 mV
      - ss_cold_5v5
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 4.3453 MHz
+     - 5.0625 MHz
      - ss_cold_5v5
      - met (stretch)
    * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 10
-     - 11.162 dB
+     - 11.011 dB
      - ss_cold_5v5
      - met
    * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 50
-     - 91.157 deg
+     - 89.38 deg
      - ss_cold_5v5
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
      - at most 10
-     - 5.9006 mA
+     - 5.7919 mA
      - ss_cold_5v5
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
      - at most 0.3
-     - 0.065932 V
+     - 0.057166 V
      - ss_cold_5v5
      - met
    * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
      - at most 10
-     - 6.6494 mA
+     - 6.6419 mA
      - ss_cold_5v5
      - met
    * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
      - at most 10
-     - 5.6092 mA
+     - 5.5498 mA
      - ss_cold_5v5
      - met
    * - VDD and DVDD current together in power-down, every corner
      - at most 1
-     - 0.00070475 uA
+     - 0.00068516 uA
      - ss_cold_5v5
      - met
    * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
      - at most 1
-     - 0.00072303 uA
+     - 0.00072325 uA
      - ss_cold_5v5
      - met
    * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
      - at most 10
-     - 0.28126 us
+     - 0.26973 us
      - ss_cold_5v5 off_us=100
      - met
    * - EN falling until the VDD current is under 10 uA, every corner
      - at most 10
-     - 0.06598 us
+     - 0.065977 us
      - ss_cold_5v5 off_us=1
      - met
    * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
      - at most 1
-     - 0.0031829 uA
+     - 0.0031808 uA
      - ss_cold_5v5 ramp_us=1
      - met
    * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
@@ -289,7 +288,7 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
 3.3. ss_cold_rc_low (ss, 4.5 V, -40 C, DVDD 1.62 V, R low, C low)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner ss_cold_rc_low -j 5 --out build/crossings/ss_cold_rc_low --samples 0`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner ss_cold_rc_low -j 8 --out build/crossings/ss_cold_rc_low --samples 0`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -301,22 +300,22 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - Status
    * - Open-loop DC gain at mid-supply, every corner
      - at least 60
-     - 69.775 dB
+     - 68.2 dB
      - ss_cold_rc_low
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 84.673 deg
+     - 81.658 deg
      - ss_cold_rc_low
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.071473 us
+     - 0.059456 us
      - ss_cold_rc_low ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
      - at least 50
-     - 66.261 dB
+     - 63.97 dB
      - ss_cold_rc_low temp=-40 vdd=4.5
      - met
    * - Quiescent supply current at typical
@@ -326,27 +325,27 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.18003 us
+     - 0.15759 us
      - ss_cold_rc_low
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
      - at most 10
-     - 0.87633 mV
+     - 0.78809 mV
      - ss_cold_rc_low
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 7.2485 MHz
+     - 8.4044 MHz
      - ss_cold_rc_low
      - met (stretch)
    * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 10
-     - 10.523 dB
+     - 10.326 dB
      - ss_cold_rc_low
      - met
    * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 50
-     - 84.213 deg
+     - 81.424 deg
      - ss_cold_rc_low
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
@@ -356,12 +355,12 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
      - at most 0.3
-     - 0.085935 V
+     - 0.08619 V
      - ss_cold_rc_low
      - met
    * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
      - at most 10
-     - 7.9105 mA
+     - 7.9011 mA
      - ss_cold_rc_low
      - met
    * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
@@ -371,32 +370,32 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - VDD and DVDD current together in power-down, every corner
      - at most 1
-     - 0.00050779 uA
+     - 0.0005049 uA
      - ss_cold_rc_low
      - met
    * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
      - at most 1
-     - 6.6399e-05 uA
+     - 6.6563e-05 uA
      - ss_cold_rc_low
      - met
    * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
      - at most 10
-     - 0.25249 us
+     - 0.23933 us
      - ss_cold_rc_low off_us=100
      - met
    * - EN falling until the VDD current is under 10 uA, every corner
      - at most 10
-     - 0.065408 us
+     - 0.06541 us
      - ss_cold_rc_low off_us=1
      - met
    * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
      - at most 1
-     - 0.0018007 uA
+     - 0.0017986 uA
      - ss_cold_rc_low ramp_us=1
      - met
    * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
      - at least 0.3, at most 0.7
-     - 0.46399
+     - 0.46398
      - ss_cold_rc_low
      - met
    * - EN level as a share of DVDD where the amplifier switches off in a slow sweep, every corner
@@ -405,10 +404,10 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - ss_cold_rc_low
      - met
 
-3.4. ff_hot (ff, 5.5 V, 85 C, DVDD 1.98 V, R low, C low)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+3.4. ss_hot_4v5 (ss, 4.5 V, 85 C, DVDD 1.62 V, R high, C high)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner ff_hot -j 5 --out build/crossings/ff_hot --samples 0`` (exit 1; signoff sim exits 1 when a binding row is missed).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner ss_hot_4v5 -j 8 --out build/crossings/ss_hot_4v5 --samples 0`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -420,57 +419,295 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - Status
    * - Open-loop DC gain at mid-supply, every corner
      - at least 60
-     - 65.263 dB
+     - 64.258 dB
+     - ss_hot_4v5
+     - met
+   * - Phase margin of the unity-gain loop, every corner
+     - at least 50
+     - 88.322 deg
+     - ss_hot_4v5
+     - met
+   * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
+     - at most 50
+     - 0.037534 us
+     - ss_hot_4v5 ramp_us=1
+     - met
+   * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
+     - at least 50
+     - 66.197 dB
+     - ss_hot_4v5 temp=-40 vdd=4.5
+     - met
+   * - Quiescent supply current at typical
+     - at most 0.75
+     - 0.45194 mA
+     - ss_hot_4v5
+     - met
+   * - 1 V step, up and down, settling to within 10 mV, at typical
+     - at most 2
+     - 0.25988 us
+     - ss_hot_4v5
+     - met
+   * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
+     - at most 10
+     - 1.4591 mV
+     - ss_hot_4v5
+     - met
+   * - Gain-bandwidth, every corner
+     - at least 4
+     - 4.1337 MHz
+     - ss_hot_4v5
+     - met (stretch)
+   * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
+     - at least 10
+     - 12.562 dB
+     - ss_hot_4v5
+     - met
+   * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
+     - at least 50
+     - 87.853 deg
+     - ss_hot_4v5
+     - met
+   * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
+     - at most 10
+     - 3.7761 mA
+     - ss_hot_4v5
+     - met
+   * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
+     - at most 0.3
+     - 0.091605 V
+     - ss_hot_4v5
+     - met
+   * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
+     - at most 10
+     - 4.4114 mA
+     - ss_hot_4v5
+     - met
+   * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
+     - at most 10
+     - 4.4101 mA
+     - ss_hot_4v5
+     - met
+   * - VDD and DVDD current together in power-down, every corner
+     - at most 1
+     - 0.0015598 uA
+     - ss_hot_4v5
+     - met
+   * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
+     - at most 1
+     - 0.00016324 uA
+     - ss_hot_4v5
+     - met
+   * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
+     - at most 10
+     - 0.37204 us
+     - ss_hot_4v5 off_us=100
+     - met
+   * - EN falling until the VDD current is under 10 uA, every corner
+     - at most 10
+     - 0.069569 us
+     - ss_hot_4v5 off_us=1
+     - met
+   * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
+     - at most 1
+     - 0.0027159 uA
+     - ss_hot_4v5 ramp_us=1
+     - met
+   * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
+     - at least 0.3, at most 0.7
+     - 0.47353
+     - ss_hot_4v5
+     - met
+   * - EN level as a share of DVDD where the amplifier switches off in a slow sweep, every corner
+     - at least 0.3, at most 0.7
+     - 0.46806
+     - ss_hot_4v5
+     - met
+
+3.5. ss_hot_5v5 (ss, 5.5 V, 85 C, DVDD 1.62 V, R high, C high)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner ss_hot_5v5 -j 8 --out build/crossings/ss_hot_5v5 --samples 0`` (exit 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Status
+   * - Open-loop DC gain at mid-supply, every corner
+     - at least 60
+     - 65.894 dB
+     - ss_hot_5v5
+     - met
+   * - Phase margin of the unity-gain loop, every corner
+     - at least 50
+     - 89.134 deg
+     - ss_hot_5v5
+     - met
+   * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
+     - at most 50
+     - 0.13506 us
+     - ss_hot_5v5 ramp_us=1
+     - met
+   * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
+     - at least 50
+     - 66.197 dB
+     - ss_hot_5v5 temp=-40 vdd=4.5
+     - met
+   * - Quiescent supply current at typical
+     - at most 0.75
+     - 0.49527 mA
+     - ss_hot_5v5
+     - met
+   * - 1 V step, up and down, settling to within 10 mV, at typical
+     - at most 2
+     - 0.24522 us
+     - ss_hot_5v5
+     - met
+   * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
+     - at most 10
+     - 1.6051 mV
+     - ss_hot_5v5
+     - met
+   * - Gain-bandwidth, every corner
+     - at least 4
+     - 4.401 MHz
+     - ss_hot_5v5
+     - met (stretch)
+   * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
+     - at least 10
+     - 12.464 dB
+     - ss_hot_5v5
+     - met
+   * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
+     - at least 50
+     - 88.469 deg
+     - ss_hot_5v5
+     - met
+   * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
+     - at most 10
+     - 4.9692 mA
+     - ss_hot_5v5
+     - met
+   * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
+     - at most 0.3
+     - 0.056755 V
+     - ss_hot_5v5
+     - met
+   * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
+     - at most 10
+     - 4.7856 mA
+     - ss_hot_5v5
+     - met
+   * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
+     - at most 10
+     - 4.7776 mA
+     - ss_hot_5v5
+     - met
+   * - VDD and DVDD current together in power-down, every corner
+     - at most 1
+     - 0.0019417 uA
+     - ss_hot_5v5
+     - met
+   * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
+     - at most 1
+     - 0.0006434 uA
+     - ss_hot_5v5
+     - met
+   * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
+     - at most 10
+     - 0.31771 us
+     - ss_hot_5v5 off_us=100
+     - met
+   * - EN falling until the VDD current is under 10 uA, every corner
+     - at most 10
+     - 0.069539 us
+     - ss_hot_5v5 off_us=1
+     - met
+   * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
+     - at most 1
+     - 0.003468 uA
+     - ss_hot_5v5 ramp_us=1
+     - met
+   * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
+     - at least 0.3, at most 0.7
+     - 0.47373
+     - ss_hot_5v5
+     - met
+   * - EN level as a share of DVDD where the amplifier switches off in a slow sweep, every corner
+     - at least 0.3, at most 0.7
+     - 0.46806
+     - ss_hot_5v5
+     - met
+
+3.6. ff_hot (ff, 5.5 V, 85 C, DVDD 1.98 V, R low, C low)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner ff_hot -j 8 --out build/crossings/ff_hot --samples 0`` (exit 1; signoff sim exits 1 when a binding row is missed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Status
+   * - Open-loop DC gain at mid-supply, every corner
+     - at least 60
+     - 64.013 dB
      - ff_hot
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 84.799 deg
+     - 82.6 deg
      - ff_hot
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.081614 us
+     - 0.069997 us
      - ff_hot ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
      - at least 50
-     - 67.277 dB
+     - 65.121 dB
      - ff_hot temp=-40 vdd=4.5
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.82498 mA
+     - 0.82503 mA
      - ff_hot
      - missed
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.1505 us
+     - 0.13181 us
      - ff_hot
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
      - at most 10
-     - 1.225 mV
+     - 1.2319 mV
      - ff_hot
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 6.6193 MHz
+     - 7.6598 MHz
      - ff_hot
      - met (stretch)
    * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 10
-     - 11.742 dB
+     - 11.6 dB
      - ff_hot
      - met
    * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 50
-     - 84.439 deg
+     - 82.152 deg
      - ff_hot
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
      - at most 10
-     - 5.6552 mA
+     - 5.6024 mA
      - ff_hot
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
@@ -480,7 +717,7 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
      - at most 10
-     - 5.408 mA
+     - 5.3889 mA
      - ff_hot
      - met
    * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
@@ -490,27 +727,27 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - VDD and DVDD current together in power-down, every corner
      - at most 1
-     - 0.0058579 uA
+     - 0.0058178 uA
      - ff_hot
      - met
    * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
      - at most 1
-     - 0.00066023 uA
+     - 0.00066029 uA
      - ff_hot
      - met
    * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
      - at most 10
-     - 0.24978 us
+     - 0.2382 us
      - ff_hot off_us=100
      - met
    * - EN falling until the VDD current is under 10 uA, every corner
      - at most 10
-     - 0.062489 us
+     - 0.062454 us
      - ff_hot off_us=1
      - met
    * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
      - at most 1
-     - 0.0059414 uA
+     - 0.0058874 uA
      - ff_hot ramp_us=1
      - met
    * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
@@ -524,10 +761,10 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - ff_hot
      - met
 
-3.5. ff_hot_4v5 (ff, 4.5 V, 85 C, DVDD 1.98 V, R low, C low)
+3.7. ff_hot_4v5 (ff, 4.5 V, 85 C, DVDD 1.98 V, R low, C low)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner ff_hot_4v5 -j 5 --out build/crossings/ff_hot_4v5 --samples 0`` (exit 1; signoff sim exits 1 when a binding row is missed).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner ff_hot_4v5 -j 8 --out build/crossings/ff_hot_4v5 --samples 0`` (exit 1; signoff sim exits 1 when a binding row is missed).
 
 .. list-table::
    :header-rows: 1
@@ -539,52 +776,52 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - Status
    * - Open-loop DC gain at mid-supply, every corner
      - at least 60
-     - 64.34 dB
+     - 62.393 dB
      - ff_hot_4v5
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 84.188 deg
+     - 81.913 deg
      - ff_hot_4v5
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.068309 us
+     - 0.048878 us
      - ff_hot_4v5 ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
      - at least 50
-     - 67.277 dB
+     - 65.121 dB
      - ff_hot_4v5 temp=-40 vdd=4.5
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.76086 mA
+     - 0.76089 mA
      - ff_hot_4v5
      - missed
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.15727 us
+     - 0.13773 us
      - ff_hot_4v5
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
      - at most 10
-     - 1.0329 mV
+     - 0.9979 mV
      - ff_hot_4v5
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 6.287 MHz
+     - 7.2571 MHz
      - ff_hot_4v5
      - met (stretch)
    * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 10
-     - 11.92 dB
+     - 11.798 dB
      - ff_hot_4v5
      - met
    * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 50
-     - 84.188 deg
+     - 81.913 deg
      - ff_hot_4v5
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
@@ -594,7 +831,7 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
      - at most 0.3
-     - 0.10965 V
+     - 0.11169 V
      - ff_hot_4v5
      - met
    * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
@@ -609,27 +846,27 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - VDD and DVDD current together in power-down, every corner
      - at most 1
-     - 0.0044165 uA
+     - 0.0043943 uA
      - ff_hot_4v5
      - met
    * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
      - at most 1
-     - 0.00017875 uA
+     - 0.00017801 uA
      - ff_hot_4v5
      - met
    * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
      - at most 10
-     - 0.296 us
+     - 0.28223 us
      - ff_hot_4v5 off_us=100
      - met
    * - EN falling until the VDD current is under 10 uA, every corner
      - at most 10
-     - 0.062776 us
+     - 0.062774 us
      - ff_hot_4v5 off_us=1
      - met
    * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
      - at most 1
-     - 0.0044226 uA
+     - 0.004366 uA
      - ff_hot_4v5 ramp_us=1
      - met
    * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
@@ -643,10 +880,10 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - ff_hot_4v5
      - met
 
-3.6. ff_hot_rc_high (ff, 5.5 V, 85 C, DVDD 1.98 V, R high, C high)
+3.8. ff_hot_rc_high (ff, 5.5 V, 85 C, DVDD 1.98 V, R high, C high)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner ff_hot_rc_high -j 5 --out build/crossings/ff_hot_rc_high --samples 0`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner ff_hot_rc_high -j 8 --out build/crossings/ff_hot_rc_high --samples 0`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -658,97 +895,97 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - Status
    * - Open-loop DC gain at mid-supply, every corner
      - at least 60
-     - 66.047 dB
+     - 65.498 dB
      - ff_hot_rc_high
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 90.159 deg
+     - 89.085 deg
      - ff_hot_rc_high
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.1591 us
+     - 0.13812 us
      - ff_hot_rc_high ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
      - at least 50
-     - 68.921 dB
+     - 67.101 dB
      - ff_hot_rc_high temp=-40 vdd=4.5
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.48133 mA
+     - 0.48137 mA
      - ff_hot_rc_high
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.28195 us
+     - 0.24765 us
      - ff_hot_rc_high
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
      - at most 10
-     - 1.8395 mV
+     - 1.74 mV
      - ff_hot_rc_high
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 3.7493 MHz
+     - 4.3433 MHz
      - ff_hot_rc_high
-     - missed (stretch)
+     - met (stretch)
    * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 10
-     - 12.729 dB
+     - 12.597 dB
      - ff_hot_rc_high
      - met
    * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 50
-     - 89.536 deg
+     - 88.361 deg
      - ff_hot_rc_high
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
      - at most 10
-     - 5.3167 mA
+     - 5.2937 mA
      - ff_hot_rc_high
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
      - at most 0.3
-     - 0.056754 V
+     - 0.056757 V
      - ff_hot_rc_high
      - met
    * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
      - at most 10
-     - 4.4905 mA
+     - 4.4749 mA
      - ff_hot_rc_high
      - met
    * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
      - at most 10
-     - 4.4817 mA
+     - 4.4704 mA
      - ff_hot_rc_high
      - met
    * - VDD and DVDD current together in power-down, every corner
      - at most 1
-     - 0.0059424 uA
+     - 0.0059086 uA
      - ff_hot_rc_high
      - met
    * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
      - at most 1
-     - 0.0006602 uA
+     - 0.00066027 uA
      - ff_hot_rc_high
      - met
    * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
      - at most 10
-     - 0.28059 us
+     - 0.2666 us
      - ff_hot_rc_high off_us=100
      - met
    * - EN falling until the VDD current is under 10 uA, every corner
      - at most 10
-     - 0.063254 us
+     - 0.063253 us
      - ff_hot_rc_high off_us=1
      - met
    * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
      - at most 1
-     - 0.0060287 uA
+     - 0.0059876 uA
      - ff_hot_rc_high ramp_us=1
      - met
    * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
@@ -758,14 +995,14 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - EN level as a share of DVDD where the amplifier switches off in a slow sweep, every corner
      - at least 0.3, at most 0.7
-     - 0.46954
+     - 0.46957
      - ff_hot_rc_high
      - met
 
-3.7. sf_cold (sf, 4.5 V, -40 C, DVDD 1.8 V, R and C nominal)
+3.9. sf_cold (sf, 4.5 V, -40 C, DVDD 1.8 V, R and C nominal)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner sf_cold -j 5 --out build/crossings/sf_cold --samples 0`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner sf_cold -j 8 --out build/crossings/sf_cold --samples 0`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -777,22 +1014,22 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - Status
    * - Open-loop DC gain at mid-supply, every corner
      - at least 60
-     - 70.94 dB
+     - 69.764 dB
      - sf_cold
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 88.572 deg
+     - 86.316 deg
      - sf_cold
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.097819 us
+     - 0.086524 us
      - sf_cold ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
      - at least 50
-     - 68.857 dB
+     - 66.964 dB
      - sf_cold temp=-40 vdd=4.5
      - met
    * - Quiescent supply current at typical
@@ -802,27 +1039,27 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.26369 us
+     - 0.23096 us
      - sf_cold
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
      - at most 10
-     - 1.1294 mV
+     - 1.0003 mV
      - sf_cold
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 5.2535 MHz
+     - 6.1068 MHz
      - sf_cold
      - met (stretch)
    * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 10
-     - 11.022 dB
+     - 10.847 dB
      - sf_cold
      - met
    * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 50
-     - 87.483 deg
+     - 85.484 deg
      - sf_cold
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
@@ -832,37 +1069,37 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
      - at most 0.3
-     - 0.060867 V
+     - 0.059079 V
      - sf_cold
      - met
    * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
      - at most 10
-     - 8.7746 mA
+     - 8.7669 mA
      - sf_cold
      - met
    * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
      - at most 10
-     - 7.5688 mA
+     - 7.7176 mA
      - sf_cold
      - met
    * - VDD and DVDD current together in power-down, every corner
      - at most 1
-     - 0.00049895 uA
+     - 0.00049664 uA
      - sf_cold
      - met
    * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
      - at most 1
-     - 6.7458e-05 uA
+     - 6.7584e-05 uA
      - sf_cold
      - met
    * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
      - at most 10
-     - 0.25855 us
+     - 0.24973 us
      - sf_cold off_us=100
      - met
    * - EN falling until the VDD current is under 10 uA, every corner
      - at most 10
-     - 0.06523 us
+     - 0.065229 us
      - sf_cold off_us=1
      - met
    * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
@@ -872,7 +1109,7 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
      - at least 0.3, at most 0.7
-     - 0.39363
+     - 0.39362
      - sf_cold
      - met
    * - EN level as a share of DVDD where the amplifier switches off in a slow sweep, every corner
@@ -881,10 +1118,10 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - sf_cold
      - met
 
-3.8. fs_cold (fs, 4.5 V, -40 C, DVDD 1.8 V, R and C nominal)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+3.10. fs_cold (fs, 4.5 V, -40 C, DVDD 1.8 V, R and C nominal)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner fs_cold -j 5 --out build/crossings/fs_cold --samples 0`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner fs_cold -j 8 --out build/crossings/fs_cold --samples 0`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -896,22 +1133,22 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - Status
    * - Open-loop DC gain at mid-supply, every corner
      - at least 60
-     - 69.999 dB
+     - 68.585 dB
      - fs_cold
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 88.292 deg
+     - 86.107 deg
      - fs_cold
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.099373 us
+     - 0.087621 us
      - fs_cold ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
      - at least 50
-     - 66.651 dB
+     - 64.443 dB
      - fs_cold temp=-40 vdd=4.5
      - met
    * - Quiescent supply current at typical
@@ -921,72 +1158,72 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.26155 us
+     - 0.2292 us
      - fs_cold
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
      - at most 10
-     - 1.1188 mV
+     - 0.98684 mV
      - fs_cold
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 5.2338 MHz
+     - 6.0793 MHz
      - fs_cold
      - met (stretch)
    * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 10
-     - 10.73 dB
+     - 10.552 dB
      - fs_cold
      - met
    * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 50
-     - 87.276 deg
+     - 85.036 deg
      - fs_cold
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
      - at most 10
-     - 4.8121 mA
+     - 4.7984 mA
      - fs_cold
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
      - at most 0.3
-     - 0.051834 V
+     - 0.050411 V
      - fs_cold
      - met
    * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
      - at most 10
-     - 5.9146 mA
+     - 5.9075 mA
      - fs_cold
      - met
    * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
      - at most 10
-     - 5.4361 mA
+     - 5.4344 mA
      - fs_cold
      - met
    * - VDD and DVDD current together in power-down, every corner
      - at most 1
-     - 0.00055935 uA
+     - 0.0005426 uA
      - fs_cold
      - met
    * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
      - at most 1
-     - 6.5955e-05 uA
+     - 6.5821e-05 uA
      - fs_cold
      - met
    * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
      - at most 10
-     - 0.25448 us
+     - 0.24128 us
      - fs_cold off_us=100
      - met
    * - EN falling until the VDD current is under 10 uA, every corner
      - at most 10
-     - 0.060003 us
+     - 0.060049 us
      - fs_cold off_us=1
      - met
    * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
      - at most 1
-     - 0.00061291 uA
+     - 0.00061075 uA
      - fs_cold ramp_us=1
      - met
    * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
@@ -1000,10 +1237,10 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - fs_cold
      - met
 
-3.9. sf_hot (sf, 5.5 V, 85 C, DVDD 1.8 V, R and C nominal)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+3.11. sf_hot (sf, 5.5 V, 85 C, DVDD 1.8 V, R and C nominal)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner sf_hot -j 5 --out build/crossings/sf_hot --samples 0`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner sf_hot -j 8 --out build/crossings/sf_hot --samples 0`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -1015,67 +1252,67 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - Status
    * - Open-loop DC gain at mid-supply, every corner
      - at least 60
-     - 65.645 dB
+     - 65.094 dB
      - sf_hot
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 88.001 deg
+     - 86.332 deg
      - sf_hot
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.11373 us
+     - 0.096097 us
      - sf_hot ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
      - at least 50
-     - 68.857 dB
+     - 66.964 dB
      - sf_hot temp=-40 vdd=4.5
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.61107 mA
+     - 0.61111 mA
      - sf_hot
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.21139 us
+     - 0.18548 us
      - sf_hot
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
      - at most 10
-     - 1.4511 mV
+     - 1.379 mV
      - sf_hot
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 4.9188 MHz
+     - 5.7025 MHz
      - sf_hot
      - met (stretch)
    * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 10
-     - 12.173 dB
+     - 12.018 dB
      - sf_hot
      - met
    * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 50
-     - 87.474 deg
+     - 85.691 deg
      - sf_hot
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
      - at most 10
-     - 5.4315 mA
+     - 5.3886 mA
      - sf_hot
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
      - at most 0.3
-     - 0.056588 V
+     - 0.056591 V
      - sf_hot
      - met
    * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
      - at most 10
-     - 5.0769 mA
+     - 5.0642 mA
      - sf_hot
      - met
    * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
@@ -1085,27 +1322,27 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - VDD and DVDD current together in power-down, every corner
      - at most 1
-     - 0.011641 uA
+     - 0.011527 uA
      - sf_hot
      - met
    * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
      - at most 1
-     - 0.00064953 uA
+     - 0.00064964 uA
      - sf_hot
      - met
    * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
      - at most 10
-     - 0.30363 us
+     - 0.28957 us
      - sf_hot off_us=100
      - met
    * - EN falling until the VDD current is under 10 uA, every corner
      - at most 10
-     - 0.068268 us
+     - 0.068188 us
      - sf_hot off_us=1
      - met
    * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
      - at most 1
-     - 0.011305 uA
+     - 0.011176 uA
      - sf_hot ramp_us=1
      - met
    * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
@@ -1119,10 +1356,10 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - sf_hot
      - met
 
-3.10. fs_hot (fs, 5.5 V, 85 C, DVDD 1.8 V, R and C nominal)
+3.12. fs_hot (fs, 5.5 V, 85 C, DVDD 1.8 V, R and C nominal)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner fs_hot -j 5 --out build/crossings/fs_hot --samples 0`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml loop startup supply swing step track short short_range enable power_down threshold vdd_first --corner fs_hot -j 8 --out build/crossings/fs_hot --samples 0`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -1134,97 +1371,97 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - Status
    * - Open-loop DC gain at mid-supply, every corner
      - at least 60
-     - 66.101 dB
+     - 64.732 dB
      - fs_hot
      - met
    * - Phase margin of the unity-gain loop, every corner
      - at least 50
-     - 87.755 deg
+     - 86.161 deg
      - fs_hot
      - met
    * - Time from VDD at 99 % of its final value until OUT stays within 10 mV of IN, after a ramp from zero, every corner
      - at most 50
-     - 0.11448 us
+     - 0.096554 us
      - fs_hot ramp_us=1
      - met
    * - Loop gain at OUT = mid-supply -0.5 V and +0.5 V, lower of the two, at 4.5 V and -40 C
      - at least 50
-     - 66.651 dB
+     - 64.443 dB
      - fs_hot temp=-40 vdd=4.5
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.62984 mA
+     - 0.62988 mA
      - fs_hot
      - met
    * - 1 V step, up and down, settling to within 10 mV, at typical
      - at most 2
-     - 0.20703 us
+     - 0.18169 us
      - fs_hot
      - met
    * - Largest |OUT - IN| on a 1 Vpp 10 kHz sine about mid-supply, every corner
      - at most 10
-     - 1.4465 mV
+     - 1.4021 mV
      - fs_hot
      - met
    * - Gain-bandwidth, every corner
      - at least 4
-     - 4.9325 MHz
+     - 5.7119 MHz
      - fs_hot
      - met (stretch)
    * - Lowest gain margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 10
-     - 12.211 dB
+     - 12.091 dB
      - fs_hot
      - met
    * - Lowest phase margin of the unity-gain loop with OUT at mid-supply and 0.5 V below and above it, every corner
      - at least 50
-     - 87.276 deg
+     - 85.619 deg
      - fs_hot
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, last 10 us of 20 us, every corner
      - at most 10
-     - 5.2716 mA
+     - 5.2048 mA
      - fs_hot
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
      - at most 0.3
-     - 0.06363 V
+     - 0.05656 V
      - fs_hot
      - met
    * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
      - at most 10
-     - 5.2845 mA
+     - 5.2459 mA
      - fs_hot
      - met
    * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
      - at most 10
-     - 5.2787 mA
+     - 5.2369 mA
      - fs_hot
      - met
    * - VDD and DVDD current together in power-down, every corner
      - at most 1
-     - 0.0014998 uA
+     - 0.0014973 uA
      - fs_hot
      - met
    * - Current into OUT in power-down, load removed, OUT forced at nine levels from 0.5 V inside VSS to 0.5 V inside VDD, largest, every corner
      - at most 1
-     - 0.00065108 uA
+     - 0.0006511 uA
      - fs_hot
      - met
    * - EN rising until OUT stays within 10 mV of IN, IN at 0.55 VDD, after 1 us and 100 us off, every corner
      - at most 10
-     - 0.27888 us
+     - 0.26729 us
      - fs_hot off_us=100
      - met
    * - EN falling until the VDD current is under 10 uA, every corner
      - at most 10
-     - 0.063617 us
+     - 0.063626 us
      - fs_hot off_us=1
      - met
    * - VDD current after a ramp of 1 us and 1 ms with DVDD and EN at zero, EN_H, ENB_H and GP at their off rails and no current in OUT, every corner
      - at most 1
-     - 0.001865 uA
+     - 0.0018437 uA
      - fs_hot ramp_us=1
      - met
    * - EN level as a share of DVDD where the amplifier switches on in a slow sweep, every corner
@@ -1234,14 +1471,14 @@ Command: ``signoff sim crossings/crossings.toml loop startup supply swing step t
      - met
    * - EN level as a share of DVDD where the amplifier switches off in a slow sweep, every corner
      - at least 0.3, at most 0.7
-     - 0.53642
+     - 0.53643
      - fs_hot
      - met
 
-3.11. ss_cold mismatch, 50 seeds (ss, 4.5 V, -40 C, DVDD 1.62 V, R high, C high)
+3.13. ss_cold mismatch, 50 seeds (ss, 4.5 V, -40 C, DVDD 1.62 V, R high, C high)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml offset lee supply --corner ss_cold -j 5 --out build/crossings/ss_cold_mismatch --samples 50`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml offset lee supply --corner ss_cold -j 8 --out build/crossings/ss_cold_mismatch --samples 50`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -1253,13 +1490,13 @@ Command: ``signoff sim crossings/crossings.toml offset lee supply --corner ss_co
      - Status
    * - Input offset, mean plus and minus 3 sigma, before trim
      - at least -9, at most 9
-     - -5.9956 mV
+     - -6.5407 mV
      - ss_cold, 3sigma of 50 samples
      - met
    * - First stage up and down differential sweep, largest input-referred gap between the two curves, every seed
      - at most 100
-     - 4.3681 uV
-     - ss_cold temp=-40 sample 6
+     - 3.7952 uV
+     - ss_cold temp=-40 sample 3
      - met
    * - Quiescent supply current at typical
      - at most 0.75
@@ -1267,10 +1504,10 @@ Command: ``signoff sim crossings/crossings.toml offset lee supply --corner ss_co
      - ss_cold
      - met
 
-3.12. ff_hot mismatch, 50 seeds (ff, 5.5 V, 85 C, DVDD 1.98 V, R low, C low)
+3.14. ff_hot mismatch, 50 seeds (ff, 5.5 V, 85 C, DVDD 1.98 V, R low, C low)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml offset lee supply --corner ff_hot -j 5 --out build/crossings/ff_hot_mismatch --samples 50`` (exit 1; signoff sim exits 1 when a binding row is missed).
+Command: ``signoff sim crossings/crossings.toml offset lee supply --corner ff_hot -j 8 --out build/crossings/ff_hot_mismatch --samples 50`` (exit 1; signoff sim exits 1 when a binding row is missed).
 
 .. list-table::
    :header-rows: 1
@@ -1282,24 +1519,24 @@ Command: ``signoff sim crossings/crossings.toml offset lee supply --corner ff_ho
      - Status
    * - Input offset, mean plus and minus 3 sigma, before trim
      - at least -9, at most 9
-     - -6.1111 mV
+     - -6.4377 mV
      - ff_hot, 3sigma of 50 samples
      - met
    * - First stage up and down differential sweep, largest input-referred gap between the two curves, every seed
      - at most 100
-     - 1.9432 uV
-     - ff_hot temp=-40 sample 6
+     - 1.6788 uV
+     - ff_hot temp=-40 sample 3
      - met
    * - Quiescent supply current at typical
      - at most 0.75
-     - 0.82498 mA
+     - 0.82503 mA
      - ff_hot
      - missed
 
-3.13. tt mismatch, 20 seeds (tt, 5 V, 27 C, DVDD 1.8 V, R and C nominal)
+3.15. tt mismatch, 20 seeds (tt, 5 V, 27 C, DVDD 1.8 V, R and C nominal)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Command: ``signoff sim crossings/crossings.toml short short_range --corner tt -j 5 --out build/crossings/tt_mismatch --samples 20`` (exit 0).
+Command: ``signoff sim crossings/crossings.toml short short_range --corner tt -j 8 --out build/crossings/tt_mismatch --samples 20`` (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -1316,12 +1553,12 @@ Command: ``signoff sim crossings/crossings.toml short short_range --corner tt -j
      - met
    * - Largest excursion of X, GP, SM and OUT beyond either rail, during a short and after release, every corner
      - at most 0.3
-     - 0.065566 V
+     - 0.062179 V
      - tt
      - met
    * - Largest current driven in IN's direction into a source that forces OUT from VSS to VDD, IN at VDD and at VSS, at the corner's supply and at 2 V, every corner
      - at most 10
-     - 5.4223 mA
+     - 5.4115 mA
      - tt
      - met
    * - Largest 10 us mean of the output current into a 0.5 Ohm short to either rail while VDD ramps in 1 us and in 1 ms, IN at 0.55 VDD, every corner
@@ -1331,7 +1568,7 @@ Command: ``signoff sim crossings/crossings.toml short short_range --corner tt -j
      - met
    * - Own output current into a 0.5 Ohm short to either rail, larger side, on 20 mismatch seeds at typical
      - at most 10
-     - 4.6872 mA
+     - 4.6854 mA
      - tt sample 17
      - met
    * - Largest 10 us mean of the output current into a short through a VDD ramp, on 20 mismatch seeds at typical
@@ -1341,6 +1578,6 @@ Command: ``signoff sim crossings/crossings.toml short short_range --corner tt -j
      - met
    * - Largest current into a source forcing OUT from VSS to VDD, on 20 mismatch seeds at typical
      - at most 10
-     - 5.7025 mA
+     - 5.691 mA
      - tt sample 1
      - met

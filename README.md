@@ -193,34 +193,45 @@ section 2.1, so the top-level wiring moves neither.
 
 ### 2.3 Crossings
 
-`make crossings` runs the shortest benches once at every crossing of the specification's
-ranges: ss and ff at both supply ends, passives against transistors, and sf and fs, cold at
-4.5 V and hot at 5.5 V, with the offset, lee and supply benches on their 50 seeds at ss_cold and
-ff_hot, and the two current-limit benches (short and short_range) on 20 seeds at tt. Each
-crossing runs with the DVDD of its process corner, so the level shifter's hardest pairings are
-among them: VDD 5.5 V with DVDD 1.62 V at ss and -40 C, and VDD 4.5 V with DVDD 1.98 V at ff and
-85 C. The crossings record in doc/runs holds every table. In the run on commit f9b625c, with
-the four cells extracted, every binding row and every project row was met at every crossing,
-the power-down rows among them. The lowest gain margin over the output range was 10.52 dB (ss
-with low R and C), the lowest phase margin over the range 84.2 degrees, the short-circuit
-current 4.58 to 6.51 mA, the current into OUT forced over its range at most 8.77 mA and through
-power-up into a short at most 7.57 mA (both sf, 4.5 V, -40 C), and the largest excursion beyond
-a rail 0.110 V. At the two level-shifter pairings the EN thresholds were 0.426 to 0.469 of DVDD,
-the wake-up at most 0.296 us, the shut-down at most 0.066 us and the power-down current at most
-0.0044 uA. On the 20 seeds at tt the worst seed gave 4.69 mA into a short, 5.70 mA into OUT forced
-and 5.46 mA through power-up, against 4.42, 5.42 and 5.21 mA without mismatch. Two figures lie
-past a limit that the specification does not apply there: the supply current at ff_hot
-(0.825 mA, and 0.761 mA at ff, 4.5 V, 85 C, against the typical limit of 0.75 mA) and the
-stretch GBW at ff with high R and C
-(3.75 MHz against 4 MHz). Both stand in signoff/pending with their figures.
+`make crossings` runs the shortest benches once at the crossings of the specification's ranges
+in the table below, ten that the three sign-off corners leave out and ss_cold and ff_hot again:
+
+| Transistors | Temperature | Supply and passives |
+|-------------|-------------|---------------------|
+| ss | -40 C | 4.5 V with R and C high (ss_cold), 5.5 V with R and C high, 4.5 V with R and C low |
+| ss | 85 C | 4.5 V and 5.5 V, R and C high |
+| ff | 85 C | 5.5 V with R and C low (ff_hot), 4.5 V with R and C low, 5.5 V with R and C high |
+| sf and fs | -40 C | 4.5 V, R and C nominal |
+| sf and fs | 85 C | 5.5 V, R and C nominal |
+
+Fast transistors at -40 C, slow transistors at 85 C with low R and C, and typical transistors
+away from 5.0 V and 27 C are not run. The offset, lee and supply benches also run on their 50
+seeds at ss_cold and ff_hot, and the two current-limit benches (short and short_range) on 20
+seeds at tt. Each crossing runs with the DVDD of its process corner, so the level shifter's
+hardest pairings are among them: VDD 5.5 V with DVDD 1.62 V at ss and -40 C, and VDD 4.5 V with
+DVDD 1.98 V at ff and 85 C. The crossings record in doc/runs holds every table. In the run on
+commit 3d60585, with the four cells extracted, every binding row and every project row was met
+at each of these crossings, the power-down rows among them, and so was the stretch
+gain-bandwidth, 4.13 MHz at lowest (ss, 4.5 V, 85 C, high R and C). The lowest gain margin over
+the output range was 10.33 dB (ss, 4.5 V, -40 C, low R and C), the lowest phase margin over the
+range 81.4 degrees, the short-circuit current 3.78 to 6.51 mA, the current into OUT forced over
+its range at most 8.77 mA and through power-up into a short at most 7.72 mA (both sf, 4.5 V,
+-40 C), and the largest excursion beyond a rail 0.112 V. At the two level-shifter pairings the
+EN thresholds were 0.426 to 0.469 of DVDD, the wake-up at most 0.282 us, the shut-down at most
+0.066 us and the power-down current at most 0.0044 uA. On the 20 seeds at tt the worst seed gave
+4.69 mA into a short, 5.69 mA into OUT forced and 5.46 mA through power-up, against 4.42, 5.41
+and 5.21 mA without mismatch. One figure lies past a limit
+that the specification does not apply there: the supply current at ff_hot (0.825 mA, and
+0.761 mA at ff, 4.5 V, 85 C, against the typical limit of 0.75 mA). It stands in
+signoff/pending with its figures.
 
 The supply current over the 50 seeds in the same run is given below, with the run without
 mismatch as nominal.
 
 | Corner  | Nominal (mA) | Least (mA) | Mean (mA) | Greatest (mA) |
 |---------|-------------:|-----------:|----------:|--------------:|
-| ss_cold | 0.265 | 0.227 | 0.260 | 0.302 |
-| ff_hot  | 0.825 | 0.765 | 0.817 | 0.875 |
+| ss_cold | 0.265 | 0.227 | 0.260 | 0.301 |
+| ff_hot  | 0.825 | 0.766 | 0.817 | 0.875 |
 
 ### 2.4 Output short circuit
 
@@ -259,7 +270,7 @@ The loop bench runs at OUT = mid-supply and 0.5 V below and above it. The gain m
 lowest of the three points and phase_margin_range the lowest phase margin. Before the string
 current was raised and CF added, the point 0.5 V below mid-supply gave 8.57 dB at ff, 4.5 V,
 -40 C and 9.99 dB at tt (design notes, section 35). Section 2.1 gives the figures of the sign-off
-run at the three corners and section 2.3 those of the crossings, 10.52 dB at worst.
+run at the three corners and section 2.3 those of the crossings, 10.33 dB at worst.
 
 ### 2.6 Power-down
 
@@ -404,7 +415,7 @@ outside CI.
 | `make layout`           | draws every cell and the whole amplifier with the scripts in layout/ in Magic (build/layout/*.gds) |
 | `make layout-image`     | the layout pictures doc/img/sb_core_layout.png and doc/img/slope_buffer_layout.png, with KLayout |
 | `make signoff`          | `signoff run` of signoff/slope_buffer.toml, every row at every corner, with the planted fault |
-| `make crossings`        | record: the shortest benches at every crossing of the ranges, and the mismatch rows at ss_cold and ff_hot (crossings record) |
+| `make crossings`        | record: the shortest benches at the crossings of the ranges that section 2.3 lists, and the mismatch rows at ss_cold and ff_hot (crossings record) |
 | `make lee-latch`        | record: the lee bench on copies with the Lee cross devices at 1.1 and 1.02 times the diodes (lee latch record) |
 | `make dead-bias`        | record: the start-up fault planted in a copy and every bench run at ss_cold (dead-bias record) |
 | `make optable`          | operating-point tables at tt and ss_cold (doc/runs/) |
@@ -705,6 +716,6 @@ design review table and the design notes are kept as the documents Design review
 notes in doc/.
 
 Every row and part that is not met or not built yet stands in signoff/pending, which CI
-prints. It holds the two crossing figures of section 2.3, which lie past limits that the
+prints. It holds the supply current at ff_hot of section 2.3, which lies past a limit that the
 specification does not apply there, and the overshoot on wake-up (section 2.6). Every cell is
 drawn and the whole amplifier is assembled, so no cell or layout stands open.
